@@ -1,0 +1,48 @@
+# TAMIS build and test
+
+PYTHON ?= /usr/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CORNER ?= tt_1v20_27
+CORNERS := tt_1v20_27 ss_1v08_m20 ff_1v32_85
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+LEAVES := tamis_sw tamis_cdac tamis_drv tamis_drvcm tamis_cmp tamis_det tamis_dly
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists tran test pytest signoff clean
+
+all: netlists logic-lib
+
+netlists: $(NETLISTS)
+
+# netlist one leaf schematic as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+include logic.mk
+
+# convert six static inputs at one corner
+tran: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: no corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2 ;; esac
+	signoff sim signoff/tamis.toml tran --corner $(CORNER)
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+# run every configuration whole; only SIGNOFF PASS is signed off
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+cmp_offset: comparator offset of one mismatch sample
+
+* One clock cycle a trial: reset with the trial input applied, evaluate, and read
+* op against on once the decision has settled. Reading op and on rather than q
+* avoids the SR latch's start-up state. A bisection bounded to 13 steps over
+* +-50 mV finds the input where the decision flips, to within 15 uV. A sample
+* whose offset lies outside the search range prints no figure, so it fails.
+
+.param cm=0.056 vd=0
+.option method=gear reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* one evaluation, from 10 ns
+vck ck0 0 pulse(0 {vddd} 10n 100p 100p 31.15n 62.5n)
+rck ck0 ck1 50
+xckbuf clk ck1 vddd 0 sg13g2_buf_4
+
+* trial input
+vip vip 0 {cm + vd / 2}
+vin vin 0 {cm - vd / 2}
+rip vip inp 1k
+rin vin inn 1k
+
+* about one side's array on each input
+xcap inp 0 cap_cmim w=7u l=7u m=1
+xcan inn 0 cap_cmim w=7u l=7u m=1
+
+xcmp inp inn clk q qb op on vdd 0 tamis_cmp
+xbq qo q vddd 0 sg13g2_buf_1
+xbqb qbo qb vddd 0 sg13g2_buf_1
+vdly dly 0 0
+vpd pd 0 0
+xdet op on dly pd meta vdd 0 tamis_det
+
+.control
+save v(op) v(on)
+set low = -50m
+set high = 50m
+repeat 13
+  let middle = ($low + $high) / 2
+  alterparam vd = $&middle
+  reset
+  tran 20p 30n
+  meas tran vop find v(op) at=29n
+  meas tran von find v(on) at=29n
+  if vop > von
+    set high = $&middle
+  else
+    set low = $&middle
+  end
+end
+let vos = ($low + $high) / 2 * 1e3
+if abs(vos) < 49.9
+  echo "vos_mv = $&vos"
+else
+  echo "offset outside the search range"
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+TAMIS analog current in power-down
+.include $ROOT/benches/harness.inc
+.include $ROOT/spice/tamis_adc.spice
+.include $ROOT/spice/tamis_wires.spice
+.include $ROOT/spice/tamis_logic.spice
+
+.param cal=0 tg0=0 tg1=0 tg2=0 ts0=0 ts1=0 ts2=0
+
+* power-down requested from reset on, with the host's bias off
+vpd pd_req 0 {vddd}
+iib vdd ibias 0
+vsp srcp 0 0.7
+vsn srcn 0 0.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+tran 0.5n 2.5u uic
+wrdata pd.txt v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+.endc
+.end

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation. Each finding
+below was fixed in the plan before design started, and no limit was eased. The last column names
+the test or run that covers the case now, or says that it is not covered yet and which part will
+cover it. Rows in a configuration are those of ``signoff/tamis.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Decisions compare at common modes from 0.50 V (d0) down to 0.09 V (d4), so the PMOS pair
+       is 5 to over 100 times slower at d0. One Td trimmed for d4 forces d0 on half of the
+       conversions of a +0.2 V input (code 618 instead of 741); one trimmed for d0 gives d1 to d4
+       no events.
+     - Each of d0 to d4 has its own Td, picked by TDSEL (mirror legs in tamis_dly) and trimmed per
+       corner. META acts only at the armed decision, never at d5 to d10, and at none in a normal
+       conversion.
+     - Bench ``cmp_tdec`` prints td at the five armed common modes (``td_d0_ns`` to ``td_d4_ns``).
+       Bench ``tran`` converts with estimation off at every corner. Bench ``meta`` arms d0 alone.
+       The model's use of td per decision is not covered yet (the model).
+   * - DR2
+     - serious
+     - At ss, -20 C, 1.08 V a short-channel PMOS pair has -0.05 to +0.07 V of overdrive at d0, so
+       a 0.16 V input may take 24 to 100 ns and a forced wrong d0 leaves 80 to 265 LSB of error.
+     - Long-channel input pair with a lower threshold, its gate counted in the top-plate
+       parasitic. d0 may take two cycles.
+     - Row ``dr2_decision``: 19 mV at 0.5 V common mode at ss_1v08_m20 decides within d0's Td
+       (bench ``cmp_dr2``).
+   * - DR3
+     - serious
+     - The lower decisions span 26 weight units more than each MSB weight, which tolerates a
+       decision error of 13 internal LSB (19 mV) either way, not 26.
+     - Redundancy restated as 13 LSB either way, and windows and forced errors budgeted against it.
+     - Not covered yet (the logic's self-checking bench: a forced wrong decision 12 LSB from the
+       threshold gives the right code). On transistors, rows ``forced_gap`` and ``forced_both``
+       show both forced values of d0 giving the same code.
+   * - DR4
+     - serious
+     - rst_n cleared the LFSR to 0, which x^9+x^5+1 maps to 0, so every forced value was 0 and no
+       weight could be estimated.
+     - rst_n loads 9'h1FF, and the state holds through power-down.
+     - Rows ``forced_both`` and ``forced_both1`` on transistors. The Icarus reset test is not
+       built yet.
+   * - DR5
+     - serious
+     - 64 events per forced value estimate a 0.4 LSB error within 0.05 LSB for one seed in three.
+       A dither added at the input is cancelled by the selection of metastable events, and the
+       shift truncates.
+     - 4096 events per forced value, Wj = (S0 - S1) >> 12 rounded before the shift, six
+       fractional bits, dither added to the residue seen after decision j.
+     - Not covered yet (the model's known-answer test with a control run whose dither sits at the
+       input).
+   * - DR6
+     - serious
+     - A brute-force background calibration of 500 draws at three corners needs 1.6 to 7.8
+       CPU-hours.
+     - The model draws the residue inside the window and runs only the later decisions.
+       Brute force stays a make target.
+     - Not covered yet (the model bench's time in CI, and one brute-force draw a corner).
+   * - DR7
+     - serious
+     - A code scaled by 1023/1210 wraps once calibration makes the weights heavier (a +0.885 V
+       input gives 5).
+     - Scale by 1023/1240 and saturate at 0 and 1023, in the controller and the model.
+     - Rows ``overrange_hi`` and ``overrange_lo`` (bench ``tran``, +0.95 V and -0.95 V, every
+       corner). The model's check is not built yet.
+   * - DR8
+     - moderate
+     - With the kit's mismatch and kT/C at 85 C, the calibrated SNDR is 54.4 to 54.6 dB at the
+       0.8 mV noise limit, so a comparator that meets its noise row can fail the SNDR row.
+     - Goal of 0.6 mV on the comparator's noise, sine at -0.5 dBFS, kT/C at each corner's
+       temperature.
+     - The goal on ``cmp_noise.vn_mv`` in ``signoff/tamis.toml``. The model rows are not built yet.
+   * - DR9
+     - moderate
+     - A 5 kOhm switch at ss needs 17 um devices and 19 fF on the top plate, and at ff, 85 C its
+       hold leakage moves the top plate by 2.3 mV per um of width over a conversion.
+     - Ron of 100 kOhm or less from settling alone, small devices above minimum length, the
+       switch's load in the weights and its leakage in the model.
+     - Bench ``sw_ron`` (Ron over the input range and hold leakage). Rows ``codes`` at ff.
+       The model's leakage and the ff, 1.08 V, 85 C crossing are not covered yet.
+   * - DR10
+     - moderate
+     - A unit of w = l = 1.14 um is 1.2996 um2, below rule MIM.f (1.30 um2).
+     - w = l = 1.145 um, 2.15 fF, sigma 0.87 %.
+     - ``tests/test_cdac_sizes.py`` checks every unit of tamis_cdac's netlist until the array is
+       drawn.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. None was simulated
+when it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - serious
+     - Estimates replace the weights one at a time from d4 to d0. On a die whose MSB capacitors
+       weigh 1 % more against the LSB array, W1 to W4 are updated long before W0, and the mixed
+       set gives an error step of about 5 codes at mid-scale, worse than no calibration, and is
+       held through power-down.
+     - New estimates go into a second register set that only the estimator uses, and W0 to W4
+       are copied to the code calculation in one step once W0 is complete.
+     - Not covered yet (the estimator in the controller and its self-checking bench).
+   * - SR2
+     - serious
+     - Td trimmed at 1.20 V and a supply that falls to 1.08 V during a long estimation slow the
+       pair at d0 so much that META is set for residues beyond the 13 LSB redundancy, so forced
+       bits give wrong codes and a W0 about 18 LSB low is stored.
+     - A conversion in which every decision after the forced one is equal is marked invalid,
+       forcing stops, that target's sums are cleared and a retrim is requested.
+     - Not covered yet (the estimator, with a run trimmed at 1.20 V and converting at 1.08 V).
+   * - SR3
+     - serious
+     - The sampling switch was budgeted for static settling only. A Ron that varies from 20 to
+       100 kOhm over the signal varies the tracking delay by 6.4 ns and gives about -48 dB of
+       third harmonic for a 0.84 V, 400 kHz sine, while every bench uses static inputs.
+     - The switch's Ron against voltage at each corner goes into the model, the SNDR rows run
+       near Nyquist, and the variation of Ron is budgeted at about 13 kOhm.
+     - Bench ``sw_ron`` prints Ron across the input range and its variation. The model's use of
+       it is not built yet.
+   * - SR4
+     - moderate
+     - The comparator's noise was tied to no common mode, and at the 0.5 V bench default the pair
+       integrates long and reads its lowest noise, while d5 to d10, which set the SNDR, compare
+       at 79 to 56 mV.
+     - The noise is taken at the common modes of d5 and d10 (79 and 56 mV), the larger binds, and
+       that figure feeds the model.
+     - Bench ``cmp_noise`` prints both (``vn79_mv``, ``vn56_mv``) and the larger as ``vn_mv``.
