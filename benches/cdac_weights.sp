@@ -1,6 +1,6 @@
 Split array weights from its own top-plate steps
 .option reltol=1e-6 vntol=1e-9 method=gear
-.param ccmp=4f cwtop=2f cwx=0.5f vsample=0.94
+.param cwtop=2f cwx=0.5f vsample=0.94
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -19,9 +19,11 @@ xbufsmp smp smpr vddd 0 sg13g2_buf_1
 xswtop ins top smp vdd 0 tamis_sw
 xswx vref x smp vdd 0 tamis_sw
 
-* array with the comparator input and wire estimates
+* array with the comparator, held in reset as while the plates switch, and wire estimates
+vinn inn 0 0.5
+vclkc clkc 0 0
 xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tamis_cdac
-ccmp top 0 {ccmp}
+xcmp top inn clkc q qb op on vdd 0 tamis_cmp
 cwtop top 0 {cwtop}
 cwx x 0 {cwx}
 

@@ -51,8 +51,10 @@ let td0 = (tdly - tclk) * 1e9
 let tcheck = tdly + 3n
 meas tran vmeta find v(meta) at=$&tcheck
 let meta = vmeta / vtop
+let margin = td0 - td19
 echo "td19_ns = $&td19"
 echo "td0_ns = $&td0"
 echo "meta19 = $&meta"
+echo "margin_ns = $&margin"
 .endc
 .end

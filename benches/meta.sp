@@ -4,10 +4,10 @@ TAMIS forced metastable decision
 .include $ROOT/spice/tamis_wires.spice
 .include $ROOT/spice/tamis_logic.spice
 
-* estimation on, d0 armed with its own delay code
-.param cal=1 tg0=0 tg1=0 tg2=0 ts0=0 ts1=0 ts2=0
+* estimation on, d0 armed with its trim at tt_1v20_27 (TDSEL 3, 0.853 uA)
+.param cal=1 tg0=0 tg1=0 tg2=0 ts0=1 ts1=1 ts2=0
 vpd pd_req 0 0
-iib vdd ibias 1u
+iib vdd ibias 0.853u
 
 * the input sits on d0's threshold
 vsp srcp 0 0.5

@@ -89,8 +89,8 @@ First review
        hold leakage moves the top plate by 2.3 mV per um of width over a conversion.
      - Ron of 100 kOhm or less from settling alone, small devices above minimum length, the
        switch's load in the weights and its leakage in the model.
-     - Bench ``sw_ron`` (Ron over the input range and hold leakage). Rows ``codes`` at ff.
-       The model's leakage and the ff, 1.08 V, 85 C crossing are not covered yet.
+     - Bench ``sw_ron`` (Ron over the input range and hold leakage), row ``codes`` at
+       ff_1v32_85. The model's leakage and the ff, 1.08 V, 85 C crossing are not covered yet.
    * - DR10
      - moderate
      - A unit of w = l = 1.14 um is 1.2996 um2, below rule MIM.f (1.30 um2).
@@ -137,8 +137,9 @@ when it was raised.
        third harmonic for a 0.84 V, 400 kHz sine, while every bench uses static inputs.
      - The switch's Ron against voltage at each corner goes into the model, the SNDR rows run
        near Nyquist, and the variation of Ron is budgeted at about 13 kOhm.
-     - Bench ``sw_ron`` prints Ron across the input range and its variation. The model's use of
-       it is not built yet.
+     - Row ``ron_variation`` (bench ``sw_ron``, at most 13 kOhm at every corner), met at tt and ff
+       and open at ss_1v08_m20 with 57 kOhm. The model's use of Ron and the SNDR rows near Nyquist
+       are not built yet.
    * - SR4
      - moderate
      - The comparator's noise was tied to no common mode, and at the 0.5 V bench default the pair

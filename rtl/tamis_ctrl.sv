@@ -121,6 +121,11 @@ module tamis_ctrl (
       lfsr          <= LFSR_SEED;
     end else begin
       clkc_enable <= running && phase >= LAST_SAMPLE && phase < LAST_DECISION;
+
+      // Advance the LFSR every cycle of a conversion and hold it in power-down
+      // PRBS9 (x^9 + x^5 + 1): s[8] xor s[4] shifts in at s[0], and s[8] is the forced value.
+      if (running)
+        lfsr <= {lfsr[7:0], lfsr[8] ^ lfsr[4]};
       holding     <= running && phase >= LAST_SAMPLE && phase != LAST_CYCLE;
 
       // Select Td for the next cycle when its decision is armed
@@ -144,14 +149,10 @@ module tamis_ctrl (
           plate_n[bit_index] <= !decision;
         end
 
-        // Force the bit and record the first metastable decision
-        // The LFSR is PRBS9 (x^9 + x^5 + 1): s[8] xor s[4] shifts in at s[0], s[8] is the output.
-        if (forced) begin
-          lfsr <= {lfsr[7:0], lfsr[8] ^ lfsr[4]};
-          if (meta_position == NONE) begin
-            meta_position <= bit_index;
-            meta_value    <= lfsr_bit;
-          end
+        // Record the first metastable decision and its forced value
+        if (forced && meta_position == NONE) begin
+          meta_position <= bit_index;
+          meta_value    <= lfsr_bit;
         end
       end
     end

@@ -23,7 +23,7 @@ module tamis_ctrl_tb;
       8:       weight = W8;
       default: weight = W9;
     endcase
-    return real'(weight) * 1240.0 / 1023.0 / 128.0;
+    return real'(weight) * real'(SCALE_DENOMINATOR) / 1023.0 / 128.0;
   endfunction
 
   logic        clk = 1'b0;

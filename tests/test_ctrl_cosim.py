@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_ctrl_logic import LSB_VOLTS, RTL, code_of, decide, read_weights
+from test_ctrl_logic import LSB_VOLTS, RTL, code_of, decide, forced_values, read_weights
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "logic" / "tamis_ctrl_cosim.so"
@@ -15,7 +15,7 @@ DECK = ROOT / "benches" / "ctrl_smoke.sp"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 INPUTS = [0.3, -0.5, 0.013, -0.2, 0.6, 0.95, -0.95]
-FORCED = {3: (0, 1)}
+FORCED = {3: (0, forced_values([0] * 4)[3])}
 
 
 def header():
@@ -75,7 +75,7 @@ def test_armed_decision(smoke):
     assert smoke["tdsel_lead_ns"] == pytest.approx(31.25, abs=1)
     assert smoke["tdsel_ns"] == pytest.approx(62.5, abs=0.5)
     assert smoke["tdsel1_max"] < 0.1
-    assert (smoke["mpos3"], smoke["mpos4"], smoke["mval4"]) == (15, 0, 1)
+    assert (smoke["mpos3"], smoke["mpos4"], smoke["mval4"]) == (15, 0, FORCED[3][1])
 
 
 def test_power_down(smoke):

@@ -37,9 +37,24 @@ def prbs9(count, state=0x1FF):
     return bits
 
 
-def plates(weights):
+def forced_values(targets):
+    """LFSR output at each conversion's armed decision: it advances once a cycle from reset."""
+    bits = prbs9(16 * len(targets) + 16)
+    return [bits[16 * index + 3 + target] for index, target in enumerate(targets)]
+
+
+def read_scale(folder):
+    """The weighted sum that maps to code 1023, from a tamis_weights.svh."""
+    text = (folder / "tamis_weights.svh").read_text()
+    found = re.search(r"localparam\s+int\s+SCALE_DENOMINATOR\s*=\s*(\d+)\s*;", text)
+    if not found:
+        raise ValueError(f"{folder}/tamis_weights.svh does not define SCALE_DENOMINATOR")
+    return int(found[1])
+
+
+def plates(folder):
     """Internal weights implied by a table of output weights."""
-    return [weight * 1240 / 1023 / 64 for weight in weights]
+    return [weight * read_scale(folder) / 1023 / 64 for weight in read_weights(folder)]
 
 
 def decide(vin, forced=None, internal=INTERNAL_WEIGHTS):
@@ -117,7 +132,7 @@ def test_codes_match_reference(build, tmp_path):
     results, _ = simulate(build, tmp_path, lines)
     assert len(results) == len(inputs)
     for vin, result in zip(inputs, results):
-        decisions = decide(vin, internal=plates(weights))
+        decisions = decide(vin, internal=plates(RTL))
         assert result["dec"] == decisions, vin
         assert result["code"] == code_of(decisions, weights), vin
         assert result["mpos"] == NO_META
@@ -132,11 +147,11 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
     lines += ["R"] + [conversion(vin, 1, 0, 1) for vin in inputs[:12]]
     results, _ = simulate(build, tmp_path, lines)
     values = [result["mval"] for result in results]
-    assert values[:24] == prbs9(24)
-    assert values[24:] == prbs9(12)
+    assert values[:24] == forced_values(targets)
+    assert values[24:] == forced_values([0] * 12)
     assert {0, 1} <= set(values[:24])
     assert [result["mpos"] for result in results[:24]] == targets
-    internal = plates(read_weights(RTL))
+    internal = plates(RTL)
     for vin, target, result in zip(inputs, targets, results):
         assert result["dec"] == decide(vin, (target, result["mval"]), internal)
 
@@ -145,7 +160,8 @@ def test_meta_ignored_when_not_armed(build, tmp_path):
     lines = ["R", conversion(-200, 0, 0, 1), conversion(-200, 1, 5, 1), conversion(-200, 1, 7, 1), conversion(-200, 1, 0, 1)]
     results, _ = simulate(build, tmp_path, lines)
     assert [result["mpos"] for result in results] == [NO_META, NO_META, NO_META, 0]
-    assert results[3]["dec"][0] == 1 and results[0]["dec"][0] == 0
+    assert results[3]["mval"] == forced_values([0] * 4)[3]
+    assert results[3]["dec"][0] == results[3]["mval"] and results[0]["dec"][0] == 0
 
 
 @pytest.mark.parametrize("folder, slack", [(NOMINAL, 0), (RTL, 1)], ids=["nominal", "table"])
@@ -156,8 +172,9 @@ def test_forced_wrong_decision_near_threshold(build, tmp_path, folder, slack):
     are not integers, so the two paths quantize on slightly different grids and may differ by one.
     """
     weights = read_weights(folder)
-    internal = plates(weights)
-    lfsr = prbs9(40)
+    internal = plates(folder)
+    plan = [target for target in range(5) for _ in (1, -1)]
+    lfsr = forced_values(plan)
     lines, cases = ["R"], []
     for target in range(5):
         for sign in (1, -1):
@@ -197,7 +214,7 @@ def test_power_down_and_wake(build, tmp_path):
              conversion(300, 1, 1, 1), "P 3", conversion(300, 1, 1, 1)]
     results, wakes = simulate(build, tmp_path, lines)
     assert len(wakes) == 2 and all(0 < wake <= 2000 for wake in wakes), wakes
-    assert [result["mval"] for result in results] == prbs9(5)
+    assert [result["mval"] for result in results] == forced_values([1] * 5)
 
 
 @pytest.mark.parametrize("lines", [["R", "C 12 1"], ["R", "X 1"], ["R", "P"]])

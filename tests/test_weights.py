@@ -48,6 +48,14 @@ def test_header_values():
     assert "localparam int W0 = 31258;" in text
     assert "localparam int W10 = 53;" in text
     assert "localparam int WI_SUM = 77440;" in text
+    assert "localparam int SCALE_DENOMINATOR = 1240;" in text
+
+
+def test_scale_follows_the_weight_sum():
+    print("checking that a heavier array gets a larger full-scale sum")
+    heavy = [weight * 1.014 for weight in weights.NOMINAL]
+    assert weights.full_scale_denominator([float(w) for w in weights.NOMINAL]) == 1240
+    assert weights.full_scale_denominator(heavy) == round(1.025 * 1210 * 1.014)
 
 
 @pytest.mark.parametrize("case", [

@@ -95,7 +95,7 @@ T {reset to ground while clk is low} 240 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 520 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 490 0 0 {name=l53 lab=xn}
 C {devices/lab_pin.sym} 500 550 0 0 {name=l54 lab=vss}
-T {about 70 fF: longer integration, less noise} 540 450 0 0 0.2 0.2 {}
+T {about 65 fF: longer integration, less noise} 540 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=C2 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l55 lab=xp}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l56 lab=vss}

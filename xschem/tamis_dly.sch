@@ -125,7 +125,7 @@ T {SEL2 mirror, unit} 1740 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C1 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l73 lab=ramp}
 C {devices/lab_pin.sym} 200 810 0 0 {name=l74 lab=vss}
-T {ramp C, about 33 fF: Td = C dV / I} 240 710 0 0 0.2 0.2 {}
+T {ramp C, about 30 fF: Td = C dV / I} 240 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 780 0 0 {name=MB1p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 750 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 480 780 0 0 {name=l76 lab=ramp}

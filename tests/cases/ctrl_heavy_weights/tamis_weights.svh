@@ -11,3 +11,4 @@ localparam int W7  = 444;
 localparam int W8  = 222;
 localparam int W9  = 111;
 localparam int W10 = 55;
+localparam int SCALE_DENOMINATOR = 1240;

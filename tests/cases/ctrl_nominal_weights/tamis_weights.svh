@@ -11,3 +11,4 @@ localparam int W7  = 422;
 localparam int W8  = 211;
 localparam int W9  = 106;
 localparam int W10 = 53;
+localparam int SCALE_DENOMINATOR = 1240;

@@ -1,0 +1,99 @@
+"""Tests of the bench figures read from transient data."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+POST = os.path.join(ROOT, "benches", "post.py")
+HIGH = 1.2
+STATIC = [-0.8, -0.48, -0.16, 0.16, 0.48, 0.8, 0.95, -0.95]
+
+
+def run_post(folder, bench):
+    print(f"running post.py {bench}")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDDD=str(HIGH))
+    done = subprocess.run([sys.executable, POST, bench], capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def converter_waves(inputs, codes, glitch=True):
+    """One conversion a microsecond: SMP 156 ns from 125 ns, DONE in cycle 14, inputs stepped mid-frame."""
+    time = np.arange(0, len(inputs) * 1e-6 + 0.3e-6, 1e-9)
+    smp = np.zeros_like(time)
+    done = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(10)]
+    srcp = np.full_like(time, 0.5)
+    srcn = np.full_like(time, 0.5)
+    if glitch:
+        smp[(time > 2e-9) & (time < 4e-9)] = HIGH
+    for index, (value, code) in enumerate(zip(inputs, codes)):
+        start = 125e-9 + index * 1e-6
+        smp[(time >= start) & (time < start + 156e-9)] = HIGH
+        strobe = start + 14 * 62.5e-9
+        done[(time >= strobe) & (time < strobe + 62.5e-9)] = HIGH
+        window = (time >= strobe - 5e-9) & (time < strobe + 300e-9)
+        for weight in range(10):
+            bits[weight][window] = HIGH * ((code >> weight) & 1)
+        frame = (time >= start - 0.5e-6) & (time < start + 0.5e-6)
+        srcp[frame] = 0.5 + value / 2
+        srcn[frame] = 0.5 - value / 2
+    columns = {"time": time, "v(srcp)": srcp, "v(srcn)": srcn, "v(smp)": smp, "v(done)": done}
+    columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
+    return columns
+
+
+def test_tran_known_codes(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
+    codes[2] += 2
+    write(tmp_path / "tran.txt", converter_waves(STATIC, codes))
+    status, figures = run_post(tmp_path, "tran")
+    assert status == 0
+    assert [figures[f"code{index}"] for index in range(6)] == codes[:6]
+    assert figures["code_ovp"] == 998 and figures["code_ovn"] == 0
+    assert 1.0 < figures["inl6_lsb"] < 2.0
+
+
+def test_tran_refuses_misaligned_inputs(tmp_path):
+    inputs = list(STATIC)
+    inputs[1], inputs[2] = inputs[2], inputs[1]
+    write(tmp_path / "tran.txt", converter_waves(inputs, [100] * 8))
+    status, _ = run_post(tmp_path, "tran")
+    assert status != 0
+
+
+def test_tran_refuses_missing_data(tmp_path):
+    status, _ = run_post(tmp_path, "tran")
+    assert status != 0
+
+
+def test_power_counts_whole_conversions(tmp_path):
+    columns = converter_waves([0.2] * 5, [600] * 5)
+    time = columns["time"]
+    columns["v(vdd)"] = np.full_like(time, 1.2)
+    columns["v(vref)"] = np.full_like(time, 1.0)
+    columns["v(vcm)"] = np.full_like(time, 0.5)
+    # sources report current flowing into their positive node, so a drawn current is negative
+    columns["i(vvdd)"] = np.full_like(time, -5e-6)
+    columns["i(vvref)"] = np.full_like(time, -2e-6)
+    columns["i(vvcm)"] = np.full_like(time, -1e-9)
+    write(tmp_path / "power.txt", columns)
+    status, figures = run_post(tmp_path, "power")
+    assert status == 0
+    assert figures["pa_uw"] == pytest.approx(1.2 * 5 + 1.0 * 2 + 0.5e-3, rel=1e-3)
+    assert figures["conversions"] == 3

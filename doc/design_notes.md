@@ -44,3 +44,52 @@ latches have three solutions. A shunt of 1 TOhm on every node rescued ``pd`` but
 The whole-converter benches now start from zero with ``uic``, which is a power-up: the controller
 holds its reset for two clock periods, the first conversion samples its input as usual, and every
 figure is taken after that first conversion.
+
+## A short-channel input pair could not make d0 at ss
+
+The plan asks for a long-channel input pair so that d0 decides at 0.5 V common mode at
+ss_1v08_m20, -20 C. In this kit the drain current per um of width at |Vgs| = 0.5 V peaks near
+L = 0.3 um (0.48 uA at 0.13 um, 0.91 uA at 0.3 um, 0.49 uA at 1 um and 0.27 uA at 2 um), because
+the threshold's fall with length stops well before 1 um. The pair is 2.5/0.3 um, which decides a
+19 mV input in 11.6 ns against d0's Td of 14.5 ns at ss_1v08_m20 (bench ``cmp_dr2``) and keeps the
+input capacitance near 6 fF.
+
+## The SR latch kicked the StrongARM's outputs
+
+With a NOR latch driven directly from OP and ON, the first decision at ff_1v32_85 and 0.28 V
+common mode went the wrong way at -10 mV. The latch starts metastable from the operating point and
+kicks OP and ON through its input gate-drain capacitance while it resolves. Inverters now isolate
+OP and ON from a NAND latch. Together with symmetric pull-down stacks in the detector's XNOR, this
+also cut the nominal offset from 0.35 mV to 0.08 mV.
+
+## The comparator's noise was 0.67 mV with small integration nodes
+
+With 10 fF on the StrongARM's integration nodes the noise estimate was 0.67 mV, above the 0.6 mV
+goal. A 65 fF MIM capacitor on each node lengthens the integration and brings the estimate to
+0.38 mV at tt_1v20_27 and 0.50 mV at ff_1v32_85 (bench ``cmp_noise``, larger of 56 mV and 79 mV
+common mode). The ff figure still misses the 0.45 mV budget because the tail current is highest
+there and the integration lasts only 0.96 ns. More integration capacitance or a wider pair moved
+it only to 0.49 mV while slowing the decision at ss to 3.9 ns.
+
+## A longer switch NMOS leaked more, not less
+
+The plan keeps the switch's devices above minimum length to lower the hold leakage. In this kit
+the lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C,
+0.9 V across), so the switch's NMOS is 0.5/0.18 um.
+
+## The switch's Ron varies by 57 kOhm at ss
+
+A second reading of the plan found that a Ron that varies with the signal distorts a moving
+input, and set an aim of about 13 kOhm of variation. The switch varies by 9.9 kOhm at
+tt_1v20_27 and 4.5 kOhm at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are
+weak at mid-range (40 kOhm at 0.5 V against 2.2 kOhm at 0.06 V). A size that meets the aim
+(NMOS 0.9/0.2 um, PMOS 6/0.5 um) loads the node with 4.9 fF, which the bridge node cannot take,
+and its leakage at ff_1v32_85 is about 900 pA. The row ``ron_variation`` stays open at ss.
+
+## Nine equal forced values after reset
+
+The LFSR first advanced once for each forced decision. From its reset state of 9'h1FF its first
+nine outputs are ones, so the first nine metastable events after reset were all forced to 1, and
+a bench or an estimator that starts after reset saw only one forced value. The LFSR now advances
+in every cycle of a conversion and holds in power-down, so successive events take bits 16 cycles
+apart, and bench ``meta`` sees both values within four conversions.
