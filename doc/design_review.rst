@@ -43,16 +43,19 @@ First review
      - The lower decisions span 26 weight units more than each MSB weight, which tolerates a
        decision error of 13 internal LSB (19 mV) either way, not 26.
      - Redundancy restated as 13 LSB either way, and windows and forced errors budgeted against it.
-     - Not covered yet (the logic's self-checking bench: a forced wrong decision 12 LSB from the
-       threshold gives the right code). On transistors, rows ``forced_gap`` and ``forced_both``
-       show both forced values of d0 giving the same code.
+     - ``tests/test_ctrl_logic.py`` (Icarus): a forced wrong decision 12 internal LSB from the
+       threshold at each of d0 to d4 gives the right code. On transistors, rows ``forced_gap``
+       and ``forced_both`` show both forced values of d0 giving the same code within 2 LSB. The
+       signed-off logic bench (row ``logic_bench``) is not built yet.
    * - DR4
      - serious
      - rst_n cleared the LFSR to 0, which x^9+x^5+1 maps to 0, so every forced value was 0 and no
        weight could be estimated.
      - rst_n loads 9'h1FF, and the state holds through power-down.
-     - Rows ``forced_both`` and ``forced_both1`` on transistors. The Icarus reset test is not
-       built yet.
+     - Rows ``forced_both`` and ``forced_both1`` on transistors, and ``tests/test_ctrl_logic.py``
+       (Icarus): both forced values occur after reset in the PRBS9 order, reset restarts the
+       sequence, and the state holds through power-down. The signed-off reset test (row
+       ``logic_reset``) is not built yet.
    * - DR5
      - serious
      - 64 events per forced value estimate a 0.4 LSB error within 0.05 LSB for one seed in three.
@@ -75,7 +78,10 @@ First review
        input gives 5).
      - Scale by 1023/1240 and saturate at 0 and 1023, in the controller and the model.
      - Rows ``overrange_hi`` and ``overrange_lo`` (bench ``tran``, +0.95 V and -0.95 V, every
-       corner). The model's check is not built yet.
+       corner), and ``tests/test_ctrl_logic.py``, where a weight table 5 % heavy saturates at 1023
+       without wrapping. The model's check is not built yet. The simulated weights sum to 1229,
+       not 1210, so the scale is now 1023/1260 with the same 2.5 % of headroom, and +0.95 V gives
+       998 until calibration makes the weights heavier.
    * - DR8
      - moderate
      - With the kit's mismatch and kT/C at 85 C, the calibrated SNDR is 54.4 to 54.6 dB at the

@@ -11,7 +11,7 @@ from test_ctrl_logic import LSB_VOLTS, RTL, code_of, decide, forced_values, read
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "logic" / "tamis_ctrl_cosim.so"
-DECK = ROOT / "benches" / "ctrl_smoke.sp"
+DECK = ROOT / "tests" / "cases" / "ctrl_smoke.sp"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 INPUTS = [0.3, -0.5, 0.013, -0.2, 0.6, 0.95, -0.95]

@@ -21,14 +21,33 @@ CLK -> tamis_ctrl -> CLKC, TDSEL -> tamis_dly (current-starved, IBIAS from the b
 
 ## Results
 
-Every figure below is from the schematic (the leaf cells netlisted by xschem, the hand-written
-assembly, estimated wire loads and the kit's transistor models), run by `signoff sim
-signoff/tamis.toml BENCH --corner CORNER` or by `make test`. None is from the model or from an
-extracted layout yet.
+Every figure below is from the schematic: the leaf cells netlisted by xschem, the hand-written
+assembly with estimated wire loads, the controller running in ngspice through d_cosim, and the
+kit's transistor models. They come from one whole run of `signoff run signoff/tamis.toml`, the
+run that `make test` makes. None is from the model or from an extracted layout yet.
 
 | row | limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | bench |
 |---|---|---|---|---|---|
-| codes: largest error of six codes after offset and gain removal | 3 LSB | see below | | | tran |
+| six codes within a line, largest error | 3 LSB | 0.31 | 0.89 | 0.00 | tran |
+| wake: power-down release to first valid code | 2000 ns | 932 | 932 | 932 | wake |
+| analog power at 1 MS/s | 40 uW | 5.5 | | | power |
+| comparator noise, .noise estimate, larger of 56 and 79 mV common mode | 0.8 mV (goal 0.6) | 0.38 | 0.28 | 0.50 | cmp_noise |
+| comparator decision, 1 mV at 56 mV common mode | 6 ns | | 3.36 (-20 C), 3.56 (85 C) | | cmp_tdec |
+| power-down current (stretch) | 500 nA | | | 47 | pd |
+| comparator offset, sigma of 30 samples (reported) | none | 5.8 mV | | | cmp_offset |
+| d0's Td less the 19 mV decision time at 0.5 V | 0 ns or more | | 2.9 | | cmp_dr2 |
+| sampling switch Ron variation, 0.06 to 0.94 V | 13 kOhm | 9.9 | **57** (open) | 4.5 | sw_ron |
+| code at +0.95 V and -0.95 V | 998 or more, 0 | 998, 0 | 998, 0 | 998, 0 | tran |
+| forced d0 at its threshold: events, forced 0, forced 1 | 4, 1, 1 | 8, 5, 3 | | | meta |
+| forced d0: code gap between the two forced paths | 3 LSB | 2 | | | meta |
+
+The six static inputs from -0.8 V to +0.8 V give codes 55, 233, 410, 588, 765 and 943 at
+tt_1v20_27. The weighted sum is scaled by 1023/1260, so that a calibrated set of weights up to
+2.5 % heavier than the simulated nominal still fits, and 0 V converts to about code 499.
+
+Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
+the weight estimator in the controller, the controller's signed-off bench, reset test and
+OpenROAD flow, the drawn core, the planted faults and the datasheet.
 
 ## Commands
 
