@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation. Each finding
 below was fixed in the plan before design started, and no limit was eased. The last column names
 the test or run that covers the case now, or says that it is not covered yet and which part will
-cover it. Rows in a configuration are those of ``signoff/tamis.toml``.
+cover it. Rows in a configuration are those of ``signoff/tamis.toml``. Figures in the failing
+cases are the reviewers' hand calculations. Figures in the last column are from the schematic, in
+the whole run of ``signoff run signoff/tamis.toml`` that ``make test`` makes, except the weight sum,
+which comes from the ``cdac_weights`` bench run by ``tools/weights.py``.
 
 First review
 ------------

@@ -157,11 +157,13 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
 
 
 def test_meta_ignored_when_not_armed(build, tmp_path):
-    lines = ["R", conversion(-200, 0, 0, 1), conversion(-200, 1, 5, 1), conversion(-200, 1, 7, 1), conversion(-200, 1, 0, 1)]
+    # the fourth conversion's forced value is 0, so a positive input shows the forcing in d0
+    assert forced_values([0] * 4)[3] == 0
+    lines = ["R", conversion(-200, 0, 0, 1), conversion(-200, 1, 5, 1), conversion(-200, 1, 7, 1), conversion(200, 1, 0, 1)]
     results, _ = simulate(build, tmp_path, lines)
     assert [result["mpos"] for result in results] == [NO_META, NO_META, NO_META, 0]
-    assert results[3]["mval"] == forced_values([0] * 4)[3]
-    assert results[3]["dec"][0] == results[3]["mval"] and results[0]["dec"][0] == 0
+    assert results[3]["mval"] == 0 and results[3]["dec"][0] == 0
+    assert results[0]["dec"][0] == 0 and decide(200)[0] == 1
 
 
 @pytest.mark.parametrize("folder, slack", [(NOMINAL, 0), (RTL, 1)], ids=["nominal", "table"])

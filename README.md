@@ -41,9 +41,11 @@ run that `make test` makes. None is from the model or from an extracted layout y
 | forced d0 at its threshold: events, forced 0, forced 1 | 4, 1, 1 | 8, 5, 3 | | | meta |
 | forced d0: code gap between the two forced paths | 3 LSB | 2 | | | meta |
 
-The six static inputs from -0.8 V to +0.8 V give codes 55, 233, 410, 588, 765 and 943 at
-tt_1v20_27. The weighted sum is scaled by 1023/1260, so that a calibrated set of weights up to
-2.5 % heavier than the simulated nominal still fits, and 0 V converts to about code 499.
+In the same run the six static inputs from -0.8 V to +0.8 V give codes 55, 233, 410, 588, 765 and
+943 at tt_1v20_27. The nominal weights come from the ``cdac_weights`` bench on the schematic at
+tt_1v20_27, run by ``tools/weights.py``, and sum to 1229 internal LSB. The weighted sum is scaled
+by 1023/1260, so that a calibrated set of weights up to 2.5 % heavier still fits, and 0 V
+converts to about code 499.
 
 Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
 the weight estimator in the controller, the controller's signed-off bench, reset test and

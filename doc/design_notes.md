@@ -1,7 +1,9 @@
 # Design notes
 
-Each entry is a design failure met while building TAMIS, with its cause and its fix. Figures are
-from the schematic unless an entry says otherwise.
+Each entry is a design failure met while building TAMIS, with its cause and its fix. Every figure
+is from the schematic. Figures of the design as it stands come from the benches named beside them
+(run by ``signoff sim`` or by ``tools/weights.py``). Figures of rejected sizings come from
+design-time runs of those benches on the earlier schematics, and the project does not keep them.
 
 ## The bridge-node reset switch made the MSB capacitors heavy
 
@@ -10,7 +12,8 @@ The first tamis_sw (NMOS 0.9/0.13 um, PMOS 4/0.3 um, 3.7 fF on its b side) gave 
 array to the LSB array depends only on the bridge and the total capacitance on x, and the switch
 that resets x to VREF loads x with its own b-side capacitance. The switch was shrunk to NMOS
 0.5/0.18 um and PMOS 1/0.3 um (1.2 fF), which leaves about 0.8 Cu on x and a weight sum of 1227
-at tt_1v20_27 (1224 at ss_1v08_m20, 1234 at ff_1v32_85), from the ``cdac_weights`` bench.
+at tt_1v20_27 (1224 at ss_1v08_m20, 1238 at ff_1v32_85), from the ``cdac_weights`` bench run by
+``tools/weights.py`` with the comparator on the top plate.
 
 ## The code scale left 1 % of headroom for calibration
 
@@ -75,7 +78,7 @@ it only to 0.49 mV while slowing the decision at ss to 3.9 ns.
 
 The plan keeps the switch's devices above minimum length to lower the hold leakage. In this kit
 the lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C,
-0.9 V across), so the switch's NMOS is 0.5/0.18 um.
+0.9 V across, from design-time runs of bench ``sw_ron``), so the switch's NMOS is 0.5/0.18 um.
 
 ## The switch's Ron varies by 57 kOhm at ss
 
@@ -93,3 +96,12 @@ nine outputs are ones, so the first nine metastable events after reset were all 
 a bench or an estimator that starts after reset saw only one forced value. The LFSR now advances
 in every cycle of a conversion and holds in power-down, so successive events take bits 16 cycles
 apart, and bench ``meta`` sees both values within four conversions.
+
+## A power-up glitch on SMP misaligned the codes
+
+With the benches starting from zero, the kit buffer that drives SMP gave a short pulse in the first
+nanoseconds, before the controller left reset. The first ``tran`` post script took every falling
+edge of SMP as a hold, so at ss_1v08_m20 it paired each code with the input of the conversion
+before and stopped with "sampled -0.8000 V where -0.48 V was applied". The post script now counts
+only SMP pulses between 100 ns and 200 ns wide as sampling phases (``measure.pulses``, with its own
+test), and it still refuses any code whose sampled input is not the one applied.
