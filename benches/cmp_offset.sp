@@ -3,8 +3,11 @@ cmp_offset: comparator offset of one mismatch sample
 * One clock cycle a trial: reset with the trial input applied, evaluate, and read
 * op against on once the decision has settled. Reading op and on rather than q
 * avoids the SR latch's start-up state. A bisection bounded to 13 steps over
-* +-50 mV finds the input where the decision flips, to within 15 uV. A sample
-* whose offset lies outside the search range prints no figure, so it fails.
+* +-50 mV finds the input where the decision flips, to within 15 uV. The same
+* sample is searched at the last bit's common mode and at d0's, and the shift
+* between the two is spent out of the redundancy of every decision in between.
+* A sample whose offset lies outside the search range prints no figure, so it
+* fails.
 
 .param cm=0.056 vd=0
 .option method=gear reltol=1e-4
@@ -37,26 +40,43 @@ xdet op on dly pd meta vdd 0 tamis_det
 
 .control
 save v(op) v(on)
-set low = -50m
-set high = 50m
-repeat 13
-  let middle = ($low + $high) / 2
-  alterparam vd = $&middle
-  reset
-  tran 20p 30n
-  meas tran vop find v(op) at=29n
-  meas tran von find v(on) at=29n
-  if vop > von
-    set high = $&middle
+set failed = 0
+foreach level 0.056 0.5
+  alterparam cm = $level
+  set low = -50m
+  set high = 50m
+  repeat 13
+    let middle = ($low + $high) / 2
+    alterparam vd = $&middle
+    reset
+    tran 20p 30n
+    meas tran vop find v(op) at=29n
+    meas tran von find v(on) at=29n
+    if vop > von
+      set high = $&middle
+    else
+      set low = $&middle
+    end
+  end
+  let vos = ($low + $high) / 2 * 1e3
+  if abs(vos) < 49.9
+    if $level = 0.056
+      set vos_last = $&vos
+      echo "vos_mv = $&vos"
+    else
+      set vos_first = $&vos
+      echo "vos_d0_mv = $&vos"
+    end
   else
-    set low = $&middle
+    echo "offset outside the search range at $level V common mode"
+    set failed = 1
   end
 end
-let vos = ($low + $high) / 2 * 1e3
-if abs(vos) < 49.9
-  echo "vos_mv = $&vos"
-else
-  echo "offset outside the search range"
+
+* shift from the last bit to d0
+if $failed = 0
+  let shift = $vos_first - $vos_last
+  echo "vos_shift_mv = $&shift"
 end
 .endc
 .end

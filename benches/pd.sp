@@ -16,8 +16,8 @@ vsn srcn 0 0.3
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+save v(rst_n) v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
 tran 0.5n 2.5u uic
-wrdata pd.txt v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+wrdata pd.txt v(rst_n) v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
 .endc
 .end

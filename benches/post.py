@@ -109,12 +109,21 @@ def pd():
     high = logic_high()
     data = load("pd.txt")
     time = measure.column(data, "time")
-    entries = measure.crossings(time, measure.column(data, "v(pd)"), high / 2, 1)
-    if len(entries) != 1:
-        raise measure.MeasureError("the converter must enter power-down once")
+    releases = measure.crossings(time, measure.column(data, "v(rst_n)"), high / 2, 1)
+    if len(releases) != 1:
+        raise measure.MeasureError("the bench must release reset once")
+
+    # take entry after reset, since the buffers start from mid-rail under uic
+    pd_wave = measure.column(data, "v(pd)")
+    entries = [when for when in measure.crossings(time, pd_wave, high / 2, 1) if when > releases[0]]
+    exits = [when for when in measure.crossings(time, pd_wave, high / 2, -1) if when > releases[0]]
+    if len(entries) != 1 or exits:
+        raise measure.MeasureError("the converter must enter power-down once after reset and stay there")
 
     # average from 1 us after entry, once the nodes have settled
     start, stop = entries[0] + 1e-6, time[-1]
+    if stop <= start:
+        raise measure.MeasureError("the run ends less than 1 us after power-down entry")
     current = sum(amps for _, amps in supply_draw(data))
     measure.emit("ipd_na", 1e9 * measure.window_mean(time, current, start, stop))
 

@@ -97,3 +97,40 @@ def test_power_counts_whole_conversions(tmp_path):
     assert status == 0
     assert figures["pa_uw"] == pytest.approx(1.2 * 5 + 1.0 * 2 + 0.5e-3, rel=1e-3)
     assert figures["conversions"] == 3
+
+
+def pd_waves(glitch, entries=1):
+    """Reset released at 121 ns, power-down entered at 187 ns, 150 nA drawn once settled."""
+    time = np.arange(0, 2.5e-6, 1e-9)
+    rst_n = np.where(time > 121e-9, HIGH, 0.0)
+    pd = np.where(time > 187e-9, HIGH, 0.0)
+    if glitch:
+        pd[time < 5e-9] = HIGH
+    if entries == 2:
+        pd[(time > 1.5e-6) & (time < 1.6e-6)] = 0.0
+    current = np.where(time > 1.1e-6, -100e-9, -50e-6)
+    columns = {"time": time, "v(rst_n)": rst_n, "v(pd)": pd, "v(vdd)": np.full_like(time, 1.32),
+               "v(vref)": np.full_like(time, 1.0), "v(vcm)": np.full_like(time, 0.5),
+               "i(vvdd)": current, "i(vvref)": np.full_like(time, -40e-9), "i(vvcm)": np.full_like(time, -10e-9)}
+    return columns
+
+
+def test_pd_takes_entry_after_reset(tmp_path):
+    write(tmp_path / "pd.txt", pd_waves(glitch=True))
+    status, figures = run_post(tmp_path, "pd")
+    assert status == 0
+    assert figures["ipd_na"] == pytest.approx(150, rel=1e-3)
+
+
+def test_pd_refuses_a_second_entry(tmp_path):
+    write(tmp_path / "pd.txt", pd_waves(glitch=False, entries=2))
+    status, _ = run_post(tmp_path, "pd")
+    assert status != 0
+
+
+def test_pd_refuses_missing_reset(tmp_path):
+    columns = pd_waves(glitch=False)
+    del columns["v(rst_n)"]
+    write(tmp_path / "pd.txt", columns)
+    status, _ = run_post(tmp_path, "pd")
+    assert status != 0
