@@ -8,7 +8,7 @@ CORNER ?= tt_1v20_27
 CORNERS := tt_1v20_27 ss_1v08_m20 ff_1v32_85
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LEAVES := tamis_sw tamis_cdac tamis_drv tamis_drvcm tamis_cmp tamis_det tamis_dly
+LEAVES := tamis_sw tamis_rst tamis_cdac tamis_drv tamis_drvcm tamis_cmp tamis_det tamis_dly
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists tran test pytest signoff clean

@@ -17,7 +17,7 @@ vsmp smpc 0 pwl(0 {vddd} 187n {vddd} 188n 0)
 rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
 xswtop ins top smp vdd 0 tamis_sw
-xswx vref x smp vdd 0 tamis_sw
+xswx vref x smp vdd 0 tamis_rst
 
 * array with the comparator, held in reset as while the plates switch, and wire estimates
 vinn inn 0 0.5

@@ -6,12 +6,15 @@
 + pd q meta vdd vss
 
 * sampling switches, top-plate sampling
+* Opposite-input dummy switches are left out on purpose. Their subthreshold leakage runs from
+* the high top plate into the low input early in the hold, and they raised the hold error of
+* a full-scale input at ff_1v32_85 from 0.2 to 14 LSB (bench sw_leak, schematic).
 xswp vinp tp smp vdd vss tamis_sw
 xswn vinn tn smp vdd vss tamis_sw
 
 * bridge-node reset to VREF while sampling
-xrsp vref xp smp vdd vss tamis_sw
-xrsn vref xn smp vdd vss tamis_sw
+xrsp vref xp smp vdd vss tamis_rst
+xrsn vref xn smp vdd vss tamis_rst
 
 * capacitor arrays
 xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 tamis_cdac
