@@ -44,9 +44,12 @@ vlogic vddd 0 {vddd}
 vref vref 0 1.0
 vcm vcm 0 0.5
 
-* full-scale input of either sign, 0.945 V and 0.055 V through 1 kOhm
-vhigh high 0 0.945
-vlow low 0 0.055
+* input of either sign, +-0.75 V, through 1 kOhm
+* The switch's charge injection adds about 7 % of gain at ff_1v32_85, which puts 0.8 V
+* beyond the top code there. The plates of an over-range input end apart and leak less,
+* so the input stays inside the range.
+vhigh high 0 0.875
+vlow low 0 0.125
 rposp high posp 1k
 rposn low posn 1k
 rnegp low negp 1k
@@ -64,39 +67,179 @@ xbufneg smpneg smpr vddd 0 sg13g2_buf_1
 xbufrefpos smprefpos smpr vddd 0 sg13g2_buf_1
 xbufrefneg smprefneg smpr vddd 0 sg13g2_buf_1
 
-* A full-scale input takes every decision to its side, so capacitor i is grounded on the
-* falling clock edge after decision i, 62.5 ns apart from 112.5 ns. The reference copies
-* ground them all at 52 ns, before leakage has acted.
+* Capacitor i is grounded on the falling clock edge after decision i, 62.5 ns apart from
+* 112.5 ns, on the side that decision finds higher. A first short run reads the sampled
+* differential, which the switch's charge injection moves away from the source, and the
+* decisions are taken on it with the nominal steps, so the plates meet as in a conversion.
+* The reference copies ground the same capacitors at 52 ns, before leakage has acted.
 .subckt plate_drive out vddd start=0
 vctl ctl 0 pwl(0 0 {start} 0 {start+1n} {vddd})
 rctl ctl ctlr 1k
 xbuf out ctlr vddd 0 sg13g2_buf_1
 .ends
-xhi0 hi0 vddd plate_drive start=112n
-xhi1 hi1 vddd plate_drive start=174.5n
-xhi2 hi2 vddd plate_drive start=237n
-xhi3 hi3 vddd plate_drive start=299.5n
-xhi4 hi4 vddd plate_drive start=362n
-xhi5 hi5 vddd plate_drive start=424.5n
-xhi6 hi6 vddd plate_drive start=487n
-xhi7 hi7 vddd plate_drive start=549.5n
-xhi8 hi8 vddd plate_drive start=612n
-xhi9 hi9 vddd plate_drive start=674.5n
-xfast fast vddd plate_drive start=51.5n
-vhold hold 0 0
+.param tp0=2u tn0=2u fp0=2u fn0=2u tp1=2u tn1=2u fp1=2u fn1=2u tp2=2u tn2=2u fp2=2u fn2=2u tp3=2u tn3=2u fp3=2u fn3=2u tp4=2u tn4=2u fp4=2u fn4=2u tp5=2u tn5=2u fp5=2u fn5=2u tp6=2u tn6=2u fp6=2u fn6=2u tp7=2u tn7=2u fp7=2u fn7=2u tp8=2u tn8=2u fp8=2u fn8=2u tp9=2u tn9=2u fp9=2u fn9=2u
+xdp0 dp0 vddd plate_drive start={tp0}
+xdn0 dn0 vddd plate_drive start={tn0}
+xfp0 fp0 vddd plate_drive start={fp0}
+xfn0 fn0 vddd plate_drive start={fn0}
+xdp1 dp1 vddd plate_drive start={tp1}
+xdn1 dn1 vddd plate_drive start={tn1}
+xfp1 fp1 vddd plate_drive start={fp1}
+xfn1 fn1 vddd plate_drive start={fn1}
+xdp2 dp2 vddd plate_drive start={tp2}
+xdn2 dn2 vddd plate_drive start={tn2}
+xfp2 fp2 vddd plate_drive start={fp2}
+xfn2 fn2 vddd plate_drive start={fn2}
+xdp3 dp3 vddd plate_drive start={tp3}
+xdn3 dn3 vddd plate_drive start={tn3}
+xfp3 fp3 vddd plate_drive start={fp3}
+xfn3 fn3 vddd plate_drive start={fn3}
+xdp4 dp4 vddd plate_drive start={tp4}
+xdn4 dn4 vddd plate_drive start={tn4}
+xfp4 fp4 vddd plate_drive start={fp4}
+xfn4 fn4 vddd plate_drive start={fn4}
+xdp5 dp5 vddd plate_drive start={tp5}
+xdn5 dn5 vddd plate_drive start={tn5}
+xfp5 fp5 vddd plate_drive start={fp5}
+xfn5 fn5 vddd plate_drive start={fn5}
+xdp6 dp6 vddd plate_drive start={tp6}
+xdn6 dn6 vddd plate_drive start={tn6}
+xfp6 fp6 vddd plate_drive start={fp6}
+xfn6 fn6 vddd plate_drive start={fn6}
+xdp7 dp7 vddd plate_drive start={tp7}
+xdn7 dn7 vddd plate_drive start={tn7}
+xfp7 fp7 vddd plate_drive start={fp7}
+xfn7 fn7 vddd plate_drive start={fn7}
+xdp8 dp8 vddd plate_drive start={tp8}
+xdn8 dn8 vddd plate_drive start={tn8}
+xfp8 fp8 vddd plate_drive start={fp8}
+xfn8 fn8 vddd plate_drive start={fn8}
+xdp9 dp9 vddd plate_drive start={tp9}
+xdn9 dn9 vddd plate_drive start={tn9}
+xfp9 fp9 vddd plate_drive start={fp9}
+xfn9 fn9 vddd plate_drive start={fn9}
 
-* converters: positive, negative and their references
-xpos posp posn smppos hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9
-+ hold hold hold hold hold hold hold hold hold hold tppos tnpos vref vcm vdd leak_front
-xneg negp negn smpneg hold hold hold hold hold hold hold hold hold hold
-+ hi0 hi1 hi2 hi3 hi4 hi5 hi6 hi7 hi8 hi9 tpneg tnneg vref vcm vdd leak_front
-xrefpos refposp refposn smprefpos fast fast fast fast fast fast fast fast fast fast
-+ hold hold hold hold hold hold hold hold hold hold tprefpos tnrefpos vref vcm vdd leak_front
-xrefneg refnegp refnegn smprefneg hold hold hold hold hold hold hold hold hold hold
-+ fast fast fast fast fast fast fast fast fast fast tprefneg tnrefneg vref vcm vdd leak_front
+* converters: positive, negative (mirrored, so its decisions are the complements) and references
+xpos posp posn smppos dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 tppos tnpos vref vcm vdd leak_front
+xneg negp negn smpneg dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 tpneg tnneg vref vcm vdd leak_front
+xrefpos refposp refposn smprefpos fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9
++ fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 tprefpos tnrefpos vref vcm vdd leak_front
+xrefneg refnegp refnegn smprefneg fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9
++ fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 tprefneg tnrefneg vref vcm vdd leak_front
 
 .control
 save v(tppos) v(tnpos) v(tpneg) v(tnneg) v(tprefpos) v(tnrefpos) v(tprefneg) v(tnrefneg) v(smppos) v(vddd)
+
+* sampled differential and the corner's d0 step, then the decisions on it
+alterparam fp0 = 51.5n
+reset
+tran 0.5n 110n
+let dsampled = v(tppos) - v(tnpos)
+let dstep = v(tppos) - v(tnpos) - v(tprefpos) + v(tnrefpos)
+meas tran vsampled find dsampled at=100n
+meas tran vstep find dstep at=100n
+let scale = vstep / 442m
+let residue = vsampled
+alterparam fp0 = 2u
+if residue > 0
+  alterparam tp0 = 112.0n
+  alterparam fp0 = 51.5n
+  let residue = residue - 442m * scale
+else
+  alterparam tn0 = 112.0n
+  alterparam fn0 = 51.5n
+  let residue = residue + 442m * scale
+end
+if residue > 0
+  alterparam tp1 = 174.5n
+  alterparam fp1 = 51.5n
+  let residue = residue - 221m * scale
+else
+  alterparam tn1 = 174.5n
+  alterparam fn1 = 51.5n
+  let residue = residue + 221m * scale
+end
+if residue > 0
+  alterparam tp2 = 237.0n
+  alterparam fp2 = 51.5n
+  let residue = residue - 110.6m * scale
+else
+  alterparam tn2 = 237.0n
+  alterparam fn2 = 51.5n
+  let residue = residue + 110.6m * scale
+end
+if residue > 0
+  alterparam tp3 = 299.5n
+  alterparam fp3 = 51.5n
+  let residue = residue - 55.3m * scale
+else
+  alterparam tn3 = 299.5n
+  alterparam fn3 = 51.5n
+  let residue = residue + 55.3m * scale
+end
+if residue > 0
+  alterparam tp4 = 362.0n
+  alterparam fp4 = 51.5n
+  let residue = residue - 27.7m * scale
+else
+  alterparam tn4 = 362.0n
+  alterparam fn4 = 51.5n
+  let residue = residue + 27.7m * scale
+end
+if residue > 0
+  alterparam tp5 = 424.5n
+  alterparam fp5 = 51.5n
+  let residue = residue - 23.6m * scale
+else
+  alterparam tn5 = 424.5n
+  alterparam fn5 = 51.5n
+  let residue = residue + 23.6m * scale
+end
+if residue > 0
+  alterparam tp6 = 487.0n
+  alterparam fp6 = 51.5n
+  let residue = residue - 11.8m * scale
+else
+  alterparam tn6 = 487.0n
+  alterparam fn6 = 51.5n
+  let residue = residue + 11.8m * scale
+end
+if residue > 0
+  alterparam tp7 = 549.5n
+  alterparam fp7 = 51.5n
+  let residue = residue - 5.9m * scale
+else
+  alterparam tn7 = 549.5n
+  alterparam fn7 = 51.5n
+  let residue = residue + 5.9m * scale
+end
+if residue > 0
+  alterparam tp8 = 612.0n
+  alterparam fp8 = 51.5n
+  let residue = residue - 2.94m * scale
+else
+  alterparam tn8 = 612.0n
+  alterparam fn8 = 51.5n
+  let residue = residue + 2.94m * scale
+end
+if residue > 0
+  alterparam tp9 = 674.5n
+  alterparam fp9 = 51.5n
+  let residue = residue - 1.47m * scale
+else
+  alterparam tn9 = 674.5n
+  alterparam fn9 = 51.5n
+  let residue = residue + 1.47m * scale
+end
+let vsampled_mv = vsampled * 1e3
+let vfinal_mv = residue * 1e3
+echo "vsampled_mv = $&vsampled_mv"
+echo "vresidue_mv = $&vfinal_mv"
+reset
+
+* hold with the decisions
 tran 0.5n 900n
 let dpos = v(tppos) - v(tnpos)
 let dneg = v(tpneg) - v(tnneg)

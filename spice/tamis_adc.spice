@@ -6,9 +6,9 @@
 + pd q meta vdd vss
 
 * sampling switches, top-plate sampling
-* Opposite-input dummy switches are left out on purpose. Their subthreshold leakage runs from
-* the high top plate into the low input early in the hold, and they raised the hold error of
-* a full-scale input at ff_1v32_85 from 0.2 to 14 LSB (bench sw_leak, schematic).
+* No opposite-input dummies. With the plates meeting as in a conversion they cut the hold
+* error at ff_1v32_85 only from 1.66 to 0.99 LSB, and their 4.4 fF on each top plate costs 5 %
+* of full scale, which puts +0.8 V beyond the top code there.
 xswp vinp tp smp vdd vss tamis_sw
 xswn vinn tn smp vdd vss tamis_sw
 
