@@ -1,60 +1,116 @@
-dly_td: delay Td at each SEL code
+dly_td: Td over the codes against the comparator's regeneration at the armed decisions
 
-.param ib=1u code=0
+.param cmprun=1 dlyrun=0
 .option method=gear reltol=1e-4
 
 * supplies
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* CLKC through a kit buffer, as in the assembly
-vck ck0 0 pulse(0 {vddd} 10n 100p 100p 31.15n 62.5n)
+* comparator with its loads, as in cmp_tdec
+vckc ckc0 0 pulse(0 {vddd * cmprun} 20n 100p 100p 31.15n 62.5n)
+rckc ckc0 ckc1 50
+xckcbuf clk ckc1 vddd 0 sg13g2_buf_4
+
+* each case resets at -5 mV, then decides at +1 mV or +0.1 mV: d0 to d4 in turn
+vip vip 0 pwl(0 {0.5-5m} 60n {0.5-5m} 61n {0.5+1m/2} 122.5n {0.5+1m/2} 123.5n {0.5-5m} 185n {0.5-5m}
++ 186n {0.5+0.1m/2} 247.5n {0.5+0.1m/2} 248.5n {0.28-5m} 310n {0.28-5m} 311n {0.28+1m/2}
++ 372.5n {0.28+1m/2} 373.5n {0.28-5m} 435n {0.28-5m} 436n {0.28+0.1m/2} 497.5n {0.28+0.1m/2}
++ 498.5n {0.17-5m} 560n {0.17-5m} 561n {0.17+1m/2} 622.5n {0.17+1m/2} 623.5n {0.17-5m}
++ 685n {0.17-5m} 686n {0.17+0.1m/2} 747.5n {0.17+0.1m/2} 748.5n {0.12-5m} 810n {0.12-5m}
++ 811n {0.12+1m/2} 872.5n {0.12+1m/2} 873.5n {0.12-5m} 935n {0.12-5m} 936n {0.12+0.1m/2}
++ 997.5n {0.12+0.1m/2} 998.5n {0.092-5m} 1060n {0.092-5m} 1061n {0.092+1m/2}
++ 1122.5n {0.092+1m/2} 1123.5n {0.092-5m} 1185n {0.092-5m} 1186n {0.092+0.1m/2})
+vin vin 0 pwl(0 {0.5+5m} 60n {0.5+5m} 61n {0.5-1m/2} 122.5n {0.5-1m/2} 123.5n {0.5+5m} 185n {0.5+5m}
++ 186n {0.5-0.1m/2} 247.5n {0.5-0.1m/2} 248.5n {0.28+5m} 310n {0.28+5m} 311n {0.28-1m/2}
++ 372.5n {0.28-1m/2} 373.5n {0.28+5m} 435n {0.28+5m} 436n {0.28-0.1m/2} 497.5n {0.28-0.1m/2}
++ 498.5n {0.17+5m} 560n {0.17+5m} 561n {0.17-1m/2} 622.5n {0.17-1m/2} 623.5n {0.17+5m}
++ 685n {0.17+5m} 686n {0.17-0.1m/2} 747.5n {0.17-0.1m/2} 748.5n {0.12+5m} 810n {0.12+5m}
++ 811n {0.12-1m/2} 872.5n {0.12-1m/2} 873.5n {0.12+5m} 935n {0.12+5m} 936n {0.12-0.1m/2}
++ 997.5n {0.12-0.1m/2} 998.5n {0.092+5m} 1060n {0.092+5m} 1061n {0.092-1m/2}
++ 1122.5n {0.092-1m/2} 1123.5n {0.092+5m} 1185n {0.092+5m} 1186n {0.092-0.1m/2})
+rip vip inp 1k
+rin vin inn 1k
+xcap inp 0 cap_cmim w=7u l=7u m=1
+xcan inn 0 cap_cmim w=7u l=7u m=1
+xcmp inp inn clk q qb op on vdd 0 tamis_cmp
+xbq qo q vddd 0 sg13g2_buf_1
+xbqb qbo qb vddd 0 sg13g2_buf_1
+vdlyc dlyc 0 0
+vdet vdet 0 {vdd}
+xdetc op on dlyc pd metac vdet 0 tamis_det
+
+* delay: CLKC through a kit buffer, the code counts up one a cycle
+vck ck0 0 pulse(0 {vddd * dlyrun} 20n 100p 100p 31.15n 62.5n)
 rck ck0 ck1 50
 xckbuf clkc ck1 vddd 0 sg13g2_buf_4
-
-* bias and trim
-iib vdd ibias {ib}
-vs0 sel0 0 {vddd * (code - 2 * floor(code / 2))}
-vs1 sel1 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
-vs2 sel2 0 {vddd * floor(code / 4)}
+iib vdd ibias 1u
 vpd pd 0 0
 
-xdly clkc dly ibias sel0 sel1 sel2 pd vdd 0 tamis_dly
-vop op 0 0
-von on 0 0
-xdet op on dly pd meta vdd 0 tamis_det
+* SEL bits change on the falling edge before their cycle, as the controller drives them
+vs0 s0 0 pulse(0 {vddd} 51.25n 100p 100p 62.4n 125n)
+xsb0 sel0 s0 vddd 0 sg13g2_buf_1
+vs1 s1 0 pulse(0 {vddd} 113.75n 100p 100p 124.9n 250n)
+xsb1 sel1 s1 vddd 0 sg13g2_buf_1
+vs2 s2 0 pulse(0 {vddd} 238.75n 100p 100p 249.9n 500n)
+xsb2 sel2 s2 vddd 0 sg13g2_buf_1
+vs3 s3 0 pulse(0 {vddd} 488.75n 100p 100p 499.9n 1000n)
+xsb3 sel3 s3 vddd 0 sg13g2_buf_1
+vs4 s4 0 pulse(0 {vddd} 988.75n 100p 100p 999.9n 2000n)
+xsb4 sel4 s4 vddd 0 sg13g2_buf_1
+vs5 s5 0 pulse(0 {vddd} 1988.75n 100p 100p 1999.9n 4000n)
+xsb5 sel5 s5 vddd 0 sg13g2_buf_1
+
+xdly clkc dly ibias sel0 sel1 sel2 sel3 sel4 sel5 pd vdd 0 tamis_dly
+vop opd 0 0
+von ond 0 0
+xdet opd ond dly pd meta vdd 0 tamis_det
 xbm mo meta vddd 0 sg13g2_buf_1
 
 * op and on alike, so every capture raises meta; start with meta low
 .ic v(xdet.s1)=1.0
 
 .control
-save v(clkc) v(dly) v(meta) v(vdd)
-set slowfall = 0
-set slowcapture = 0
-foreach sel 0 1 2 3 4 5 6 7
-  alterparam code = $sel
-  reset
-  tran 10p 60n
-  meas tran vtop max v(vdd)
-  let half = vtop / 2
-  meas tran tin when v(clkc)=$&half rise=1
-  meas tran tout when v(dly)=$&half rise=1
-  meas tran tinf when v(clkc)=$&half fall=1
-  meas tran toutf when v(dly)=$&half fall=1
-  meas tran tmeta when v(meta)=$&half rise=1
-  let td = (tout - tin) * 1e9
-  let tf = (toutf - tinf) * 1e9
-  let tcap = (tmeta - tout) * 1e9
-  echo "td_sel{$sel}_ns = $&td"
-  if tf > $slowfall
-    set slowfall = $&tf
+save v(clk) v(q) v(clkc) v(dly) v(meta) v(vdd)
+
+* comparator: decision time at each case
+tran 20p 1252.5n
+meas tran vtop max v(vdd)
+let half = vtop / 2
+let case = 0
+foreach name d0 d0 d1 d1 d2 d2 d3 d3 d4 d4
+  let cycle = 2 * case + 2
+  let tq = -1
+  meas tran tclk when v(clk)=$&half rise=$&cycle
+  let after = tclk + 1n
+  meas tran tq when v(q)=$&half rise=1 td=$&after
+  let tdec = (tq - tclk) * 1e9
+  if case - 2 * floor(case / 2) = 0
+    echo "tdec_{$name}_ns = $&tdec"
+  else
+    echo "tdec01_{$name}_ns = $&tdec"
   end
-  if tcap > $slowcapture
-    set slowcapture = $&tcap
-  end
+  let case = case + 1
 end
-echo "tfall_ns = $slowfall"
-echo "tcap_ns = $slowcapture"
+
+* delay: Td of every code
+alterparam cmprun = 0
+alterparam dlyrun = 1
+reset
+tran 50p 3997.5n
+meas tran vtop max v(vdd)
+let half = vtop / 2
+meas tran tfirst when v(dly)=$&half rise=1
+meas tran tmeta when v(meta)=$&half rise=1
+let tcap = (tmeta - tfirst) * 1e9
+echo "tcap_ns = $&tcap"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let cycle = $code + 1
+  let tout = -1
+  meas tran tin when v(clkc)=$&half rise=$&cycle
+  meas tran tout when v(dly)=$&half rise=1 td=$&tin
+  let td = (tout - tin) * 1e9
+  echo "td_code{$code}_ns = $&td"
+end
 .endc
 .end

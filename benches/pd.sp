@@ -4,7 +4,7 @@ TAMIS analog current in power-down
 .include $ROOT/spice/tamis_wires.spice
 .include $ROOT/spice/tamis_logic.spice
 
-.param cal=0 tg0=0 tg1=0 tg2=0 ts0=0 ts1=0 ts2=0
+.param cal=0 tg0=0 tg1=0 tg2=0 td0=0 td1=0 td2=0 td3=0 td4=0
 
 * power-down requested from reset on, with the host's bias off
 vpd pd_req 0 {vddd}

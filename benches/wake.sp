@@ -4,7 +4,7 @@ TAMIS wake from power-down
 .include $ROOT/spice/tamis_wires.spice
 .include $ROOT/spice/tamis_logic.spice
 
-.param cal=0 tg0=0 tg1=0 tg2=0 ts0=0 ts1=0 ts2=0
+.param cal=0 tg0=0 tg1=0 tg2=0 td0=0 td1=0 td2=0 td3=0 td4=0
 
 * power-down from 2.6 us to 5.63 us, released off the clock grid
 vpd pd_req 0 pwl(0 0 2.6u 0 2.601u {vddd} 5.63u {vddd} 5.631u 0)

@@ -1,17 +1,19 @@
 // TAMIS SAR controller
 
-module tamis_ctrl (
+module tamis_ctrl #(
+    parameter int TD_BITS = 6
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pd_req,
     input  logic        cal_en,
     input  logic [2:0]  target,
-    input  logic [14:0] tdset,
+    input  logic [5*TD_BITS-1:0] tdset,
     input  logic        q,
     input  logic        meta,
     output logic        smp,
     output logic        clkc,
-    output logic [2:0]  tdsel,
+    output logic [TD_BITS-1:0] tdsel,
     output logic [9:0]  swp,
     output logic [9:0]  swn,
     output logic        pd,
@@ -112,7 +114,7 @@ module tamis_ctrl (
     if (!rst_n) begin
       clkc_enable   <= 1'b0;
       holding       <= 1'b0;
-      tdsel         <= 3'd0;
+      tdsel         <= '0;
       decisions     <= '0;
       plate_p       <= '0;
       plate_n       <= '0;
@@ -130,9 +132,9 @@ module tamis_ctrl (
 
       // Select Td for the next cycle when its decision is armed
       if (running && armed_index != NONE && phase == armed_index + LAST_SAMPLE)
-        tdsel <= tdset[3*armed_index[2:0] +: 3];
+        tdsel <= tdset[TD_BITS*armed_index[2:0] +: TD_BITS];
       else
-        tdsel <= 3'd0;
+        tdsel <= '0;
 
       if (!plates_free) begin
         decisions     <= '0;

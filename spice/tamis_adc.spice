@@ -1,6 +1,6 @@
 * TAMIS converter assembly
 
-.subckt tamis_adc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2
+.subckt tamis_adc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
 + pd q meta vdd vss
@@ -44,7 +44,7 @@ xdn9 swn9 bn9 vcm vdd vss tamis_drvcm
 * comparator, detector and delay
 xcmp tp tn clkc q qb op on vdd vss tamis_cmp
 xdet op on dly pd meta vdd vss tamis_det
-xdly clkc dly ibias tdsel0 tdsel1 tdsel2 pd vdd vss tamis_dly
+xdly clkc dly ibias tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 pd vdd vss tamis_dly
 
 * estimated wire loads
 xwires tp tn xp xn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9

@@ -5,6 +5,7 @@
 module tamis_ctrl_tb;
 
   localparam real HALF_PERIOD = 31.25;
+  localparam int  TD_BITS = 6;
 
 `include "tamis_weights.svh"
 
@@ -31,12 +32,12 @@ module tamis_ctrl_tb;
   logic        pd_req = 1'b0;
   logic        cal_en = 1'b0;
   logic [2:0]  target = 3'd0;
-  logic [14:0] tdset = 15'h0000;
+  logic [5*TD_BITS-1:0] tdset = '0;
   logic        q = 1'b0;
   logic        meta = 1'b0;
 
   logic        smp, clkc, pd, done, mval;
-  logic [2:0]  tdsel;
+  logic [TD_BITS-1:0] tdsel;
   logic [9:0]  swp, swn, code;
   logic [10:0] dec;
   logic [3:0]  mpos;
@@ -111,14 +112,17 @@ module tamis_ctrl_tb;
 
   // Delay select follows tdset at the armed decision only
   integer decision_index = 0;
+  integer conversion = 0;
 
   always @(posedge smp) decision_index = 0;
 
   always @(posedge clkc) begin
-    logic [2:0] expected;
-    expected = (cal_en && target <= 3'd4 && decision_index == target) ? tdset[3*target +: 3] : 3'd0;
+    logic [TD_BITS-1:0] expected;
+    expected = (cal_en && target <= 3'd4 && decision_index == target) ? tdset[TD_BITS*target +: TD_BITS] : '0;
     if (tdsel !== expected)
       fail($sformatf("tdsel %0d at d%0d, expected %0d", tdsel, decision_index, expected));
+    if (tdsel != '0)
+      $display("TDSEL %0d %0d %0d", conversion, decision_index, tdsel);
     decision_index++;
   end
 
@@ -130,7 +134,7 @@ module tamis_ctrl_tb;
   // Stimulus
   // R: reset. C vin cal_en target meta tdset: one conversion, vin in internal LSB.
   // P cycles: power-down at the next conversion boundary, held for that many clk cycles.
-  integer file, count, conversion = 0, value_cal, value_target, value_meta, value_tdset, cycles;
+  integer file, count, value_cal, value_target, value_meta, value_tdset, cycles;
   string  command;
   real    value_vin;
 
@@ -173,7 +177,7 @@ module tamis_ctrl_tb;
         cal_en = value_cal[0];
         target = value_target[2:0];
         meta   = value_meta[0];
-        tdset  = value_tdset[14:0];
+        tdset  = value_tdset[5*TD_BITS-1:0];
         @(posedge done);
         @(negedge clk);
         $display("CONV %0d %0d %b %0d %0d", conversion, code, dec, mpos, mval);

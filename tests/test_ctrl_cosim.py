@@ -74,7 +74,8 @@ def test_sequence_timing(smoke):
 def test_armed_decision(smoke):
     assert smoke["tdsel_lead_ns"] == pytest.approx(31.25, abs=1)
     assert smoke["tdsel_ns"] == pytest.approx(62.5, abs=0.5)
-    assert smoke["tdsel1_max"] < 0.1
+    assert max(smoke["tdsel1_max"], smoke["tdsel3_max"], smoke["tdsel4_max"]) < 0.1
+    assert abs(smoke["tdsel2_skew_ns"]) < 0.5 and abs(smoke["tdsel5_skew_ns"]) < 0.5
     assert (smoke["mpos3"], smoke["mpos4"], smoke["mval4"]) == (15, 0, FORCED[3][1])
 
 

@@ -17,6 +17,7 @@ NOMINAL = ROOT / "tests" / "cases" / "ctrl_nominal_weights"
 INTERNAL_WEIGHTS = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
 LSB_VOLTS = 0.89 / 605
 NO_META = 15
+TD_BITS = 6
 
 
 def read_weights(folder):
@@ -102,15 +103,23 @@ def simulate(build, tmp_path, lines, folder=RTL, expect_failures=False):
     if expect_failures:
         return failures
     assert summary and int(summary[1]) == 0 and not failures, done.stdout[-3000:]
-    conversions = [{"code": int(code), "dec": [int(bit) for bit in reversed(dec)], "mpos": int(mpos), "mval": int(mval)}
+    conversions = [{"code": int(code), "dec": [int(bit) for bit in reversed(dec)], "mpos": int(mpos), "mval": int(mval), "tdsel": []}
                    for code, dec, mpos, mval in re.findall(r"(?m)^CONV \d+ (\d+) ([01]{11}) (\d+) (\d+)", done.stdout)]
+    for index, decision, code in re.findall(r"(?m)^TDSEL (\d+) (\d+) (\d+)", done.stdout):
+        conversions[int(index)]["tdsel"].append((int(decision), int(code)))
     wakes = [float(value) for value in re.findall(r"(?m)^WAKE (\S+)", done.stdout)]
     print(f"{len(conversions)} conversions, {len(wakes)} wakes")
     return conversions, wakes
 
 
 def conversion(vin, cal_en=0, target=0, meta=0, tdset=0):
-    return f"C {vin:.4f} {cal_en} {target} {meta} {tdset:04x}"
+    return f"C {vin:.4f} {cal_en} {target} {meta} {tdset:08x}"
+
+
+def pack_codes(codes):
+    """tdset from five Td codes of TD_BITS bits, d0 in the lowest bits."""
+    assert len(codes) == 5 and all(0 <= code < 1 << TD_BITS for code in codes)
+    return sum(code << TD_BITS * index for index, code in enumerate(codes))
 
 
 def test_reference_known_answers():
@@ -143,7 +152,7 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
     generator = random.Random(3)
     targets = [index % 5 for index in range(24)]
     inputs = [generator.uniform(-400, 400) for _ in targets]
-    lines = ["R"] + [conversion(vin, 1, target, 1, 0x7FFF) for vin, target in zip(inputs, targets)]
+    lines = ["R"] + [conversion(vin, 1, target, 1, (1 << 5 * TD_BITS) - 1) for vin, target in zip(inputs, targets)]
     lines += ["R"] + [conversion(vin, 1, 0, 1) for vin in inputs[:12]]
     results, _ = simulate(build, tmp_path, lines)
     values = [result["mval"] for result in results]
@@ -154,6 +163,19 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
     internal = plates(RTL)
     for vin, target, result in zip(inputs, targets, results):
         assert result["dec"] == decide(vin, (target, result["mval"]), internal)
+
+
+def test_armed_code_reaches_tdsel(build, tmp_path):
+    """Each armed decision's own code, and no other, is on tdsel in that decision's cycle."""
+    codes = [0x05, 0x3A, 0x11, 0x2C, 0x36]
+    tdset = pack_codes(codes)
+    lines = ["R"] + [conversion(-100 + 40 * target, 1, target, 0, tdset) for target in range(5)]
+    lines += [conversion(50, 0, 2, 0, tdset), conversion(50, 1, 5, 0, tdset)]
+    lines += [conversion(50, 1, target, 0, pack_codes(codes[::-1])) for target in (0, 4)]
+    results, _ = simulate(build, tmp_path, lines)
+    assert [result["tdsel"] for result in results[:5]] == [[(target, codes[target])] for target in range(5)]
+    assert [result["tdsel"] for result in results[5:7]] == [[], []]
+    assert [result["tdsel"] for result in results[7:]] == [[(0, codes[4])], [(4, codes[0])]]
 
 
 def test_meta_ignored_when_not_armed(build, tmp_path):

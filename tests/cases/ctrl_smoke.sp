@@ -8,6 +8,7 @@ vclk clk_src 0 pulse(0 {vddd} 20n 100p 100p 31.15n 62.5n)
 rclk clk_src clk 50
 
 * host controls: reset until 150 ns, power-down requested in conversion 5, estimation on in conversion 4
+* with d0 armed; d0's Td code is 37 (100101) and every other decision's is 63
 vrst rst_n 0 pwl(0 0 150n 0 151n {vddd})
 vpdreq pd_req 0 pwl(0 0 4600n 0 4601n {vddd} 6740n {vddd} 6741n 0)
 vcal cal_en 0 pwl(0 0 3150n 0 3151n {vddd} 4150n {vddd} 4151n 0)
@@ -17,8 +18,8 @@ vtarget2 target2 0 0
 vtdset0 tdset0 0 {vddd}
 vtdset1 tdset1 0 0
 vtdset2 tdset2 0 {vddd}
-vtdset3 tdset3 0 {vddd}
-vtdset4 tdset4 0 {vddd}
+vtdset3 tdset3 0 0
+vtdset4 tdset4 0 0
 vtdset5 tdset5 0 {vddd}
 vtdset6 tdset6 0 {vddd}
 vtdset7 tdset7 0 {vddd}
@@ -29,6 +30,21 @@ vtdset11 tdset11 0 {vddd}
 vtdset12 tdset12 0 {vddd}
 vtdset13 tdset13 0 {vddd}
 vtdset14 tdset14 0 {vddd}
+vtdset15 tdset15 0 {vddd}
+vtdset16 tdset16 0 {vddd}
+vtdset17 tdset17 0 {vddd}
+vtdset18 tdset18 0 {vddd}
+vtdset19 tdset19 0 {vddd}
+vtdset20 tdset20 0 {vddd}
+vtdset21 tdset21 0 {vddd}
+vtdset22 tdset22 0 {vddd}
+vtdset23 tdset23 0 {vddd}
+vtdset24 tdset24 0 {vddd}
+vtdset25 tdset25 0 {vddd}
+vtdset26 tdset26 0 {vddd}
+vtdset27 tdset27 0 {vddd}
+vtdset28 tdset28 0 {vddd}
+vtdset29 tdset29 0 {vddd}
 
 * differential input, one value a conversion, through 1 kOhm
 vin vin_src 0 pwl(0 0.3 1167.5n 0.3 1168.5n -0.5 2167.5n -0.5 2168.5n 0.013
@@ -61,9 +77,10 @@ rmeta meta_src meta 1k
 
 * controller
 xlogic clk rst_n pd_req cal_en target0 target1 target2 tdset0 tdset1 tdset2 tdset3 tdset4 tdset5
-+ tdset6 tdset7 tdset8 tdset9 tdset10 tdset11 tdset12 tdset13 tdset14 q meta smp clkc tdsel0
-+ tdsel1 tdsel2 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5
-+ swn6 swn7 swn8 swn9 pd done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 mpos0
++ tdset6 tdset7 tdset8 tdset9 tdset10 tdset11 tdset12 tdset13 tdset14 tdset15 tdset16 tdset17
++ tdset18 tdset19 tdset20 tdset21 tdset22 tdset23 tdset24 tdset25 tdset26 tdset27 tdset28 tdset29
++ q meta smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7
++ swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 pd done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 mpos0
 + mpos1 mpos2 mpos3 mval vddd 0 tamis_logic
 
 * loads: the analog inputs that the controls drive, as small capacitors
@@ -71,6 +88,9 @@ cload_smp smp 0 5f
 cload_tdsel0 tdsel0 0 5f
 cload_tdsel1 tdsel1 0 5f
 cload_tdsel2 tdsel2 0 5f
+cload_tdsel3 tdsel3 0 5f
+cload_tdsel4 tdsel4 0 5f
+cload_tdsel5 tdsel5 0 5f
 cload_pd pd 0 5f
 cload_swp0 swp0 0 5f
 cload_swp1 swp1 0 5f
@@ -97,7 +117,7 @@ cload_clkc clkc 0 30f
 .csparam vth={vddd/2}
 
 .control
-save clk smp clkc pd pd_req done tdsel0 tdsel1 meta q code0 code1 code2 code3 code4 code5 code6 code7
+save clk smp clkc pd pd_req done tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 meta q code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 mpos0 mpos1 mpos2 mpos3 mval swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
 tran 0.5n 8800n
@@ -121,6 +141,10 @@ meas tran clkc_up34 when v(clkc)=$&vth rise=34
 meas tran tdsel_up when v(tdsel0)=$&vth rise=1
 meas tran tdsel_down when v(tdsel0)=$&vth fall=1
 meas tran tdsel1_max max v(tdsel1)
+meas tran tdsel3_max max v(tdsel3)
+meas tran tdsel4_max max v(tdsel4)
+meas tran tdsel2_up when v(tdsel2)=$&vth rise=1
+meas tran tdsel5_up when v(tdsel5)=$&vth rise=1
 let smp_ns = (smp_down - smp_up)*1e9
 echo "smp_ns = $&smp_ns"
 let clkc_ns = (clkc_down1 - clkc_up1)*1e9
@@ -136,6 +160,12 @@ echo "tdsel_lead_ns = $&tdsel_lead_ns"
 let tdsel_ns = (tdsel_down - tdsel_up)*1e9
 echo "tdsel_ns = $&tdsel_ns"
 echo "tdsel1_max = $&tdsel1_max"
+echo "tdsel3_max = $&tdsel3_max"
+echo "tdsel4_max = $&tdsel4_max"
+let tdsel2_skew_ns = (tdsel2_up - tdsel_up)*1e9
+echo "tdsel2_skew_ns = $&tdsel2_skew_ns"
+let tdsel5_skew_ns = (tdsel5_up - tdsel_up)*1e9
+echo "tdsel5_skew_ns = $&tdsel5_skew_ns"
 
 * code, plates and metastable record at the end of each conversion
 meas tran code1 find codev when v(done)=$&vth fall=1
