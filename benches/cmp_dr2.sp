@@ -1,8 +1,8 @@
 cmp_dr2: 19 mV decision at 0.5 V common mode against d0's Td
 
-* d0 trim for ss_1v08_m20: code 1 (sel0) at 0.69 uA puts Td at the comparator's
-* 0.1 to 0.5 LSB decision time at 0.5 V common mode.
-.param cm=0.5 vstep=19m d0code=1 d0bias=0.69u
+* d0's Td code for ss_1v08_m20: code 54 gives 13.6 ns, 0.27 e-folds before d0's 1 mV decision
+* time of 13.8 ns (bench dly_td, ss_1v08_m20, schematic).
+.param cm=0.5 vstep=19m d0code=54
 .option method=gear reltol=1e-4
 
 * supplies
@@ -28,13 +28,17 @@ xcmp inp inn clkc q qb op on vdd 0 tamis_cmp
 xbq qo q vddd 0 sg13g2_buf_1
 xbqb qbo qb vddd 0 sg13g2_buf_1
 
-* delay at d0's trim, detector as in the assembly
-iib vdd ibias {d0bias}
-vs0 sel0 0 {vddd * (d0code - 2 * floor(d0code / 2))}
-vs1 sel1 0 {vddd * (floor(d0code / 2) - 2 * floor(d0code / 4))}
-vs2 sel2 0 {vddd * floor(d0code / 4)}
+* delay at d0's code, detector as in the assembly
+iib vdd ibias 1u
+.func tdbit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+vs0 sel0 0 {vddd * tdbit(d0code, 1)}
+vs1 sel1 0 {vddd * tdbit(d0code, 2)}
+vs2 sel2 0 {vddd * tdbit(d0code, 4)}
+vs3 sel3 0 {vddd * tdbit(d0code, 8)}
+vs4 sel4 0 {vddd * tdbit(d0code, 16)}
+vs5 sel5 0 {vddd * tdbit(d0code, 32)}
 vpd pd 0 0
-xdly clkc dly ibias sel0 sel1 sel2 pd vdd 0 tamis_dly
+xdly clkc dly ibias sel0 sel1 sel2 sel3 sel4 sel5 pd vdd 0 tamis_dly
 xdet op on dly pd meta vdd 0 tamis_det
 xbm mo meta vddd 0 sg13g2_buf_1
 
