@@ -80,14 +80,46 @@ The plan keeps the switch's devices above minimum length to lower the hold leaka
 the lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C,
 0.9 V across, from design-time runs of bench ``sw_ron``), so the switch's NMOS is 0.5/0.18 um.
 
-## The switch's Ron varies by 57 kOhm at ss
+## The switch's Ron varied by 57 kOhm at ss
 
-A second reading of the plan found that a Ron that varies with the signal distorts a moving
-input, and set an aim of about 13 kOhm of variation. The switch varies by 9.9 kOhm at
-tt_1v20_27 and 4.5 kOhm at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are
-weak at mid-range (40 kOhm at 0.5 V against 2.2 kOhm at 0.06 V). A size that meets the aim
-(NMOS 0.9/0.2 um, PMOS 6/0.5 um) loads the node with 4.9 fF, which the bridge node cannot take,
-and its leakage at ff_1v32_85 is about 900 pA. The row ``ron_variation`` stays open at ss.
+The first switch (NMOS 0.5/0.18 um, PMOS 1/0.3 um) varied by 9.9 kOhm at tt_1v20_27 and 4.5 kOhm
+at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are weak at mid-range (40 kOhm at
+0.5 V against 2.2 kOhm at 0.06 V). The same cell also reset the bridge nodes, where a larger
+switch would load x and move the MSB-to-LSB ratio. The reset is now its own leaf, tamis_rst, with
+the old sizes, and tamis_sw is NMOS 1.6/0.2 um and PMOS 4/0.3 um. Its Ron varies by 2.4, 11.5
+and 1.1 kOhm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, and by 5.4 kOhm at ss, 85 C (row
+``ron_variation``, bench ``sw_ron``). At ss, -20 C the NMOS carries the most current at L = 0.2 um.
+
+## The wider switch injects charge and raises the gain
+
+The wider switch adds 4.4 fF to each top plate, and its PMOS injects charge when SMP falls. At
+ff_1v32_85 a 0.9 V source leaves the top plate at 0.959 V, and a 0.1 V source at 0.1015 V, so
+the sampled differential of a 0.8 V input is 0.858 V (bench ``sw_leak``, read at 100 ns). The
+six codes now span 17 to 981 at tt_1v20_27, where they spanned 55 to 943, and at ff_1v32_85
++0.8 V lands on code 998, the top code. The injection grows with the input, so part of it is
+a nonlinearity that the model must carry. Rows ``codes`` and ``overrange_*`` are still met at
+every corner (bench ``tran``).
+
+## Opposite-input dummy switches cancel only part of the hold leakage
+
+The plan cancels the switch's hold leakage with always-off dummy switches from the opposite
+input onto each top plate. In this kit the NMOS leakage is set by the voltage of its lower
+terminal and hardly by the voltage across it, so the cancellation holds only once the two top
+plates have met, from about d2 on. Early in the hold the plates are far apart and the errors
+add. Three attempts were made at ff_1v32_85 (bench ``sw_leak``, larger of 1.08 and 1.32 V):
+
+1. No dummies. With every capacitor of one side grounded (an over-range pattern) the error
+   read 0.2 LSB, but only because the plates of an over-range input end far apart and barely
+   leak. With the decisions of a conversion taken on the sampled input, so that the plates
+   meet, it is 1.66 LSB for a 0.75 V input.
+2. Dummies of the reset switch's size, with the over-range pattern: 4.4 LSB.
+3. Dummies equal to the switch, with the decisions of a conversion: 0.99 LSB. Their 4.4 fF on
+   each top plate also costs 5 % of full scale (833 mV at tt_1v20_27 against 878 mV), which
+   with the charge injection above puts +0.8 V beyond the top code at ff_1v32_85.
+
+The assembly has no dummies, and row ``leakage`` (at most 0.25 LSB) stays open at 1.66 LSB. A
+switch that meets ``ron_variation`` at ss, -20 C leaks 1.8 nA at ff, 85 C, and 0.25 LSB over one
+hold allows about 40 pA. A stacked NMOS cut the leakage only about twofold in a design-time run.
 
 ## Nine equal forced values after reset
 
@@ -105,3 +137,51 @@ edge of SMP as a hold, so at ss_1v08_m20 it paired each code with the input of t
 before and stopped with "sampled -0.8000 V where -0.48 V was applied". The post script now counts
 only SMP pulses between 100 ns and 200 ns wide as sampling phases (``measure.pulses``, with its own
 test), and it still refuses any code whose sampled input is not the one applied.
+
+## Three SEL bits could not place a window
+
+The first delay had three SEL bits and Td steps of about a factor of 2 near d0 (22, 11 and 7.3 ns
+at one IBIAS), while one e-fold of the comparator's regeneration is 0.08 ns at ff_1v32_85 and
+0.67 ns at ss_1v08_m20 for d0 (bench ``dly_td``). Each step moved the window by e^5 or more, so
+no code placed it between 0.3 and 5 LSB. The delay now has six bits: a current DAC of ten base
+units and a four-bit fine part, and two SEL bits that add ramp capacitance. Because the base
+keeps at least ten units on, one fine step is at most a tenth of the current. The steps are 1.3,
+1.1 and 1.8 e-folds at the worst armed decision at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 (row
+``td_step``, bench ``dly_td``) with IBIAS fixed at 1 uA.
+
+## The fine DAC shared charge with the ramp
+
+In the first fine delay a switch between the ramp and the DAC started the ramp, and the DAC's
+node sat at 0 V between edges. At each edge that node took charge from the ramp, more of it the
+more legs were on, so at ff_1v32_85 code 8 gave a longer Td than code 7 (0.63 against 0.56 ns).
+Moving the start switch into the units' sources stopped that, but then the common source node
+floated up to 0.27 V between edges and, pulled down at the edge, kicked the bias line from 0.20
+to 0.13 V through the units' gate-source capacitance, so the current collapsed. The DAC current
+is now steered. It flows from VDD while CLKC is low and from the ramp while CLKC is high, so the
+DAC's node holds its level and neither the ramp nor the bias line sees a step at the edge.
+
+## A floating capacitor plate switched itself in
+
+The coarse capacitors were first switched by an NMOS from their bottom plate to ground. A plate
+left floating leaked to 0 V between edges at ff_1v32_85, went below ground as the ramp fell, and
+turned its own NMOS on, so a capacitor that was meant to be out slowed the ramp. The plates are
+now tied to VDD by a PMOS driven through an inverter from SEL4 and SEL5. A floating plate only
+follows the ramp below VDD, where its PMOS stays off.
+
+## The delay must track the comparator over the corners
+
+A ramp that trips at half the supply gives a longer Td at ff_1v32_85 than at ss_1v08_m20,
+while the comparator is six times faster at d0. Six bits could then not reach from 1.2 ns at ff
+to 14 ns at ss in steps of 10 %. The ramp now ends where a PMOS carries one unit's current,
+near VDD less the PMOS threshold, so Td for one code is about twice as long at ss as at ff, as
+the comparator's is. The codes then span 0.90 to 9.7 ns at ff_1v32_85 and 1.6 to 21 ns at
+ss_1v08_m20 (bench ``dly_td``).
+
+## The power-down bench counted a start-up edge as entry
+
+The ``pd`` post script found power-down entry by counting rising crossings of PD. From a start
+with ``uic`` the kit buffer that drives PD begins near half of vddd, and at tt_1v20_27 it
+crossed twice in the first 10 ps, so the script stopped with "the converter must enter
+power-down once". The script now takes the one entry after reset is released and refuses a
+later exit. ``pd`` runs at every corner (0.99, 0.08 and 47 nA at tt_1v20_27, ss_1v08_m20 and
+ff_1v32_85 before the six-bit delay; 95 nA at ff_1v32_85 with it).
