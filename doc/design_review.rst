@@ -157,3 +157,142 @@ when it was raised.
      - The noise is taken at the common modes of d5 and d10 (79 and 56 mV), the larger binds, and
        that figure feeds the model.
      - Bench ``cmp_noise`` prints both (``vn79_mv``, ``vn56_mv``) and the larger as ``vn_mv``.
+
+Review of the first circuit
+---------------------------
+
+A review of the landed circuit (its schematics rendered, its waveforms and a crossing run) found
+seven faults in the circuit and its benches. Each was repaired in the circuit or the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The leaf schematics were grids of devices joined only by net labels. Rendered, tamis_cmp
+       showed 25 transistors and 2 capacitors on a grid and no StrongARM, so the circuit could
+       not be reviewed from its drawing.
+     - Every leaf is redrawn with wires, supplies at the top and ground at the bottom, signal
+       from left to right, differential halves mirrored, and the reason for each size beside
+       its device. Each new netlist was compared once, device by device, with the old one.
+     - The comparisons are recorded in ``doc/design_notes.md``. The drawn core passes LVS against
+       its schematics in ``signoff run signoff/core.toml``.
+   * - R2
+     - serious
+     - The sampling switch's Ron varied by 57 kOhm at ss_1v08_m20 against 13 kOhm, so a sine near
+       Nyquist would have a third harmonic near -49 dBc. One cell both sampled the top plates
+       and reset the bridge nodes, where a larger switch moves the MSB-to-LSB ratio.
+     - The reset is its own leaf, tamis_rst, with the old small sizes. tamis_sw is widened for a
+       flat Ron. Opposite-input dummy switches were tried against its hold leakage and left
+       out, because they cancel only part of it and cost 5 % of full scale.
+     - Row ``ron_variation`` (bench ``sw_ron``), met at every corner. Row ``leakage`` (bench
+       ``sw_leak``, at most 0.25 LSB at ff_1v32_85 and 1.08 V and 1.32 V) is open at 1.66 LSB and
+       listed in ``signoff/pending`` with its three attempts.
+   * - R3
+     - serious
+     - The offset was searched at 56 mV only, while d0 to d4 decide at 0.50 to 0.09 V, and a
+       shift of the offset between those common modes is spent out of the 19 mV redundancy.
+     - The same sample is searched at 0.5 V too, and the shift is printed.
+     - Row ``offset_shift`` (bench ``cmp_offset``, 3 sigma over 30 samples, at most 9.5 mV), with
+       known-answer tests in ``tests/test_cmp_offset.py``.
+   * - R4
+     - moderate
+     - ``forced_gap`` read 2 LSB at tt from 5 and 3 events, and no run said whether that was the
+       nominal W0, the quantisation of so few events or the offset across common mode.
+     - RFOUR_FIX
+     - RFOUR_COVER
+   * - R5
+     - moderate
+     - ``two_cycle_d0`` stood in the pending list, though it is a contingency of the plan and not
+       a part: d0 decided with 2.9 ns to spare at ss_1v08_m20.
+     - It is taken off the list once d0 decides within its Td at every crossing.
+     - Bench ``cmp_dr2`` at each crossing, recorded in ``doc/crossings.md``.
+   * - R6
+     - moderate
+     - The ``pd`` post script counted crossings of PD, and from a start with ``uic`` the kit buffer
+       crossed twice in the first 10 ps at tt_1v20_27, so the bench ran only at ff_1v32_85.
+     - Power-down entry is taken after reset is released, and a later exit is refused.
+     - ``tests/test_post.py`` (a start-up glitch, a second entry, a missing reset). ``pd`` ran at
+       every corner and crossing.
+   * - R7
+     - serious
+     - Three SEL bits gave Td steps of about a factor of 2 near d0, while one e-fold of the
+       comparator's regeneration is 0.08 ns at ff_1v32_85 to 0.7 ns at ss_1v08_m20, so no trim
+       could place a metastable window between 0.3 and 5 LSB.
+     - tamis_dly has a six-bit code for each armed decision: a current DAC of ten base units and
+       a four-bit fine part, and two bits of ramp capacitance. The controller's tdset carries
+       five six-bit codes.
+     - Row ``td_step`` (bench ``dly_td``, the largest step at an armed decision's Td at most two
+       e-folds), met at every corner. ``tests/test_ctrl_logic.py`` checks that only the armed
+       decision's code reaches TDSEL in its cycle.
+
+Third review of the plan
+------------------------
+
+One reviewer read the updated plan with the first circuit's simulated figures, by reading and
+hand calculation only. The estimator, the dither and the model are built in a later part, and
+the rows below say so where that part will cover a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - Td grows with the supply while the comparator speeds up, so a trim at 1.08 V, -20 C and a
+       rise to 1.32 V or 85 C closes the window. No events arrive, and without a flag the die
+       keeps its nominal weights.
+     - The controller counts conversions since the target's last event and raises retrim past
+       about 16 expected intervals. The event count is an output for the host's trim.
+     - Not built yet (the estimator and its logic bench, with both drifts).
+   * - B2
+     - serious
+     - Ron varied by 57 kOhm at ss, so the calibrated SNDR near Nyquist would land near 49 dB,
+       and a switch 4.4 times wider leaks 4.4 times more at ff, 85 C.
+     - tamis_sw is sized for ss and its leakage is measured as a differential residue error.
+     - Rows ``ron_variation`` (met) and ``leakage`` (open, see R2). The model's SNDR near Nyquist
+       is not built yet.
+   * - B3
+     - serious
+     - The dither was in the model only, so d4's estimate on transistors would be off by 0.2 to
+       0.3 LSB at ss while the model reported 0.006 LSB.
+     - The dither is built in the circuit, a small element on x switched by a spare LFSR bit
+       while estimating.
+     - Not built yet (the dither element, its bench and the model).
+   * - B4
+     - serious
+     - The code scale was stated three ways, so the model and the controller could differ by up
+       to 15 codes and internal-LSB estimates would make d0 to d4 23 % heavy.
+     - One unit for the weights, L and the estimates, output LSB with six fractional bits, and
+       the only scale in the generated nominal table.
+     - ``rtl/tamis_weights.svh`` holds the code's weights in that unit, generated by
+       ``tools/weights.py``. The estimator and the agreement row are not built yet.
+   * - B5
+     - serious
+     - Three TDSEL bits moved the window by e^5 or more a step, so no trim placed it inside the
+       redundancy at every armed decision.
+     - Td steps of at most two e-folds at each armed decision and corner, and a window target of
+       0.3 to 5 LSB.
+     - Row ``td_step`` (see R7). The model's trim search is not built yet.
+   * - B6
+     - moderate
+     - The planted 1 Cu bridge was aimed at ``sndr_uncal``, a max row that a worse array passes
+       more easily, so it could never be caught.
+     - The fault is aimed at a row that it turns from pass to fail.
+     - Not built yet (the fault comes with the model).
+   * - B7
+     - moderate
+     - One forced decision past the redundancy cleared all of a target's sums.
+     - That event is dropped and counted, and the sums are cleared with retrim after four.
+     - Not built yet (the estimator and its logic bench).
