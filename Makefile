@@ -11,9 +11,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := tamis_sw tamis_cdac tamis_drv tamis_drvcm tamis_cmp tamis_det tamis_dly
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists tran test pytest signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CORE := tamis_cmp tamis_det
+LAYOUTS := $(CORE:%=build/layout/%.mag)
 
-all: netlists logic-lib
+.PHONY: all netlists layouts core tran test pytest signoff clean
+
+all: netlists layouts logic-lib
 
 netlists: $(NETLISTS)
 
@@ -23,6 +28,26 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# draw one core cell from its script; the kit's device cells land beside it
+layouts: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	@tail -1 $@ | grep -q "<< end >>" || { echo "Magic wrote no $@; see $(@D)/$*.log"; exit 1; }
+
+# sign off the drawn core, then rerun the comparator's benches on the extracted cells
+core: all
+	signoff run signoff/core.toml
+	for corner in $(CORNERS); do signoff sim signoff/tamis.toml cmp_noise --corner $$corner || exit 1; done
+	signoff sim signoff/tamis.toml cmp_tdec --corner ss_1v08_m20 --at temp=-20,85
+	signoff sim signoff/tamis.toml cmp_dr2 --corner ss_1v08_m20
+	signoff sim signoff/tamis.toml cmp_offset --corner tt_1v20_27
+
+# picture of the core's layouts from the GDS that Magic writes
+doc/core_layout.png: $(LAYOUTS) layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $@ $(LAYOUTS:.mag=.gds)
 
 include logic.mk
 

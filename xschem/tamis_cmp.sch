@@ -4,171 +4,159 @@ K {}
 V {}
 S {}
 E {}
-T {tamis_cmp: PMOS-input StrongARM and SR latch} -200 -300 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -200 -240 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -200 -210 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=clk}
-C {devices/opin.sym} -200 -150 0 0 {name=p4 lab=q}
-C {devices/opin.sym} -200 -120 0 0 {name=p5 lab=qb}
-C {devices/opin.sym} -200 -90 0 0 {name=p6 lab=op}
-C {devices/opin.sym} -200 -60 0 0 {name=p7 lab=on}
-C {devices/iopin.sym} -200 -30 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -200 0 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MCKp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=clk}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=clkb}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {clock inverter, drives tail and resets} 240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MCKn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=clkb}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=clk}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l8 lab=vss}
-T {clock inverter, drives tail and resets} 540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MT l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=clkb}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {sets integration current: noise against speed at ss} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M1 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l14 lab=inp}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l15 lab=xn}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l16 lab=vdd}
-T {L=0.3u: lowest Vth, most current at 0.5 V cm (DR2)} 1140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M2 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l18 lab=inn}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l19 lab=xp}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l20 lab=vdd}
-T {as M1; W*L sets the input C (about 6 fF)} 1440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l21 lab=xn}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l22 lab=op}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l23 lab=on}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l24 lab=vdd}
-T {cross-coupled PMOS} 1740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l25 lab=xp}
-C {devices/lab_pin.sym} 180 260 0 0 {name=l26 lab=on}
-C {devices/lab_pin.sym} 220 290 0 0 {name=l27 lab=op}
-C {devices/lab_pin.sym} 220 260 0 0 {name=l28 lab=vdd}
-T {cross-coupled PMOS} 240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l29 lab=on}
-C {devices/lab_pin.sym} 480 260 0 0 {name=l30 lab=op}
-C {devices/lab_pin.sym} 520 290 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 520 260 0 0 {name=l32 lab=vss}
-T {cross-coupled NMOS} 540 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l33 lab=op}
-C {devices/lab_pin.sym} 780 260 0 0 {name=l34 lab=on}
-C {devices/lab_pin.sym} 820 290 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l36 lab=vss}
-T {cross-coupled NMOS} 840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 230 0 0 {name=l37 lab=xn}
-C {devices/lab_pin.sym} 1080 260 0 0 {name=l38 lab=clkb}
-C {devices/lab_pin.sym} 1120 290 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1120 260 0 0 {name=l40 lab=vss}
-T {reset to ground while clk is low} 1140 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l41 lab=xp}
-C {devices/lab_pin.sym} 1380 260 0 0 {name=l42 lab=clkb}
-C {devices/lab_pin.sym} 1420 290 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1420 260 0 0 {name=l44 lab=vss}
-T {reset to ground while clk is low} 1440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=l45 lab=on}
-C {devices/lab_pin.sym} 1680 260 0 0 {name=l46 lab=clkb}
-C {devices/lab_pin.sym} 1720 290 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1720 260 0 0 {name=l48 lab=vss}
-T {reset to ground while clk is low} 1740 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 490 0 0 {name=l49 lab=op}
-C {devices/lab_pin.sym} 180 520 0 0 {name=l50 lab=clkb}
-C {devices/lab_pin.sym} 220 550 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 220 520 0 0 {name=l52 lab=vss}
-T {reset to ground while clk is low} 240 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 520 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 490 0 0 {name=l53 lab=xn}
-C {devices/lab_pin.sym} 500 550 0 0 {name=l54 lab=vss}
-T {about 65 fF: longer integration, less noise} 540 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=C2 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 490 0 0 {name=l55 lab=xp}
-C {devices/lab_pin.sym} 800 550 0 0 {name=l56 lab=vss}
-T {as C1} 840 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 520 0 0 {name=MBPp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 490 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1080 520 0 0 {name=l58 lab=op}
-C {devices/lab_pin.sym} 1120 550 0 0 {name=l59 lab=opb}
-C {devices/lab_pin.sym} 1120 520 0 0 {name=l60 lab=vdd}
-T {buffer: keeps latch kick off op} 1140 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MBPn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 490 0 0 {name=l61 lab=opb}
-C {devices/lab_pin.sym} 1380 520 0 0 {name=l62 lab=op}
-C {devices/lab_pin.sym} 1420 550 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1420 520 0 0 {name=l64 lab=vss}
-T {buffer: keeps latch kick off op} 1440 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MBNp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 490 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1680 520 0 0 {name=l66 lab=on}
-C {devices/lab_pin.sym} 1720 550 0 0 {name=l67 lab=onb}
-C {devices/lab_pin.sym} 1720 520 0 0 {name=l68 lab=vdd}
-T {buffer: keeps latch kick off on} 1740 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=MBNn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l69 lab=onb}
-C {devices/lab_pin.sym} 180 780 0 0 {name=l70 lab=on}
-C {devices/lab_pin.sym} 220 810 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 220 780 0 0 {name=l72 lab=vss}
-T {buffer: keeps latch kick off on} 240 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 780 0 0 {name=MQpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 750 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 480 780 0 0 {name=l74 lab=opb}
-C {devices/lab_pin.sym} 520 810 0 0 {name=l75 lab=q}
-C {devices/lab_pin.sym} 520 780 0 0 {name=l76 lab=vdd}
-T {SR latch, holds q while clk is low} 540 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 780 0 0 {name=MQpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 780 780 0 0 {name=l78 lab=qb}
-C {devices/lab_pin.sym} 820 810 0 0 {name=l79 lab=q}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l80 lab=vdd}
-T {SR latch, holds q while clk is low} 840 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=MQna l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 750 0 0 {name=l81 lab=q}
-C {devices/lab_pin.sym} 1080 780 0 0 {name=l82 lab=opb}
-C {devices/lab_pin.sym} 1120 810 0 0 {name=l83 lab=mq_mid}
-C {devices/lab_pin.sym} 1120 780 0 0 {name=l84 lab=vss}
-T {SR latch, holds q while clk is low} 1140 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=MQnb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 750 0 0 {name=l85 lab=mq_mid}
-C {devices/lab_pin.sym} 1380 780 0 0 {name=l86 lab=qb}
-C {devices/lab_pin.sym} 1420 810 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1420 780 0 0 {name=l88 lab=vss}
-T {SR latch, holds q while clk is low} 1440 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 780 0 0 {name=MQBpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 750 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1680 780 0 0 {name=l90 lab=onb}
-C {devices/lab_pin.sym} 1720 810 0 0 {name=l91 lab=qb}
-C {devices/lab_pin.sym} 1720 780 0 0 {name=l92 lab=vdd}
-T {SR latch} 1740 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MQBpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 180 1040 0 0 {name=l94 lab=q}
-C {devices/lab_pin.sym} 220 1070 0 0 {name=l95 lab=qb}
-C {devices/lab_pin.sym} 220 1040 0 0 {name=l96 lab=vdd}
-T {SR latch} 240 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1040 0 0 {name=MQBna l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1010 0 0 {name=l97 lab=qb}
-C {devices/lab_pin.sym} 480 1040 0 0 {name=l98 lab=onb}
-C {devices/lab_pin.sym} 520 1070 0 0 {name=l99 lab=mqb_mid}
-C {devices/lab_pin.sym} 520 1040 0 0 {name=l100 lab=vss}
-T {SR latch} 540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1040 0 0 {name=MQBnb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1010 0 0 {name=l101 lab=mqb_mid}
-C {devices/lab_pin.sym} 780 1040 0 0 {name=l102 lab=q}
-C {devices/lab_pin.sym} 820 1070 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 820 1040 0 0 {name=l104 lab=vss}
-T {SR latch} 840 970 0 0 0.2 0.2 {}
+T {tamis_cmp: PMOS-input StrongARM, output inverters and NAND SR latch} -760 -560 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 400 -300 2 0 {name=p2 lab=inn}
+C {devices/ipin.sym} 480 -340 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} 680 110 0 0 {name=p4 lab=q}
+C {devices/opin.sym} -680 110 2 0 {name=p5 lab=qb}
+C {devices/opin.sym} 520 -145 0 0 {name=p6 lab=op}
+C {devices/opin.sym} -520 -145 2 0 {name=p7 lab=on}
+N 420 -145 520 -145 {}
+N -420 -145 -520 -145 {}
+C {devices/iopin.sym} -760 -440 2 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -760 440 2 0 {name=p9 lab=vss}
+N -760 -440 760 -440 {}
+N -760 440 760 440 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -380 0 0 {name=MT l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MT: tail current, noise against speed at ss} 60 -345 0 0 0.2 0.2 {}
+N 0 -440 0 -410 {}
+C {devices/lab_pin.sym} -40 -380 0 0 {name=l1 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 0 -380 2 1 {name=l2 sig_type=std_logic lab=vdd}
+N 0 -350 0 -330 {}
+N -120 -330 120 -330 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M1 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1: L=0.3u, most current at 0.5 V cm (DR2)} -400 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 1 {name=M2 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2 as M1: input C about 6 fF} 170 -290 0 0 0.2 0.2 {}
+N -400 -300 -160 -300 {}
+N 400 -300 160 -300 {}
+C {devices/lab_pin.sym} -120 -300 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -210 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -210 0 1 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -110 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -110 0 1 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3-M6: cross-coupled regeneration} -110 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -120 -210 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -210 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -120 -110 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -110 0 0 {name=l8 sig_type=std_logic lab=vss}
+N -120 -270 -120 -240 {}
+N 120 -270 120 -240 {}
+N -120 -180 -120 -140 {}
+N 120 -180 120 -140 {}
+N -160 -210 -160 -110 {}
+N 160 -210 160 -110 {}
+N -160 -170 120 -170 {}
+N -120 -160 160 -160 {}
+N -120 -80 -120 -50 {}
+N 120 -80 120 -50 {}
+N -700 -50 700 -50 {}
+N -700 -50 -700 440 {}
+N 700 -50 700 440 {}
+N -120 -255 -340 -255 {}
+N 120 -255 340 -255 {}
+C {devices/lab_wire.sym} -180 -255 0 0 {name=l9 sig_type=std_logic lab=xn}
+C {devices/lab_wire.sym} 180 -255 0 0 {name=l10 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -225 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MR1-MR4: reset to ground while clk is low} -560 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -225 0 1 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -340 -225 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+T {} -320 -235 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 -225 0 0 {name=C2 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+T {} 360 -235 0 0 0.2 0.2 {}
+T {C1, C2: 65 fF, longer integration, less noise} 200 -30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 -225 0 0 {name=l11 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 280 -225 0 1 {name=l12 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} -240 -225 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -225 0 0 {name=l14 sig_type=std_logic lab=vss}
+N -240 -195 -240 -50 {}
+N 240 -195 240 -50 {}
+N -340 -195 -340 -50 {}
+N 340 -195 340 -50 {}
+N -120 -145 -420 -145 {}
+N 120 -145 420 -145 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 -115 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -115 0 1 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -460 -115 0 0 {name=l15 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 460 -115 0 1 {name=l16 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} -420 -115 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -115 0 0 {name=l18 sig_type=std_logic lab=vss}
+N -420 -85 -420 -50 {}
+N 420 -85 420 -50 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -380 0 0 {name=MCKp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the tail and resets} 600 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=MCKn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 -440 580 -410 {}
+N 580 -350 580 -330 {}
+N 580 -270 580 -50 {}
+N 540 -380 540 -300 {}
+N 480 -340 540 -340 {}
+N 580 -340 640 -340 {}
+C {devices/lab_pin.sym} 640 -340 2 0 {name=l19 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 580 -380 2 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
+N -660 20 660 20 {}
+C {devices/lab_pin.sym} -660 20 0 0 {name=l22 sig_type=std_logic lab=vdd}
+N -200 -145 -200 80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 80 0 1 {name=MBNp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 170 0 1 {name=MBNn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -200 80 -200 170 {}
+N -240 20 -240 50 {}
+N -240 110 -240 140 {}
+N -240 200 -240 440 {}
+C {devices/lab_pin.sym} -240 80 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -240 170 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 80 0 1 {name=MQBpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 80 0 1 {name=MQBpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 170 0 1 {name=MQBna l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 260 0 1 {name=MQBnb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -340 80 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -440 80 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -340 170 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -340 260 0 0 {name=l28 sig_type=std_logic lab=vss}
+N -340 20 -340 50 {}
+N -440 20 -440 50 {}
+N -300 80 -300 170 {}
+N -240 125 -300 125 {}
+N -340 110 -340 140 {}
+N -340 200 -340 230 {}
+N -340 290 -340 440 {}
+N -440 110 -340 110 {}
+N -680 110 -440 110 {}
+N -400 80 -400 340 {}
+N -300 260 -300 340 {}
+N -500 110 -500 360 {}
+N 200 -145 200 80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 80 0 0 {name=MBPp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 170 0 0 {name=MBPn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 200 80 200 170 {}
+N 240 20 240 50 {}
+N 240 110 240 140 {}
+N 240 200 240 440 {}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 170 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 80 0 0 {name=MQpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 80 0 0 {name=MQpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 170 0 0 {name=MQna l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MQnb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 80 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 80 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 170 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 260 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 340 20 340 50 {}
+N 440 20 440 50 {}
+N 300 80 300 170 {}
+N 240 125 300 125 {}
+N 340 110 340 140 {}
+N 340 200 340 230 {}
+N 340 290 340 440 {}
+N 440 110 340 110 {}
+N 680 110 440 110 {}
+N 400 80 400 360 {}
+N 300 260 300 360 {}
+N 500 110 500 340 {}
+N -500 360 400 360 {}
+N 500 340 -400 340 {}
+T {inverters: light load on op and on; NAND latch holds q while clk is low} -460 380 0 0 0.2 0.2 {}
