@@ -264,8 +264,8 @@ foreach side {-1 1} {
 }
 link -9.5 xn $track(c2,xn) $track(c1,xn)
 link 9.5 xp $track(c2,xp) $track(c1,xp)
-link -8.5 on $track(c3,on) $track(c2,on)
-link 8.5 op $track(c3,op) $track(c2,op)
+link -10.5 on $track(c3,on) $track(c2,on)
+link 10.5 op $track(c3,op) $track(c2,op)
 link 0 clkb $track(c2,clkb) $track(c1,clkb)
 
 # tracks across the span of their columns, long enough for Metal3's least area
