@@ -145,22 +145,24 @@ proc tracks {channel y names} {
     return [expr {$y - 0.42}]
 }
 
-# integration capacitor: top plate to the net's track through TopMetal1, bottom
-# plate down to a ground track; inward is +1 when the block lies to the right
-proc mim {name x y inward net ground} {
-    place $name cap_cmim $x $y w 6.5 l 6.5
-    set vx [expr {$x + $inward * 4.45}]
+# integration capacitor of side a: top plate to the net's track through
+# TopMetal1, bottom plate down to a ground track; inward is +1 when the block
+# lies to the right
+proc mim {name a x y inward net ground} {
+    place $name cap_cmim $x $y w $a l $a
+    set plate [expr {$a / 2.0 + 0.6}]
+    set vx [expr {$x + $inward * ($plate + 0.6)}]
     set vy $::track(c2,$net)
-    set gx [expr {$x + $inward * 3.3}]
+    set gx [expr {$x + $inward * ($plate - 0.55)}]
     set gy $::track($ground)
     lappend ::span(c2,$net) $vx
     lappend ::span($ground) $gx
 
     # top plate out to a Metal5 island beside the bottom plate
     if {$inward > 0} {
-        rect metal6 [expr {$x + 2.0}] [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
+        rect metal6 [expr {$x + 1.0}] [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
     } else {
-        rect metal6 [expr {$vx - 0.82}] [expr {$vy - 0.82}] [expr {$x - 2.0}] [expr {$vy + 0.82}]
+        rect metal6 [expr {$vx - 0.82}] [expr {$vy - 0.82}] [expr {$x - 1.0}] [expr {$vy + 0.82}]
     }
     rect metal5 [expr {$vx - 0.35}] [expr {$vy - 0.35}] [expr {$vx + 0.35}] [expr {$vy + 0.35}]
     rect metal4 [expr {$vx - 0.2}] [expr {$vy - 0.2}] [expr {$vx + 0.2}] [expr {$vy + 0.2}]
@@ -212,7 +214,7 @@ mos M3a sg13_lv_pmos 0.5 0.13 -2.4 $row down -1 {xn op on} c2
 mos M4a sg13_lv_pmos 0.5 0.13 -0.8 $row down -1 {xp on op} c2
 mos M3b sg13_lv_pmos 0.5 0.13 0.8 $row down 1 {on op xn} c2
 mos M4b sg13_lv_pmos 0.5 0.13 2.4 $row down 1 {op on xp} c2
-mos MCKp sg13_lv_pmos 1.0 0.13 4.0 $row down 1 {clkb clk vdd} c2
+mos MCKp sg13_lv_pmos 1.0 0.13 5.6 $row down 1 {clkb clk vdd} c2
 
 # cross-coupled NMOS interdigitated M5 M6 M5 M6, and the resets mirrored
 set row $row0
@@ -245,8 +247,8 @@ mos MQpb sg13_lv_pmos 0.6 0.13 4.0 $row up 1 {q qb vdd} c3
 
 # integration capacitors, mirrored about the centre line
 set middle [expr {($track(c2,xn) + $track(c2,xp)) / 2}]
-mim C1 -15.85 $middle 1 xn c2,vss,2
-mim C2 15.85 $middle -1 xp c2,vss,2
+mim C1 5 -15.1 $middle 1 xn c2,vss,2
+mim C2 5 15.1 $middle -1 xp c2,vss,2
 
 # wells, taps and rails
 rect nwell -8.9 [expr {$row2 - 1.0}] 8.9 [expr {$rail1 + 0.5}]

@@ -62,11 +62,11 @@ C {devices/lab_wire.sym} 180 -255 0 0 {name=l10 sig_type=std_logic lab=xp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -225 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MR1-MR4: reset to ground while clk is low} -560 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -225 0 1 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -340 -225 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -340 -225 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {} -320 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -225 0 0 {name=C2 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -225 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {} 360 -235 0 0 0.2 0.2 {}
-T {C1, C2: 65 fF, longer integration, less noise} 200 -30 0 0 0.2 0.2 {}
+T {C1, C2: 40 fF, with about 25 fF of wiring in the layout: longer integration, less noise} 200 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -280 -225 0 0 {name=l11 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 280 -225 0 1 {name=l12 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -240 -225 0 1 {name=l13 sig_type=std_logic lab=vss}
