@@ -1,7 +1,8 @@
 * TAMIS estimated wire loads
 
 * Each block loses its lines here once it is drawn and extracted. Values are
-* estimates for a compact floorplan: 0.2 fF/um of Metal2 over substrate.
+* estimates for a compact floorplan: 0.2 fF/um of Metal2 over substrate. The drawn
+* comparator and detector carry their own op, on and q wiring.
 
 .subckt tamis_wires tp tn xp xn
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9
@@ -38,10 +39,7 @@ cbn7 bn7 vss 1f
 cbn8 bn8 vss 1f
 cbn9 bn9 vss 1f
 
-* core nets
-cop op vss 1f
-con on vss 1f
-cq q vss 2f
+* core nets between the cells
 cclkc clkc vss 5f
 cdly dly vss 1f
 .ends
