@@ -156,6 +156,9 @@ def meta():
         gap = sum(forced[0]) / len(forced[0]) - sum(forced[1]) / len(forced[1])
         measure.emit("code_gap_lsb", abs(gap))
 
+        # spread of the codes of one forced value, which bounds what more events could refine
+        measure.emit("code_spread_lsb", max(max(codes) - min(codes) for codes in forced.values()))
+
 
 BENCHES = {"tran": tran, "wake": wake, "power": power, "pd": pd, "meta": meta}
 

@@ -205,8 +205,13 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
      - moderate
      - ``forced_gap`` read 2 LSB at tt from 5 and 3 events, and no run said whether that was the
        nominal W0, the quantisation of so few events or the offset across common mode.
-     - RFOUR_FIX
-     - RFOUR_COVER
+     - A run at tt_1v20_27 gave 498 on every conversion forced to 1 and 500 on every one forced
+       to 0. The transient is noise-free, so the codes of one forced value do not spread and
+       more events cannot refine the gap. Offset across common mode cannot cause it, because
+       both paths decide d1 to d10 at the same common modes. The gap is W0 in the conversion
+       less the nominal W0, within the 1 LSB of two codes' rounding.
+     - Bench ``meta`` prints ``code_spread_lsb`` beside ``code_gap_lsb``. Row ``forced_gap`` (at
+       most 3 LSB). ``tests/test_post.py`` tests both figures.
    * - R5
      - moderate
      - ``two_cycle_d0`` stood in the pending list, though it is a contingency of the plan and not

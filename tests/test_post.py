@@ -134,3 +134,55 @@ def test_pd_refuses_missing_reset(tmp_path):
     write(tmp_path / "pd.txt", columns)
     status, _ = run_post(tmp_path, "pd")
     assert status != 0
+
+
+def meta_waves(records):
+    """One conversion a microsecond, DONE in cycle 14, with the code and the metastable record."""
+    time = np.arange(0, len(records) * 1e-6 + 0.3e-6, 1e-9)
+    done = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(10)]
+    position = [np.zeros_like(time) for _ in range(4)]
+    value = np.zeros_like(time)
+    for index, (code, mpos, mval) in enumerate(records):
+        strobe = 125e-9 + index * 1e-6 + 14 * 62.5e-9
+        done[(time >= strobe) & (time < strobe + 62.5e-9)] = HIGH
+        window = (time >= strobe - 5e-9) & (time < strobe + 300e-9)
+        for weight in range(10):
+            bits[weight][window] = HIGH * ((code >> weight) & 1)
+        for bit in range(4):
+            position[bit][window] = HIGH * ((mpos >> bit) & 1)
+        value[window] = HIGH * mval
+    columns = {"time": time, "v(done)": done, "v(mval)": value}
+    columns.update({f"v(mpos{bit})": position[bit] for bit in range(4)})
+    columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
+    return columns
+
+
+def test_meta_known_gap_and_spread(tmp_path):
+    # forced 1 gives 498 and 497, forced 0 gives 500 three times; one conversion has no event
+    records = [(498, 0, 1), (497, 0, 1), (500, 0, 0), (612, 15, 0), (500, 0, 0), (500, 0, 0)]
+    write(tmp_path / "meta.txt", meta_waves(records))
+    status, figures = run_post(tmp_path, "meta")
+    assert status == 0
+    assert figures["events"] == 5 and figures["forced0"] == 3 and figures["forced1"] == 2
+    assert figures["code_gap_lsb"] == pytest.approx(2.5)
+    assert figures["code_spread_lsb"] == 1
+
+
+def test_meta_spread_takes_the_wider_group(tmp_path):
+    records = [(500, 0, 0), (503, 0, 0), (498, 0, 1), (498, 0, 1)]
+    write(tmp_path / "meta.txt", meta_waves(records))
+    status, figures = run_post(tmp_path, "meta")
+    assert status == 0 and figures["code_spread_lsb"] == 3
+    records = [(500, 0, 0), (500, 0, 0), (498, 0, 1), (494, 0, 1)]
+    write(tmp_path / "meta.txt", meta_waves(records))
+    status, figures = run_post(tmp_path, "meta")
+    assert status == 0 and figures["code_spread_lsb"] == 4
+
+
+def test_meta_refuses_missing_record(tmp_path):
+    columns = meta_waves([(500, 0, 0), (498, 0, 1)])
+    del columns["v(mval)"]
+    write(tmp_path / "meta.txt", columns)
+    status, _ = run_post(tmp_path, "meta")
+    assert status != 0

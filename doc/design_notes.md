@@ -185,3 +185,19 @@ crossed twice in the first 10 ps, so the script stopped with "the converter must
 power-down once". The script now takes the one entry after reset is released and refuses a
 later exit. ``pd`` runs at every corner (0.99, 0.08 and 47 nA at tt_1v20_27, ss_1v08_m20 and
 ff_1v32_85 before the six-bit delay; 95 nA at ff_1v32_85 with it).
+
+## The forced paths of d0 differ by 2 LSB
+
+Bench ``meta`` (tt_1v20_27, d0's Td code 21, schematic core) forced d0 on all eight conversions
+of an input on d0's threshold: forced to 1, the code was 498 three times, and forced to 0 it was
+500 five times. The codes of one forced value do not spread at all, because ngspice's transient
+is noise-free and the input is static, so more events cannot refine the figure. The bench now
+prints that spread (``code_spread_lsb``, 0 here) beside ``code_gap_lsb``. The comparator's offset
+across common mode cannot make the gap, because both forced paths make their later decisions at
+the same common modes. What remains is the nominal W0: the gap is W0 in this conversion less
+the nominal W0, within the 1 LSB that the rounding of two codes allows. The nominal weights
+come from bench ``cdac_weights``, which steps the array from a 0.94 V sample, while at d0's
+threshold both top plates start from 0.5 V. The top plate's parasitic (the switch's junctions
+and the comparator's gate) depends on its voltage, which is the likely reason. It was not
+isolated further. Estimation measures W0 in the conversion itself, so the gap is what
+calibration removes.
