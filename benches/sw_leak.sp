@@ -45,9 +45,8 @@ vref vref 0 1.0
 vcm vcm 0 0.5
 
 * input of either sign, +-0.75 V, through 1 kOhm
-* The switch's charge injection adds about 7 % of gain at ff_1v32_85, which puts 0.8 V
-* beyond the top code there. The plates of an over-range input end apart and leak less,
-* so the input stays inside the range.
+* The plates of an over-range input end apart and leak less, so the input stays inside the
+* range at every corner, with room for the switch's charge injection.
 vhigh high 0 0.875
 vlow low 0 0.125
 rposp high posp 1k

@@ -6,9 +6,8 @@
 + pd q meta vdd vss
 
 * sampling switches, top-plate sampling
-* No opposite-input dummies. With the plates meeting as in a conversion they cut the hold
-* error at ff_1v32_85 only from 1.66 to 0.99 LSB, and their 4.4 fF on each top plate costs 5 %
-* of full scale, which puts +0.8 V beyond the top code there.
+* No opposite-input dummies. The leakage they cancel is set by each plate's own voltage, so
+* they help only once the plates have met, and their capacitance costs full scale.
 xswp vinp tp smp vdd vss tamis_sw
 xswn vinn tn smp vdd vss tamis_sw
 

@@ -37,8 +37,8 @@ N -200 280 100 280 {}
 N 100 280 100 220 {}
 C {devices/lab_wire.sym} -200 150 0 0 {name=l1 lab=enb}
 T {local inverter for the PMOS gate} -440 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 3 1 {name=M1 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 3 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 3 1 {name=M1 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 3 0 {name=M2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 100 -220 100 -260 {}
 C {devices/lab_pin.sym} 100 -260 3 1 {name=l2 lab=en}
 N 100 -180 100 -110 {}
@@ -55,8 +55,9 @@ N 130 -180 200 -180 {}
 N 130 180 200 180 {}
 N -100 0 0 0 {}
 N 200 0 640 0 {}
-T {M1 1.6/0.2: with M2, Ron varies by at most 13 kOhm over
-0.06 to 0.94 V at ss, -20 C; L = 0.2 um for its lower Vth} 200 -330 0 0 0.2 0.2 {}
-T {M2 4/0.3: L = 0.3 um gives the most current at
-|Vgs| = 0.5 V at ss; carries the upper half of the range} 200 250 0 0 0.2 0.2 {}
-T {Sized for a flat Ron. It sits on the top plate, where its own capacitance only attenuates.} -200 350 0 0 0.2 0.2 {}
+T {M1 0.5/0.18: small, because its channel charge and the
+PMOS's are injected onto the top plate and act as gain;
+L short of 0.2 um, since the lv NMOS leaks more as L grows} 200 -330 0 0 0.2 0.2 {}
+T {M2 1/0.3: carries the upper half of the range;
+L = 0.3 um gives the most current at |Vgs| = 0.5 V at ss} 200 250 0 0 0.2 0.2 {}
+T {Its Ron varies by 57 kOhm at ss, -20 C. A switch with a flat Ron injects enough charge to put +0.8 V beyond the top code at ff.} -200 350 0 0 0.2 0.2 {}

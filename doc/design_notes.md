@@ -80,63 +80,50 @@ The plan keeps the switch's devices above minimum length to lower the hold leaka
 the lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C,
 0.9 V across, from design-time runs of bench ``sw_ron``), so the switch's NMOS is 0.5/0.18 um.
 
-## The switch's Ron varied by 57 kOhm at ss
+## The switch's Ron varies by 57 kOhm at ss
 
-The first switch (NMOS 0.5/0.18 um, PMOS 1/0.3 um) varied by 9.9 kOhm at tt_1v20_27 and 4.5 kOhm
-at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are weak at mid-range (40 kOhm at
-0.5 V against 2.2 kOhm at 0.06 V). The same cell also reset the bridge nodes, where a larger
-switch would load x and move the MSB-to-LSB ratio. The reset is now its own leaf, tamis_rst, with
-the old sizes, and tamis_sw is NMOS 1.6/0.2 um and PMOS 4/0.3 um. Its Ron varies by 2.4, 11.5
-and 1.1 kOhm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, and by 5.4 kOhm at ss, 85 C (row
-``ron_variation``, bench ``sw_ron``). At ss, -20 C the NMOS carries the most current at L = 0.2 um.
+The sampling switch (NMOS 0.5/0.18 um, PMOS 1/0.3 um) varies by 9.9 kOhm at tt_1v20_27 and
+4.5 kOhm at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are weak at mid-range
+(row ``ron_variation``, at most 13 kOhm, bench ``sw_ron``). The same cell first also reset the
+bridge nodes, where a larger switch moves the MSB-to-LSB ratio. The reset is now its own leaf,
+tamis_rst, so the sampling switch could be sized alone. Three sizings were tried:
 
-## The wider switch injects charge and raises the gain
+1. NMOS 1.6/0.2 um and PMOS 4/0.3 um meets the row (2.4, 11.5 and 1.1 kOhm at tt, ss and ff).
+   Its channel charge is injected onto the top plate when SMP falls, most of it from the PMOS
+   at the top of the range, so a 0.9 V source leaves 0.955 V on the plate and a 0.1 V source
+   0.096 V at ff_1v32_85. The sampled differential is 7.4 % larger than the input, and its
+   4.4 fF on each top plate lowers full scale by 3 %. With the drawn comparator, which adds
+   its own input wiring, the six codes at ff_1v32_85 ran from 0 to 998, both ends beyond the
+   range, and ``codes`` missed with 13.6 LSB (bench ``tran``, extracted core).
+2. The same switch with half-size dummy devices on opposite clocks cut the injection from 72
+   to 12 mV at 0.9 V, but their channel capacitance (11.7 fF on each top plate in all) lowered
+   full scale to 722 mV at ff_1v32_85 (``cdac_weights`` through ``tools/weights.py``).
+3. Other sizings on the same top plate, from a design-time run of a scratch deck at
+   ff_1v32_85 and ss_1v08_m20: NMOS 2.4/0.2 um with PMOS 2.5/0.3 um varies by 12.9 kOhm and
+   adds 6.4 % of gain, NMOS 1.6/0.2 um with PMOS 2.5/0.3 um varies by 15.5 kOhm with 5.4 %,
+   and NMOS 1.0/0.18 um with PMOS 2/0.3 um by 26 kOhm with 3.7 %. The gain follows the
+   devices' size, so no plain transmission gate both meets the row and keeps +0.8 V inside
+   the range at ff.
 
-The wider switch adds 4.4 fF to each top plate, and its PMOS injects charge when SMP falls. At
-ff_1v32_85 a 0.9 V source leaves the top plate at 0.959 V, and a 0.1 V source at 0.1015 V, so
-the sampled differential of a 0.8 V input is 0.858 V (bench ``sw_leak``, read at 100 ns). The
-six codes now span 17 to 981 at tt_1v20_27, where they spanned 55 to 943, and at ff_1v32_85
-+0.8 V lands on code 998, the top code. The injection grows with the input, so part of it is
-a nonlinearity that the model must carry. Rows ``codes`` and ``overrange_*`` are still met at
-every corner (bench ``tran``).
+The switch keeps its first sizes, which add 1.8 % of gain at ff, and ``ron_variation`` stays
+open. A flat Ron on the top plate needs a switch whose gate follows its input (bootstrapping)
+or sampling on the bottom plates, which is a change of the architecture.
 
-## Opposite-input dummy switches cancel only part of the hold leakage
+## Hold leakage moves the residue by about 2 LSB at ff
 
-The plan cancels the switch's hold leakage with always-off dummy switches from the opposite
-input onto each top plate. In this kit the NMOS leakage is set by the voltage of its lower
-terminal and hardly by the voltage across it, so the cancellation holds only once the two top
-plates have met, from about d2 on. Early in the hold the plates are far apart and the errors
-add. Three attempts were made at ff_1v32_85 (bench ``sw_leak``, larger of 1.08 and 1.32 V):
-
-1. No dummies. With every capacitor of one side grounded (an over-range pattern) the error
-   read 0.2 LSB, but only because the plates of an over-range input end far apart and barely
-   leak. With the decisions of a conversion taken on the sampled input, so that the plates
-   meet, it is 1.66 LSB for a 0.75 V input.
-2. Dummies of the reset switch's size, with the over-range pattern: 4.4 LSB.
-3. Dummies equal to the switch, with the decisions of a conversion: 0.99 LSB. Their 4.4 fF on
-   each top plate also costs 5 % of full scale (833 mV at tt_1v20_27 against 878 mV), which
-   with the charge injection above puts +0.8 V beyond the top code at ff_1v32_85.
-
-The assembly has no dummies, and row ``leakage`` (at most 0.25 LSB) stays open at 1.66 LSB. A
-switch that meets ``ron_variation`` at ss, -20 C leaks 1.8 nA at ff, 85 C, and 0.25 LSB over one
-hold allows about 40 pA. A stacked NMOS cut the leakage only about twofold in a design-time run.
-
-## Nine equal forced values after reset
-
-The LFSR first advanced once for each forced decision. From its reset state of 9'h1FF its first
-nine outputs are ones, so the first nine metastable events after reset were all forced to 1, and
-a bench or an estimator that starts after reset saw only one forced value. The LFSR now advances
-in every cycle of a conversion and holds in power-down, so successive events take bits 16 cycles
-apart, and bench ``meta`` sees both values within four conversions.
-
-## A power-up glitch on SMP misaligned the codes
-
-With the benches starting from zero, the kit buffer that drives SMP gave a short pulse in the first
-nanoseconds, before the controller left reset. The first ``tran`` post script took every falling
-edge of SMP as a hold, so at ss_1v08_m20 it paired each code with the input of the conversion
-before and stopped with "sampled -0.8000 V where -0.48 V was applied". The post script now counts
-only SMP pulses between 100 ns and 200 ns wide as sampling phases (``measure.pulses``, with its own
-test), and it still refuses any code whose sampled input is not the one applied.
+Row ``leakage`` asks that the differential top-plate voltage of a large input move by at most
+0.25 LSB over one hold at ff_1v32_85, at 1.08 V and at 1.32 V. Bench ``sw_leak`` takes the
+decisions of a conversion on the sampled input, so that the plates meet as they do in a
+conversion, and compares the plates with a copy whose capacitors were all switched before
+leakage could act. With a 0.75 V input it reads 1.91 LSB at 1.08 V and 1.87 LSB at 1.32 V.
+An earlier form of the bench grounded every capacitor of one side, as for an over-range
+input. The plates then end far apart, leak less, and the bench read 0.2 LSB. The plan cancels
+the leakage with always-off dummy switches from the opposite input onto each top plate. In
+this kit the NMOS leakage is set by the voltage of its lower terminal and hardly by the voltage
+across it, so that cancels only once the plates have met, from about d2 on. With the wide switch
+of the first sizing above, no dummies gave 1.66 LSB and equal dummies 0.99 LSB, and the dummies'
+4.4 fF on each top plate cost 5 % of full scale. The bench also sees the bridge-node reset's
+leakage, which reaches the top plates through the bridge. The row stays open.
 
 ## Three SEL bits could not place a window
 
