@@ -68,7 +68,7 @@ xdet opd ond dly pd meta vdd 0 tamis_det
 xbm mo meta vddd 0 sg13g2_buf_1
 
 * op and on alike, so every capture raises meta; start with meta low
-.ic v(xdet.s1)=1.0
+.ic v(meta)=0
 
 .control
 save v(clk) v(q) v(clkc) v(dly) v(meta) v(vdd)
