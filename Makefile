@@ -59,18 +59,18 @@ tran: all
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_1v32_m20 ff_1v08_85 ss_1v08_85 ss_bcs_1v08_m20 ff_wcs_1v32_85
-CROSSING_BENCHES := sw_ron sw_leak x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
+CROSSING_BENCHES ?= sw_ron sw_leak x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
 JOBS ?= 4
 
 crossings: all
-	@rm -rf build/crossings && mkdir -p build/crossings
+	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/crossings/crossings.toml $$1 --corner $$0 \
-	    --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "ran $$1 at $$0"'
+	  xargs -P $(JOBS) -n 2 sh -c 'rm -rf build/crossings/$$0/$$1; signoff sim signoff/crossings/crossings.toml $$1 \
+	    --corner $$0 --samples 0 --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "ran $$1 at $$0"'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; grep -v '^Not a sign-off' build/crossings/$$corner.$$bench.log; \
 	done; done
-	@! grep -l 'missed\|not measured\|ERROR' build/crossings/*.log
+	@! grep -l 'missed\|not measured\|ERROR' $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
 
 test: pytest signoff
 

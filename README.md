@@ -11,12 +11,12 @@ paths is that capacitor's weight error.
 ```
 VINP -1k-> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu + dummy 1 Cu
                             |     bottom plates <- 9 x tamis_drv (VREF/0) + tamis_drvcm (VCM/0) <- SWP[0:9]
-                            |     XP reset to VREF by tamis_sw while SMP
+                            |     XP reset to VREF by tamis_rst while SMP
                             +--> tamis_cmp (PMOS StrongARM + SR latch) --Q------> tamis_ctrl (SystemVerilog,
                             |        | OP/ON                                        ngspice d_cosim)
 VINN -1k-> tamis_sw -> TN --+    tamis_det (XOR + capture flop) --META-------->   sequence, SAR, LFSR forcing,
   (mirror array TN/XN)                 ^ DLY                                      first-metastable record
-CLK -> tamis_ctrl -> CLKC, TDSEL -> tamis_dly (current-starved, IBIAS from the bench)
+CLK -> tamis_ctrl -> CLKC, TDSEL[5:0] -> tamis_dly (current DAC on a ramp, 6-bit Td code, IBIAS from the bench)
 ```
 
 ## Results
