@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CORE := tamis_cmp tamis_det
+CORE := tamis_cmp tamis_det tamis_dly
 LAYOUTS := $(CORE:%=build/layout/%.mag)
 
 .PHONY: all netlists layouts core tran test pytest signoff crossings clean
