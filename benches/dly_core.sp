@@ -13,15 +13,18 @@ xckbuf clkc ck1 vddd 0 sg13g2_buf_4
 iib vdd ibias 1u
 vpd pd 0 0
 
-* every SEL bit low for the first two edges and high for the third, changed on
-* the falling edge before it, as the controller drives them
-vsel s0 0 pwl(0 0 113.75n 0 113.85n {vddd})
-xsb0 sel0 s0 vddd 0 sg13g2_buf_1
-xsb1 sel1 s0 vddd 0 sg13g2_buf_1
-xsb2 sel2 s0 vddd 0 sg13g2_buf_1
-xsb3 sel3 s0 vddd 0 sg13g2_buf_1
-xsb4 sel4 s0 vddd 0 sg13g2_buf_1
-xsb5 sel5 s0 vddd 0 sg13g2_buf_1
+* Every bit starts high, so that no capacitor plate floats at the operating
+* point. Shortest: every fine unit on and no coarse capacitor (code 15) from the
+* falling edge before the second rising edge. Longest: the base units alone with
+* both capacitors (code 48) from the falling edge before the third.
+vfine sf 0 pwl(0 {vddd} 113.75n {vddd} 113.85n 0)
+vcoarse sc 0 pwl(0 {vddd} 51.25n {vddd} 51.35n 0 113.75n 0 113.85n {vddd})
+xsb0 sel0 sf vddd 0 sg13g2_buf_1
+xsb1 sel1 sf vddd 0 sg13g2_buf_1
+xsb2 sel2 sf vddd 0 sg13g2_buf_1
+xsb3 sel3 sf vddd 0 sg13g2_buf_1
+xsb4 sel4 sc vddd 0 sg13g2_buf_1
+xsb5 sel5 sc vddd 0 sg13g2_buf_1
 
 xdly clkc dly ibias sel0 sel1 sel2 sel3 sel4 sel5 pd vdd 0 tamis_dly
 

@@ -139,21 +139,21 @@ proc tracks {channel y names} {
     return [expr {$y - 0.42}]
 }
 
-# Ramp capacitor with its top plate taken left through TopMetal1 to a Metal5
+# Ramp capacitor with its top plate taken right through TopMetal1 to a Metal5
 # island over the top net's track, and its bottom plate down to the bottom
-# net's track, which must pass under the plate
+# net's track, which must pass under the plate's right edge
 proc mim {name a x y top bottom} {
     place $name cap_cmim $x $y w $a l $a
     set plate [expr {$a / 2.0 + 0.6}]
-    set vx [expr {$x - $plate - 0.6}]
+    set vx [expr {$x + $plate + 0.6}]
     set vy $::track(c2,$top)
-    set gx [expr {$x - $plate + 0.55}]
+    set gx [expr {$x + $plate - 0.55}]
     set gy $::track(c2,$bottom)
     lappend ::span(c2,$top) $vx
     lappend ::span(c2,$bottom) $gx
 
     # top plate
-    rect metal6 [expr {$vx - 0.82}] [expr {$vy - 0.82}] $x [expr {$vy + 0.82}]
+    rect metal6 $x [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
     rect metal5 [expr {$vx - 0.35}] [expr {$vy - 0.35}] [expr {$vx + 0.35}] [expr {$vy + 0.35}]
     rect metal4 [expr {$vx - 0.2}] [expr {$vy - 0.2}] [expr {$vx + 0.2}] [expr {$vy + 0.2}]
     cut via5 $vx $vy 0.31
@@ -168,15 +168,19 @@ proc mim {name a x y top bottom} {
 
 # Rows and channels, bottom to top: the mirror's unit row over the first vss
 # rail, channel C1, a second vss rail, the NMOS of the logic, channel C2 and the
-# PMOS under the vdd rail. The logic and the ramp capacitors sit over the right
-# half of the unit row; the links between the channels run in the gap at the
-# middle of the unit row.
+# PMOS under the vdd rail. The links between the channels run in a gap in the
+# middle of the unit row. The logic sits over the right half with the ramp and
+# trip devices next to the links, and the ramp capacitors over the left half.
+# The ramp and the capacitors' top plates take the top tracks of C2, clear of
+# every switching net. Wiring on the ramp and on a floating top plate both add
+# to the smallest ramp capacitance, and the trip node is charged by a PMOS that
+# is barely on, so these three nets are kept short.
 set rail1 0
 set row1 1.4
-set top [tracks c1 2.6 {vss ibias sum f0 f1 f2 f3 trip}]
+set top [tracks c1 2.6 {ibias vss sum f0 f1 f2 f3 trip}]
 set rail2 [expr {$top + 1.3}]
 set row2 [expr {$rail2 + 1.5}]
-set top [tracks c2 [expr {$row2 + 1.3}] {pd ibias sum f0 f1 f2 f3 sel0 sel1 sel2 sel3 sel4 sel5 sel4n sel5n in inb trip o1 out vdd vss ramp top1 top2}]
+set top [tracks c2 [expr {$row2 + 1.3}] {ibias pd sel0 sel1 sel2 sel3 sel4 sel5 sel4n sel5n f0 f1 f2 f3 sum inb in o1 out vdd trip vss top2 top1 ramp}]
 set row3 [expr {$top + 1.4}]
 set rail3 [expr {$row3 + 1.7}]
 
@@ -228,51 +232,51 @@ for {set index 0} {$index < $count} {incr index} {
 }
 set edge [expr {4.0 + ($count - 1) * $pitch + 2.2}]
 
-# logic NMOS; the ramp switch at the right end, next to the capacitors
+# logic NMOS, from the ramp switch and the trip outwards
 set row $row2
-mos MOFF sg13_lv_nmos 0.3 0.13 4.0 $row up 1 {ibias pd vss} c2
-mos MS0 sg13_lv_nmos 0.5 0.13 5.6 $row up 1 {sum sel0 f0} c2
-mos MS1 sg13_lv_nmos 0.5 0.13 7.2 $row up 1 {sum sel1 f1} c2
-mos MS2 sg13_lv_nmos 0.5 0.13 8.8 $row up 1 {sum sel2 f2} c2
-mos MS3 sg13_lv_nmos 0.5 0.13 10.4 $row up 1 {sum sel3 f3} c2
-mos MI4n sg13_lv_nmos 0.3 0.13 12.0 $row up 1 {vss sel4 sel4n} c2
-mos MI5n sg13_lv_nmos 0.3 0.13 13.6 $row up 1 {vss sel5 sel5n} c2
-mos MIVn sg13_lv_nmos 0.3 0.13 15.2 $row up 1 {vss in inb} c2
-mos MDUMP sg13_lv_nmos 1.0 0.13 16.8 $row up 1 {vdd inb sum} c2
-mos MDr sg13_lv_nmos 0.3 0.13 18.4 $row up 1 {trip pd vss} c2
-mos MO1n sg13_lv_nmos 0.3 0.13 20.0 $row up 1 {vss trip o1} c2
-mos MO2n sg13_lv_nmos 0.5 0.13 21.6 $row up 1 {vss o1 out} c2
-mos MIN sg13_lv_nmos 1.0 0.13 23.2 $row up 1 {sum in ramp} c2
+mos MIN sg13_lv_nmos 1.0 0.13 6.4 $row up 1 {ramp in sum} c2
+mos MDr sg13_lv_nmos 0.3 0.13 8.0 $row up 1 {trip pd vss} c2
+mos MO1n sg13_lv_nmos 0.3 0.13 9.6 $row up 1 {vss trip o1} c2
+mos MO2n sg13_lv_nmos 0.5 0.13 11.2 $row up 1 {vss o1 out} c2
+mos MOFF sg13_lv_nmos 0.3 0.13 12.8 $row up 1 {vss pd ibias} c2
+mos MDUMP sg13_lv_nmos 1.0 0.13 14.4 $row up 1 {vdd inb sum} c2
+mos MIVn sg13_lv_nmos 0.3 0.13 16.0 $row up 1 {vss in inb} c2
+mos MI4n sg13_lv_nmos 0.3 0.13 17.6 $row up 1 {vss sel4 sel4n} c2
+mos MI5n sg13_lv_nmos 0.3 0.13 19.2 $row up 1 {vss sel5 sel5n} c2
+mos MS0 sg13_lv_nmos 0.5 0.13 20.8 $row up 1 {f0 sel0 sum} c2
+mos MS1 sg13_lv_nmos 0.5 0.13 22.4 $row up 1 {f1 sel1 sum} c2
+mos MS2 sg13_lv_nmos 0.5 0.13 24.0 $row up 1 {f2 sel2 sum} c2
+mos MS3 sg13_lv_nmos 0.5 0.13 25.6 $row up 1 {f3 sel3 sum} c2
 
-# logic PMOS; the precharge and the trip device at the right end
+# logic PMOS, the plate switches nearest the capacitors
 set row $row3
-mos MC1 sg13_lv_pmos 1.0 0.13 8.8 $row down 1 {vdd sel4n top1} c2
-mos MC2 sg13_lv_pmos 1.0 0.13 10.4 $row down 1 {vdd sel5n top2} c2
-mos MI4p sg13_lv_pmos 0.5 0.13 12.0 $row down 1 {vdd sel4 sel4n} c2
-mos MI5p sg13_lv_pmos 0.5 0.13 13.6 $row down 1 {vdd sel5 sel5n} c2
-mos MIVp sg13_lv_pmos 0.5 0.13 15.2 $row down 1 {vdd in inb} c2
-mos MO1p sg13_lv_pmos 0.6 0.13 20.0 $row down 1 {vdd trip o1} c2
-mos MO2p sg13_lv_pmos 1.0 0.13 21.6 $row down 1 {vdd o1 out} c2
-mos MDp sg13_lv_pmos 0.5 0.13 23.2 $row down 1 {trip ramp vdd} c2
-mos MPRE sg13_lv_pmos 1.0 0.13 24.8 $row down 1 {vdd in ramp} c2
+mos MC2 sg13_lv_pmos 1.0 0.13 2.4 $row down 1 {vdd sel5n top2} c2
+mos MC1 sg13_lv_pmos 1.0 0.13 4.0 $row down 1 {vdd sel4n top1} c2
+mos MPRE sg13_lv_pmos 1.0 0.13 5.6 $row down 1 {vdd in ramp} c2
+mos MDp sg13_lv_pmos 0.5 0.13 7.2 $row down 1 {trip ramp vdd} c2
+mos MO1p sg13_lv_pmos 0.6 0.13 8.8 $row down 1 {vdd trip o1} c2
+mos MO2p sg13_lv_pmos 1.0 0.13 10.4 $row down 1 {vdd o1 out} c2
+mos MIVp sg13_lv_pmos 0.5 0.13 12.0 $row down 1 {vdd in inb} c2
+mos MI4p sg13_lv_pmos 0.5 0.13 13.6 $row down 1 {vdd sel4 sel4n} c2
+mos MI5p sg13_lv_pmos 0.5 0.13 15.2 $row down 1 {vdd sel5 sel5n} c2
 
-# Ramp capacitors in a row to the right, centred on the ramp track, smallest
-# first, so that the ramp track stays short
+# ramp capacitors in a row to the left, centred on the ramp track, smallest
+# nearest the logic
 set middle $track(c2,ramp)
-mim C0 3 29.1 $middle ramp vss
-mim C1 5 36.9 $middle top1 ramp
-mim C2 8.2 47.3 $middle top2 ramp
+mim C0 3 -5.3 $middle ramp vss
+mim C1 5 -13.1 $middle top1 ramp
+mim C2 8.2 -23.5 $middle top2 ramp
 
 # wells, taps and rails
-rect nwell 1.2 [expr {$row3 - 1.0}] 26.0 [expr {$rail3 + 0.5}]
-rail psd psc [expr {-$edge - 0.3}] [expr {$edge + 0.3}] $rail1 {-1.8} [expr {-$edge}] $edge
-rail psd psc -2.3 26.0 $rail2 {-1.8} -2.0 25.7
-rail nsd nsc 1.5 25.7 $rail3 {1.8} 1.8 25.4
+rect nwell 1.2 [expr {$row3 - 1.0}] 16.7 [expr {$rail3 + 0.5}]
+rail psd psc [expr {-$edge - 0.3}] [expr {$edge + 0.3}] $rail1 {-1.35} [expr {-$edge}] $edge
+rail psd psc -2.3 26.9 $rail2 {-1.35} -2.0 26.6
+rail nsd nsc 1.5 16.4 $rail3 {1.8} 1.8 16.1
 
 # links between the channels and the rails, in the gap of the unit row
-link -1.8 vss $rail1 $track(c2,vss)
-foreach y [list $rail1 $rail2] { cut via3 -1.8 $y }
-link -1.35 ibias $track(c1,ibias) $track(c2,ibias)
+link -1.8 ibias $track(c1,ibias) $track(c2,ibias)
+link -1.35 vss $rail1 $track(c2,vss)
+foreach y [list $rail1 $rail2] { cut via3 -1.35 $y }
 link -0.9 sum $track(c1,sum) $track(c2,sum)
 link -0.45 f0 $track(c1,f0) $track(c2,f0)
 link 0 f1 $track(c1,f1) $track(c2,f1)
