@@ -39,7 +39,8 @@ proc label_at {name} {
 }
 
 # MOS device with its terminals taken to channel tracks: S/D and gate columns on
-# Metal2 for a row routed down, Metal4 for a row routed up
+# Metal2 for a row routed down, Metal4 for a row routed up; a terminal named -
+# gets no column and is joined by hand
 proc mos {name type w l x y route side nets channel} {
     if {$route eq "down"} {
         place $name $type $x $y w $w l $l nf 1 topc 1 botc 0 viagate 0
@@ -61,7 +62,7 @@ proc mos {name type w l x y route side nets channel} {
         } else {
             rect metal1 [expr {$px - 0.13}] [expr {$py - 0.1}] [expr {$px + 0.13}] [expr {$py + 0.3}]
         }
-        terminal $px $py $route $net $channel
+        if {$net ne "-"} { terminal $px $py $route $net $channel }
     }
 
     # gate column beside the device, on the side given
@@ -84,7 +85,7 @@ proc mos {name type w l x y route side nets channel} {
     if {$route eq "down"} {
         rect metal2 [expr {$cx - 0.1}] [expr {$vy - 0.15}] [expr {$cx + 0.1}] [expr {$vy + 0.15}]
     }
-    terminal $cx $vy $route $gate $channel
+    if {$gate ne "-"} { terminal $cx $vy $route $gate $channel }
 }
 
 # one terminal on Metal2 taken to its net's track
@@ -130,30 +131,31 @@ proc rail {tap contact x1 x2 y ties t1 t2} {
     }
 }
 
-# channel tracks from y upwards at the least Metal3 pitch
+# channel tracks from y upwards at the least Metal3 pitch; - leaves a track free
 proc tracks {channel y names} {
     foreach name $names {
-        set ::track($channel,$name) $y
+        if {$name ne "-"} { set ::track($channel,$name) $y }
         set y [expr {$y + 0.42}]
     }
     return [expr {$y - 0.42}]
 }
 
-# Ramp capacitor with its top plate taken right through TopMetal1 to a Metal5
-# island over the top net's track, and its bottom plate down to the bottom
-# net's track, which must pass under the plate's right edge
-proc mim {name a x y top bottom} {
+# Ramp capacitor with its top plate taken through TopMetal1 to a Metal5 island
+# over the top net's track, on the side given, and its bottom plate down from
+# its right edge to the bottom net's track, if one is named
+proc mim {name a x y top bottom side} {
     place $name cap_cmim $x $y w $a l $a
     set plate [expr {$a / 2.0 + 0.6}]
-    set vx [expr {$x + $plate + 0.6}]
+    set vx [expr {$x + $side * ($plate + 0.6)}]
     set vy $::track(c2,$top)
-    set gx [expr {$x + $plate - 0.55}]
-    set gy $::track(c2,$bottom)
     lappend ::span(c2,$top) $vx
-    lappend ::span(c2,$bottom) $gx
 
     # top plate
-    rect metal6 $x [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
+    if {$side > 0} {
+        rect metal6 $x [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
+    } else {
+        rect metal6 [expr {$vx - 0.82}] [expr {$vy - 0.82}] $x [expr {$vy + 0.82}]
+    }
     rect metal5 [expr {$vx - 0.35}] [expr {$vy - 0.35}] [expr {$vx + 0.35}] [expr {$vy + 0.35}]
     rect metal4 [expr {$vx - 0.2}] [expr {$vy - 0.2}] [expr {$vx + 0.2}] [expr {$vy + 0.2}]
     cut via5 $vx $vy 0.31
@@ -161,6 +163,10 @@ proc mim {name a x y top bottom} {
     cut via3 $vx $vy
 
     # bottom plate
+    if {$bottom eq ""} return
+    set gx [expr {$x + $plate - 0.55}]
+    set gy $::track(c2,$bottom)
+    lappend ::span(c2,$bottom) $gx
     rect metal4 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
     cut via4 $gx $gy
     cut via3 $gx $gy
@@ -169,18 +175,21 @@ proc mim {name a x y top bottom} {
 # Rows and channels, bottom to top: the mirror's unit row over the first vss
 # rail, channel C1, a second vss rail, the NMOS of the logic, channel C2 and the
 # PMOS under the vdd rail. The links between the channels run in a gap in the
-# middle of the unit row. The logic sits over the right half with the ramp and
-# trip devices next to the links, and the ramp capacitors over the left half.
-# The ramp and the capacitors' top plates take the top tracks of C2, clear of
-# every switching net. Wiring on the ramp and on a floating top plate both add
-# to the smallest ramp capacitance, and the trip node is charged by a PMOS that
-# is barely on, so these three nets are kept short.
+# middle of the unit row. The logic sits over the right half with the trip and
+# ramp devices next to the links, and the ramp capacitors over the left half.
+# Wiring on the ramp and on a floating top plate adds to the smallest ramp
+# capacitance, and the trip node is charged by a PMOS that is barely on, so
+# these nets are kept short and clear of other tracks: the trip node on the
+# lowest track of C2 with a free track above it and one column down from the
+# PMOS, the sum node next to it so that its NMOS columns stay short beside the
+# ramp's, and the ramp and the top plates on the highest tracks, a free track
+# apart.
 set rail1 0
 set row1 1.4
 set top [tracks c1 2.6 {ibias vss sum f0 f1 f2 f3 trip}]
 set rail2 [expr {$top + 1.3}]
 set row2 [expr {$rail2 + 1.5}]
-set top [tracks c2 [expr {$row2 + 1.3}] {ibias pd sel0 sel1 sel2 sel3 sel4 sel5 sel4n sel5n f0 f1 f2 f3 sum inb in o1 out vdd trip vss top2 top1 ramp}]
+set top [tracks c2 [expr {$row2 + 1.3}] {trip - sum ibias pd sel0 sel1 sel2 sel3 sel4 sel5 sel4n sel5n f0 f1 f2 f3 inb in o1 out vdd vss - top2 top1 - ramp}]
 set row3 [expr {$top + 1.4}]
 set rail3 [expr {$row3 + 1.7}]
 
@@ -232,48 +241,64 @@ for {set index 0} {$index < $count} {incr index} {
 }
 set edge [expr {4.0 + ($count - 1) * $pitch + 2.2}]
 
-# logic NMOS, from the ramp switch and the trip outwards
+# logic NMOS, from the trip and the ramp switch outwards
 set row $row2
-mos MIN sg13_lv_nmos 1.0 0.13 6.4 $row up 1 {ramp in sum} c2
-mos MDr sg13_lv_nmos 0.3 0.13 8.0 $row up 1 {trip pd vss} c2
-mos MO1n sg13_lv_nmos 0.3 0.13 9.6 $row up 1 {vss trip o1} c2
-mos MO2n sg13_lv_nmos 0.5 0.13 11.2 $row up 1 {vss o1 out} c2
-mos MOFF sg13_lv_nmos 0.3 0.13 12.8 $row up 1 {vss pd ibias} c2
-mos MDUMP sg13_lv_nmos 1.0 0.13 14.4 $row up 1 {vdd inb sum} c2
-mos MIVn sg13_lv_nmos 0.3 0.13 16.0 $row up 1 {vss in inb} c2
-mos MI4n sg13_lv_nmos 0.3 0.13 17.6 $row up 1 {vss sel4 sel4n} c2
-mos MI5n sg13_lv_nmos 0.3 0.13 19.2 $row up 1 {vss sel5 sel5n} c2
-mos MS0 sg13_lv_nmos 0.5 0.13 20.8 $row up 1 {f0 sel0 sum} c2
-mos MS1 sg13_lv_nmos 0.5 0.13 22.4 $row up 1 {f1 sel1 sum} c2
-mos MS2 sg13_lv_nmos 0.5 0.13 24.0 $row up 1 {f2 sel2 sum} c2
-mos MS3 sg13_lv_nmos 0.5 0.13 25.6 $row up 1 {f3 sel3 sum} c2
+mos MDr sg13_lv_nmos 0.3 0.13 2.8 $row up 1 {vss pd trip} c2
+mos MO1n sg13_lv_nmos 0.3 0.13 4.4 $row up 1 {vss trip o1} c2
+mos MIN sg13_lv_nmos 1.0 0.13 6.0 $row up 1 {ramp in sum} c2
+mos MO2n sg13_lv_nmos 0.5 0.13 7.6 $row up 1 {vss o1 out} c2
+mos MOFF sg13_lv_nmos 0.3 0.13 9.2 $row up 1 {vss pd ibias} c2
+mos MDUMP sg13_lv_nmos 1.0 0.13 10.8 $row up 1 {vdd inb sum} c2
+mos MIVn sg13_lv_nmos 0.3 0.13 12.4 $row up 1 {vss in inb} c2
+mos MI4n sg13_lv_nmos 0.3 0.13 14.0 $row up 1 {vss sel4 sel4n} c2
+mos MI5n sg13_lv_nmos 0.3 0.13 15.6 $row up 1 {vss sel5 sel5n} c2
+mos MS0 sg13_lv_nmos 0.5 0.13 17.2 $row up 1 {f0 sel0 sum} c2
+mos MS1 sg13_lv_nmos 0.5 0.13 18.8 $row up 1 {f1 sel1 sum} c2
+mos MS2 sg13_lv_nmos 0.5 0.13 20.4 $row up 1 {f2 sel2 sum} c2
+mos MS3 sg13_lv_nmos 0.5 0.13 22.0 $row up 1 {f3 sel3 sum} c2
 
 # logic PMOS, the plate switches nearest the capacitors
 set row $row3
 mos MC2 sg13_lv_pmos 1.0 0.13 2.4 $row down 1 {vdd sel5n top2} c2
 mos MC1 sg13_lv_pmos 1.0 0.13 4.0 $row down 1 {vdd sel4n top1} c2
 mos MPRE sg13_lv_pmos 1.0 0.13 5.6 $row down 1 {vdd in ramp} c2
-mos MDp sg13_lv_pmos 0.5 0.13 7.2 $row down 1 {trip ramp vdd} c2
-mos MO1p sg13_lv_pmos 0.6 0.13 8.8 $row down 1 {vdd trip o1} c2
-mos MO2p sg13_lv_pmos 1.0 0.13 10.4 $row down 1 {vdd o1 out} c2
-mos MIVp sg13_lv_pmos 0.5 0.13 12.0 $row down 1 {vdd in inb} c2
-mos MI4p sg13_lv_pmos 0.5 0.13 13.6 $row down 1 {vdd sel4 sel4n} c2
-mos MI5p sg13_lv_pmos 0.5 0.13 15.2 $row down 1 {vdd sel5 sel5n} c2
+mos MDp sg13_lv_pmos 0.5 0.13 8.0 $row down -1 {vdd ramp trip} c2
+mos MO1p sg13_lv_pmos 0.6 0.13 9.6 $row down -1 {vdd - o1} c2
+mos MO2p sg13_lv_pmos 1.0 0.13 11.2 $row down 1 {vdd o1 out} c2
+mos MIVp sg13_lv_pmos 0.5 0.13 12.8 $row down 1 {vdd in inb} c2
+mos MI4p sg13_lv_pmos 0.5 0.13 14.4 $row down 1 {vdd sel4 sel4n} c2
+mos MI5p sg13_lv_pmos 0.5 0.13 16.0 $row down 1 {vdd sel5 sel5n} c2
 
-# ramp capacitors in a row to the left, centred on the ramp track, smallest
-# nearest the logic
+# MO1p's gate joined to MDp's drain on Metal2 above the row, so that the trip
+# node has one column down
+lassign [label_at MDp/D] dx dy
+lassign [label_at MDp/S] sx sy
+set tx [expr {max($dx, $sx)}]
+lassign [label_at MO1p/G] gx gy
+set vy [expr {$gy + 0.04}]
+set cx [expr {9.6 - abs([lindex [label_at MO1p/D] 0] - 9.6) - 0.51}]
+rect metal2 [expr {$tx - 0.1}] [expr {$dy - 0.1}] [expr {$tx + 0.1}] [expr {$vy + 0.15}]
+rect metal2 [expr {$tx - 0.1}] [expr {$vy - 0.15}] [expr {$cx + 0.1}] [expr {$vy + 0.15}]
+
+# Ramp capacitors in a row to the left, smallest nearest the logic. C0 sits
+# lower, over the vss track. C1 and C2 share one bottom plate through a Metal5
+# bridge above C2's island, so that the ramp track ends at C1.
 set middle $track(c2,ramp)
-mim C0 3 -5.3 $middle ramp vss
-mim C1 5 -13.1 $middle top1 ramp
-mim C2 8.2 -23.5 $middle top2 ramp
+mim C0 3 -5.9 [expr {$middle - 0.8}] ramp vss 1
+mim C1 5 -13.7 $middle top1 ramp 1
+mim C2 8.2 -24.1 $middle top2 "" 1
+rect metal5 -19.5 [expr {$middle + 0.5}] -16.7 [expr {$middle + 3.1}]
 
 # wells, taps and rails
-rect nwell 1.2 [expr {$row3 - 1.0}] 16.7 [expr {$rail3 + 0.5}]
+rect nwell 1.2 [expr {$row3 - 1.0}] 16.9 [expr {$rail3 + 0.5}]
 rail psd psc [expr {-$edge - 0.3}] [expr {$edge + 0.3}] $rail1 {-1.35} [expr {-$edge}] $edge
-rail psd psc -2.3 26.9 $rail2 {-1.35} -2.0 26.6
-rail nsd nsc 1.5 16.4 $rail3 {1.8} 1.8 16.1
+rail psd psc -2.3 23.3 $rail2 {-1.35} -2.0 23.0
+rail nsd nsc -2.6 16.6 $rail3 {-2.25} 1.8 16.3
 
-# links between the channels and the rails, in the gap of the unit row
+# Links between the channels and the rails, in the gap of the unit row; the
+# trip link has no neighbour on its right and a free place on its left
+link -2.25 vdd $track(c2,vdd) $rail3
+cut via3 -2.25 $rail3
 link -1.8 ibias $track(c1,ibias) $track(c2,ibias)
 link -1.35 vss $rail1 $track(c2,vss)
 foreach y [list $rail1 $rail2] { cut via3 -1.35 $y }
@@ -282,9 +307,7 @@ link -0.45 f0 $track(c1,f0) $track(c2,f0)
 link 0 f1 $track(c1,f1) $track(c2,f1)
 link 0.45 f2 $track(c1,f2) $track(c2,f2)
 link 0.9 f3 $track(c1,f3) $track(c2,f3)
-link 1.35 trip $track(c1,trip) $track(c2,trip)
-link 1.8 vdd $track(c2,vdd) $rail3
-cut via3 1.8 $rail3
+link 1.8 trip $track(c1,trip) $track(c2,trip)
 
 # tracks across the span of their columns, long enough for Metal3's least area
 foreach key [array names track] {
@@ -318,7 +341,7 @@ pin sel3 c2 7
 pin sel4 c2 8
 pin sel5 c2 9
 pin pd c2 10
-box 2.0 [num $rail3] 2.0 [num $rail3]
+box 0.0 [num $rail3] 0.0 [num $rail3]
 label vdd c metal1
 port make 11
 box [num [expr {-$edge}]] [num $rail1] [num [expr {-$edge}]] [num $rail1]
