@@ -276,7 +276,8 @@ lassign [label_at MDp/S] sx sy
 set tx [expr {max($dx, $sx)}]
 lassign [label_at MO1p/G] gx gy
 set vy [expr {$gy + 0.04}]
-set cx [expr {9.6 - abs([lindex [label_at MO1p/D] 0] - 9.6) - 0.51}]
+lassign [label_at MO1p/S] ox oy
+set cx [expr {$gx - abs($ox - $gx) - 0.51}]
 rect metal2 [expr {$tx - 0.1}] [expr {$dy - 0.1}] [expr {$tx + 0.1}] [expr {$vy + 0.15}]
 rect metal2 [expr {$tx - 0.1}] [expr {$vy - 0.15}] [expr {$cx + 0.1}] [expr {$vy + 0.15}]
 
@@ -295,8 +296,8 @@ rail psd psc [expr {-$edge - 0.3}] [expr {$edge + 0.3}] $rail1 {-1.35} [expr {-$
 rail psd psc -2.3 23.3 $rail2 {-1.35} -2.0 23.0
 rail nsd nsc -2.6 16.6 $rail3 {-2.25} 1.8 16.3
 
-# Links between the channels and the rails, in the gap of the unit row; the
-# trip link has no neighbour on its right and a free place on its left
+# links between the channels and the rails, in the gap of the unit row, with a
+# free place beside the trip link
 link -2.25 vdd $track(c2,vdd) $rail3
 cut via3 -2.25 $rail3
 link -1.8 ibias $track(c1,ibias) $track(c2,ibias)
