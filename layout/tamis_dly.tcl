@@ -189,7 +189,7 @@ set row1 1.4
 set top [tracks c1 2.6 {ibias vss sum f0 f1 f2 f3 trip}]
 set rail2 [expr {$top + 1.3}]
 set row2 [expr {$rail2 + 1.5}]
-set top [tracks c2 [expr {$row2 + 1.3}] {trip - sum ibias pd sel0 sel1 sel2 sel3 sel4 sel5 sel4n sel5n f0 f1 f2 f3 inb in o1 out vdd vss - top2 top1 - ramp}]
+set top [tracks c2 [expr {$row2 + 1.3}] {trip - sum inb ibias in pd o1 sel0 out sel1 sel2 sel3 sel4 sel5 sel4n sel5n f0 f1 f2 f3 vdd vss - top2 top1 - ramp}]
 set row3 [expr {$top + 1.4}]
 set rail3 [expr {$row3 + 1.7}]
 
