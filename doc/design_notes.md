@@ -188,3 +188,32 @@ threshold both top plates start from 0.5 V. The top plate's parasitic (the switc
 and the comparator's gate) depends on its voltage, which is the likely reason. It was not
 isolated further. Estimation measures W0 in the conversion itself, so the gap is what
 calibration removes.
+
+## Wiring in the drawn delay doubles its shortest Td
+
+The delay's 28 mirror units (the IBIAS diode, ten base units, fifteen fine units and the trip
+load) are drawn in one row with a dummy at each end, mirrored about a gap where the channel
+links run. The logic is placed above the right half and the ramp capacitors above the left half.
+Extracted, the shortest Td (code 15) is 2.63 ns at tt_1v20_27 against 1.20 ns on the schematic,
+and the longest (code 48) is 18.0 ns against 14.5 ns (bench ``dly_core``). With the wiring
+capacitance of one group of nets removed from the extracted netlist at a time, code 15 and
+code 48 at tt_1v20_27 became shorter by 0.67 and 2.4 ns for the trip node, 0.51 and 1.4 ns for
+the ramp, 0.58 and 1.3 ns for CLKC, its inverse and the output inverters, and 0.40 and 1.0 ns
+for the sum node, the bias line and the fine nodes.
+
+On the schematic, the codes with C1 switched in reach below the fastest armed decisions and fall
+between the C0 codes, which keeps every step below 2 e-folds. Extracted, the first C1 code is at
+4.2 ns at tt_1v20_27, so only C0 codes cover decisions near 3 ns, and each step is 3 to 4
+e-folds. Three layouts were tried (bench ``dly_td``, extracted, largest step in e-folds):
+
+| layout | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|
+| logic and capacitors right of the links | 3.15 | operating point failed | not run |
+| trip and ramp devices next to the links, short trip and ramp | 4.32 | operating point failed | d4 outside the range |
+| CLKC and the output inverters' nets kept apart | 4.22 | 1.99 | 6.85 |
+
+The ss figures of the last layout come from a copy of the generated deck with a ``.nodeset`` on
+the fine DAC's nodes, which float while their SEL bits are low. The drawn delay is signed off
+alone in ``signoff/core.toml``, and the converter keeps the delay's schematic in
+``signoff/tamis.toml`` until a layout with its own short channel for the ramp, trip and clock
+nets, or a smaller C0, meets ``td_step``.
