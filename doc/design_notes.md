@@ -217,3 +217,43 @@ the fine DAC's nodes, which float while their SEL bits are low. The drawn delay 
 alone in ``signoff/core.toml``, and the converter keeps the delay's schematic in
 ``signoff/tamis.toml`` until a layout with its own short channel for the ramp, trip and clock
 nets, or a smaller C0, meets ``td_step``.
+
+## The drawn comparator decided 1 mV inputs the wrong way
+
+In the first layout the clock inverter and both clkb links sat beside the xp side, and the
+extracted clkb coupled 4.5 fF onto xp against 1.7 fF onto xn. The comparator then decided a
++1 mV input at 56 mV common mode the wrong way at tt_1v20_27. Every one of xn, xp, op, on, inp
+and inn now has a supply shield on both sides, clkb crosses between the channels on the centre
+line, and the op and on links lie away from the clk column.
+
+## Wiring doubled the comparator's decision time
+
+With the SR latch in the StrongARM's routing channel, op and on carried about 20 fF of wiring
+and the 1 mV decision at ss_1v08_m20 took 7.2 ns (bench ``cmp_core``, extracted). Shields, a
+tighter track pitch and a central clkb link gave 6.5 to 6.7 ns. The output inverters and the
+latch now have their own rows below the vss rail, which gave 5.1 to 5.4 ns.
+
+## The integration capacitors shrank to 40 fF
+
+The drawn xn and xp carry about 25 fF of wiring on top of their MIM capacitors. With 65 fF
+MIMs, d0's 19 mV decision at ss_1v08_m20 took 17.5 ns (bench ``cmp_dr2``, extracted). C1 and C2
+are now 5 by 5 um (about 40 fF), which brings the total back near the schematic's 65 fF. The
+1 mV decision takes 5.08 ns at -20 C and 5.13 ns at 85 C (``cmp_tdec``, ss_1v08_m20), and the
+noise is 0.35, 0.27 and 0.46 mV at tt, ss and ff (``cmp_noise``), all extracted. d0's Td code
+at ss_1v08_m20 moved from 54 to 52 (15.5 ns), because the drawn comparator decides 19 mV at
+0.5 V in 13.8 ns, and the margin is 1.73 ns (``cmp_dr2``, extracted).
+
+## The drawn core has a systematic offset of -3.3 mV
+
+The drawn comparator and detector together have a nominal offset of -3.3 mV at 56 mV common
+mode and -1.4 mV at 0.5 V (bench ``cmp_offset`` without mismatch, tt_1v20_27, extracted),
+where the schematic has 0.08 mV. In design-time runs with one cell at a time replaced by its
+schematic, the comparator's wiring moved the offset by about +1 mV and the extracted detector by
+about -5 mV. The detector's XNOR loads on with 9.8 fF of wiring against 8.4 fF on op and
+couples on more strongly to its own output, and each fF of imbalance between op and on moves
+the offset by 3 to 4 mV. A mirrored comparator with a deliberate imbalance against the
+detector's was drawn and brought the offset to -0.03 mV at tt_1v20_27, but it left -2.2 mV at
+0.5 V at ss_1v08_m20, slowed the 1 mV decision at ss to 5.80 ns, and would need setting again
+whenever the detector changes. It was not taken. The offset is removed where it arises, by
+balancing the detector's op and on inputs, which is open. The converter removes a constant
+offset with its code, and row ``offset_shift`` judges its change across common mode.
