@@ -43,8 +43,8 @@ from the extracted core (ext). None is from the model yet.
 | hold leakage, 0.75 V input, one hold | 0.25 LSB | | | **1.91** at 1.08 V, **1.87** at 1.32 V (open) | sw_leak | sch |
 | Td step at the armed decisions, e-folds of regeneration | 2 | **4.07** (open) | | | dly_td | ext comparator, sch delay |
 | longest Td at IBIAS 1 uA | 28 ns | 14.7 | | | dly_td | sch |
-| forced d0 at its threshold: events, forced 0, forced 1 | 4, 1, 1 | META_EVENTS | | | meta | ext core |
-| forced d0: code gap between the two forced paths | 3 LSB | META_GAP | | | meta | ext core |
+| forced d0 at its threshold: events, forced 0, forced 1 | 4, 1, 1 | 8, 5, 3 | | | meta | ext core |
+| forced d0: code gap between the two forced paths | 3 LSB | 0.67 | | | meta | ext core |
 
 The tran, cmp_dr2 and meta figures are from runs on the design as committed. The cmp_noise,
 cmp_tdec and cmp_offset figures are from runs on the drawn comparator before its d0 Td code at

@@ -187,7 +187,9 @@ come from bench ``cdac_weights``, which steps the array from a 0.94 V sample, wh
 threshold both top plates start from 0.5 V. The top plate's parasitic (the switch's junctions
 and the comparator's gate) depends on its voltage, which is the likely reason. It was not
 isolated further. Estimation measures W0 in the conversion itself, so the gap is what
-calibration removes.
+calibration removes. With the drawn comparator and detector and the small sampling switch, the
+same bench gives a gap of 0.67 LSB from 5 and 3 events, with the codes of one forced value
+spread over 1 LSB (``meta``, tt_1v20_27, extracted core).
 
 ## Wiring in the drawn delay doubles its shortest Td
 
