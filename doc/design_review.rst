@@ -188,12 +188,15 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
      - The sampling switch's Ron varied by 57 kOhm at ss_1v08_m20 against 13 kOhm, so a sine near
        Nyquist would have a third harmonic near -49 dBc. One cell both sampled the top plates
        and reset the bridge nodes, where a larger switch moves the MSB-to-LSB ratio.
-     - The reset is its own leaf, tamis_rst, with the old small sizes. tamis_sw is widened for a
-       flat Ron. Opposite-input dummy switches were tried against its hold leakage and left
-       out, because they cancel only part of it and cost 5 % of full scale.
-     - Row ``ron_variation`` (bench ``sw_ron``), met at every corner. Row ``leakage`` (bench
-       ``sw_leak``, at most 0.25 LSB at ff_1v32_85 and 1.08 V and 1.32 V) is open at 1.66 LSB and
-       listed in ``signoff/pending`` with its three attempts.
+     - The reset is its own leaf, tamis_rst. Three sizings of tamis_sw met or neared the Ron row,
+       but each injected enough channel charge onto the top plate, or added enough capacitance,
+       to put +0.8 V beyond the top code at ff_1v32_85. tamis_sw keeps its small sizes.
+       Opposite-input dummy switches against the hold leakage cancel only once the plates have
+       met and cost full scale, so they are left out.
+     - Row ``ron_variation`` (bench ``sw_ron``) is open at ss_1v08_m20 with 57.3 kOhm and row
+       ``leakage`` (bench ``sw_leak``, at most 0.25 LSB at ff_1v32_85, 1.08 V and 1.32 V) with
+       1.91 LSB. Both are listed in ``signoff/pending``, and the attempts are in
+       ``doc/design_notes.md``. A flat Ron needs a bootstrapped switch or bottom-plate sampling.
    * - R3
      - serious
      - The offset was searched at 56 mV only, while d0 to d4 decide at 0.50 to 0.09 V, and a
@@ -217,7 +220,8 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
      - ``two_cycle_d0`` stood in the pending list, though it is a contingency of the plan and not
        a part: d0 decided with 2.9 ns to spare at ss_1v08_m20.
      - It is taken off the list once d0 decides within its Td at every crossing.
-     - Bench ``cmp_dr2`` at each crossing, recorded in ``doc/crossings.md``.
+     - Bench ``cmp_dr2`` at each crossing, recorded in ``doc/crossings.md``, and row
+       ``dr2_decision`` at ss_1v08_m20.
    * - R6
      - moderate
      - The ``pd`` post script counted crossings of PD, and from a start with ``uic`` the kit buffer
@@ -234,8 +238,11 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
        a four-bit fine part, and two bits of ramp capacitance. The controller's tdset carries
        five six-bit codes.
      - Row ``td_step`` (bench ``dly_td``, the largest step at an armed decision's Td at most two
-       e-folds), met at every corner. ``tests/test_ctrl_logic.py`` checks that only the armed
-       decision's code reaches TDSEL in its cycle.
+       e-folds) was met at every corner with the schematic comparator (1.31, 1.10 and 1.76). With
+       the slower drawn comparator d1 to d4 fall between the delay's first two coarse ranges at
+       tt_1v20_27 (4.07), and the drawn delay's own wiring widens the steps further, so the row
+       is open and listed. ``tests/test_ctrl_logic.py`` checks that only the armed decision's
+       code reaches TDSEL in its cycle.
 
 Third review of the plan
 ------------------------
@@ -266,7 +273,7 @@ the rows below say so where that part will cover a case.
      - Ron varied by 57 kOhm at ss, so the calibrated SNDR near Nyquist would land near 49 dB,
        and a switch 4.4 times wider leaks 4.4 times more at ff, 85 C.
      - tamis_sw is sized for ss and its leakage is measured as a differential residue error.
-     - Rows ``ron_variation`` (met) and ``leakage`` (open, see R2). The model's SNDR near Nyquist
+     - Rows ``ron_variation`` and ``leakage``, both open (see R2). The model's SNDR near Nyquist
        is not built yet.
    * - B3
      - serious
@@ -289,7 +296,7 @@ the rows below say so where that part will cover a case.
        redundancy at every armed decision.
      - Td steps of at most two e-folds at each armed decision and corner, and a window target of
        0.3 to 5 LSB.
-     - Row ``td_step`` (see R7). The model's trim search is not built yet.
+     - Row ``td_step``, open (see R7). The model's trim search is not built yet.
    * - B6
      - moderate
      - The planted 1 Cu bridge was aimed at ``sndr_uncal``, a max row that a worse array passes

@@ -259,3 +259,16 @@ detector's was drawn and brought the offset to -0.03 mV at tt_1v20_27, but it le
 whenever the detector changes. It was not taken. The offset is removed where it arises, by
 balancing the detector's op and on inputs, which is open. The converter removes a constant
 offset with its code, and row ``offset_shift`` judges its change across common mode.
+
+## The leaf schematics were netlists drawn as grids
+
+The first leaf schematics placed every device on a grid and joined them only by net labels, so
+no circuit could be read from the drawing. All eight leaves are now drawn with wires. Before the
+redraw the old netlists were kept, and each new netlist was compared once with its old one by a
+throwaway script that matched ports, devices, models, sizes and the nets on each terminal, up to
+the names of internal nets. tamis_drv, tamis_drvcm and tamis_cdac came out identical line for
+line, and tamis_rst identical to the old tamis_sw. tamis_cmp (27 devices) and tamis_det (36
+devices) came out identical up to renamed internal nets. The comparison caught one error in a
+first draft of tamis_det, which joined the XNOR's output to DLY. tamis_dly was redesigned at the
+same time and has no old netlist to match. The later changes to tamis_cmp (40 fF integration
+capacitors) and to tamis_sw are separate, deliberate edits described above.
