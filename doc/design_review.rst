@@ -202,8 +202,9 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
      - The offset was searched at 56 mV only, while d0 to d4 decide at 0.50 to 0.09 V, and a
        shift of the offset between those common modes is spent out of the 19 mV redundancy.
      - The same sample is searched at 0.5 V too, and the shift is printed.
-     - Row ``offset_shift`` (bench ``cmp_offset``, 3 sigma over 30 samples, at most 9.5 mV), with
-       known-answer tests in ``tests/test_cmp_offset.py``.
+     - Row ``offset_shift`` (bench ``cmp_offset``, mean plus 3 sigma over 30 samples, at most
+       9.5 mV), with known-answer tests in ``tests/test_cmp_offset.py``. On the drawn core it reads
+       13.5 mV and is listed in ``signoff/pending``.
    * - R4
      - moderate
      - ``forced_gap`` read 2 LSB at tt from 5 and 3 events, and no run said whether that was the

@@ -26,37 +26,43 @@ capacitance, and every bench that uses them simulates the extracted netlists. Th
 drawn and signed off alone (`signoff/core.toml`), but the converter still simulates its
 schematic, because its extracted Td steps miss `td_step`. Every other block is its xschem
 schematic, the assembly is hand-written SPICE with estimated wire loads, and the controller runs
-in ngspice through d_cosim. Each figure below comes from the `signoff sim` run of the named bench
-at that corner on the design as committed, and says whether it is from the schematic (sch) or
-from the extracted core (ext). None is from the model yet.
+in ngspice through d_cosim. Every figure below comes from one whole run of `.ci/run` (which runs
+`make test`) in a clean clone of commit d00edc5, and the last column says whether the figure is
+from the schematic (sch) or from the extracted core (ext). None is from the model yet. That run
+ended in SIGNOFF FAIL only because `offset_shift` was not yet on the pending list, and the list
+now holds it.
 
 | row | limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | bench | source |
 |---|---|---|---|---|---|---|
 | six codes within a line, largest error | 3 LSB | 0.31 | 0.84 | 0.62 | tran | ext core |
+| six codes, worst of 8 mismatch samples | 3 LSB | 1.19 | | | tran | ext core |
 | code at +0.95 V and -0.95 V | 998 or more, 0 | 998, 0 | 998, 0 | 998, 0 | tran | ext core |
+| wake: power-down release to first valid code | 2000 ns | 932 | 932 | 932 | wake | ext core |
+| analog power at 1 MS/s | 40 uW | 11.8 | | | power | ext core |
+| power-down current (stretch) | 500 nA | | | 95.5 | pd | ext core |
 | comparator noise, .noise estimate, larger of 56 and 79 mV common mode | 0.8 mV (goal 0.6) | 0.35 | 0.27 | 0.46 | cmp_noise | ext |
 | comparator decision, 1 mV at 56 mV common mode | 6 ns | | 5.08 (-20 C), 5.13 (85 C) | | cmp_tdec | ext |
 | d0's Td less the 19 mV decision time at 0.5 V | 0 ns or more | | 1.73 | | cmp_dr2 | ext |
 | comparator offset, sigma of 30 samples (reported) | none | 5.56 mV | | | cmp_offset | ext |
-| bridge-node low point, over-range conversion | 0 V or more | 0.108 | 0.098 | 0.118 | x_range | sch |
+| offset shift from 56 mV to 0.5 V, mean plus 3 sigma of 30 samples | 9.5 mV | **13.5** (open) | | | cmp_offset | ext |
+| forced d0 at its threshold: events, code gap of the forced paths | 4, 3 LSB | 8, 0.67 | | | meta | ext core |
+| bridge-node low point, over-range conversion | 0 V or more | 0.101 | 0.093 | 0.111 | x_range | sch |
 | sampling switch Ron variation, 0.06 to 0.94 V | 13 kOhm | 9.9 | **57.3** (open) | 4.5 | sw_ron | sch |
 | hold leakage, 0.75 V input, one hold | 0.25 LSB | | | **1.91** at 1.08 V, **1.87** at 1.32 V (open) | sw_leak | sch |
-| Td step at the armed decisions, e-folds of regeneration | 2 | **4.07** (open) | | | dly_td | ext comparator, sch delay |
-| longest Td at IBIAS 1 uA | 28 ns | 14.7 | | | dly_td | sch |
-| forced d0 at its threshold: events, forced 0, forced 1 | 4, 1, 1 | 8, 5, 3 | | | meta | ext core |
-| forced d0: code gap between the two forced paths | 3 LSB | 0.67 | | | meta | ext core |
-
-The tran, cmp_dr2 and meta figures are from runs on the design as committed. The cmp_noise,
-cmp_tdec and cmp_offset figures are from runs on the drawn comparator before its d0 Td code at
-ss was moved, which does not enter those benches. The mismatch row (eight samples of
-`tran` at tt_1v20_27) is judged only in the whole run. The whole run that CI makes (`make test`) gives the figures of record,
-and `signoff/pending` lists every row that it finds open.
+| Td step at the armed decisions, e-folds of regeneration | 2 | **4.07** | **3.07** | **7.12** (open) | dly_td | ext comparator, sch delay |
+| longest Td at IBIAS 1 uA | 28 ns | 14.7 | 21.0 | 9.7 | dly_td | sch |
+| drawn core: DRC errors, LVS | 0, match | 0, match | | | core.toml | ext |
 
 The six static inputs from -0.8 V to +0.8 V give codes 49, 234, 418, 603, 787 and 972 at
-tt_1v20_27 (bench tran, extracted core). The nominal weights come from the ``cdac_weights``
-bench at tt_1v20_27 with the drawn comparator, run by ``tools/weights.py``, and sum to 1230
-internal LSB. The weighted sum is scaled by 1023/1261, so that a calibrated set of weights up to
-2.5 % heavier still fits.
+tt_1v20_27. The nominal weights come from the ``cdac_weights`` bench at tt_1v20_27 with the
+drawn comparator, run by ``tools/weights.py``, and sum to 1230 internal LSB. The weighted sum is
+scaled by 1023/1261, so that a calibrated set of weights up to 2.5 % heavier still fits. The
+planted faults (an LVS slip in the comparator's script, and the bridge-node reset taken to VCM,
+which row ``bridge_range`` catches) were both caught. The crossings are in `doc/crossings.md`.
+
+That CI run took 62 minutes on 8 cores, over the 30 minutes aimed at, while other simulations
+shared the machine. The eight mismatch samples of the whole converter and the three runs of
+``dly_td`` are its longest parts.
 
 Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
 the weight estimator in the controller, the controller's signed-off bench, reset test and

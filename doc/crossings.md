@@ -41,3 +41,23 @@ Two rows miss at crossings, both already open at the locked corners and listed i
 `signoff/pending`. The switch's Ron variation misses at slow and cold (ss_bcs_1v08_m20, as at
 ss_1v08_m20) and at slow and hot at the low supply (ss_1v08_85). The hold leakage misses wherever
 the transistors are fast and hot. Nothing stopped working.
+
+## Comparator, delay and power-down
+
+| figure (row, limit) | ss_1v32_m20 | ff_1v08_85 | ss_1v08_85 | ss_bcs_1v08_m20 | ff_wcs_1v32_85 |
+|---|---|---|---|---|---|
+| cmp_tdec.tdec_ns at -20 C and 85 C (cmp_tdec, 6) | 2.90, 3.15 | 2.85, 2.90 | 5.08, 5.13 | 4.86, 4.88 | 1.97, 2.13 |
+| cmp_dr2.margin_ns (dr2_decision, 0 or more) | 10.2 | 2.63 | 2.81 | 0.21 | 5.77 |
+| cmp_noise.vn_mv (cmp_noise, 0.8, goal 0.6) | 0.33 | 0.39 | 0.34 | 0.27 | 0.46 |
+| pd.ipd_na (pd_current, stretch, 500) | 0.27 | 85.6 | 3.43 | 0.23 | 95.5 |
+| dly_td.td_max_ns (delay_range, 28) | 19.4 | 10.1 | not run | not run | not run |
+| dly_td.step_efolds (td_step, 2) | **8.37** | **6.63** | not run | not run | not run |
+
+cmp_tdec runs at -20 C and 85 C wherever it applies, and cmp_dr2 keeps d0's Td code of the
+slow corner (52) at every crossing, so its margin is widest where the comparator is fast. d0
+decides within its Td at every crossing, most narrowly with slow transistors and fast passives
+(0.21 ns). The delay's steps miss at the two crossings where ``dly_td`` ran, as they do at
+tt_1v20_27 with the drawn comparator (row ``td_step``, listed in ``signoff/pending``). Each run
+of ``dly_td`` takes over ten minutes on a loaded machine, and the remaining three crossings of
+``dly_td`` were stopped unfinished to leave the machine to the CI run, so they are not
+recorded. Nothing that ran stopped working.
