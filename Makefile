@@ -55,7 +55,7 @@ include logic.mk
 tran: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: no corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2 ;; esac
-	signoff sim signoff/tamis.toml tran --corner $(CORNER)
+	signoff sim signoff/tamis.toml tran --corner $(CORNER) --samples 0
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_1v32_m20 ff_1v08_85 ss_1v08_85 ss_bcs_1v08_m20 ff_wcs_1v32_85
