@@ -272,3 +272,18 @@ devices) came out identical up to renamed internal nets. The comparison caught o
 first draft of tamis_det, which joined the XNOR's output to DLY. tamis_dly was redesigned at the
 same time and has no old netlist to match. The later changes to tamis_cmp (40 fF integration
 capacitors) and to tamis_sw are separate, deliberate edits described above.
+
+## The delay bench probed a node the redrawn detector no longer has
+
+Bench ``dly_td`` started the detector's capture flop with ``.ic v(xdet.s1)=1.0``. Redrawing
+tamis_det renamed its internal nets, and the extracted detector has no ``s1`` either, so ngspice
+warned of an initial condition on a node that does not exist and signoff voided the run at every
+corner (seen in the crossings run at ss_1v32_m20). The bench now sets ``.ic v(meta)=0`` on the
+detector's output port, which selects the same state of the flop and keeps its name through
+extraction.
+
+## make tran also ran the mismatch samples
+
+With the row ``codes_mismatch`` on bench ``tran``, ``signoff sim`` at one corner also ran the
+eight mismatch samples, so ``make tran`` took eight more whole-converter runs. The target now
+passes ``--samples 0``, and the samples run only in the whole sign-off.
