@@ -60,9 +60,11 @@ scaled by 1023/1261, so that a calibrated set of weights up to 2.5 % heavier sti
 planted faults (an LVS slip in the comparator's script, and the bridge-node reset taken to VCM,
 which row ``bridge_range`` catches) were both caught. The crossings are in `doc/crossings.md`.
 
-That CI run took 62 minutes on 8 cores, over the 30 minutes aimed at, while other simulations
-shared the machine. The eight mismatch samples of the whole converter and the three runs of
-``dly_td`` are its longest parts.
+`.ci/run` on a clean clone of commit d6be39a, with an empty HOME, took 21 min 22 s on 8 cores
+(pytest 2 min 13 s, `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/tamis.toml`
+SIGNOFF OPEN with only the rows of `signoff/pending` failing). The earlier run of 62 minutes
+shared the machine with other simulations. The eight mismatch samples of the whole converter
+and the three runs of ``dly_td`` are its longest parts (about 5 minutes each a run).
 
 Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
 the weight estimator in the controller, the controller's signed-off bench, reset test and
