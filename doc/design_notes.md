@@ -287,3 +287,15 @@ extraction.
 With the row ``codes_mismatch`` on bench ``tran``, ``signoff sim`` at one corner also ran the
 eight mismatch samples, so ``make tran`` took eight more whole-converter runs. The target now
 passes ``--samples 0``, and the samples run only in the whole sign-off.
+
+## The offset shift misses on the drawn core only
+
+Row ``offset_shift`` reads 13.5 mV on the drawn comparator and detector (CI run of d6be39a,
+extracted). Four design-time runs of ``signoff sim signoff/tamis.toml cmp_offset --schematic
+--corner tt_1v20_27 --samples 30``, on scratch copies of the schematic netlist, give the 3 sigma
+shift: as drawn, 7.73 mV (met). Pair 5/0.3 um in place of 2.5/0.3 um gives 7.64 mV.
+Cross-coupled pairs at twice W and L (PMOS 2/0.26, NMOS 1.2/0.26 um) give 5.70 mV. Both changes
+give 5.72 mV. On the schematic the shift comes mostly from the latch's mismatch, not from the
+pair's. The drawn core's excess comes from its layout: about 1.9 mV of systematic shift and
+the detector's unbalanced loads on op and on. None of these sizings was drawn. The row stays
+open until the detector is balanced or the longer latch is drawn.
