@@ -210,20 +210,20 @@ mos MTb sg13_lv_pmos 0.8 0.3 5.5 $row down 1 {tail clkb vdd} c1
 # right half is the left one mirrored with the halves swapped, and each gate
 # column lies beside a source or its own net.
 set row $row2
-mos M3a sg13_lv_pmos 0.5 0.13 -2.4 $row down -1 {xn op on} c2
-mos M4a sg13_lv_pmos 0.5 0.13 -0.8 $row down -1 {xp on op} c2
-mos M3b sg13_lv_pmos 0.5 0.13 0.8 $row down 1 {on op xn} c2
-mos M4b sg13_lv_pmos 0.5 0.13 2.4 $row down 1 {op on xp} c2
+mos M3a sg13_lv_pmos 1.0 0.26 -2.4 $row down -1 {xn op on} c2
+mos M4a sg13_lv_pmos 1.0 0.26 -0.8 $row down -1 {xp on op} c2
+mos M3b sg13_lv_pmos 1.0 0.26 0.8 $row down 1 {on op xn} c2
+mos M4b sg13_lv_pmos 1.0 0.26 2.4 $row down 1 {op on xp} c2
 mos MCKp sg13_lv_pmos 1.0 0.13 5.6 $row down 1 {clkb clk vdd} c2
 
 # cross-coupled NMOS interdigitated M5 M6 M5 M6, and the resets mirrored
 set row $row0
 mos MR1 sg13_lv_nmos 0.3 0.13 -5.6 $row up -1 {xn clkb vss} c2
 mos MR3 sg13_lv_nmos 0.3 0.13 -4.0 $row up -1 {on clkb vss} c2
-mos M5a sg13_lv_nmos 0.3 0.13 -2.4 $row up -1 {vss op on} c2
-mos M6a sg13_lv_nmos 0.3 0.13 -0.8 $row up -1 {vss on op} c2
-mos M5b sg13_lv_nmos 0.3 0.13 0.8 $row up 1 {on op vss} c2
-mos M6b sg13_lv_nmos 0.3 0.13 2.4 $row up 1 {op on vss} c2
+mos M5a sg13_lv_nmos 0.6 0.26 -2.4 $row up -1 {vss op on} c2
+mos M6a sg13_lv_nmos 0.6 0.26 -0.8 $row up -1 {vss on op} c2
+mos M5b sg13_lv_nmos 0.6 0.26 0.8 $row up 1 {on op vss} c2
+mos M6b sg13_lv_nmos 0.6 0.26 2.4 $row up 1 {op on vss} c2
 mos MR4 sg13_lv_nmos 0.3 0.13 4.0 $row up 1 {vss clkb op} c2
 mos MR2 sg13_lv_nmos 0.3 0.13 5.6 $row up 1 {vss clkb xp} c2
 mos MCKn sg13_lv_nmos 0.5 0.13 7.2 $row up 1 {clkb clk vss} c2

@@ -128,19 +128,21 @@ proc rail {tap contact x1 x2 y tie t1 t2} {
 
 # tracks, bottom to top
 set ys 2.6
-foreach net {vss xs1 xs2 fb fd op on opb onb alike xm dly ckb ck m1 m2 fa s1 s2 fc pd mo_mid meta vdd} {
+foreach net {vss xs1 xs2 fb fd opb op on onb alike xm dly ckb ck m1 m2 fa s1 s2 fc pd mo_mid meta vdd} {
     set track(c1,$net) $ys
     set ys [expr {$ys + 0.5}]
 }
 
-# input inverters, XNOR, clock buffers, master, slave and the output gate, left to right
+# XNOR and input inverters, then clock buffers, master, slave and the output gate, left
+# to right. The op and on devices mirror about the inverters' centre, and their tracks
+# lie side by side between opb and onb, so that both inputs load the comparator alike.
 set row 15.2
-mos MIPp sg13_lv_pmos 0.5 0.13 0 $row down 1 {vdd op opb} c1
-mos MINp sg13_lv_pmos 0.5 0.13 1.6 $row down 1 {vdd on onb} c1
-mos MXP1 sg13_lv_pmos 0.6 0.13 3.2 $row down 1 {vdd op xm} c1
-mos MXP2 sg13_lv_pmos 0.6 0.13 4.8 $row down 1 {vdd onb xm} c1
-mos MXP3 sg13_lv_pmos 0.6 0.13 6.4 $row down 1 {xm opb alike} c1
-mos MXP4 sg13_lv_pmos 0.6 0.13 8.0 $row down 1 {xm on alike} c1
+mos MXP2 sg13_lv_pmos 0.6 0.13 0 $row down 1 {vdd onb xm} c1
+mos MXP1 sg13_lv_pmos 0.6 0.13 1.6 $row down 1 {vdd op xm} c1
+mos MIPp sg13_lv_pmos 0.5 0.13 3.2 $row down 1 {vdd op opb} c1
+mos MINp sg13_lv_pmos 0.5 0.13 4.8 $row down 1 {vdd on onb} c1
+mos MXP4 sg13_lv_pmos 0.6 0.13 6.4 $row down 1 {xm on alike} c1
+mos MXP3 sg13_lv_pmos 0.6 0.13 8.0 $row down 1 {xm opb alike} c1
 mos MCBp sg13_lv_pmos 0.5 0.13 9.6 $row down 1 {vdd dly ckb} c1
 mos MCKp sg13_lv_pmos 0.5 0.13 11.2 $row down 1 {vdd ckb ck} c1
 mos MTAP sg13_lv_pmos 0.3 0.13 12.8 $row down 1 {alike ck m1} c1
@@ -155,10 +157,10 @@ mos MOpa sg13_lv_pmos 1.0 0.13 25.6 $row down 1 {vdd s1 mo_mid} c1
 mos MOpb sg13_lv_pmos 1.0 0.13 27.2 $row down 1 {mo_mid pd meta} c1
 
 set row 1.4
-mos MIPn sg13_lv_nmos 0.3 0.13 0 $row up 1 {vss op opb} c1
-mos MINn sg13_lv_nmos 0.3 0.13 1.6 $row up 1 {vss on onb} c1
-mos MXN1 sg13_lv_nmos 0.3 0.13 3.2 $row up 1 {alike op xs1} c1
-mos MXN2 sg13_lv_nmos 0.3 0.13 4.8 $row up 1 {xs1 onb vss} c1
+mos MXN2 sg13_lv_nmos 0.3 0.13 0 $row up 1 {xs1 onb vss} c1
+mos MXN1 sg13_lv_nmos 0.3 0.13 1.6 $row up 1 {alike op xs1} c1
+mos MIPn sg13_lv_nmos 0.3 0.13 3.2 $row up 1 {vss op opb} c1
+mos MINn sg13_lv_nmos 0.3 0.13 4.8 $row up 1 {vss on onb} c1
 mos MXN3 sg13_lv_nmos 0.3 0.13 6.4 $row up 1 {alike on xs2} c1
 mos MXN4 sg13_lv_nmos 0.3 0.13 8.0 $row up 1 {xs2 opb vss} c1
 mos MCBn sg13_lv_nmos 0.3 0.13 9.6 $row up 1 {vss dly ckb} c1

@@ -33,11 +33,11 @@ N -400 -300 -160 -300 {}
 N 400 -300 160 -300 {}
 C {devices/lab_pin.sym} -120 -300 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -210 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -210 0 1 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -110 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -110 0 1 {name=M6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3-M6: cross-coupled regeneration} -110 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -210 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -210 0 1 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -110 0 0 {name=M5 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -110 0 1 {name=M6 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3-M6: cross-coupled regeneration, long L: less offset shift over common mode} -110 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -210 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -210 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -120 -110 0 1 {name=l7 sig_type=std_logic lab=vss}
