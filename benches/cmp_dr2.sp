@@ -1,9 +1,9 @@
 cmp_dr2: 19 mV decision at 0.5 V common mode against d0's Td
 
-* d0's Td code for ss_1v08_m20: code 52 gives 15.5 ns. The drawn comparator decides 19 mV in
-* 13.8 ns, so its 1 mV decision time is about 15.9 ns with an e-fold of 0.7 ns, and the window
-* is near 1 LSB.
-.param cm=0.5 vstep=19m d0code=52
+* d0's Td code for ss_1v08_m20: code 55 gives 15.9 ns on the drawn delay, 0.7 e-folds before
+* d0's 1 mV decision time of 16.4 ns (an e-fold is 0.63 ns), so the window is near 1.4 LSB
+* (bench dly_td, ss_1v08_m20, extracted).
+.param cm=0.5 vstep=19m d0code=55
 .option method=gear reltol=1e-4
 
 * supplies

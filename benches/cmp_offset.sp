@@ -38,6 +38,11 @@ vdly dly 0 0
 vpd pd 0 0
 xdet op on dly pd meta vdd 0 tamis_det
 
+* Start the SR latch and the detector as after a low decision. Left free, the operating point
+* can leave the latch at its metastable midpoint, and its later flip kicks op and on during a
+* trial.
+.ic v(q)=0 v(meta)=0
+
 .control
 save v(op) v(on)
 set failed = 0

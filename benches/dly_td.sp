@@ -1,7 +1,10 @@
 dly_td: Td over the codes against the comparator's regeneration at the armed decisions
 
 .param cmprun=1 dlyrun=0
-.option method=gear reltol=1e-4
+.param vt0=0 vt1=0 vt2=0 vt3=0 vt4=0 scm=0.5 svd=-10m
+* The fine DAC's legs rest at 0 V while their SEL bits are low, held only by their units in
+* deep triode, and at ss_1v08_m20 the operating point fails without a shunt on every node.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,23 +15,26 @@ vckc ckc0 0 pulse(0 {vddd * cmprun} 20n 100p 100p 31.15n 62.5n)
 rckc ckc0 ckc1 50
 xckcbuf clk ckc1 vddd 0 sg13g2_buf_4
 
-* each case resets at -5 mV, then decides at +1 mV or +0.1 mV: d0 to d4 in turn
-vip vip 0 pwl(0 {0.5-5m} 60n {0.5-5m} 61n {0.5+1m/2} 122.5n {0.5+1m/2} 123.5n {0.5-5m} 185n {0.5-5m}
-+ 186n {0.5+0.1m/2} 247.5n {0.5+0.1m/2} 248.5n {0.28-5m} 310n {0.28-5m} 311n {0.28+1m/2}
-+ 372.5n {0.28+1m/2} 373.5n {0.28-5m} 435n {0.28-5m} 436n {0.28+0.1m/2} 497.5n {0.28+0.1m/2}
-+ 498.5n {0.17-5m} 560n {0.17-5m} 561n {0.17+1m/2} 622.5n {0.17+1m/2} 623.5n {0.17-5m}
-+ 685n {0.17-5m} 686n {0.17+0.1m/2} 747.5n {0.17+0.1m/2} 748.5n {0.12-5m} 810n {0.12-5m}
-+ 811n {0.12+1m/2} 872.5n {0.12+1m/2} 873.5n {0.12-5m} 935n {0.12-5m} 936n {0.12+0.1m/2}
-+ 997.5n {0.12+0.1m/2} 998.5n {0.092-5m} 1060n {0.092-5m} 1061n {0.092+1m/2}
-+ 1122.5n {0.092+1m/2} 1123.5n {0.092-5m} 1185n {0.092-5m} 1186n {0.092+0.1m/2})
-vin vin 0 pwl(0 {0.5+5m} 60n {0.5+5m} 61n {0.5-1m/2} 122.5n {0.5-1m/2} 123.5n {0.5+5m} 185n {0.5+5m}
-+ 186n {0.5-0.1m/2} 247.5n {0.5-0.1m/2} 248.5n {0.28+5m} 310n {0.28+5m} 311n {0.28-1m/2}
-+ 372.5n {0.28-1m/2} 373.5n {0.28+5m} 435n {0.28+5m} 436n {0.28-0.1m/2} 497.5n {0.28-0.1m/2}
-+ 498.5n {0.17+5m} 560n {0.17+5m} 561n {0.17-1m/2} 622.5n {0.17-1m/2} 623.5n {0.17+5m}
-+ 685n {0.17+5m} 686n {0.17-0.1m/2} 747.5n {0.17-0.1m/2} 748.5n {0.12+5m} 810n {0.12+5m}
-+ 811n {0.12-1m/2} 872.5n {0.12-1m/2} 873.5n {0.12+5m} 935n {0.12+5m} 936n {0.12-0.1m/2}
-+ 997.5n {0.12-0.1m/2} 998.5n {0.092+5m} 1060n {0.092+5m} 1061n {0.092-1m/2}
-+ 1122.5n {0.092-1m/2} 1123.5n {0.092+5m} 1185n {0.092+5m} 1186n {0.092-0.1m/2})
+* each case resets at -5 mV, then decides at +1 mV or +0.1 mV: d0 to d4 in turn. The
+* levels are taken from the comparator's own threshold at each common mode, because a
+* drawn core's offset of a few mV would otherwise swamp the 1 mV and 0.1 mV inputs and
+* make regeneration look several times faster than it is.
+vip vip 0 pwl(0 {scm+svd/2} 60n {scm+svd/2} 61n {0.5+vt0/2+1m/2} 122.5n {0.5+vt0/2+1m/2} 123.5n {0.5+vt0/2-5m} 185n {0.5+vt0/2-5m}
++ 186n {0.5+vt0/2+0.1m/2} 247.5n {0.5+vt0/2+0.1m/2} 248.5n {0.28+vt1/2-5m} 310n {0.28+vt1/2-5m} 311n {0.28+vt1/2+1m/2}
++ 372.5n {0.28+vt1/2+1m/2} 373.5n {0.28+vt1/2-5m} 435n {0.28+vt1/2-5m} 436n {0.28+vt1/2+0.1m/2} 497.5n {0.28+vt1/2+0.1m/2}
++ 498.5n {0.17+vt2/2-5m} 560n {0.17+vt2/2-5m} 561n {0.17+vt2/2+1m/2} 622.5n {0.17+vt2/2+1m/2} 623.5n {0.17+vt2/2-5m}
++ 685n {0.17+vt2/2-5m} 686n {0.17+vt2/2+0.1m/2} 747.5n {0.17+vt2/2+0.1m/2} 748.5n {0.12+vt3/2-5m} 810n {0.12+vt3/2-5m}
++ 811n {0.12+vt3/2+1m/2} 872.5n {0.12+vt3/2+1m/2} 873.5n {0.12+vt3/2-5m} 935n {0.12+vt3/2-5m} 936n {0.12+vt3/2+0.1m/2}
++ 997.5n {0.12+vt3/2+0.1m/2} 998.5n {0.092+vt4/2-5m} 1060n {0.092+vt4/2-5m} 1061n {0.092+vt4/2+1m/2}
++ 1122.5n {0.092+vt4/2+1m/2} 1123.5n {0.092+vt4/2-5m} 1185n {0.092+vt4/2-5m} 1186n {0.092+vt4/2+0.1m/2})
+vin vin 0 pwl(0 {scm-svd/2} 60n {scm-svd/2} 61n {0.5-vt0/2-1m/2} 122.5n {0.5-vt0/2-1m/2} 123.5n {0.5-vt0/2+5m} 185n {0.5-vt0/2+5m}
++ 186n {0.5-vt0/2-0.1m/2} 247.5n {0.5-vt0/2-0.1m/2} 248.5n {0.28-vt1/2+5m} 310n {0.28-vt1/2+5m} 311n {0.28-vt1/2-1m/2}
++ 372.5n {0.28-vt1/2-1m/2} 373.5n {0.28-vt1/2+5m} 435n {0.28-vt1/2+5m} 436n {0.28-vt1/2-0.1m/2} 497.5n {0.28-vt1/2-0.1m/2}
++ 498.5n {0.17-vt2/2+5m} 560n {0.17-vt2/2+5m} 561n {0.17-vt2/2-1m/2} 622.5n {0.17-vt2/2-1m/2} 623.5n {0.17-vt2/2+5m}
++ 685n {0.17-vt2/2+5m} 686n {0.17-vt2/2-0.1m/2} 747.5n {0.17-vt2/2-0.1m/2} 748.5n {0.12-vt3/2+5m} 810n {0.12-vt3/2+5m}
++ 811n {0.12-vt3/2-1m/2} 872.5n {0.12-vt3/2-1m/2} 873.5n {0.12-vt3/2+5m} 935n {0.12-vt3/2+5m} 936n {0.12-vt3/2-0.1m/2}
++ 997.5n {0.12-vt3/2-0.1m/2} 998.5n {0.092-vt4/2+5m} 1060n {0.092-vt4/2+5m} 1061n {0.092-vt4/2-1m/2}
++ 1122.5n {0.092-vt4/2-1m/2} 1123.5n {0.092-vt4/2+5m} 1185n {0.092-vt4/2+5m} 1186n {0.092-vt4/2-0.1m/2})
 rip vip inp 1k
 rin vin inn 1k
 xcap inp 0 cap_cmim w=7u l=7u m=1
@@ -70,10 +76,67 @@ xbm mo meta vddd 0 sg13g2_buf_1
 * op and on alike, so every capture raises meta; start with meta low
 .ic v(meta)=0
 
+* Start the comparator's SR latch and its detector as after a low decision. Left free, the
+* operating point can leave the latch at its metastable midpoint, and its later flip kicks
+* op and on during the decision, so one search step in 13 could fall 5 mV off the threshold.
+.ic v(q)=0 v(metac)=0
+
 .control
-save v(clk) v(q) v(clkc) v(dly) v(meta) v(vdd)
+save v(clk) v(q) v(op) v(on) v(clkc) v(dly) v(meta) v(vdd)
+
+* find the threshold at each common mode in the first cycle
+set failed = 0
+foreach level 0.5 0.28 0.17 0.12 0.092
+  alterparam scm = $level
+  set low = -50m
+  set high = 50m
+  repeat 13
+    let middle = ($low + $high) / 2
+    alterparam svd = $&middle
+    reset
+    tran 20p 46n
+    meas tran vop find v(op) at=45n
+    meas tran von find v(on) at=45n
+    if vop > von
+      set high = $&middle
+    else
+      set low = $&middle
+    end
+  end
+  let vt = ($low + $high) / 2
+  if abs(vt) > 49.9m
+    echo "threshold outside the search range at $level V common mode"
+    set failed = 1
+  end
+  let vtmv = vt * 1e3
+  echo "vth_{$level}_mv = $&vtmv"
+  if $level = 0.5
+    set vt0 = $&vt
+  end
+  if $level = 0.28
+    set vt1 = $&vt
+  end
+  if $level = 0.17
+    set vt2 = $&vt
+  end
+  if $level = 0.12
+    set vt3 = $&vt
+  end
+  if $level = 0.092
+    set vt4 = $&vt
+  end
+end
 
 * comparator: decision time at each case
+alterparam vt0 = $vt0
+alterparam vt1 = $vt1
+alterparam vt2 = $vt2
+alterparam vt3 = $vt3
+alterparam vt4 = $vt4
+alterparam scm = 0.5
+let first = $vt0 - 10m
+alterparam svd = $&first
+reset
 tran 20p 1252.5n
 meas tran vtop max v(vdd)
 let half = vtop / 2
@@ -85,10 +148,14 @@ foreach name d0 d0 d1 d1 d2 d2 d3 d3 d4 d4
   let after = tclk + 1n
   meas tran tq when v(q)=$&half rise=1 td=$&after
   let tdec = (tq - tclk) * 1e9
+  if $failed = 1
+    echo "no decision times: a threshold was not found"
+  else
   if case - 2 * floor(case / 2) = 0
     echo "tdec_{$name}_ns = $&tdec"
   else
     echo "tdec01_{$name}_ns = $&tdec"
+  end
   end
   let case = case + 1
 end

@@ -5,9 +5,10 @@ TAMIS forced metastable decision
 .include $ROOT/spice/tamis_logic.spice
 
 * estimation on, d0 armed with its Td code for tt_1v20_27
-* Code 21 gives Td = 4.12 ns, 0.93 e-folds before d0's 1 mV decision time of 4.30 ns (an e-fold
-* is 0.19 ns), so d0's window is about 2.5 mV or 1.7 LSB (bench dly_td, tt_1v20_27, schematic).
-.param cal=1 tg0=0 tg1=0 tg2=0 td0=21 td1=0 td2=0 td3=0 td4=0
+* Code 26 gives Td = 5.21 ns on the drawn delay, 1.5 e-folds before d0's 1 mV decision time of
+* 5.57 ns (an e-fold is 0.24 ns), so d0's window is about 4.5 mV or 3 LSB (bench dly_td,
+* tt_1v20_27, extracted). The comparator's threshold lies 1.2 mV from zero there, inside it.
+.param cal=1 tg0=0 tg1=0 tg2=0 td0=26 td1=0 td2=0 td3=0 td4=0
 vpd pd_req 0 0
 iib vdd ibias 1u
 
