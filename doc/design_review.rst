@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. Each finding
+The plan was read and checked by hand calculation before any circuit existed. Each finding
 below was fixed in the plan before design started, and no limit was eased. The last column names
 the test or run that covers the case now, or says that it is not covered yet and which part will
 cover it. Rows in a configuration are those of ``signoff/tamis.toml``. Figures in the failing
-cases are the reviewers' hand calculations. Figures in the last column are from the schematic, in
-the whole run of ``signoff run signoff/tamis.toml`` that ``make test`` makes, except the weight sum,
-which comes from the ``cdac_weights`` bench run by ``tools/weights.py``.
+cases are hand calculations, except where a failing case names the run that made its figure.
+Figures in the last column come from the whole run of ``signoff run signoff/tamis.toml`` that
+``make test`` makes, except the weight sum, which comes from the ``cdac_weights`` bench run by
+``tools/weights.py``, and the figures that name their own run. In that run the comparator, the
+detector and the delay are simulated extracted in every bench that uses them, and every other
+block as its schematic. Figures of the drawn core (13.5 mV in R3, 4.07 in R7) are therefore
+extracted, and the others are from the schematic.
 
 First review
 ------------
@@ -31,7 +35,8 @@ First review
        corner. META acts only at the armed decision, never at d5 to d10, and at none in a normal
        conversion.
      - Bench ``cmp_tdec`` prints td at the five armed common modes (``td_d0_ns`` to ``td_d4_ns``).
-       Bench ``tran`` converts with estimation off at every corner. Bench ``meta`` arms d0 alone.
+       Bench ``tran`` converts with estimation off at every corner, and ``tran`` with estimation on
+       is not built yet (the estimator, a later part). Bench ``meta`` arms d0 alone.
        The model's use of td per decision is not covered yet (the model).
    * - DR2
      - serious
@@ -48,8 +53,8 @@ First review
      - Redundancy restated as 13 LSB either way, and windows and forced errors budgeted against it.
      - ``tests/test_ctrl_logic.py`` (Icarus): a forced wrong decision 12 internal LSB from the
        threshold at each of d0 to d4 gives the right code. On transistors, rows ``forced_gap``
-       and ``forced_both`` show both forced values of d0 giving the same code within 2 LSB. The
-       signed-off logic bench (row ``logic_bench``) is not built yet.
+       (at most 3 LSB) and ``forced_both`` show both forced values of d0 giving mean codes within
+       3 LSB of each other. The signed-off logic bench (row ``logic_bench``) is not built yet.
    * - DR4
      - serious
      - rst_n cleared the LFSR to 0, which x^9+x^5+1 maps to 0, so every forced value was 0 and no
@@ -82,9 +87,11 @@ First review
      - Scale by 1023/1240 and saturate at 0 and 1023, in the controller and the model.
      - Rows ``overrange_hi`` and ``overrange_lo`` (bench ``tran``, +0.95 V and -0.95 V, every
        corner), and ``tests/test_ctrl_logic.py``, where a weight table 5 % heavy saturates at 1023
-       without wrapping. The model's check is not built yet. The simulated weights sum to 1229,
-       not 1210, so the scale is now 1023/1260 with the same 2.5 % of headroom, and +0.95 V gives
-       998 until calibration makes the weights heavier.
+       without wrapping. The model's check is not built yet. The weights generated in commit
+       8ced8a8 (``cdac_weights`` at tt_1v20_27, schematic comparator) summed to 1229, not 1210, so
+       the scale became 1023/1260 with the same 2.5 % of headroom. The scale now follows the
+       weights with the drawn comparator (1023/1261 in ``rtl/tamis_weights.svh``), and +0.95 V
+       gives 998 until calibration makes the weights heavier.
    * - DR8
      - moderate
      - With the kit's mismatch and kT/C at 85 C, the calibrated SNDR is 54.4 to 54.6 dB at the
@@ -99,7 +106,10 @@ First review
      - Ron of 100 kOhm or less from settling alone, small devices above minimum length, the
        switch's load in the weights and its leakage in the model.
      - Bench ``sw_ron`` (Ron over the input range and hold leakage), row ``codes`` at
-       ff_1v32_85. The model's leakage and the ff, 1.08 V, 85 C crossing are not covered yet.
+       ff_1v32_85. At the ff, 1.08 V, 85 C crossing (ff_1v08_85), ``make crossings`` ran
+       ``sw_ron`` (7.6 kOhm of Ron variation) and ``sw_leak`` (1.83 LSB against row ``leakage``'s
+       0.25 LSB), both schematic, recorded in Crossings, section 'Switch, array, bridge node and
+       drivers'. The model's leakage is not covered yet.
    * - DR10
      - moderate
      - A unit of w = l = 1.14 um is 1.2996 um2, below rule MIM.f (1.30 um2).
@@ -110,8 +120,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification found four more cases. None was simulated
-when it was raised.
+The plan and the specification were read a second time, which raised four more cases. None was
+simulated when it was raised.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +171,9 @@ when it was raised.
 Review of the first circuit
 ---------------------------
 
-A review of the landed circuit (its schematics rendered, its waveforms and a crossing run) found
-seven faults in the circuit and its benches. Each was repaired in the circuit or the bench.
+The landed circuit was checked through its rendered schematics, its waveforms and a crossing run,
+which showed seven faults in the circuit and its benches. Each was repaired in the circuit or the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -177,17 +188,19 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
      - serious
      - The leaf schematics were grids of devices joined only by net labels. Rendered, tamis_cmp
        showed 25 transistors and 2 capacitors on a grid and no StrongARM, so the circuit could
-       not be reviewed from its drawing.
+       not be read from its drawing.
      - Every leaf is redrawn with wires, supplies at the top and ground at the bottom, signal
        from left to right, differential halves mirrored, and the reason for each size beside
        its device. Each new netlist was compared once, device by device, with the old one.
-     - The comparisons are recorded in ``doc/design_notes.md``. The drawn core passes LVS against
-       its schematics in ``signoff run signoff/core.toml``.
+     - The comparisons are recorded in the design notes, section 'The leaf schematics were
+       netlists drawn as grids'. The drawn core passes LVS against its schematics in
+       ``signoff run signoff/core.toml``.
    * - R2
      - serious
-     - The sampling switch's Ron varied by 57 kOhm at ss_1v08_m20 against 13 kOhm, so a sine near
-       Nyquist would have a third harmonic near -49 dBc. One cell both sampled the top plates
-       and reset the bridge nodes, where a larger switch moves the MSB-to-LSB ratio.
+     - The sampling switch's Ron varied by 57 kOhm at ss_1v08_m20 against 13 kOhm (bench
+       ``sw_ron``, schematic), so a sine near Nyquist would have a third harmonic near -49 dBc.
+       One cell both sampled the top plates and reset the bridge nodes, where a larger switch
+       moves the MSB-to-LSB ratio.
      - The reset is its own leaf, tamis_rst. Three sizings of tamis_sw met or neared the Ron row,
        but each injected enough channel charge onto the top plate, or added enough capacitance,
        to put +0.8 V beyond the top code at ff_1v32_85. tamis_sw keeps its small sizes.
@@ -195,61 +208,73 @@ seven faults in the circuit and its benches. Each was repaired in the circuit or
        met and cost full scale, so they are left out.
      - Row ``ron_variation`` (bench ``sw_ron``) is open at ss_1v08_m20 with 57.3 kOhm and row
        ``leakage`` (bench ``sw_leak``, at most 0.25 LSB at ff_1v32_85, 1.08 V and 1.32 V) with
-       1.91 LSB. Both are listed in ``signoff/pending``, and the attempts are in
-       ``doc/design_notes.md``. A flat Ron needs a bootstrapped switch or bottom-plate sampling.
+       1.91 LSB. Both are listed in ``signoff/pending``, and the attempts are in the design notes,
+       sections 'The switch's Ron varies by 57 kOhm at ss' and 'Hold leakage moves the residue by
+       about 2 LSB at ff'. A flat Ron needs a bootstrapped switch or bottom-plate sampling.
    * - R3
      - serious
      - The offset was searched at 56 mV only, while d0 to d4 decide at 0.50 to 0.09 V, and a
        shift of the offset between those common modes is spent out of the 19 mV redundancy.
      - The same sample is searched at 0.5 V too, and the shift is printed.
      - Row ``offset_shift`` (bench ``cmp_offset``, mean plus 3 sigma over 30 samples, at most
-       9.5 mV), with known-answer tests in ``tests/test_cmp_offset.py``. On the drawn core it reads
-       13.5 mV and is listed in ``signoff/pending``.
+       9.5 mV), with known-answer tests in ``tests/test_cmp_offset.py``. The core as first drawn
+       read 13.5 mV (extracted). With longer cross-coupled pairs and the detector's op and on
+       devices mirrored it is met on the extracted core (see the design notes, 'The offset shift
+       missed on the drawn core').
    * - R4
      - moderate
-     - ``forced_gap`` read 2 LSB at tt from 5 and 3 events, and no run said whether that was the
-       nominal W0, the quantisation of so few events or the offset across common mode.
-     - A run at tt_1v20_27 gave 498 on every conversion forced to 1 and 500 on every one forced
-       to 0. The transient is noise-free, so the codes of one forced value do not spread and
-       more events cannot refine the gap. Offset across common mode cannot cause it, because
-       both paths decide d1 to d10 at the same common modes. The gap is W0 in the conversion
-       less the nominal W0, within the 1 LSB of two codes' rounding.
+     - ``forced_gap`` read 2 LSB at tt from 5 and 3 events (bench ``meta``, tt_1v20_27,
+       schematic core), and no run said whether that was the nominal W0, the quantisation of so
+       few events or the offset across common mode.
+     - Bench ``meta`` at tt_1v20_27 on the schematic core gave 498 on every conversion forced to
+       1 and 500 on every one forced to 0 (the design notes, section 'The forced paths of d0
+       differ by 2 LSB'). The transient is noise-free, so the codes of one forced value do not
+       spread and more events cannot refine the gap. Offset across common mode cannot cause it,
+       because both paths decide d1 to d10 at the same common modes. The gap is W0 in the
+       conversion less the nominal W0, within the 1 LSB of two codes' rounding.
      - Bench ``meta`` prints ``code_spread_lsb`` beside ``code_gap_lsb``. Row ``forced_gap`` (at
        most 3 LSB). ``tests/test_post.py`` tests both figures.
    * - R5
      - moderate
      - ``two_cycle_d0`` stood in the pending list, though it is a contingency of the plan and not
-       a part: d0 decided with 2.9 ns to spare at ss_1v08_m20.
+       a part: d0 decided with 2.9 ns to spare at ss_1v08_m20 (bench ``cmp_dr2`` on the schematic
+       core, before the core was drawn).
      - It is taken off the list once d0 decides within its Td at every crossing.
-     - Bench ``cmp_dr2`` at each crossing, recorded in ``doc/crossings.md``, and row
-       ``dr2_decision`` at ss_1v08_m20.
+     - Bench ``cmp_dr2`` at each crossing, recorded in Crossings, section 'Comparator, delay and
+       power-down', and row ``dr2_decision`` at ss_1v08_m20.
    * - R6
      - moderate
      - The ``pd`` post script counted crossings of PD, and from a start with ``uic`` the kit buffer
-       crossed twice in the first 10 ps at tt_1v20_27, so the bench ran only at ff_1v32_85.
+       crossed twice in the first 10 ps at tt_1v20_27 (bench ``pd``, schematic), so the bench ran
+       only at ff_1v32_85.
      - Power-down entry is taken after reset is released, and a later exit is refused.
-     - ``tests/test_post.py`` (a start-up glitch, a second entry, a missing reset). ``pd`` ran at
-       every corner and crossing.
+     - ``tests/test_post.py`` (a start-up glitch, a second entry, a missing reset). ``pd`` runs at
+       every corner in the whole run of ``signoff run signoff/tamis.toml``, and ran at every
+       crossing in ``make crossings`` (Crossings, section 'Comparator, delay and power-down').
    * - R7
      - serious
      - Three SEL bits gave Td steps of about a factor of 2 near d0, while one e-fold of the
-       comparator's regeneration is 0.08 ns at ff_1v32_85 to 0.7 ns at ss_1v08_m20, so no trim
-       could place a metastable window between 0.3 and 5 LSB.
+       comparator's regeneration is 0.08 ns at ff_1v32_85 to 0.7 ns at ss_1v08_m20 (bench
+       ``cmp_tdec`` at 1 mV and at 0.1 mV, schematic core), so no trim could place a metastable
+       window between 0.3 and 5 LSB.
      - tamis_dly has a six-bit code for each armed decision: a current DAC of ten base units and
        a four-bit fine part, and two bits of ramp capacitance. The controller's tdset carries
        five six-bit codes.
      - Row ``td_step`` (bench ``dly_td``, the largest step at an armed decision's Td at most two
-       e-folds) was met at every corner with the schematic comparator (1.31, 1.10 and 1.76). With
-       the slower drawn comparator d1 to d4 fall between the delay's first two coarse ranges at
-       tt_1v20_27 (4.07), and the drawn delay's own wiring widens the steps further, so the row
-       is open and listed. ``tests/test_ctrl_logic.py`` checks that only the armed decision's
-       code reaches TDSEL in its cycle.
+       e-folds) was met at every corner with the schematic comparator (1.31, 1.10 and 1.76,
+       before the core was drawn). With the drawn comparator it first read 4.07 at tt_1v20_27,
+       because the bench applied its inputs about zero rather than about the drawn comparator's
+       offset threshold. The bench now searches the threshold first, and the row is met on the
+       extracted comparator, detector and delay at every corner (see the design notes, 'The
+       delay bench measured regeneration from zero, not from the threshold').
+       ``tests/test_ctrl_logic.py`` checks that only the armed decision's code reaches TDSEL in
+       its cycle.
 
 Third review of the plan
 ------------------------
 
-One reviewer read the updated plan with the first circuit's simulated figures, by reading and
-hand calculation only. The estimator, the dither and the model are built in a later part, and
+The updated plan was read again with the first circuit's simulated figures, and checked by hand
+calculation only. The estimator, the dither and the model are built in a later part, and
 the rows below say so where that part will cover a case.
 
 .. list-table::
@@ -271,15 +296,16 @@ the rows below say so where that part will cover a case.
      - Not built yet (the estimator and its logic bench, with both drifts).
    * - B2
      - serious
-     - Ron varied by 57 kOhm at ss, so the calibrated SNDR near Nyquist would land near 49 dB,
-       and a switch 4.4 times wider leaks 4.4 times more at ff, 85 C.
+     - Ron varied by 57 kOhm at ss (bench ``sw_ron``, schematic), so the calibrated SNDR near
+       Nyquist would land near 49 dB, and a switch 4.4 times wider leaks 4.4 times more at ff,
+       85 C.
      - tamis_sw is sized for ss and its leakage is measured as a differential residue error.
      - Rows ``ron_variation`` and ``leakage``, both open (see R2). The model's SNDR near Nyquist
        is not built yet.
    * - B3
      - serious
      - The dither was in the model only, so d4's estimate on transistors would be off by 0.2 to
-       0.3 LSB at ss while the model reported 0.006 LSB.
+       0.3 LSB at ss while the planned model would report 0.006 LSB.
      - The dither is built in the circuit, a small element on x switched by a spare LFSR bit
        while estimating.
      - Not built yet (the dither element, its bench and the model).
@@ -290,14 +316,16 @@ the rows below say so where that part will cover a case.
      - One unit for the weights, L and the estimates, output LSB with six fractional bits, and
        the only scale in the generated nominal table.
      - ``rtl/tamis_weights.svh`` holds the code's weights in that unit, generated by
-       ``tools/weights.py``. The estimator and the agreement row are not built yet.
+       ``tools/weights.py``. The estimator, the logic bench checked against the model bit for bit,
+       and the agreement row are not built yet.
    * - B5
      - serious
      - Three TDSEL bits moved the window by e^5 or more a step, so no trim placed it inside the
        redundancy at every armed decision.
      - Td steps of at most two e-folds at each armed decision and corner, and a window target of
        0.3 to 5 LSB.
-     - Row ``td_step``, open (see R7). The model's trim search is not built yet.
+     - Row ``td_step`` on the extracted delay at every corner (see R7). The model's trim search is
+       not built yet.
    * - B6
      - moderate
      - The planted 1 Cu bridge was aimed at ``sndr_uncal``, a max row that a worse array passes

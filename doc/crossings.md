@@ -10,7 +10,8 @@ with `signoff sim`, prints all that each run printed, and fails if any row is mi
 measured. The rows are those of `signoff/tamis.toml`, judged at each crossing. The runs below were
 made in two parts on the committed design, with the comparator and detector extracted and the
 other blocks as schematics: first the switch, array, bridge-node and driver benches, then the
-comparator, delay and power-down benches.
+comparator, delay and power-down benches. Commit fee7460 last changed the figures below, and
+between commit 9e99adb and it only documents and the pending list changed.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -58,6 +59,6 @@ slow corner (52) at every crossing, so its margin is widest where the comparator
 decides within its Td at every crossing, most narrowly with slow transistors and fast passives
 (0.21 ns). The delay's steps miss at the two crossings where ``dly_td`` ran, as they do at
 tt_1v20_27 with the drawn comparator (row ``td_step``, listed in ``signoff/pending``). Each run
-of ``dly_td`` takes over ten minutes on a loaded machine, and the remaining three crossings of
-``dly_td`` were stopped unfinished to leave the machine to the CI run, so they are not
-recorded. Nothing that ran stopped working.
+of ``dly_td`` took over ten minutes on a loaded machine (timed in a design-time run that was not
+kept), and the remaining three crossings of ``dly_td`` were stopped unfinished to leave the
+machine to the CI run, so they are not recorded. Nothing that ran stopped working.

@@ -1,19 +1,21 @@
 # Design notes
 
-Each entry is a design failure met while building TAMIS, with its cause and its fix. Every figure
-is from the schematic. Figures of the design as it stands come from the benches named beside them
-(run by ``signoff sim`` or by ``tools/weights.py``). Figures of rejected sizings come from
-design-time runs of those benches on the earlier schematics, and the project does not keep them.
+Each entry is a design failure met while building TAMIS, with its cause and its fix. Each figure
+names the bench that made it (run by ``signoff sim`` or by ``tools/weights.py``) and says whether it
+comes from the schematic or from the extracted core. Figures of rejected sizings come from
+design-time runs of those benches on earlier schematics or layouts, and the project does not keep
+them.
 
 ## The bridge-node reset switch made the MSB capacitors heavy
 
-The first tamis_sw (NMOS 0.9/0.13 um, PMOS 4/0.3 um, 3.7 fF on its b side) gave d0 a weight of
-634 internal LSB and a weight sum of 1293, where the plan has 592 and 1210. The ratio of the MSB
+The first tamis_sw (NMOS 0.9/0.13 um, PMOS 4/0.3 um, 3.7 fF on its b side) gave d0 a weight of 634
+internal LSB and a weight sum of 1293, where the plan has 592 and 1210 (``sw_ron`` and
+``cdac_weights`` on that schematic, in design-time runs that were not kept). The ratio of the MSB
 array to the LSB array depends only on the bridge and the total capacitance on x, and the switch
 that resets x to VREF loads x with its own b-side capacitance. The switch was shrunk to NMOS
-0.5/0.18 um and PMOS 1/0.3 um (1.2 fF), which leaves about 0.8 Cu on x and a weight sum of 1227
-at tt_1v20_27 (1224 at ss_1v08_m20, 1238 at ff_1v32_85), from the ``cdac_weights`` bench run by
-``tools/weights.py`` with the comparator on the top plate.
+0.5/0.18 um and PMOS 1/0.3 um (1.2 fF in ``sw_ron``, schematic), which leaves about 0.8 Cu on x and
+a weight sum of 1227 at tt_1v20_27 (1224 at ss_1v08_m20, 1238 at ff_1v32_85), from the
+``cdac_weights`` bench run by ``tools/weights.py`` with the comparator on the top plate.
 
 ## The code scale left 1 % of headroom for calibration
 
@@ -28,7 +30,8 @@ The controller first dropped SMP on the rising clock edge that also raised CLKC 
 switches' own inverters open the switches a few hundred picoseconds later, so the comparator
 started integrating while the top plates still tracked the input. SMP now falls on the falling
 edge of the last sampling cycle, 156 ns after it rises, which still settles the top plate to far
-below 0.1 LSB with the switch's largest Ron at ss_1v08_m20 (60 kOhm on 85 fF).
+below 0.1 LSB with the switch's largest Ron at ss_1v08_m20 (60 kOhm in ``sw_ron`` on the 85 fF
+of a top plate in ``cdac_weights``, both schematic, in design-time runs that were not kept).
 
 ## vlnggen named the controller's library ".so"
 
@@ -50,80 +53,90 @@ figure is taken after that first conversion.
 
 ## A short-channel input pair could not make d0 at ss
 
-The plan asks for a long-channel input pair so that d0 decides at 0.5 V common mode at
-ss_1v08_m20, -20 C. In this kit the drain current per um of width at |Vgs| = 0.5 V peaks near
-L = 0.3 um (0.48 uA at 0.13 um, 0.91 uA at 0.3 um, 0.49 uA at 1 um and 0.27 uA at 2 um), because
-the threshold's fall with length stops well before 1 um. The pair is 2.5/0.3 um, which decides a
-19 mV input in 11.6 ns against d0's Td of 14.5 ns at ss_1v08_m20 (bench ``cmp_dr2``) and keeps the
-input capacitance near 6 fF.
+The plan asks for a long-channel input pair so that d0 decides at 0.5 V common mode at ss_1v08_m20,
+-20 C. In this kit the drain current per um of width at |Vgs| = 0.5 V peaks near L = 0.3 um (0.48
+uA at 0.13 um, 0.91 uA at 0.3 um, 0.49 uA at 1 um and 0.27 uA at 2 um, in a design-time run of a
+scratch deck that was not kept), because the threshold's fall with length stops well before 1 um.
+The pair is 2.5/0.3 um, which decides a 19 mV input in 11.6 ns against d0's Td of 14.5 ns at
+ss_1v08_m20 (bench ``cmp_dr2``, schematic, before the core was drawn) and keeps the input
+capacitance near 6 fF (``cmp_noise``, schematic).
 
 ## The SR latch kicked the StrongARM's outputs
 
-With a NOR latch driven directly from OP and ON, the first decision at ff_1v32_85 and 0.28 V
-common mode went the wrong way at -10 mV. The latch starts metastable from the operating point and
-kicks OP and ON through its input gate-drain capacitance while it resolves. Inverters now isolate
-OP and ON from a NAND latch. Together with symmetric pull-down stacks in the detector's XNOR, this
-also cut the nominal offset from 0.35 mV to 0.08 mV.
+With a NOR latch driven directly from OP and ON, the first decision of bench ``cmp_tdec`` at
+ff_1v32_85 and 0.28 V common mode went the wrong way at -10 mV (schematic, in a design-time run
+that was not kept). The latch starts metastable from the operating point and kicks OP and ON
+through its input gate-drain capacitance while it resolves. Inverters now isolate OP and ON from a
+NAND latch. Together with symmetric pull-down stacks in the detector's XNOR, this also cut the
+nominal offset from 0.35 mV to 0.08 mV (``cmp_offset`` without mismatch, schematic).
 
 ## The comparator's noise was 0.67 mV with small integration nodes
 
-With 10 fF on the StrongARM's integration nodes the noise estimate was 0.67 mV, above the 0.6 mV
-goal. A 65 fF MIM capacitor on each node lengthens the integration and brings the estimate to
-0.38 mV at tt_1v20_27 and 0.50 mV at ff_1v32_85 (bench ``cmp_noise``, larger of 56 mV and 79 mV
-common mode). The ff figure still misses the 0.45 mV budget because the tail current is highest
-there and the integration lasts only 0.96 ns. More integration capacitance or a wider pair moved
-it only to 0.49 mV while slowing the decision at ss to 3.9 ns.
+With 10 fF on the StrongARM's integration nodes the noise estimate was 0.67 mV (``cmp_noise``,
+schematic, in a design-time run that was not kept), above the 0.6 mV goal. A 65 fF MIM capacitor on
+each node lengthens the integration and brings the estimate to 0.38 mV at tt_1v20_27 and 0.50 mV at
+ff_1v32_85 (bench ``cmp_noise``, schematic, larger of 56 mV and 79 mV common mode). The ff figure
+still misses the 0.45 mV budget because the tail current is highest there and the integration lasts
+only 0.96 ns (same bench). More integration capacitance or a wider pair moved it only to 0.49 mV
+while slowing the decision at ss to 3.9 ns (``cmp_noise`` and ``cmp_tdec``, schematic, in
+design-time runs that were not kept).
 
 ## A longer switch NMOS leaked more, not less
 
-The plan keeps the switch's devices above minimum length to lower the hold leakage. In this kit
-the lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C,
-0.9 V across, from design-time runs of bench ``sw_ron``), so the switch's NMOS is 0.5/0.18 um.
+The plan keeps the switch's devices above minimum length to lower the hold leakage. In this kit the
+lv NMOS leaks more as L grows (124 pA at 0.3/0.13 um against 538 pA at 0.3/0.25 um, 85 C, 0.9 V
+across, from design-time runs of bench ``sw_ron`` on the schematic), so the switch's NMOS is
+0.5/0.18 um.
 
 ## The switch's Ron varies by 57 kOhm at ss
 
-The sampling switch (NMOS 0.5/0.18 um, PMOS 1/0.3 um) varies by 9.9 kOhm at tt_1v20_27 and
-4.5 kOhm at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are weak at mid-range
-(row ``ron_variation``, at most 13 kOhm, bench ``sw_ron``). The same cell first also reset the
-bridge nodes, where a larger switch moves the MSB-to-LSB ratio. The reset is now its own leaf,
+The sampling switch (NMOS 0.5/0.18 um, PMOS 1/0.3 um) varies by 9.9 kOhm at tt_1v20_27 and 4.5 kOhm
+at ff_1v32_85, but by 57 kOhm at ss_1v08_m20, where both devices are weak at mid-range (row
+``ron_variation``, at most 13 kOhm, bench ``sw_ron``, schematic). The same cell first also reset
+the bridge nodes, where a larger switch moves the MSB-to-LSB ratio. The reset is now its own leaf,
 tamis_rst, so the sampling switch could be sized alone. Three sizings were tried:
 
-1. NMOS 1.6/0.2 um and PMOS 4/0.3 um meets the row (2.4, 11.5 and 1.1 kOhm at tt, ss and ff).
-   Its channel charge is injected onto the top plate when SMP falls, most of it from the PMOS
-   at the top of the range, so a 0.9 V source leaves 0.955 V on the plate and a 0.1 V source
-   0.096 V at ff_1v32_85. The sampled differential is 7.4 % larger than the input, and its
-   4.4 fF on each top plate lowers full scale by 3 %. With the drawn comparator, which adds
-   its own input wiring, the six codes at ff_1v32_85 ran from 0 to 998, both ends beyond the
-   range, and ``codes`` missed with 13.6 LSB (bench ``tran``, extracted core).
-2. The same switch with half-size dummy devices on opposite clocks cut the injection from 72
-   to 12 mV at 0.9 V, but their channel capacitance (11.7 fF on each top plate in all) lowered
-   full scale to 722 mV at ff_1v32_85 (``cdac_weights`` through ``tools/weights.py``).
-3. Other sizings on the same top plate, from a design-time run of a scratch deck at
-   ff_1v32_85 and ss_1v08_m20: NMOS 2.4/0.2 um with PMOS 2.5/0.3 um varies by 12.9 kOhm and
-   adds 6.4 % of gain, NMOS 1.6/0.2 um with PMOS 2.5/0.3 um varies by 15.5 kOhm with 5.4 %,
-   and NMOS 1.0/0.18 um with PMOS 2/0.3 um by 26 kOhm with 3.7 %. The gain follows the
-   devices' size, so no plain transmission gate both meets the row and keeps +0.8 V inside
-   the range at ff.
+1. NMOS 1.6/0.2 um and PMOS 4/0.3 um meets the row (2.4, 11.5 and 1.1 kOhm at tt, ss and ff in
+   ``sw_ron``, schematic). Its channel charge is injected onto the top plate when SMP falls, most
+   of it from the PMOS at the top of the range, so a 0.9 V source leaves 0.955 V on the plate and a
+   0.1 V source 0.096 V at ff_1v32_85 (schematic, in a design-time run that was not kept). The
+   sampled differential is 7.4 % larger than the input, and its 4.4 fF on each top plate
+   (``sw_ron``) lowers full scale by 3 % (``cdac_weights`` through ``tools/weights.py``,
+   schematic). With the drawn comparator, which adds its own input wiring, the six codes at
+   ff_1v32_85 ran from 0 to 998, both ends beyond the range, and ``codes`` missed with 13.6 LSB
+   (bench ``tran``, extracted core).
+2. The same switch with half-size dummy devices on opposite clocks cut the injection from 72 to 12
+   mV at 0.9 V, but their channel capacitance (11.7 fF on each top plate in all) lowered full scale
+   to 722 mV at ff_1v32_85 (``cdac_weights`` through ``tools/weights.py``, schematic; the injection
+   and the capacitance come from a design-time run that was not kept).
+3. Other sizings on the same top plate, from a design-time run of a scratch deck on the schematic
+   at ff_1v32_85 and ss_1v08_m20, which was not kept: NMOS 2.4/0.2 um with PMOS 2.5/0.3 um varies
+   by 12.9 kOhm and adds 6.4 % of gain, NMOS 1.6/0.2 um with PMOS 2.5/0.3 um varies by 15.5 kOhm
+   with 5.4 %, and NMOS 1.0/0.18 um with PMOS 2/0.3 um by 26 kOhm with 3.7 %. The gain follows the
+   devices' size, so no plain transmission gate both meets the row and keeps +0.8 V inside the
+   range at ff.
 
-The switch keeps its first sizes, which add 1.8 % of gain at ff, and ``ron_variation`` stays
-open. A flat Ron on the top plate needs a switch whose gate follows its input (bootstrapping)
-or sampling on the bottom plates, which is a change of the architecture.
+The switch keeps its first sizes, which add 1.8 % of gain at ff (schematic, in a design-time run
+that was not kept), and ``ron_variation`` stays open. A flat Ron on the top plate needs a switch
+whose gate follows its input (bootstrapping) or sampling on the bottom plates, which is a change of
+the architecture.
 
 ## Hold leakage moves the residue by about 2 LSB at ff
 
-Row ``leakage`` asks that the differential top-plate voltage of a large input move by at most
-0.25 LSB over one hold at ff_1v32_85, at 1.08 V and at 1.32 V. Bench ``sw_leak`` takes the
-decisions of a conversion on the sampled input, so that the plates meet as they do in a
-conversion, and compares the plates with a copy whose capacitors were all switched before
-leakage could act. With a 0.75 V input it reads 1.91 LSB at 1.08 V and 1.87 LSB at 1.32 V.
-An earlier form of the bench grounded every capacitor of one side, as for an over-range
-input. The plates then end far apart, leak less, and the bench read 0.2 LSB. The plan cancels
-the leakage with always-off dummy switches from the opposite input onto each top plate. In
-this kit the NMOS leakage is set by the voltage of its lower terminal and hardly by the voltage
-across it, so that cancels only once the plates have met, from about d2 on. With the wide switch
-of the first sizing above, no dummies gave 1.66 LSB and equal dummies 0.99 LSB, and the dummies'
-4.4 fF on each top plate cost 5 % of full scale. The bench also sees the bridge-node reset's
-leakage, which reaches the top plates through the bridge. The row stays open.
+Row ``leakage`` asks that the differential top-plate voltage of a large input move by at most 0.25
+LSB over one hold at ff_1v32_85, at 1.08 V and at 1.32 V. Bench ``sw_leak`` takes the decisions of
+a conversion on the sampled input, so that the plates meet as they do in a conversion, and compares
+the plates with a copy whose capacitors were all switched before leakage could act. With a 0.75 V
+input it reads 1.91 LSB at 1.08 V and 1.87 LSB at 1.32 V on the schematic. An earlier form of the
+bench grounded every capacitor of one side, as for an over-range input. The plates then end far
+apart, leak less, and the bench read 0.2 LSB. The plan cancels the leakage with always-off dummy
+switches from the opposite input onto each top plate. In this kit the NMOS leakage is set by the
+voltage of its lower terminal and hardly by the voltage across it, so that cancels only once the
+plates have met, from about d2 on. With the wide switch of the first sizing above, no dummies gave
+1.66 LSB and equal dummies 0.99 LSB, and the dummies' 4.4 fF on each top plate cost 5 % of full
+scale (``sw_leak``, and ``cdac_weights`` through ``tools/weights.py`` for full scale, schematic, in
+design-time runs that were not kept). The bench also sees the bridge-node reset's leakage, which
+reaches the top plates through the bridge. The row stays open.
 
 ## Three SEL bits could not place a window
 
@@ -138,14 +151,16 @@ keeps at least ten units on, one fine step is at most a tenth of the current. Th
 
 ## The fine DAC shared charge with the ramp
 
-In the first fine delay a switch between the ramp and the DAC started the ramp, and the DAC's
-node sat at 0 V between edges. At each edge that node took charge from the ramp, more of it the
-more legs were on, so at ff_1v32_85 code 8 gave a longer Td than code 7 (0.63 against 0.56 ns).
-Moving the start switch into the units' sources stopped that, but then the common source node
-floated up to 0.27 V between edges and, pulled down at the edge, kicked the bias line from 0.20
-to 0.13 V through the units' gate-source capacitance, so the current collapsed. The DAC current
-is now steered. It flows from VDD while CLKC is low and from the ramp while CLKC is high, so the
-DAC's node holds its level and neither the ramp nor the bias line sees a step at the edge.
+In the first fine delay a switch between the ramp and the DAC started the ramp, and the DAC's node
+sat at 0 V between edges. At each edge that node took charge from the ramp, more of it the more
+legs were on, so at ff_1v32_85 code 8 gave a longer Td than code 7 (0.63 against 0.56 ns, bench
+``dly_td``, schematic, in a design-time run that was not kept). Moving the start switch into the
+units' sources stopped that, but then the common source node floated up to 0.27 V between edges
+and, pulled down at the edge, kicked the bias line from 0.20 to 0.13 V through the units'
+gate-source capacitance, so the current collapsed (node voltages of a design-time run on the
+schematic that was not kept). The DAC current is now steered. It flows from VDD while CLKC is low
+and from the ramp while CLKC is high, so the DAC's node holds its level and neither the ramp nor
+the bias line sees a step at the edge.
 
 ## A floating capacitor plate switched itself in
 
@@ -157,12 +172,12 @@ follows the ramp below VDD, where its PMOS stays off.
 
 ## The delay must track the comparator over the corners
 
-A ramp that trips at half the supply gives a longer Td at ff_1v32_85 than at ss_1v08_m20,
-while the comparator is six times faster at d0. Six bits could then not reach from 1.2 ns at ff
-to 14 ns at ss in steps of 10 %. The ramp now ends where a PMOS carries one unit's current,
-near VDD less the PMOS threshold, so Td for one code is about twice as long at ss as at ff, as
-the comparator's is. The codes then span 0.90 to 9.7 ns at ff_1v32_85 and 1.6 to 21 ns at
-ss_1v08_m20 (bench ``dly_td``).
+A ramp that trips at half the supply gives a longer Td at ff_1v32_85 than at ss_1v08_m20, while the
+comparator is six times faster at d0. Six bits could then not reach from 1.2 ns at ff to 14 ns at
+ss in steps of 10 % (schematic, in design-time runs that were not kept). The ramp now ends where a
+PMOS carries one unit's current, near VDD less the PMOS threshold, so Td for one code is about
+twice as long at ss as at ff, as the comparator's is. The codes then span 0.90 to 9.7 ns at
+ff_1v32_85 and 1.6 to 21 ns at ss_1v08_m20 (bench ``dly_td``, schematic).
 
 ## The power-down bench counted a start-up edge as entry
 
@@ -215,35 +230,74 @@ e-folds. Three layouts were tried (bench ``dly_td``, extracted, largest step in 
 | CLKC and the output inverters' nets kept apart | 4.22 | 1.99 | 6.85 |
 
 The ss figures of the last layout come from a copy of the generated deck with a ``.nodeset`` on
-the fine DAC's nodes, which float while their SEL bits are low. The drawn delay is signed off
-alone in ``signoff/core.toml``, and the converter keeps the delay's schematic in
-``signoff/tamis.toml`` until a layout with its own short channel for the ramp, trip and clock
-nets, or a smaller C0, meets ``td_step``.
+the fine DAC's nodes, which rest at 0 V while their SEL bits are low. All figures of this table
+were taken against zero input rather than the comparator's threshold, and the next section shows
+that they overstate each step several times. With the bench mended, the last layout meets
+``td_step`` and is back in the converter.
+
+## The delay bench measured regeneration from zero, not from the threshold
+
+Bench ``dly_td`` took one e-fold of regeneration from the decision times at +1 mV and +0.1 mV
+about zero. The drawn comparator and detector have an offset of -1.2 to -2.6 mV across the
+armed common modes (tt_1v20_27, extracted), so both inputs lay 2 to 4 mV from the comparator's
+own threshold, their decision times differed by far less than a decade of regeneration, and the
+e-fold came out up to 10 times short. For d4 at tt_1v20_27 it read 0.030 ns, against 0.30 ns
+measured about the threshold on the same core. Row ``td_step`` then read 4.07, 3.07 and 7.12 e-folds at
+tt_1v20_27, ss_1v08_m20 and ff_1v32_85 with the extracted comparator and the delay's schematic.
+
+The bench now finds the threshold at each armed common mode first, by the same 13-step bisection
+as ``cmp_offset``, and applies every input about it. Two faults of the first version showed up
+at ss_1v08_m20. The operating point failed, because the fine DAC's legs rest at 0 V with their
+units in deep triode, and a shunt of 1 TOhm on every node (``rshunt``) now lets it converge.
+One search step in 65 decided 4.7 mV from the threshold the wrong way, because the operating
+point can leave the comparator's SR latch at its metastable midpoint and the latch's later flip
+kicks op and on during the decision. The latch and the loading detector now start as after a
+low decision (``.ic``), as they are before each of the bench's own decisions. Bench
+``cmp_offset`` searches the same way and now starts its latch alike. At tt_1v20_27 its shift
+over 30 samples moved only from 8.83 to 8.81 mV (extracted).
+
+Row ``td_step`` (bench ``dly_td``, largest step in e-folds over d0 to d4):
+
+| comparator and detector | delay | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|---|
+| extracted, as first drawn, inputs about zero | schematic | 4.07 | 3.07 | 7.12 |
+| extracted, as first drawn, inputs about the threshold | schematic | 0.63 | not run | not run |
+| extracted, longer latch, inputs about the threshold | schematic | 0.86 | 1.02 | 1.19 |
+| extracted, longer latch, inputs about the threshold | extracted | 1.06 | 0.80 | 0.59 |
+
+The drawn delay spans 2.58 to 18.2 ns at tt_1v20_27, 3.42 to 25.4 ns at ss_1v08_m20 and 1.97 to
+12.8 ns at ff_1v32_85 (row ``delay_range``, at most 28 ns), and the armed decisions need 3.20 to
+5.57, 5.03 to 16.4 and 2.35 to 3.17 ns there. The converter now simulates the drawn delay, and
+the Td codes of benches ``meta`` and ``cmp_dr2`` were chosen again from its extracted table.
 
 ## The drawn comparator decided 1 mV inputs the wrong way
 
 In the first layout the clock inverter and both clkb links sat beside the xp side, and the
-extracted clkb coupled 4.5 fF onto xp against 1.7 fF onto xn. The comparator then decided a
-+1 mV input at 56 mV common mode the wrong way at tt_1v20_27. Every one of xn, xp, op, on, inp
-and inn now has a supply shield on both sides, clkb crosses between the channels on the centre
-line, and the op and on links lie away from the clk column.
+extracted clkb coupled 4.5 fF onto xp against 1.7 fF onto xn. The comparator then decided a +1 mV
+input at 56 mV common mode the wrong way at tt_1v20_27. Both come from a design-time extraction and
+run of that layout, which were not kept. Every one of xn, xp, op, on, inp and inn now has a supply
+shield on both sides, clkb crosses between the channels on the centre line, and the op and on links
+lie away from the clk column.
 
 ## Wiring doubled the comparator's decision time
 
 With the SR latch in the StrongARM's routing channel, op and on carried about 20 fF of wiring
 and the 1 mV decision at ss_1v08_m20 took 7.2 ns (bench ``cmp_core``, extracted). Shields, a
 tighter track pitch and a central clkb link gave 6.5 to 6.7 ns. The output inverters and the
-latch now have their own rows below the vss rail, which gave 5.1 to 5.4 ns.
+latch now have their own rows below the vss rail, which gave 5.1 to 5.4 ns (``cmp_core``,
+extracted). These runs, and the extractions that gave the wiring, were design-time ones that
+were not kept.
 
 ## The integration capacitors shrank to 40 fF
 
-The drawn xn and xp carry about 25 fF of wiring on top of their MIM capacitors. With 65 fF
-MIMs, d0's 19 mV decision at ss_1v08_m20 took 17.5 ns (bench ``cmp_dr2``, extracted). C1 and C2
-are now 5 by 5 um (about 40 fF), which brings the total back near the schematic's 65 fF. The
-1 mV decision takes 5.08 ns at -20 C and 5.13 ns at 85 C (``cmp_tdec``, ss_1v08_m20), and the
-noise is 0.35, 0.27 and 0.46 mV at tt, ss and ff (``cmp_noise``), all extracted. d0's Td code
-at ss_1v08_m20 moved from 54 to 52 (15.5 ns), because the drawn comparator decides 19 mV at
-0.5 V in 13.8 ns, and the margin is 1.73 ns (``cmp_dr2``, extracted).
+The drawn xn and xp carry about 25 fF of wiring in the extracted netlist on top of their MIM
+capacitors. With 65 fF MIMs, d0's 19 mV decision at ss_1v08_m20 took 17.5 ns (bench ``cmp_dr2``,
+extracted). C1 and C2 are now 5 by 5 um (about 40 fF), which brings the total back near the
+schematic's 65 fF. The 1 mV decision takes 5.08 ns at -20 C and 5.13 ns at 85 C (``cmp_tdec``,
+ss_1v08_m20), and the noise is 0.35, 0.27 and 0.46 mV at tt, ss and ff (``cmp_noise``), all
+extracted. d0's Td code at ss_1v08_m20 moved from 54 to 52 (15.5 ns), because the drawn comparator
+decides 19 mV at 0.5 V in 13.8 ns, and the margin is 1.73 ns (all three from ``cmp_dr2``, extracted
+comparator and detector with the delay's schematic).
 
 ## The drawn core has a systematic offset of -3.3 mV
 
@@ -256,9 +310,11 @@ couples on more strongly to its own output, and each fF of imbalance between op 
 the offset by 3 to 4 mV. A mirrored comparator with a deliberate imbalance against the
 detector's was drawn and brought the offset to -0.03 mV at tt_1v20_27, but it left -2.2 mV at
 0.5 V at ss_1v08_m20, slowed the 1 mV decision at ss to 5.80 ns, and would need setting again
-whenever the detector changes. It was not taken. The offset is removed where it arises, by
-balancing the detector's op and on inputs, which is open. The converter removes a constant
-offset with its code, and row ``offset_shift`` judges its change across common mode.
+whenever the detector changes. It was not taken. Mirroring the detector's op and on devices
+brought the offset to -2.84 mV at 56 mV and -1.18 mV at 0.5 V (same bench, with the longer
+latch of the section on the offset shift below). The rest of it was not traced. The converter
+removes a constant offset with its code, and row ``offset_shift`` judges its change across
+common mode.
 
 ## The leaf schematics were netlists drawn as grids
 
@@ -288,14 +344,24 @@ With the row ``codes_mismatch`` on bench ``tran``, ``signoff sim`` at one corner
 eight mismatch samples, so ``make tran`` took eight more whole-converter runs. The target now
 passes ``--samples 0``, and the samples run only in the whole sign-off.
 
-## The offset shift misses on the drawn core only
+## The offset shift missed on the drawn core
 
-Row ``offset_shift`` reads 13.5 mV on the drawn comparator and detector (CI run of d6be39a,
-extracted). Four design-time runs of ``signoff sim signoff/tamis.toml cmp_offset --schematic
---corner tt_1v20_27 --samples 30``, on scratch copies of the schematic netlist, give the 3 sigma
-shift: as drawn, 7.73 mV (met). Pair 5/0.3 um in place of 2.5/0.3 um gives 7.64 mV.
-Cross-coupled pairs at twice W and L (PMOS 2/0.26, NMOS 1.2/0.26 um) give 5.70 mV. Both changes
-give 5.72 mV. On the schematic the shift comes mostly from the latch's mismatch, not from the
-pair's. The drawn core's excess comes from its layout: about 1.9 mV of systematic shift and
-the detector's unbalanced loads on op and on. None of these sizings was drawn. The row stays
-open until the detector is balanced or the longer latch is drawn.
+Row ``offset_shift`` read 13.5 mV on the drawn comparator and detector (CI run of d6be39a,
+extracted) against 9.5 mV. Four design-time runs of ``signoff sim signoff/tamis.toml cmp_offset
+--schematic --corner tt_1v20_27 --samples 30``, on scratch copies of the schematic netlist, gave
+the shift on the schematic: 7.73 mV as drawn, 7.64 mV with a pair of 5/0.3 um in place of
+2.5/0.3 um, 5.70 mV with the cross-coupled pairs at twice W and L (PMOS 2/0.26, NMOS
+1.2/0.26 um), and 5.72 mV with both. The shift comes mostly from the latch's mismatch, and the
+drawn core adds a systematic part. Attempts on the drawn core (``cmp_offset``, tt_1v20_27, 30
+samples, extracted):
+
+| attempt | nominal offset at 56 mV and 0.5 V | offset_shift |
+|---|---|---|
+| as drawn | -3.33 and -1.45 mV | 13.5 mV |
+| cross-coupled pairs at twice W and L, drawn as two units a side | not run | 9.51 mV |
+| and the detector's op and on devices mirrored, their tracks side by side | -2.84 and -1.18 mV | 8.83 mV |
+
+The last is kept. Two further changes to the layout left the nominal offset as it was and were
+not kept: the comparator's latch tracks reordered so that op and on have mirrored neighbours
+(shift 1.68 against 1.66 mV without mismatch), and the detector's XNOR PMOS turned round so
+that both gate straps pass xm.
