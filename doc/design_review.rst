@@ -248,9 +248,11 @@ bench.
        crossed twice in the first 10 ps at tt_1v20_27 (bench ``pd``, schematic), so the bench ran
        only at ff_1v32_85.
      - Power-down entry is taken after reset is released, and a later exit is refused.
-     - ``tests/test_post.py`` (a start-up glitch, a second entry, a missing reset). ``pd`` runs at
-       every corner in the whole run of ``signoff run signoff/tamis.toml``, and ran at every
-       crossing in ``make crossings`` (Crossings, section 'Comparator, delay and power-down').
+     - ``tests/test_post.py`` (a start-up glitch, a second entry, a missing reset). ``pd`` ran once
+       at tt_1v20_27 and ss_1v08_m20 with ``signoff sim`` (2.68 and 0.81 nA, extracted core,
+       commit 7d1605e), runs at ff_1v32_85, its row's corner, in the whole run of ``signoff run
+       signoff/tamis.toml`` (95.8 nA), and ran at every crossing in ``make crossings``
+       (Crossings, section 'Comparator, delay and power-down').
    * - R7
      - serious
      - Three SEL bits gave Td steps of about a factor of 2 near d0, while one e-fold of the

@@ -21,50 +21,51 @@ CLK -> tamis_ctrl -> CLKC, TDSEL[5:0] -> tamis_dly (current DAC on a ramp, 6-bit
 
 ## Results
 
-The comparator and the detector are drawn in Magic and extracted with their wiring
-capacitance, and every bench that uses them simulates the extracted netlists. The delay is
-drawn and signed off alone (`signoff/core.toml`), but the converter still simulates its
-schematic, because its extracted Td steps miss `td_step`. Every other block is its xschem
-schematic, the assembly is hand-written SPICE with estimated wire loads, and the controller runs
-in ngspice through d_cosim. Every figure below comes from one whole run of `.ci/run` (which runs
-`make test`) in a clean clone of commit d00edc5, and the last column says whether the figure is
-from the schematic (sch) or from the extracted core (ext). None is from the model yet. That run
-ended in SIGNOFF FAIL only because `offset_shift` was not yet on the pending list, and the list
-now holds it.
+The comparator, the detector and the delay are drawn in Magic and extracted with their wiring
+capacitance, and every bench that uses them simulates the extracted netlists. Every other block
+is its xschem schematic, the assembly is hand-written SPICE with estimated wire loads between
+the cells, and the controller runs in ngspice through d_cosim. Every figure below comes from one
+whole run of `.ci/run` (which runs `make test`) in a clean clone of commit 7d1605e, and the last
+column says whether the figure is from the schematic (sch) or from the extracted core (ext).
+None is from the model yet.
 
 | row | limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | bench | source |
 |---|---|---|---|---|---|---|
-| six codes within a line, largest error | 3 LSB | 0.31 | 0.84 | 0.62 | tran | ext core |
-| six codes, worst of 8 mismatch samples | 3 LSB | 1.19 | | | tran | ext core |
+| six codes within a line, largest error | 3 LSB | 0.59 | 0.43 | 0.71 | tran | ext core |
+| six codes, worst of 8 mismatch samples | 3 LSB | 1.31 | | | tran | ext core |
 | code at +0.95 V and -0.95 V | 998 or more, 0 | 998, 0 | 998, 0 | 998, 0 | tran | ext core |
 | wake: power-down release to first valid code | 2000 ns | 932 | 932 | 932 | wake | ext core |
-| analog power at 1 MS/s | 40 uW | 11.8 | | | power | ext core |
-| power-down current (stretch) | 500 nA | | | 95.5 | pd | ext core |
-| comparator noise, .noise estimate, larger of 56 and 79 mV common mode | 0.8 mV (goal 0.6) | 0.35 | 0.27 | 0.46 | cmp_noise | ext |
-| comparator decision, 1 mV at 56 mV common mode | 6 ns | | 5.08 (-20 C), 5.13 (85 C) | | cmp_tdec | ext |
-| d0's Td less the 19 mV decision time at 0.5 V | 0 ns or more | | 1.73 | | cmp_dr2 | ext |
-| comparator offset, sigma of 30 samples (reported) | none | 5.56 mV | | | cmp_offset | ext |
-| offset shift from 56 mV to 0.5 V, mean plus 3 sigma of 30 samples | 9.5 mV | **13.5** (open) | | | cmp_offset | ext |
-| forced d0 at its threshold: events, code gap of the forced paths | 4, 3 LSB | 8, 0.67 | | | meta | ext core |
-| bridge-node low point, over-range conversion | 0 V or more | 0.101 | 0.093 | 0.111 | x_range | sch |
+| analog power at 1 MS/s | 40 uW | 13.8 | | | power | ext core |
+| power-down current (stretch) | 500 nA | | | 95.8 | pd | ext core |
+| comparator noise, .noise estimate, larger of 56 and 79 mV common mode | 0.8 mV (goal 0.6) | 0.35 | 0.28 | 0.44 | cmp_noise | ext |
+| comparator decision, 1 mV at 56 mV common mode | 6 ns | | 4.54 (-20 C), 4.75 (85 C) | | cmp_tdec | ext |
+| d0's Td less the 19 mV decision time at 0.5 V | 0 ns or more | | 2.36 | | cmp_dr2 | ext |
+| comparator offset, sigma of 30 samples (reported) | none | 5.02 mV | | | cmp_offset | ext |
+| offset shift from 56 mV to 0.5 V, mean plus 3 sigma of 30 samples | 9.5 mV | 8.81 | | | cmp_offset | ext |
+| forced d0 at its threshold: events, code gap of the forced paths | 4, 3 LSB | 8, 1 | | | meta | ext core |
+| bridge-node low point, over-range conversion | 0 V or more | 0.101 | 0.092 | 0.111 | x_range | sch |
+| bottom-plate driver settling, 16 Cu | 20 ns | 1.04 | 1.63 | 0.85 | drv_settle | sch |
 | sampling switch Ron variation, 0.06 to 0.94 V | 13 kOhm | 9.9 | **57.3** (open) | 4.5 | sw_ron | sch |
 | hold leakage, 0.75 V input, one hold | 0.25 LSB | | | **1.91** at 1.08 V, **1.87** at 1.32 V (open) | sw_leak | sch |
-| Td step at the armed decisions, e-folds of regeneration | 2 | **4.07** | **3.07** | **7.12** (open) | dly_td | ext comparator, sch delay |
-| longest Td at IBIAS 1 uA | 28 ns | 14.7 | 21.0 | 9.7 | dly_td | sch |
+| Td step at the armed decisions, e-folds of regeneration | 2 | 1.06 | 0.80 | 0.59 | dly_td | ext |
+| longest Td at IBIAS 1 uA | 28 ns | 18.2 | 25.4 | 12.8 | dly_td | ext |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | core.toml | ext |
 
-The six static inputs from -0.8 V to +0.8 V give codes 49, 234, 418, 603, 787 and 972 at
-tt_1v20_27. The nominal weights come from the ``cdac_weights`` bench at tt_1v20_27 with the
-drawn comparator, run by ``tools/weights.py``, and sum to 1230 internal LSB. The weighted sum is
-scaled by 1023/1261, so that a calibrated set of weights up to 2.5 % heavier still fits. The
-planted faults (an LVS slip in the comparator's script, and the bridge-node reset taken to VCM,
-which row ``bridge_range`` catches) were both caught. The crossings are in `doc/crossings.md`.
+The six static inputs from -0.8 V to +0.8 V give codes 49, 234, 418, 602, 787 and 972 at
+tt_1v20_27 (bench ``tran``, extracted core, same run). The nominal weights come from the
+``cdac_weights`` bench at tt_1v20_27 with the drawn comparator, run by ``tools/weights.py``
+(its output, `rtl/tamis_weights.svh`, names the bench and corner), and the weighted sum is scaled by
+1023/1261, so that a calibrated set of weights up to 2.5 % heavier still fits. In the same CI
+run both planted faults were caught: the LVS slip in the comparator's script by
+`signoff run signoff/core.toml`, and the bridge-node reset taken to VCM by row ``bridge_range``.
+The crossings of the supply, temperature and process ranges are recorded in the document
+Crossings.
 
-`.ci/run` on a clean clone of commit d6be39a, with an empty HOME, took 21 min 22 s on 8 cores
-(pytest 2 min 13 s, `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/tamis.toml`
-SIGNOFF OPEN with only the rows of `signoff/pending` failing). The earlier run of 62 minutes
-shared the machine with other simulations. The eight mismatch samples of the whole converter
-and the three runs of ``dly_td`` are its longest parts (about 5 minutes each a run).
+`.ci/run` on that clean clone, with an empty HOME, took 21 min 39 s on 8 cores (pytest 2 min
+3 s, `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/tamis.toml` SIGNOFF
+OPEN with only the rows of `signoff/pending` failing). Nothing else ran on the machine. The
+eight mismatch samples of the whole converter and the three runs of ``dly_td`` are its longest
+parts.
 
 Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
 the weight estimator in the controller, the controller's signed-off bench, reset test and
@@ -76,12 +77,18 @@ OpenROAD flow, the planted faults of the model and the logic, and the datasheet.
 |---|---|
 | `make tran CORNER=ss_1v08_m20` | converts six static inputs from -0.8 V to +0.8 V on transistors at one corner (tt_1v20_27 by default) and prints their codes and the largest error after a least-squares line |
 | `make core` | draws the core (tamis_cmp, tamis_det, tamis_dly) from its Magic scripts, signs it off with `signoff run signoff/core.toml` (DRC, LVS, extraction and one row on each cell), and reruns the comparator's benches on the extracted cells |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`signoff/crossings/crossings.toml`) and prints every figure; `doc/crossings.md` records the last run |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`signoff/crossings/crossings.toml`) and prints every figure; the document Crossings records the last run |
 | `make doc/core_layout.png` | draws the picture of the core's layout in `doc/` |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 `make test` is the test command that CI runs (`.ci/run`, which also installs the packages it
 needs).
+
+Each of these targets was run once in the clean clone of commit 7d1605e after its CI run:
+`make tran` (6 min 19 s), `make crossings` (17 min 54 s, exit 2, because rows
+``ron_variation`` and ``leakage`` miss at four crossings as they do at the locked corners),
+`make core` (6 min 22 s, SIGNOFF PASS for the core) and `make doc/core_layout.png`, which
+rewrote the committed picture unchanged.
 
 ## Tools
 

@@ -186,7 +186,8 @@ with ``uic`` the kit buffer that drives PD begins near half of vddd, and at tt_1
 crossed twice in the first 10 ps, so the script stopped with "the converter must enter
 power-down once". The script now takes the one entry after reset is released and refuses a
 later exit. ``pd`` runs at every corner (0.99, 0.08 and 47 nA at tt_1v20_27, ss_1v08_m20 and
-ff_1v32_85 before the six-bit delay; 95 nA at ff_1v32_85 with it).
+ff_1v32_85 before the six-bit delay, schematic; 2.68, 0.81 and 95.8 nA with the drawn core,
+extracted).
 
 ## The forced paths of d0 differ by 2 LSB
 
@@ -237,13 +238,13 @@ that they overstate each step several times. With the bench mended, the last lay
 
 ## The delay bench measured regeneration from zero, not from the threshold
 
-Bench ``dly_td`` took one e-fold of regeneration from the decision times at +1 mV and +0.1 mV
-about zero. The drawn comparator and detector have an offset of -1.2 to -2.6 mV across the
-armed common modes (tt_1v20_27, extracted), so both inputs lay 2 to 4 mV from the comparator's
-own threshold, their decision times differed by far less than a decade of regeneration, and the
-e-fold came out up to 10 times short. For d4 at tt_1v20_27 it read 0.030 ns, against 0.30 ns
-measured about the threshold on the same core. Row ``td_step`` then read 4.07, 3.07 and 7.12 e-folds at
-tt_1v20_27, ss_1v08_m20 and ff_1v32_85 with the extracted comparator and the delay's schematic.
+Bench ``dly_td`` took one e-fold of regeneration from the decision times at +1 mV and +0.1 mV about
+zero. The drawn comparator and detector have an offset of -1.2 to -2.6 mV across the armed common
+modes (tt_1v20_27, extracted), so both inputs lay 2 to 4 mV from the comparator's own threshold,
+their decision times differed by far less than a decade of regeneration, and the e-fold came out up
+to 10 times short. For d4 at tt_1v20_27 it read 0.030 ns, against 0.30 ns measured about the
+threshold on the same core. Row ``td_step`` then read 4.07, 3.07 and 7.12 e-folds at tt_1v20_27,
+ss_1v08_m20 and ff_1v32_85 with the extracted comparator and the delay's schematic.
 
 The bench now finds the threshold at each armed common mode first, by the same 13-step bisection
 as ``cmp_offset``, and applies every input about it. Two faults of the first version showed up
