@@ -86,6 +86,7 @@ save v(clk) v(q) v(op) v(on) v(clkc) v(dly) v(meta) v(vdd)
 
 * find the threshold at each common mode in the first cycle
 set failed = 0
+set found = ( )
 foreach level 0.5 0.28 0.17 0.12 0.092
   alterparam scm = $level
   set low = -50m
@@ -110,54 +111,40 @@ foreach level 0.5 0.28 0.17 0.12 0.092
   end
   let vtmv = vt * 1e3
   echo "vth_{$level}_mv = $&vtmv"
-  if $level = 0.5
-    set vt0 = $&vt
-  end
-  if $level = 0.28
-    set vt1 = $&vt
-  end
-  if $level = 0.17
-    set vt2 = $&vt
-  end
-  if $level = 0.12
-    set vt3 = $&vt
-  end
-  if $level = 0.092
-    set vt4 = $&vt
-  end
+  set found = ( $found $&vt )
 end
 
 * comparator: decision time at each case
-alterparam vt0 = $vt0
-alterparam vt1 = $vt1
-alterparam vt2 = $vt2
-alterparam vt3 = $vt3
-alterparam vt4 = $vt4
+alterparam vt0 = $found[1]
+alterparam vt1 = $found[2]
+alterparam vt2 = $found[3]
+alterparam vt3 = $found[4]
+alterparam vt4 = $found[5]
 alterparam scm = 0.5
-let first = $vt0 - 10m
+let first = $found[1] - 10m
 alterparam svd = $&first
 reset
 tran 20p 1252.5n
 meas tran vtop max v(vdd)
 let half = vtop / 2
 let case = 0
-foreach name d0 d0 d1 d1 d2 d2 d3 d3 d4 d4
-  let cycle = 2 * case + 2
-  let tq = -1
-  meas tran tclk when v(clk)=$&half rise=$&cycle
-  let after = tclk + 1n
-  meas tran tq when v(q)=$&half rise=1 td=$&after
-  let tdec = (tq - tclk) * 1e9
-  if $failed = 1
-    echo "no decision times: a threshold was not found"
-  else
-  if case - 2 * floor(case / 2) = 0
-    echo "tdec_{$name}_ns = $&tdec"
-  else
-    echo "tdec01_{$name}_ns = $&tdec"
+if $failed = 1
+  echo "no decision times: a threshold was not found"
+else
+  foreach name d0 d0 d1 d1 d2 d2 d3 d3 d4 d4
+    let cycle = 2 * case + 2
+    let tq = -1
+    meas tran tclk when v(clk)=$&half rise=$&cycle
+    let after = tclk + 1n
+    meas tran tq when v(q)=$&half rise=1 td=$&after
+    let tdec = (tq - tclk) * 1e9
+    if case - 2 * floor(case / 2) = 0
+      echo "tdec_{$name}_ns = $&tdec"
+    else
+      echo "tdec01_{$name}_ns = $&tdec"
+    end
+    let case = case + 1
   end
-  end
-  let case = case + 1
 end
 
 * delay: Td of every code

@@ -68,8 +68,9 @@ eight mismatch samples of the whole converter and the three runs of ``dly_td`` a
 parts.
 
 Not built yet, and listed in `signoff/pending`: the Python model and its SNDR and agreement rows,
-the weight estimator in the controller, the controller's signed-off bench, reset test and
-OpenROAD flow, the planted faults of the model and the logic, and the datasheet.
+the weight estimator and its retrim logic in the controller, the dither element on the bridge
+node, the controller's signed-off bench, reset test and OpenROAD flow, the planted faults of the
+model and the logic, and the datasheet.
 
 ## Commands
 

@@ -240,11 +240,12 @@ that they overstate each step several times. With the bench mended, the last lay
 
 Bench ``dly_td`` took one e-fold of regeneration from the decision times at +1 mV and +0.1 mV about
 zero. The drawn comparator and detector have an offset of -1.2 to -2.6 mV across the armed common
-modes (tt_1v20_27, extracted), so both inputs lay 2 to 4 mV from the comparator's own threshold,
-their decision times differed by far less than a decade of regeneration, and the e-fold came out up
-to 10 times short. For d4 at tt_1v20_27 it read 0.030 ns, against 0.30 ns measured about the
-threshold on the same core. Row ``td_step`` then read 4.07, 3.07 and 7.12 e-folds at tt_1v20_27,
-ss_1v08_m20 and ff_1v32_85 with the extracted comparator and the delay's schematic.
+modes (thresholds found by the mended bench ``dly_td``, tt_1v20_27, extracted), so both inputs lay
+2 to 4 mV from the comparator's own threshold, their decision times differed by far less than a
+decade of regeneration, and the e-fold came out up to 10 times short. For d4 at tt_1v20_27 it read
+0.030 ns, against 0.30 ns measured about the threshold on the same core. Row ``td_step`` then read
+4.07, 3.07 and 7.12 e-folds at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 with the extracted comparator
+and the delay's schematic.
 
 The bench now finds the threshold at each armed common mode first, by the same 13-step bisection
 as ``cmp_offset``, and applies every input about it. Two faults of the first version showed up
