@@ -22,7 +22,7 @@ xswx vref x smp vdd 0 tamis_rst
 * array with the comparator, held in reset as while the plates switch, and wire estimates
 vinn inn 0 0.5
 vclkc clkc 0 0
-xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tamis_cdac
+xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd tamis_cdac
 xcmp top inn clkc q qb op on vdd 0 tamis_cmp
 cwtop top 0 {cwtop}
 cwx x 0 {cwx}
@@ -69,11 +69,17 @@ rsw9 swc9 swr9 1k
 xbufsw9 sw9 swr9 vddd 0 sg13g2_buf_1
 xdrv9 sw9 b9 vcm vdd 0 tamis_drvcm
 
+* dither unit from VCM to ground at 830 ns
+vswd swcd 0 pwl(0 0 830n 0 831n {vddd})
+rswd swcd swrd 1k
+xbufswd swd swrd vddd 0 sg13g2_buf_1
+xdrvd swd bd vcm vdd 0 tamis_drvcm
+
 * known charge into top at the end, for its capacitance
-iq 0 top pulse(0 10u 860n 10p 10p 1n 10u)
+iq 0 top pulse(0 10u 890n 10p 10p 1n 10u)
 
 .control
-tran 0.1n 900n
+tran 0.1n 930n
 
 * take each step, corrected for hold drift
 meas tran va0 find v(top) at=229n
@@ -116,15 +122,19 @@ meas tran va9 find v(top) at=769n
 meas tran vb9 find v(top) at=789n
 meas tran vc9 find v(top) at=809n
 let step9 = (2 * vb9 - va9 - vc9) * 1e3
+meas tran vad find v(top) at=809n
+meas tran vbd find v(top) at=829n
+meas tran vcd find v(top) at=849n
+let stepd = (2 * vbd - vad - vcd) * 1e3
 
 * capacitance of top from 10.1 fC
-meas tran vqa find v(top) at=839n
-meas tran vqb find v(top) at=859n
-meas tran vqc find v(top) at=879n
+meas tran vqa find v(top) at=869n
+meas tran vqb find v(top) at=889n
+meas tran vqc find v(top) at=909n
 let ctop = 10u * 1.01n / (vqc - 2 * vqb + vqa) * 1e15
 let vtop0 = vb0 * 1e3
 let vtop9 = vc9 * 1e3
-meas tran vxend find v(x) at=839n
+meas tran vxend find v(x) at=809n
 let vx9 = vxend * 1e3
 
 echo "step0_mv = $&step0"
@@ -137,6 +147,7 @@ echo "step6_mv = $&step6"
 echo "step7_mv = $&step7"
 echo "step8_mv = $&step8"
 echo "step9_mv = $&step9"
+echo "stepd_mv = $&stepd"
 echo "ctop_ff = $&ctop"
 echo "vtop_sampled_mv = $&vtop0"
 echo "vtop_end_mv = $&vtop9"

@@ -69,5 +69,5 @@ xlogic clk rst_n pd_req cal_en target0 target1 target2
 xadc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
-+ pd q meta vdd 0 tamis_adc
++ pd dith q meta vdd 0 tamis_adc
 .option method=gear reltol=1e-4

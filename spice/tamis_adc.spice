@@ -3,7 +3,7 @@
 .subckt tamis_adc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
-+ pd q meta vdd vss
++ pd dith q meta vdd vss
 
 * sampling switches, top-plate sampling
 * No opposite-input dummies. The leakage they cancel is set by each plate's own voltage, so
@@ -16,8 +16,8 @@ xrsp vref xp smp vdd vss tamis_rst
 xrsn vref xn smp vdd vss tamis_rst
 
 * capacitor arrays
-xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 tamis_cdac
-xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 tamis_cdac
+xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd tamis_cdac
+xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd tamis_cdac
 
 * bottom-plate drivers, P side
 xdp0 swp0 bp0 vref vdd vss tamis_drv
@@ -42,6 +42,11 @@ xdn6 swn6 bn6 vref vdd vss tamis_drv
 xdn7 swn7 bn7 vref vdd vss tamis_drv
 xdn8 swn8 bn8 vref vdd vss tamis_drv
 xdn9 swn9 bn9 vcm vdd vss tamis_drvcm
+
+* dither unit on x: DITH takes the P side's from VCM to ground while estimating, and the
+* N side's stays at VCM, so both bridge nodes carry the same load
+xddp dith bpd vcm vdd vss tamis_drvcm
+xddn vss bnd vcm vdd vss tamis_drvcm
 
 * comparator, detector and delay
 xcmp tp tn clkc q qb op on vdd vss tamis_cmp
