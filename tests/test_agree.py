@@ -1,0 +1,49 @@
+"""Agreement bench helpers"""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "tools")]
+
+import agree  # noqa: E402
+import measure  # noqa: E402
+
+
+def test_largest_difference_either_sign():
+    print("largest code difference, model above and below")
+    assert agree.largest_difference([49, 234, 418], [49, 236, 417]) == 2
+    assert agree.largest_difference([49, 236, 417], [49, 234, 418]) == 2
+    assert agree.largest_difference([10, 20], [10, 20]) == 0
+
+
+def test_largest_difference_length_mismatch_fails():
+    print("unequal or empty code lists are refused")
+    with pytest.raises(measure.MeasureError):
+        agree.largest_difference([1, 2, 3], [1, 2])
+    with pytest.raises(measure.MeasureError):
+        agree.largest_difference([], [])
+
+
+def test_deck_carries_header_cells_and_root():
+    print("the tran deck gains the corner's header and cells after its title")
+    template = "TAMIS six codes\n.include $ROOT/benches/harness.inc\n.control\ntran 1n 1u\n.endc\n.end\n"
+    deck = agree.transistor_deck(template, "/run/header.spice", "/run/cells.spice").splitlines()
+    assert deck[0] == "TAMIS six codes"
+    assert deck[1] == ".include /run/header.spice"
+    assert deck[2] == ".include /run/cells.spice"
+    assert deck[3] == f".include {agree.ROOT}/benches/harness.inc"
+    assert deck[5] == "set num_threads=1"
+
+
+@pytest.mark.parametrize("template", [
+    "",
+    ".include harness.inc\n.control\n.endc\n",
+    "TAMIS six codes\ntran 1n 1u\n.end\n",
+])
+def test_deck_without_title_or_control_fails(template):
+    print("a deck with no title line or no .control block is refused")
+    with pytest.raises(measure.MeasureError):
+        agree.transistor_deck(template, "h", "c")
