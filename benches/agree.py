@@ -14,6 +14,8 @@ import post  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tran.sp")
 STATIC = post.STATIC
+TRAN = "tran 0.2n 8.3u uic"
+SHORT_TRAN = "tran 0.2n 6.6u uic"
 
 
 def environment(name):
@@ -31,6 +33,11 @@ def transistor_deck(template, header, netlist):
     body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
     if ".control" not in body:
         raise measure.MeasureError("the tran deck has no .control block")
+
+    # stop after the sixth code, since the over-range inputs that follow are not compared
+    if TRAN not in body:
+        raise measure.MeasureError(f"the tran deck has no line '{TRAN}'")
+    body = body.replace(TRAN, SHORT_TRAN)
 
     # run one thread, as every bench does
     body = body.replace(".control", ".control\nset num_threads=1", 1)

@@ -29,21 +29,23 @@ def test_largest_difference_length_mismatch_fails():
 
 def test_deck_carries_header_cells_and_root():
     print("the tran deck gains the corner's header and cells after its title")
-    template = "TAMIS six codes\n.include $ROOT/benches/harness.inc\n.control\ntran 1n 1u\n.endc\n.end\n"
+    template = "TAMIS six codes\n.include $ROOT/benches/harness.inc\n.control\ntran 0.2n 8.3u uic\n.endc\n.end\n"
     deck = agree.transistor_deck(template, "/run/header.spice", "/run/cells.spice").splitlines()
     assert deck[0] == "TAMIS six codes"
     assert deck[1] == ".include /run/header.spice"
     assert deck[2] == ".include /run/cells.spice"
     assert deck[3] == f".include {agree.ROOT}/benches/harness.inc"
     assert deck[5] == "set num_threads=1"
+    assert deck[6] == "tran 0.2n 6.6u uic"
 
 
 @pytest.mark.parametrize("template", [
     "",
     ".include harness.inc\n.control\n.endc\n",
-    "TAMIS six codes\ntran 1n 1u\n.end\n",
+    "TAMIS six codes\ntran 0.2n 8.3u uic\n.end\n",
+    "TAMIS six codes\n.control\ntran 1n 1u\n.endc\n",
 ])
 def test_deck_without_title_or_control_fails(template):
-    print("a deck with no title line or no .control block is refused")
+    print("a deck with no title line, no .control block or another tran line is refused")
     with pytest.raises(measure.MeasureError):
         agree.transistor_deck(template, "h", "c")

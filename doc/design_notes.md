@@ -367,3 +367,20 @@ The last is kept. Two further changes to the layout left the nominal offset as i
 not kept: the comparator's latch tracks reordered so that op and on have mirrored neighbours
 (shift 1.68 against 1.66 mV without mismatch), and the detector's XNOR PMOS turned round so
 that both gate straps pass xm.
+
+## The dither unit costs redundancy
+
+The dither that the weight estimation needs is a 1 Cu cap_cmim on each bridge node, the same as
+the dummy. The P side's bottom plate is taken from VCM to ground after a forced decision when the
+LFSR's dither bit is 1, and the N side's stays at VCM, so that both bridge nodes carry the same
+load. The smallest unit the kit's rule MIM.f allows is this one, and a MOS capacitor on x would
+make the LSB weights depend on the voltage of x. The unit moves the residue by 1.33 mV, one
+internal LSB (``stepd_mv`` against ``step9_mv`` in ``cdac_weights``, tt_1v20_27, schematic array
+with the extracted comparator), so the dither is 0 or one LSB with equal odds, 0.5 LSB rms.
+
+The extra unit on x makes the MSB array heavier against the LSB array again. The weight of d0
+went from 602 to 634 internal LSB and the weight sum from 1230 to 1292, so the redundancy of d0
+fell from 26 to 24 internal LSB and, in volts, from about 18 mV to 16 mV either way, and the full
+scale from 0.89 V to 0.86 V differential peak (``tools/weights.py``, tt_1v20_27). The nominal
+weights and the code scale were regenerated from that run. The rows that lean on the redundancy
+(``offset_shift``, ``dr2_decision`` and ``forced_gap``) keep their limits.
