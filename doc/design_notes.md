@@ -380,7 +380,7 @@ with the extracted comparator), so the dither is 0 or one LSB with equal odds, 0
 
 The extra unit on x makes the MSB array heavier against the LSB array again. The weight of d0
 went from 602 to 634 internal LSB and the weight sum from 1230 to 1292, so the redundancy of d0
-fell from 26 to 24 internal LSB and, in volts, from about 18 mV to 16 mV either way, and the full
-scale from 0.89 V to 0.86 V differential peak (``tools/weights.py``, tt_1v20_27). The nominal
+fell from 26 to 24 internal LSB, about 16 mV either way, and the full scale is now 0.86 V
+differential peak (``tools/weights.py``, tt_1v20_27). The nominal
 weights and the code scale were regenerated from that run. The rows that lean on the redundancy
 (``offset_shift``, ``dr2_decision`` and ``forced_gap``) keep their limits.
