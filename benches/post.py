@@ -10,6 +10,7 @@ import measure  # noqa: E402
 STATIC = [-0.8, -0.48, -0.16, 0.16, 0.48, 0.8]
 OVER = [0.95, -0.95]
 SUPPLIES = ["vvdd", "vvref", "vvcm"]
+REPLICAS = {"cmp": "vvcmpr", "dly": "vvdlyr", "det": "vvdetr"}
 
 
 def load(name):
@@ -50,10 +51,10 @@ def sampling(data, high):
     return measure.pulses(time, measure.column(data, "v(smp)"), high / 2, 100e-9, 200e-9)
 
 
-def supply_draw(data):
-    """Each analog supply as (volts, amps delivered); ngspice counts a source's current inward."""
+def supply_draw(data, names=SUPPLIES):
+    """Each supply as (volts, amps delivered); ngspice counts a source's current inward."""
     return [(measure.column(data, f"v({name[1:]})"), -measure.column(data, f"i({name})"))
-            for name in SUPPLIES]
+            for name in names]
 
 
 def tran():
@@ -99,9 +100,17 @@ def power():
     if len(starts) < 4:
         raise measure.MeasureError(f"{len(starts)} conversions started, 4 needed")
 
-    # average over whole conversions after the first
+    # average over whole conversions after the first, in all and for each supply
     start, stop = starts[1], starts[-1]
-    measure.emit("pa_uw", 1e6 * measure.average_power(time, supply_draw(data), start, stop))
+    supplies = supply_draw(data)
+    measure.emit("pa_uw", 1e6 * measure.average_power(time, supplies, start, stop))
+    for name, supply in zip(SUPPLIES, supplies):
+        measure.emit(f"p_{name[1:]}_uw", 1e6 * measure.average_power(time, [supply], start, stop))
+
+    # replicas of the comparator, the delay and the detector, clocked as the converter's
+    for block, name in REPLICAS.items():
+        replica = supply_draw(data, [name])
+        measure.emit(f"p_{block}_uw", 1e6 * measure.average_power(time, replica, start, stop))
     measure.emit("conversions", len(starts) - 2)
 
 

@@ -12,12 +12,27 @@ iib vdd ibias 1u
 vsp srcp 0 0.615
 vsn srcn 0 0.385
 
+* replicas of the comparator, the delay and the detector for the power breakdown, each on its
+* own supply and clocked from CLKC through a kit buffer of their own, so that the converter's
+* own clock load stays as it was
+vvcmpr vcmpr 0 {vdd}
+vvdlyr vdlyr 0 {vdd}
+vvdetr vdetr 0 {vdd}
+xckr clkcr clkc vddd 0 sg13g2_buf_4
+vipr ipr 0 0.2025
+vinr inr 0 0.1975
+xcmpr ipr inr clkcr qr qbr opr onr vcmpr 0 tamis_cmp
+xbqr qor qr vddd 0 sg13g2_buf_1
+iibr vdlyr ibiasr 1u
+xdlyr clkcr dlyr ibiasr 0 0 0 0 0 0 pd vdlyr 0 tamis_dly
+xdetr opr onr dlyr pd metar vdetr 0 tamis_det
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+save v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
 tran 0.2n 5.2u uic
-wrdata power.txt v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+wrdata power.txt v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
 .endc
 .end

@@ -92,10 +92,19 @@ def test_power_counts_whole_conversions(tmp_path):
     columns["i(vvdd)"] = np.full_like(time, -5e-6)
     columns["i(vvref)"] = np.full_like(time, -2e-6)
     columns["i(vvcm)"] = np.full_like(time, -1e-9)
+    for node, amps in (("vcmpr", -3e-6), ("vdlyr", -1e-6), ("vdetr", -2e-7)):
+        columns[f"v({node})"] = np.full_like(time, 1.2)
+        columns[f"i(v{node})"] = np.full_like(time, amps)
     write(tmp_path / "power.txt", columns)
     status, figures = run_post(tmp_path, "power")
     assert status == 0
     assert figures["pa_uw"] == pytest.approx(1.2 * 5 + 1.0 * 2 + 0.5e-3, rel=1e-3)
+    assert figures["p_vdd_uw"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["p_vref_uw"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["p_vcm_uw"] == pytest.approx(0.5e-3, rel=1e-3)
+    assert figures["p_cmp_uw"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["p_dly_uw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["p_det_uw"] == pytest.approx(0.24, rel=1e-3)
     assert figures["conversions"] == 3
 
 
