@@ -16,7 +16,7 @@ PYTHON_EXE ?= python3
 CORE := tamis_cmp tamis_det tamis_dly
 LAYOUTS := $(CORE:%=build/layout/%.mag)
 
-.PHONY: all netlists layouts core tran test pytest signoff crossings clean
+.PHONY: all netlists layouts core tran test pytest signoff crossings datasheet clean
 
 all: netlists layouts logic-lib
 
@@ -71,6 +71,10 @@ crossings: all
 	  echo "== $$bench at $$corner"; grep -v '^Not a sign-off' build/crossings/$$corner.$$bench.log; \
 	done; done
 	@! grep -l 'missed\|not measured\|ERROR' $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c).$(b).log))
+
+# datasheet from the figures of the last signoff run
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 test: pytest signoff
 
