@@ -24,7 +24,7 @@ $(LOGIC_SO): $(LOGIC_RTL) rtl/tamis_weights.svh logic.mk
 	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(LOGIC_OBJ)/Vlng.h > $(LOGIC_OBJ)/inouts.h
 
 # stop if Verilator lists the ports in another order than spice/tamis_logic.spice expects
-	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/outputs.h | tr '\n' ' ')" = "pins_digital pins_analog "
+	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/outputs.h | tr '\n' ' ')" = "pins_events pins_analog pins_digital "
 	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/inputs.h | tr '\n' ' ')" = "pins_in pins_tdset "
 
 # compile the model with the shim and link the library

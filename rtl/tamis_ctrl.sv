@@ -21,7 +21,13 @@ module tamis_ctrl #(
     output logic [9:0]  code,
     output logic [10:0] dec,
     output logic [3:0]  mpos,
-    output logic        mval
+    output logic        mval,
+    output logic        valid,
+    output logic        dith,
+    output logic        cal_busy,
+    output logic        cal_done,
+    output logic        retrim,
+    output logic [15:0] events
 );
 
   // The weight table may carry more constants than the controller uses
@@ -32,11 +38,16 @@ module tamis_ctrl #(
   localparam logic [3:0] LAST_SAMPLE    = 4'd2;
   localparam logic [3:0] FIRST_DECISION = 4'd3;
   localparam logic [3:0] LAST_DECISION  = 4'd13;
+  localparam logic [3:0] RECORD_CYCLE   = 4'd14;
   localparam logic [3:0] LAST_CYCLE     = 4'd15;
   localparam logic [3:0] LAST_ARMABLE   = 4'd4;
   localparam logic [3:0] NONE           = 4'd15;
   localparam logic [8:0] LFSR_SEED      = 9'h1FF;
   localparam int         DECISIONS      = 11;
+  localparam logic [2:0] WALK           = 3'd7;
+  localparam logic [12:0] EVENTS        = 13'd4096;
+  localparam logic [2:0] DROP_LIMIT     = 3'd4;
+  localparam logic [15:0] STALL_LIMIT   = 16'hFFFF;
 
   logic [3:0] phase;
   logic       running;
@@ -45,6 +56,7 @@ module tamis_ctrl #(
   logic       sampling;
   logic       holding;
   logic [3:0] armed_index;
+  logic [3:0] armed_next;
 
   logic [10:0] decisions;
   logic [9:0]  plate_p;
@@ -53,6 +65,7 @@ module tamis_ctrl #(
   logic [8:0]  lfsr;
   logic [3:0]  meta_position;
   logic        meta_value;
+  logic        dither;
 
   // Sequencer: a conversion starts at every 16th rising edge unless power-down is requested
   always_ff @(posedge clk or negedge rst_n) begin
@@ -70,7 +83,7 @@ module tamis_ctrl #(
       sampling    <= !pd_req;
       plates_free <= 1'b0;
       // Latch the armed decision once a conversion, so a change of cal_en or target mid-frame waits
-      armed_index <= (cal_en && {1'b0, target} <= LAST_ARMABLE) ? {1'b0, target} : NONE;
+      armed_index <= armed_next;
     end else begin
       phase       <= phase + 4'd1;
       sampling    <= phase < LAST_SAMPLE;
@@ -96,6 +109,9 @@ module tamis_ctrl #(
   assign swp = plate_p & {10{plates_free}};
   assign swn = plate_n & {10{plates_free}};
 
+  // Dither unit, released with the plates
+  assign dith = dither & plates_free;
+
   // Decision in this cycle
   logic [3:0] bit_index;
   logic       in_decision;
@@ -120,6 +136,7 @@ module tamis_ctrl #(
       plate_n       <= '0;
       meta_position <= NONE;
       meta_value    <= 1'b0;
+      dither        <= 1'b0;
       lfsr          <= LFSR_SEED;
     end else begin
       clkc_enable <= running && phase >= LAST_SAMPLE && phase < LAST_DECISION;
@@ -142,6 +159,7 @@ module tamis_ctrl #(
         plate_n       <= '0;
         meta_position <= NONE;
         meta_value    <= 1'b0;
+        dither        <= 1'b0;
       end else if (in_decision) begin
         decisions[bit_index] <= decision;
 
@@ -152,29 +170,32 @@ module tamis_ctrl #(
         end
 
         // Record the first metastable decision and its forced value
+        // lfsr[0] of the same cycle switches the dither unit for the decisions that follow.
         if (forced && meta_position == NONE) begin
           meta_position <= bit_index;
           meta_value    <= lfsr_bit;
+          dither        <= lfsr[0];
         end
       end
     end
   end
 
-  // Weights
-  // W0 to W4 are nominal until the estimator replaces them with its own registers.
-  function automatic int weight(input int index);
+  // Weight sets
+  // estimates (E0 to E4) belong to the estimator, weights (C0 to C4) to the code. Both load the
+  // nominal table at reset, and the code's set changes only when E0 is done.
+  localparam logic [79:0] NOMINAL = {16'(W4), 16'(W3), 16'(W2), 16'(W1), 16'(W0)};
+
+  logic [4:0][15:0] estimates;
+  logic [4:0][15:0] weights;
+
+  function automatic logic [15:0] nominal_low(input int index);
     case (index)
-      0:       return W0;
-      1:       return W1;
-      2:       return W2;
-      3:       return W3;
-      4:       return W4;
-      5:       return W5;
-      6:       return W6;
-      7:       return W7;
-      8:       return W8;
-      9:       return W9;
-      default: return W10;
+      5:       return 16'(W5);
+      6:       return 16'(W6);
+      7:       return 16'(W7);
+      8:       return 16'(W8);
+      9:       return 16'(W9);
+      default: return 16'(W10);
     endcase
   endfunction
 
@@ -187,32 +208,189 @@ module tamis_ctrl #(
     weighted_sum = '0;
     for (int i = 0; i < DECISIONS; i++)
       if (decisions[i])
-        weighted_sum = weighted_sum + 22'(weight(i));
+        weighted_sum = weighted_sum + 22'(i < 5 ? weights[i] : nominal_low(i));
   end
 
   assign rounded   = (weighted_sum + 22'sd32) >>> 6;
   assign code_next = rounded < 0 ? 10'd0 : rounded > 22'sd1023 ? 10'd1023 : rounded[9:0];
 
+  // Forced decision past the redundancy: every later decision is equal
+  logic [10:0] later_mask;
+  logic        past_redundancy;
+  logic        event_seen;
+
+  assign later_mask      = 11'h7FE << meta_position[2:0];
+  assign event_seen      = meta_position != NONE;
+  assign past_redundancy = event_seen && ((decisions & later_mask) == '0 || (decisions & later_mask) == later_mask);
+
   // Cycle 14: publish the code, the raw decisions and the metastable record
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      done <= 1'b0;
-      code <= 10'd0;
-      dec  <= '0;
-      mpos <= NONE;
-      mval <= 1'b0;
+      done  <= 1'b0;
+      code  <= 10'd0;
+      dec   <= '0;
+      mpos  <= NONE;
+      mval  <= 1'b0;
+      valid <= 1'b0;
     end else begin
       done <= running && phase == LAST_DECISION;
       if (running && phase == LAST_DECISION) begin
-        code <= code_next;
-        dec  <= decisions;
-        mpos <= meta_position;
-        mval <= meta_value;
+        code  <= code_next;
+        dec   <= decisions;
+        mpos  <= meta_position;
+        mval  <= meta_value;
+        valid <= !past_redundancy;
       end
     end
   end
 
-  // Cycle 15 is left free for the weight estimator, which accumulates S0 and S1 from the
-  // published record. Its sums, like the LFSR, must hold through power-down.
+  // Estimator state
+  logic        cal_active;
+  logic [2:0]  cal_mode;
+  logic [2:0]  position;
+  logic        finished;
+  logic [30:0] sum0, sum1;
+  logic [12:0] count0, count1;
+  logic [15:0] stall;
+  logic [2:0]  drops;
+
+  // Later sum L with the estimator's own set above d5
+  logic [18:0] later_total;
+
+  always_comb begin
+    later_total = '0;
+    for (int i = 1; i < DECISIONS; i++)
+      if (decisions[i] && i > int'(meta_position))
+        later_total = later_total + 19'(i < 5 ? estimates[i] : nominal_low(i));
+  end
+
+  // Accumulate the event and round the estimate once both values hold 4096 events
+  logic        value_full;
+  logic        accepted;
+  logic        completes;
+  logic [30:0] sum0_next, sum1_next;
+  logic [12:0] count0_next, count1_next;
+  logic signed [32:0] difference;
+  logic signed [32:0] quotient;
+  logic [15:0] estimate_value;
+  logic [2:0]  event_position;
+
+  assign event_position = meta_position[2:0];
+  assign value_full     = meta_value ? count1 == EVENTS : count0 == EVENTS;
+  assign accepted       = event_seen && !past_redundancy && !value_full;
+  assign sum0_next      = sum0 + ((accepted && !meta_value) ? 31'(later_total) : 31'd0);
+  assign sum1_next      = sum1 + ((accepted && meta_value) ? 31'(later_total) : 31'd0);
+  assign count0_next    = count0 + 13'(accepted && !meta_value);
+  assign count1_next    = count1 + 13'(accepted && meta_value);
+  assign completes      = accepted && count0_next == EVENTS && count1_next == EVENTS;
+  assign difference     = $signed({2'b00, sum0_next}) - $signed({2'b00, sum1_next}) + 33'sd2048;
+  assign quotient       = difference >>> 12;
+  assign estimate_value = quotient < 0 ? 16'd0 : quotient > 33'sd65535 ? 16'hFFFF : quotient[15:0];
+
+  // Start afresh when cal_en rises or the target changes
+  logic       starting;
+  logic [2:0] first_position;
+  logic       mode_armable;
+  logic       target_armable;
+
+  assign starting       = cal_en && (!cal_active || target != cal_mode);
+  assign target_armable = target == WALK || {1'b0, target} <= LAST_ARMABLE;
+  assign mode_armable   = cal_mode == WALK || {1'b0, cal_mode} <= LAST_ARMABLE;
+  assign first_position = target == WALK ? 3'd4 : target_armable ? target : 3'd0;
+  assign cal_busy       = cal_active && mode_armable && !finished && !retrim;
+
+  always_comb begin
+    if (starting)
+      armed_next = target_armable ? {1'b0, first_position} : NONE;
+    else if (cal_en && cal_busy)
+      armed_next = {1'b0, position};
+    else
+      armed_next = NONE;
+  end
+
+  // Estimator: take the record at the end of cycle 14, so that its new state settles in cycle 15
+  // before the sequencer arms the next conversion
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      estimates  <= NOMINAL;
+      weights    <= NOMINAL;
+      cal_active <= 1'b0;
+      cal_mode   <= 3'd0;
+      position   <= 3'd0;
+      finished   <= 1'b0;
+      retrim     <= 1'b0;
+      cal_done   <= 1'b0;
+      sum0       <= '0;
+      sum1       <= '0;
+      count0     <= '0;
+      count1     <= '0;
+      events     <= '0;
+      stall      <= '0;
+      drops      <= '0;
+    end else if (running && phase == RECORD_CYCLE) begin
+      if (armed_index != NONE && event_seen) begin
+        stall <= '0;
+        if (past_redundancy) begin
+          // Drop the event; the fourth drop clears the sums and stops forcing
+          drops <= drops + 3'd1;
+          if (drops == DROP_LIMIT - 3'd1) begin
+            sum0   <= '0;
+            sum1   <= '0;
+            count0 <= '0;
+            count1 <= '0;
+            retrim <= 1'b1;
+          end
+        end else if (completes) begin
+          estimates[event_position] <= estimate_value;
+          sum0   <= '0;
+          sum1   <= '0;
+          count0 <= '0;
+          count1 <= '0;
+          events <= '0;
+          drops  <= '0;
+          if (event_position == 3'd0) begin
+            // Copy E0 to E4 to the code's set in this one clock
+            weights  <= {estimates[4:1], estimate_value};
+            cal_done <= 1'b1;
+            finished <= 1'b1;
+          end else if (cal_mode == WALK) begin
+            position <= position - 3'd1;
+          end else begin
+            finished <= 1'b1;
+          end
+        end else if (accepted) begin
+          sum0   <= sum0_next;
+          sum1   <= sum1_next;
+          count0 <= count0_next;
+          count1 <= count1_next;
+          events <= events + 16'd1;
+        end
+      end else if (armed_index != NONE) begin
+        // Count conversions without an event; past the limit the window has closed
+        if (stall == STALL_LIMIT)
+          retrim <= 1'b1;
+        else
+          stall <= stall + 16'd1;
+      end
+    end else if (!running || phase == LAST_CYCLE) begin
+      if (starting) begin
+        position <= first_position;
+        finished <= 1'b0;
+        retrim   <= 1'b0;
+        cal_done <= 1'b0;
+        sum0     <= '0;
+        sum1     <= '0;
+        count0   <= '0;
+        count1   <= '0;
+        events   <= '0;
+        stall    <= '0;
+        drops    <= '0;
+      end else if (!cal_en) begin
+        retrim <= 1'b0;
+      end
+      cal_active <= cal_en;
+      cal_mode   <= target;
+    end
+  end
 
 endmodule

@@ -6,8 +6,9 @@
 module tamis_ctrl_cosim (
     input  logic [8:0]  pins_in,
     input  logic [29:0] pins_tdset,
-    output logic [28:0] pins_analog,
-    output logic [15:0] pins_digital
+    output logic [29:0] pins_analog,
+    output logic [19:0] pins_digital,
+    output logic [15:0] pins_events
 );
 
   localparam int TD_BITS = 6;
@@ -16,10 +17,11 @@ module tamis_ctrl_cosim (
   logic [2:0]  target;
   logic [5*TD_BITS-1:0] tdset;
 
-  logic        smp, clkc, pd, done, mval;
+  logic        smp, clkc, pd, dith, done, mval, valid, cal_busy, cal_done, retrim;
   logic [TD_BITS-1:0] tdsel;
   logic [9:0]  swp, swn, code;
   logic [3:0]  mpos;
+  logic [15:0] events;
 
   // Inputs: clk rst_n pd_req cal_en target0..2 q meta
   assign clk    = pins_in[8];
@@ -38,30 +40,40 @@ module tamis_ctrl_cosim (
     assign tdset[i] = pins_tdset[5 * TD_BITS - 1 - i];
   end
 
-  // Analog controls: smp clkc tdsel0..5 swp0..9 swn0..9 pd
-  assign pins_analog[28] = smp;
-  assign pins_analog[27] = clkc;
-  assign pins_analog[0]  = pd;
+  // Analog controls: smp clkc tdsel0..5 swp0..9 swn0..9 pd dith
+  assign pins_analog[29] = smp;
+  assign pins_analog[28] = clkc;
+  assign pins_analog[1]  = pd;
+  assign pins_analog[0]  = dith;
 
   for (genvar i = 0; i < TD_BITS; i++) begin : g_tdsel
-    assign pins_analog[26 - i] = tdsel[i];
+    assign pins_analog[27 - i] = tdsel[i];
   end
 
   for (genvar i = 0; i < 10; i++) begin : g_plates
-    assign pins_analog[20 - i] = swp[i];
-    assign pins_analog[10 - i] = swn[i];
+    assign pins_analog[21 - i] = swp[i];
+    assign pins_analog[11 - i] = swn[i];
   end
 
-  // Results: done code0..9 mpos0..3 mval
-  assign pins_digital[15] = done;
-  assign pins_digital[0]  = mval;
+  // Results: done code0..9 mpos0..3 mval valid cal_busy cal_done retrim
+  assign pins_digital[19] = done;
+  assign pins_digital[4]  = mval;
+  assign pins_digital[3]  = valid;
+  assign pins_digital[2]  = cal_busy;
+  assign pins_digital[1]  = cal_done;
+  assign pins_digital[0]  = retrim;
 
   for (genvar i = 0; i < 10; i++) begin : g_code
-    assign pins_digital[14 - i] = code[i];
+    assign pins_digital[18 - i] = code[i];
   end
 
   for (genvar i = 0; i < 4; i++) begin : g_mpos
-    assign pins_digital[4 - i] = mpos[i];
+    assign pins_digital[8 - i] = mpos[i];
+  end
+
+  // Event count: events0..15
+  for (genvar i = 0; i < 16; i++) begin : g_events
+    assign pins_events[15 - i] = events[i];
   end
 
   // The raw decisions have no pin in the SPICE interface
@@ -69,7 +81,8 @@ module tamis_ctrl_cosim (
   tamis_ctrl #(.TD_BITS(TD_BITS)) ctrl (
       .clk, .rst_n, .pd_req, .cal_en, .target, .tdset, .q, .meta,
       .smp, .clkc, .tdsel, .swp, .swn, .pd,
-      .done, .code, .dec(), .mpos, .mval
+      .done, .code, .dec(), .mpos, .mval,
+      .valid, .dith, .cal_busy, .cal_done, .retrim, .events
   );
   /* verilator lint_on PINCONNECTEMPTY */
 

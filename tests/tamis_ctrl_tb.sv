@@ -41,6 +41,8 @@ module tamis_ctrl_tb;
   logic [9:0]  swp, swn, code;
   logic [10:0] dec;
   logic [3:0]  mpos;
+  logic        valid, dith, cal_busy, cal_done, retrim;
+  logic [15:0] events;
 
   tamis_ctrl dut (.*);
 
@@ -128,7 +130,8 @@ module tamis_ctrl_tb;
 
   // Outputs must be known once reset is released
   always @(posedge clk)
-    if (rst_n && (^{smp, clkc, tdsel, swp, swn, pd, done, code, dec, mpos, mval}) === 1'bx)
+    if (rst_n && (^{smp, clkc, tdsel, swp, swn, pd, done, code, dec, mpos, mval, valid, dith, cal_busy, cal_done, retrim,
+                    events}) === 1'bx)
       fail("unknown output");
 
   // Stimulus

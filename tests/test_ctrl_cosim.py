@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_ctrl_logic import LSB_VOLTS, RTL, code_of, decide, forced_values, read_weights
+from test_ctrl_logic import LSB_VOLTS, RTL, code_of, decide, dither_values, forced_values, read_weights
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "logic" / "tamis_ctrl_cosim.so"
@@ -86,3 +86,15 @@ def test_power_down(smoke):
     assert smoke["wake_ns"] <= 2000
     assert max(smoke["pd_clkc_max"], smoke["pd_smp_max"]) < 0.1
     assert smoke["pd_swp_max"] == smoke["pd_swn_max"] == 0
+
+
+def test_estimator_outputs(smoke):
+    """Conversion 4 forces d0 to 0 with the dither bit set, a valid event that the count shows."""
+    assert forced_values([0] * 4)[3] == 0 and dither_values([0] * 4)[3] == 1
+    assert (smoke["valid4"], smoke["busy4"], smoke["events4"]) == (1, 1, 0)
+    assert (smoke["events5"], smoke["busy5"]) == (1, 0)
+    assert smoke["retrim_max"] < 0.1 and smoke["cal_done_max"] < 0.1
+    # dith rises on the falling edge that takes the forced decision and falls as sampling starts
+    assert abs(smoke["dith_after_clkc_ns"]) < 1
+    assert -1 < smoke["dith_before_smp_ns"] < 1
+

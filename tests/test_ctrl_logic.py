@@ -44,6 +44,15 @@ def forced_values(targets):
     return [bits[16 * index + 3 + target] for index, target in enumerate(targets)]
 
 
+def dither_values(targets):
+    """LFSR bit 0 in the cycle of each conversion's armed decision."""
+    state, bits = 0x1FF, []
+    for _ in range(16 * len(targets) + 16):
+        bits.append(state & 1)
+        state = (state << 1 | ((state >> 8) ^ (state >> 4)) & 1) & 0x1FF
+    return [bits[16 * index + 3 + target] for index, target in enumerate(targets)]
+
+
 def read_scale(folder):
     """The weighted sum that maps to code 1023, from a tamis_weights.svh."""
     text = (folder / "tamis_weights.svh").read_text()
@@ -153,7 +162,8 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
     targets = [index % 5 for index in range(24)]
     inputs = [generator.uniform(-400, 400) for _ in targets]
     lines = ["R"] + [conversion(vin, 1, target, 1, (1 << 5 * TD_BITS) - 1) for vin, target in zip(inputs, targets)]
-    lines += ["R"] + [conversion(vin, 1, 0, 1) for vin in inputs[:12]]
+    # after reset d0 stays armed, so inputs within the redundancy keep it forcing (SR2)
+    lines += ["R"] + [conversion(vin / 40, 1, 0, 1) for vin in inputs[:12]]
     results, _ = simulate(build, tmp_path, lines)
     values = [result["mval"] for result in results]
     assert values[:24] == forced_values(targets)
@@ -179,11 +189,13 @@ def test_armed_code_reaches_tdsel(build, tmp_path):
 
 
 def test_meta_ignored_when_not_armed(build, tmp_path):
+    """Targets 5 and 6 arm nothing, and target 7 starts its walk at d4."""
     # the fourth conversion's forced value is 0, so a positive input shows the forcing in d0
     assert forced_values([0] * 4)[3] == 0
-    lines = ["R", conversion(-200, 0, 0, 1), conversion(-200, 1, 5, 1), conversion(-200, 1, 7, 1), conversion(200, 1, 0, 1)]
+    lines = ["R", conversion(-200, 0, 0, 1), conversion(-200, 1, 5, 1), conversion(-200, 1, 6, 1), conversion(200, 1, 0, 1),
+             conversion(-200, 1, 7, 1)]
     results, _ = simulate(build, tmp_path, lines)
-    assert [result["mpos"] for result in results] == [NO_META, NO_META, NO_META, 0]
+    assert [result["mpos"] for result in results] == [NO_META, NO_META, NO_META, 0, 4]
     assert results[3]["mval"] == 0 and results[3]["dec"][0] == 0
     assert results[0]["dec"][0] == 0 and decide(200)[0] == 1
 
