@@ -7,7 +7,7 @@ LOGIC_SO := $(LOGIC_DIR)/tamis_ctrl_cosim.so
 LOGIC_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 VERILATE := verilator --Mdir $(LOGIC_OBJ) --prefix Vlng --top-module tamis_ctrl_cosim -Irtl --CFLAGS -fpic
 
-.PHONY: logic-lib logic-test
+.PHONY: logic-lib logic-test logic logic-bench
 
 logic-lib: $(LOGIC_SO)
 
@@ -35,3 +35,9 @@ $(LOGIC_SO): $(LOGIC_RTL) rtl/tamis_weights.svh logic.mk
 
 logic-test: $(LOGIC_SO)
 	$(PYTHON) -m pytest -v tests/test_ctrl_logic.py tests/test_ctrl_cosim.py
+
+# testbench and reset test, then the OpenROAD flow
+logic: logic-bench flow
+
+logic-bench:
+	$(PYTHON) benches/logic.py --check

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Controller testbench and reset test"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import logic_vectors  # noqa: E402
+
+RTL = ROOT / "rtl" / "tamis_ctrl.sv"
+BENCH = ROOT / "tests" / "logic" / "tamis_logic_tb.sv"
+RESET = ROOT / "tests" / "logic" / "tamis_reset_tb.sv"
+TIMEOUT = 600
+
+
+class BenchError(Exception):
+    pass
+
+
+def simulate(top, folder, name, arguments=()):
+    """Compile one testbench with the controller in Icarus and run it; returns its output."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not installed")
+    program = folder / f"{name}.vvp"
+    commands = [["iverilog", "-g2012", f"-I{RTL.parent}", "-o", str(program), str(RTL), str(top)],
+                ["vvp", "-n", str(program), *arguments]]
+    output = ""
+    for command in commands:
+        print(f"running {' '.join(Path(part).name if part.startswith('/') else part for part in command)}", flush=True)
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} ran longer than {TIMEOUT} s") from None
+        output = done.stdout + done.stderr
+        (folder / f"{name}.{command[0]}.log").write_text(output)
+        if done.returncode != 0:
+            raise BenchError(f"{command[0]} exited with {done.returncode}: {output.strip()[-500:]}")
+    return output
+
+
+def bench_failures(text):
+    """Failed checks from the testbench's output, which must have run to its summary."""
+    errors = re.findall(r"(?m)^ERROR .*$", text)
+    if errors:
+        raise BenchError(errors[0])
+    summary = re.findall(r"(?m)^FAILURES (\d+)\s*$", text)
+    checked = re.findall(r"(?m)^checked (\d+) conversions from (\d+) lines\s*$", text)
+    if len(summary) != 1 or len(checked) != 1:
+        raise BenchError("the testbench did not reach its summary")
+    if int(checked[0][0]) == 0:
+        raise BenchError("the testbench checked no conversion")
+    for line in re.findall(r"(?m)^FAIL .*$", text)[:20]:
+        print(line)
+    return int(summary[0])
+
+
+def unknown_outputs(text):
+    found = re.findall(r"(?m)^reset_unknown = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no reset_unknown")
+    for line in re.findall(r"(?m)^unknown .*$", text):
+        print(line)
+    return int(found[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="exit 1 when a check fails, as make logic needs")
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    try:
+        print("writing the vectors from the model", flush=True)
+        vectors = logic_vectors.build()
+        vectors.write(folder / "vectors.txt")
+        print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines")
+        failures = bench_failures(simulate(BENCH, folder, "logic_tb", [f"+vectors={folder / 'vectors.txt'}"]))
+        unknown = unknown_outputs(simulate(RESET, folder, "reset_tb"))
+    except (BenchError, logic_vectors.VectorError, OSError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    print(f"ran in {time.monotonic() - start:.0f} s")
+    print(f"failures = {failures}")
+    print(f"reset_unknown = {unknown}")
+    return 1 if arguments.check and (failures or unknown) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

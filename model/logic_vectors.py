@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Controller testbench vectors"""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from estimator import DECISIONS, EVENTS, STALL_LIMIT, WALK, Estimator, code, past_redundancy, read_weights  # noqa: E402
+from lfsr import Prbs9  # noqa: E402
+
+SEED = 20
+REDUNDANCY = 13
+TRIM_WINDOW = 2.0
+FULL_SCALE = 0.89
+
+
+class VectorError(Exception):
+    pass
+
+
+def internal_weights(path=None):
+    """True weights of d0 to d10 in internal LSB, from the generated table."""
+    from estimator import TABLE
+    import re
+
+    text = Path(path or TABLE).read_text()
+    found = dict(re.findall(r"(?m)^\s*localparam\s+int\s+(WI\d+)\s*=\s*(\d+)\s*;", text))
+    if any(f"WI{index}" not in found for index in range(DECISIONS)):
+        raise VectorError("the weight table does not define WI0 to WI10")
+    return [int(found[f"WI{index}"]) / 64 for index in range(DECISIONS)]
+
+
+class Vectors:
+    """Vector lines for tests/logic/tamis_logic_tb.sv with the expected response of the twin."""
+
+    def __init__(self, nominal, decide):
+        self.nominal = nominal
+        self.decide = decide
+        self.lines = []
+        self.conversions = 0
+        self.reset()
+
+    def section(self, name):
+        self.lines.append(f"S {name}")
+        print(f"section {name} from conversion {self.conversions}")
+
+    def reset(self):
+        self.lines.append("R")
+        self.model = Estimator(self.nominal)
+        self.lfsr = Prbs9()
+
+    def power_down(self, cycles):
+        self.lines.append(f"P {cycles}")
+
+    def convert(self, cal_en, target, vin, weights, window=0.0, dither=1.0, spurious_meta=0, repeat=1):
+        """One conversion of vin (internal LSB) on an array of the given true weights.
+
+        META is set at the armed decision when its residue lies within the window (full width,
+        internal LSB), and at the decisions in spurious_meta, which are not armed.
+        """
+        self.model.cal_en, self.model.target = cal_en, target
+        armed = self.model.arm()
+        forced = None
+        decisions, residues = self.decide(vin, weights)
+        meta = spurious_meta
+        if armed is not None:
+            meta &= ~(1 << armed)
+            if abs(residues[armed]) < window / 2:
+                value, dither_bit = self.lfsr.decision_bits(armed)
+                forced = (armed, value, dither_bit)
+                decisions, residues = self.decide(vin, weights, (armed, value), dither * dither_bit)
+                meta |= 1 << armed
+        if repeat > 1 and forced is not None:
+            raise VectorError("a repeated conversion must not force a decision")
+
+        # the comparator's own output at a forced decision is the wrong value, so the LFSR must win
+        q = list(decisions)
+        if forced is not None:
+            q[forced[0]] = 1 - forced[1]
+
+        for _ in range(repeat):
+            result = self.model.conversion(decisions, forced[0] if forced else None, forced[1] if forced else None)
+            self.lfsr.conversion()
+        self.conversions += repeat
+
+        fields = [
+            "C", int(cal_en), target, f"{pack(q):x}", f"{meta:x}", repeat,
+            result["code"], int(result["valid"]), f"{pack(decisions):x}",
+            forced[0] if forced else 15, forced[1] if forced else 0, forced[2] if forced else 0,
+            int(result["cal_busy"]), int(result["cal_done"]), int(result["retrim"]), result["events"],
+            *result["estimates"], *result["weights"],
+            result["s0"], result["s1"], result["count0"], result["count1"], result["drops"], result["stall"],
+        ]
+        self.lines.append(" ".join(str(field) for field in fields))
+        return result | {"decisions": decisions, "forced": forced}
+
+    def write(self, path):
+        Path(path).write_text("\n".join(self.lines) + "\n")
+
+
+def pack(bits):
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def prefix_input(weights, j, residue, generator):
+    """An input whose decisions before d(j) are random and whose residue at d(j) is the one given."""
+    return sum(generator.choice((1, -1)) * weights[index] / 2 for index in range(j)) + residue
+
+
+def heavy_die(weights, errors):
+    return [weight * (1 + error) for weight, error in zip(weights, errors + [0.0] * (DECISIONS - len(errors)))]
+
+
+def normal_codes(vectors, weights, generator, count):
+    vectors.section("normal_codes")
+    full = sum(weights[:DECISIONS - 1]) / 2
+    for errors in ([], [0.01, -0.008, 0.006, -0.01, 0.012], [-0.012, 0.01, -0.004, 0.009, -0.006]):
+        die = heavy_die(weights, errors)
+        for _ in range(count):
+            vectors.convert(False, 0, generator.uniform(-full, full), die, spurious_meta=generator.getrandbits(11))
+
+
+def over_range(vectors, weights, volts_per_lsb):
+    vectors.section("over_range")
+    top = vectors.convert(False, 0, 0.95 / volts_per_lsb, weights)["code"]
+    bottom = vectors.convert(False, 0, -0.95 / volts_per_lsb, weights)["code"]
+    if (top, bottom) != (998, 0):
+        raise VectorError(f"+0.95 V and -0.95 V give {top} and {bottom}, not 998 and 0")
+
+
+def forced_each_target(vectors, weights, generator):
+    """Both forced values at each target, with META also set at decisions that are not armed."""
+    vectors.section("forced_each_target")
+    for target in range(5):
+        seen = set()
+        for _ in range(40):
+            vin = prefix_input(weights, target, generator.uniform(-1, 1), generator)
+            result = vectors.convert(True, target, vin, weights, TRIM_WINDOW, spurious_meta=generator.getrandbits(11))
+            if result["forced"]:
+                seen.add(result["forced"][1])
+            if seen == {0, 1}:
+                break
+        if seen != {0, 1}:
+            raise VectorError(f"d{target} was not forced to both values")
+
+
+def forced_wrong_in_redundancy(vectors, weights, generator):
+    """A forced wrong decision 12 internal LSB from the threshold still gives the right code (DR3)."""
+    vectors.section("forced_wrong_12_lsb")
+    for target in range(5):
+        for sign in (1, -1):
+            value, _ = vectors.lfsr.decision_bits(target)
+            residue = -12.0 if value else 12.0
+            vin = sum(sign * weights[index] / 2 for index in range(target)) + residue
+            result = vectors.convert(True, target, vin, weights, 26.0, dither=0.0)
+            plain = code(vectors.decide(vin, weights)[0], vectors.model.weights + vectors.nominal[5:])
+            if result["forced"] is None or result["decisions"][target] == int(residue > 0):
+                raise VectorError(f"d{target} was not forced the wrong way")
+            if not result["valid"] or abs(result["code"] - plain) > 1:
+                raise VectorError(f"forced d{target} gives code {result['code']}, the plain conversion {plain}")
+
+
+def both_values_after_reset(vectors, weights, generator):
+    """The first events after reset carry both forced values (DR4)."""
+    vectors.section("both_values_after_reset")
+    vectors.reset()
+    values = []
+    for _ in range(8):
+        vin = prefix_input(weights, 0, generator.uniform(-1, 1), generator)
+        values.append(vectors.convert(True, 0, vin, weights, TRIM_WINDOW)["forced"][1])
+    if set(values) != {0, 1}:
+        raise VectorError(f"forced values after reset: {values}")
+
+
+def full_estimation(vectors, weights, generator, errors, pauses):
+    """Walk d4 down to d0 with every conversion an event, then check the one-step copy (SR1)."""
+    vectors.section("full_estimation")
+    vectors.reset()
+    die = heavy_die(weights, errors)
+    conversions = 0
+    while True:
+        vectors.model.cal_en, vectors.model.target = True, WALK
+        j = vectors.model.arm()
+        if j is None:
+            break
+        if (j, vectors.model.count0 + vectors.model.count1) in pauses:
+            vectors.section(f"power_down_at_d{j}")
+            vectors.power_down(7)
+        vin = prefix_input(die, j, generator.uniform(-TRIM_WINDOW / 2, TRIM_WINDOW / 2), generator)
+        before = list(vectors.model.weights)
+        result = vectors.convert(True, WALK, vin, die, TRIM_WINDOW)
+        if not result["cal_done"] and result["weights"] != before:
+            raise VectorError("the code's set changed before E0 was done")
+        conversions += 1
+        if conversions > 12 * EVENTS * 5:
+            raise VectorError("the estimation did not finish")
+    if not vectors.model.cal_done:
+        raise VectorError("the walk stopped without cal_done")
+    scale = vectors.nominal[0] / weights[0]
+    for index in range(5):
+        error = vectors.model.estimates[index] / scale - die[index]
+        print(f"  E{index} = {vectors.model.estimates[index]} ({error:+.3f} internal LSB from the die)")
+        if abs(error) > 0.5:
+            raise VectorError(f"E{index} is {error:+.3f} internal LSB from the die")
+    vectors.section("after_copy")
+    full = sum(die[:DECISIONS - 1]) / 2
+    for _ in range(20):
+        vectors.convert(False, 0, generator.uniform(-full, full), die)
+
+
+def window_too_wide(vectors, weights, generator, window):
+    """Trimmed at 1.20 V and run at 1.08 V: forced decisions past the redundancy, dropped, then retrim."""
+    vectors.section("window_too_wide")
+    if window / 2 <= REDUNDANCY:
+        raise VectorError(f"a window of {window:.2f} LSB at 1.08 V stays inside the redundancy")
+    vectors.convert(False, 0, 0.0, weights)
+    drops = 0
+    for _ in range(2000):
+        vin = prefix_input(weights, 0, generator.uniform(-window / 2, window / 2), generator)
+        result = vectors.convert(True, 0, vin, weights, window)
+        drops += not result["valid"]
+        if result["retrim"]:
+            break
+    if not vectors.model.retrim or drops != 4:
+        raise VectorError(f"retrim {vectors.model.retrim} after {drops} drops")
+    for _ in range(5):
+        vin = prefix_input(weights, 0, generator.uniform(-1, 1), generator)
+        if vectors.convert(True, 0, vin, weights, window)["forced"]:
+            raise VectorError("forcing went on after retrim")
+    vectors.convert(False, 0, 0.0, weights)
+
+
+def window_closed(vectors, weights, generator, window):
+    """Trimmed at 1.08 V, -20 C and run at 1.32 V, 85 C: no events, retrim from the stall count (B1)."""
+    vectors.section("window_closed")
+    if window >= 0.01:
+        raise VectorError(f"a window of {window:.3g} LSB at 1.32 V, 85 C is not closed")
+    full = sum(weights[:DECISIONS - 1]) / 2
+    for _ in range(64):
+        vectors.convert(True, 0, generator.uniform(-full, full), weights, window)
+
+    # repeat one input that no window this narrow can catch, to keep the file short
+    vin = generator.uniform(-full, full)
+    vectors.convert(True, 0, vin, weights, window, repeat=STALL_LIMIT - 64)
+    if vectors.model.retrim or vectors.model.stall != STALL_LIMIT:
+        raise VectorError("retrim rose before the stall limit")
+    vectors.convert(True, 0, vin, weights, window)
+    if not vectors.model.retrim:
+        raise VectorError("no retrim after the stall limit")
+    vectors.convert(False, 0, vin, weights)
+
+
+def model_decide():
+    """The model's comparator and array, as decide(vin, weights, forced, dither) -> decisions, residues."""
+    try:
+        import converter
+    except ImportError as error:
+        raise VectorError(f"no comparator model: {error}") from None
+    return converter.decide
+
+
+def model_windows():
+    """d0's window in internal LSB for the two drifts after a trim, typical process."""
+    try:
+        import timing
+    except ImportError as error:
+        raise VectorError(f"no windows from the model: {error}") from None
+    return timing.drift_windows()
+
+
+def build(decide=None, weights=None, nominal=None, volts_per_lsb=None, windows=None, seed=SEED, normal_count=60):
+    decide = decide or model_decide()
+    windows = windows or model_windows()
+    weights = weights or internal_weights()
+    nominal = nominal or read_weights()
+    volts_per_lsb = volts_per_lsb or FULL_SCALE / (sum(weights[:DECISIONS - 1]) / 2)
+    generator = random.Random(seed)
+    vectors = Vectors(nominal, decide)
+    print(f"d0's window trimmed at 1.20 V and run at 1.08 V: {windows['wide']:.3g} LSB; "
+          f"trimmed at 1.08 V, -20 C and run at 1.32 V, 85 C: {windows['closed']:.3g} LSB")
+
+    normal_codes(vectors, weights, generator, normal_count)
+    over_range(vectors, weights, volts_per_lsb)
+    forced_each_target(vectors, weights, generator)
+    forced_wrong_in_redundancy(vectors, weights, generator)
+    both_values_after_reset(vectors, weights, generator)
+    full_estimation(vectors, weights, generator, [0.008, -0.006, 0.01, -0.012, 0.015], {(2, 1000), (0, 5000)})
+    vectors.reset()
+    window_too_wide(vectors, weights, generator, windows["wide"])
+    vectors.reset()
+    window_closed(vectors, weights, generator, windows["closed"])
+    return vectors
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output")
+    parser.add_argument("--seed", type=int, default=SEED)
+    arguments = parser.parse_args()
+    try:
+        vectors = build(seed=arguments.seed)
+    except (VectorError, OSError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    vectors.write(arguments.output)
+    print(f"wrote {vectors.conversions} conversions in {len(vectors.lines)} lines to {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+"""Controller testbench, its vectors and the reset test"""
+
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+import logic_vectors as lv  # noqa: E402
+from estimator import DECISIONS, read_weights  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FAULT = ROOT / "tests" / "faults" / "lfsr_taps.patch"
+WINDOWS = {"wide": 40.0, "closed": 0.0}
+
+
+def ideal_decide(residue, weights, forced=None, dither=0.0):
+    """An ideal comparator on the given weights: decisions and the residue at each, internal LSB."""
+    decisions, residues = [], []
+    for index in range(DECISIONS):
+        residues.append(residue)
+        bit = forced[1] if forced is not None and forced[0] == index else int(residue > 0)
+        decisions.append(bit)
+        if index < DECISIONS - 1:
+            residue -= (1 if bit else -1) * weights[index] / 2
+        if forced is not None and forced[0] == index:
+            residue -= dither
+    return decisions, residues
+
+
+def short_vectors(seed=3):
+    """Every section but the two long ones (the full walk and the stall count)."""
+    weights = lv.internal_weights()
+    generator = random.Random(seed)
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    lv.normal_codes(vectors, weights, generator, 10)
+    lv.over_range(vectors, weights, lv.FULL_SCALE / (sum(weights[:DECISIONS - 1]) / 2))
+    lv.forced_each_target(vectors, weights, generator)
+    lv.forced_wrong_in_redundancy(vectors, weights, generator)
+    lv.both_values_after_reset(vectors, weights, generator)
+    vectors.power_down(5)
+    vectors.reset()
+    lv.window_too_wide(vectors, weights, generator, WINDOWS["wide"])
+    return vectors
+
+
+def run_bench(rtl_folder, vectors_file, tmp_path):
+    program = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-o", str(program), str(rtl_folder / "tamis_ctrl.sv"),
+                    str(logic.BENCH)], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(program), f"+vectors={vectors_file}"], capture_output=True, text=True,
+                          timeout=300)
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def vectors_file(tmp_path_factory):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    path = tmp_path_factory.mktemp("vectors") / "vectors.txt"
+    vectors = short_vectors()
+    vectors.write(path)
+    print(f"{vectors.conversions} conversions")
+    return path
+
+
+def test_bench_passes_the_controller(vectors_file, tmp_path):
+    output = run_bench(ROOT / "rtl", vectors_file, tmp_path)
+    assert logic.bench_failures(output) == 0, output[-2000:]
+
+
+def test_bench_catches_the_planted_taps(vectors_file, tmp_path):
+    """x^9+x^4+1 also has period 511, so only the bit-for-bit comparison sees it."""
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    shutil.copy(ROOT / "rtl" / "tamis_ctrl.sv", folder)
+    patch = FAULT.read_text()
+    assert patch.startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)], check=True, capture_output=True)
+    assert "lfsr[8] ^ lfsr[3]" in (folder / "tamis_ctrl.sv").read_text()
+    failures = logic.bench_failures(run_bench(folder, vectors_file, tmp_path))
+    print(f"{failures} failed checks with the planted taps")
+    assert failures > 0
+
+
+def test_bench_catches_a_wrong_rounding(vectors_file, tmp_path):
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    text = (ROOT / "rtl" / "tamis_ctrl.sv").read_text()
+    assert "(weighted_sum + 22'sd32) >>> 6" in text
+    (folder / "tamis_ctrl.sv").write_text(text.replace("(weighted_sum + 22'sd32) >>> 6", "weighted_sum >>> 6"))
+    assert logic.bench_failures(run_bench(folder, vectors_file, tmp_path)) > 0
+
+
+def test_bench_stops_on_a_garbled_line(tmp_path):
+    path = tmp_path / "vectors.txt"
+    path.write_text("R\nC 0 0 7ff\n")
+    output = run_bench(ROOT / "rtl", path, tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.bench_failures(output)
+
+
+def test_bench_stops_on_a_missing_file(tmp_path):
+    output = run_bench(ROOT / "rtl", tmp_path / "none.txt", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.bench_failures(output)
+
+
+def reset_unknown(rtl_text, tmp_path):
+    folder = tmp_path / "rtl"
+    folder.mkdir(exist_ok=True)
+    (folder / "tamis_ctrl.sv").write_text(rtl_text)
+    program = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-o", str(program), str(folder / "tamis_ctrl.sv"),
+                    str(logic.RESET)], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    return logic.unknown_outputs(done.stdout), done.stdout
+
+
+def test_reset_test_passes_the_controller(tmp_path):
+    count, output = reset_unknown((ROOT / "rtl" / "tamis_ctrl.sv").read_text(), tmp_path)
+    assert count == 0, output
+
+
+def test_reset_test_counts_registers_left_out_of_reset(tmp_path):
+    text = (ROOT / "rtl" / "tamis_ctrl.sv").read_text()
+    for line in ("      valid <= 1'b0;\n", "      events     <= '0;\n"):
+        assert line in text
+        text = text.replace(line, "", 1)
+    count, output = reset_unknown(text, tmp_path)
+    assert count == 2, output
+    assert re.search(r"(?m)^unknown valid ", output) and re.search(r"(?m)^unknown events ", output)
+
+
+@pytest.mark.parametrize("case", ["logic_bench_short.log", "logic_bench_error.log", "logic_bench_empty.log"])
+def test_bench_output_without_summary_fails(case):
+    with pytest.raises(logic.BenchError):
+        logic.bench_failures((CASES / case).read_text())
+
+
+def test_bench_output_counts_failures():
+    assert logic.bench_failures((CASES / "logic_bench_failing.log").read_text()) == 3
+
+
+def test_reset_output_needs_its_figure():
+    with pytest.raises(logic.BenchError):
+        logic.unknown_outputs("unknown valid with reset asserted\n")
+    assert logic.unknown_outputs("reset_unknown = 4\n") == 4
+
+
+def test_generator_rejects_windows_of_the_wrong_kind():
+    weights = lv.internal_weights()
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    with pytest.raises(lv.VectorError):
+        lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
+    with pytest.raises(lv.VectorError):
+        lv.window_closed(vectors, weights, random.Random(1), 0.3)
+
+
+def test_generator_checks_over_range_codes():
+    weights = lv.internal_weights()
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    with pytest.raises(lv.VectorError):
+        lv.over_range(vectors, weights, 0.01)
+
+
+def test_generator_needs_the_model(monkeypatch):
+    monkeypatch.setitem(sys.modules, "converter", None)
+    with pytest.raises(lv.VectorError):
+        lv.model_decide()
+
+
+def test_vector_lines_carry_every_field():
+    vectors = short_vectors()
+    lines = [line.split() for line in vectors.lines if line.startswith("C ")]
+    assert lines and all(len(fields) == 32 for fields in lines)
+    sections = [line.split()[1] for line in vectors.lines if line.startswith("S ")]
+    assert sections == ["normal_codes", "over_range", "forced_each_target", "forced_wrong_12_lsb",
+                        "both_values_after_reset", "window_too_wide"]

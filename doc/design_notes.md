@@ -367,3 +367,13 @@ The last is kept. Two further changes to the layout left the nominal offset as i
 not kept: the comparator's latch tracks reordered so that op and on have mirrored neighbours
 (shift 1.68 against 1.66 mV without mismatch), and the detector's XNOR PMOS turned round so
 that both gate straps pass xm.
+
+## ngspice read vddd on the controller's interface as a parameter
+
+With the estimator's outputs the subcircuit tamis_logic grew to 107 nodes, with vddd and vss
+last. The smoke deck of ``tests/test_ctrl_cosim.py`` then showed every control stuck near 0 V,
+although the digital outputs of d_cosim toggled. ngspice reads at most 99 nodes of a subcircuit
+line as nodes, and past that it took vddd for the parameter of the same name, so the output
+buffers had no supply. A scratch deck with a resistor subcircuit, which was not kept, showed the
+same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
+event-count nodes, and ``spice/tamis_logic.spice`` says why.
