@@ -50,6 +50,7 @@ doc/core_layout.png: $(LAYOUTS) layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $@ $(LAYOUTS:.mag=.gds)
 
 include logic.mk
+include flow/flow.mk
 
 # convert six static inputs at one corner
 tran: all
