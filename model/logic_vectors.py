@@ -175,6 +175,37 @@ def both_values_after_reset(vectors, weights, generator):
         raise VectorError(f"forced values after reset: {values}")
 
 
+def control_changes(vectors, weights, generator):
+    """A new target or a rise of cal_en starts afresh; targets 5 and 6 arm nothing."""
+    vectors.section("control_changes")
+    plan = [(True, 3, 6), (True, 2, 5), (False, 2, 2), (True, 2, 4), (True, 5, 2), (True, 6, 2), (True, 7, 3)]
+    for cal_en, target, count in plan:
+        for _ in range(count):
+            j = target if target < 5 else 4
+            vin = prefix_input(weights, j, generator.uniform(-1, 1), generator)
+            result = vectors.convert(cal_en, target, vin, weights, TRIM_WINDOW)
+            if (result["forced"] is not None) != (cal_en and target in (0, 1, 2, 3, 4, 7)):
+                raise VectorError(f"cal_en {cal_en}, target {target}: forcing is {result['forced']}")
+        if cal_en and target == 2 and result["events"] != count:
+            raise VectorError(f"{result['events']} events after {count} at a new target")
+    vectors.power_down(3)
+
+
+def single_target(vectors, weights, generator, target, error):
+    """One decision estimated alone: its own set changes, the code's set does not."""
+    vectors.section(f"single_target_d{target}")
+    die = heavy_die(weights, [error if index == target else 0.0 for index in range(5)])
+    while True:
+        vectors.model.cal_en, vectors.model.target = True, target
+        if vectors.model.arm() is None:
+            break
+        vin = prefix_input(die, target, generator.uniform(-TRIM_WINDOW / 2, TRIM_WINDOW / 2), generator)
+        vectors.convert(True, target, vin, die, TRIM_WINDOW)
+    if vectors.model.cal_done or vectors.model.weights != vectors.nominal[:5]:
+        raise VectorError(f"estimating d{target} alone changed the code's set")
+    vectors.convert(False, target, 0.0, die)
+
+
 def full_estimation(vectors, weights, generator, errors, pauses):
     """Walk d4 down to d0 with every conversion an event, then check the one-step copy (SR1)."""
     vectors.section("full_estimation")
@@ -287,6 +318,9 @@ def build(decide=None, weights=None, nominal=None, volts_per_lsb=None, windows=N
     forced_each_target(vectors, weights, generator)
     forced_wrong_in_redundancy(vectors, weights, generator)
     both_values_after_reset(vectors, weights, generator)
+    control_changes(vectors, weights, generator)
+    vectors.reset()
+    single_target(vectors, weights, generator, 3, 0.01)
     full_estimation(vectors, weights, generator, [0.008, -0.006, 0.01, -0.012, 0.015], {(2, 1000), (0, 5000)})
     vectors.reset()
     window_too_wide(vectors, weights, generator, windows["wide"])

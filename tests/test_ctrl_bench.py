@@ -46,6 +46,7 @@ def short_vectors(seed=3):
     lv.forced_each_target(vectors, weights, generator)
     lv.forced_wrong_in_redundancy(vectors, weights, generator)
     lv.both_values_after_reset(vectors, weights, generator)
+    lv.control_changes(vectors, weights, generator)
     vectors.power_down(5)
     vectors.reset()
     lv.window_too_wide(vectors, weights, generator, WINDOWS["wide"])
@@ -184,4 +185,4 @@ def test_vector_lines_carry_every_field():
     assert lines and all(len(fields) == 32 for fields in lines)
     sections = [line.split()[1] for line in vectors.lines if line.startswith("S ")]
     assert sections == ["normal_codes", "over_range", "forced_each_target", "forced_wrong_12_lsb",
-                        "both_values_after_reset", "window_too_wide"]
+                        "both_values_after_reset", "control_changes", "window_too_wide"]
