@@ -3,12 +3,13 @@
 
 import argparse
 import random
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from estimator import DECISIONS, EVENTS, STALL_LIMIT, WALK, Estimator, code, past_redundancy, read_weights  # noqa: E402
+from estimator import DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights  # noqa: E402
 from lfsr import Prbs9  # noqa: E402
 
 SEED = 20
@@ -23,9 +24,6 @@ class VectorError(Exception):
 
 def internal_weights(path=None):
     """True weights of d0 to d10 in internal LSB, from the generated table."""
-    from estimator import TABLE
-    import re
-
     text = Path(path or TABLE).read_text()
     found = dict(re.findall(r"(?m)^\s*localparam\s+int\s+(WI\d+)\s*=\s*(\d+)\s*;", text))
     if any(f"WI{index}" not in found for index in range(DECISIONS)):
