@@ -384,3 +384,13 @@ fell from 26 to 24 internal LSB, about 16 mV either way, and the full scale is n
 differential peak (``tools/weights.py``, tt_1v20_27). The nominal
 weights and the code scale were regenerated from that run. The rows that lean on the redundancy
 (``offset_shift``, ``dr2_decision`` and ``forced_gap``) keep their limits.
+
+## ngspice read vddd on the controller's interface as a parameter
+
+With the estimator's outputs the subcircuit tamis_logic grew to 107 nodes, with vddd and vss
+last. The smoke deck of ``tests/test_ctrl_cosim.py`` then showed every control stuck near 0 V,
+although the digital outputs of d_cosim toggled. ngspice reads at most 99 nodes of a subcircuit
+line as nodes, and past that it took vddd for the parameter of the same name, so the output
+buffers had no supply. A scratch deck with a resistor subcircuit, which was not kept, showed the
+same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
+event-count nodes, and ``spice/tamis_logic.spice`` says why.
