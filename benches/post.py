@@ -57,9 +57,16 @@ def supply_draw(data, names=SUPPLIES):
             for name in names]
 
 
+def dither_pulses(data, high):
+    """Rising edges of DITH, the dither unit's control."""
+    time = measure.column(data, "time")
+    return len(measure.crossings(time, measure.column(data, "v(dith)"), high / 2, 1))
+
+
 def tran():
     high = logic_high()
-    pairs = conversions(load("tran.txt"), high)
+    data = load("tran.txt")
+    pairs = conversions(data, high)
     expected = STATIC + OVER
     if len(pairs) < len(expected):
         raise measure.MeasureError(f"{len(pairs)} conversions, {len(expected)} expected")
@@ -74,6 +81,7 @@ def tran():
     measure.emit("inl6_lsb", measure.line_error(STATIC, codes[:6]))
     measure.emit("code_ovp", codes[6])
     measure.emit("code_ovn", codes[7])
+    measure.emit("dith_pulses", dither_pulses(data, high))
 
 
 def wake():
@@ -159,6 +167,7 @@ def meta():
     if len(rises) < 2:
         raise measure.MeasureError("fewer than two conversions")
     measure.emit("events", len(forced[0]) + len(forced[1]))
+    measure.emit("dith_pulses", dither_pulses(data, high))
     measure.emit("forced0", len(forced[0]))
     measure.emit("forced1", len(forced[1]))
     if forced[0] and forced[1]:

@@ -32,10 +32,14 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def converter_waves(inputs, codes, glitch=True):
+def converter_waves(inputs, codes, glitch=True, dithered=()):
     """One conversion a microsecond: SMP 156 ns from 125 ns, DONE in cycle 14, inputs stepped mid-frame."""
     time = np.arange(0, len(inputs) * 1e-6 + 0.3e-6, 1e-9)
     smp = np.zeros_like(time)
+    dith = np.zeros_like(time)
+    for index in dithered:
+        start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
+        dith[(time >= start) & (time < start + 700e-9)] = HIGH
     done = np.zeros_like(time)
     bits = [np.zeros_like(time) for _ in range(10)]
     srcp = np.full_like(time, 0.5)
@@ -53,7 +57,7 @@ def converter_waves(inputs, codes, glitch=True):
         frame = (time >= start - 0.5e-6) & (time < start + 0.5e-6)
         srcp[frame] = 0.5 + value / 2
         srcn[frame] = 0.5 - value / 2
-    columns = {"time": time, "v(srcp)": srcp, "v(srcn)": srcn, "v(smp)": smp, "v(done)": done}
+    columns = {"time": time, "v(srcp)": srcp, "v(srcn)": srcn, "v(smp)": smp, "v(done)": done, "v(dith)": dith}
     columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
     return columns
 
@@ -67,6 +71,15 @@ def test_tran_known_codes(tmp_path):
     assert [figures[f"code{index}"] for index in range(6)] == codes[:6]
     assert figures["code_ovp"] == 998 and figures["code_ovn"] == 0
     assert 1.0 < figures["inl6_lsb"] < 2.0
+    assert figures["dith_pulses"] == 0
+
+
+def test_tran_counts_dither_pulses(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
+    write(tmp_path / "tran.txt", converter_waves(STATIC, codes, dithered=(1, 4)))
+    status, figures = run_post(tmp_path, "tran")
+    assert status == 0
+    assert figures["dith_pulses"] == 2
 
 
 def test_tran_refuses_misaligned_inputs(tmp_path):
@@ -145,10 +158,14 @@ def test_pd_refuses_missing_reset(tmp_path):
     assert status != 0
 
 
-def meta_waves(records):
+def meta_waves(records, dithered=()):
     """One conversion a microsecond, DONE in cycle 14, with the code and the metastable record."""
     time = np.arange(0, len(records) * 1e-6 + 0.3e-6, 1e-9)
     done = np.zeros_like(time)
+    dith = np.zeros_like(time)
+    for index in dithered:
+        start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
+        dith[(time >= start) & (time < start + 700e-9)] = HIGH
     bits = [np.zeros_like(time) for _ in range(10)]
     position = [np.zeros_like(time) for _ in range(4)]
     value = np.zeros_like(time)
@@ -161,7 +178,7 @@ def meta_waves(records):
         for bit in range(4):
             position[bit][window] = HIGH * ((mpos >> bit) & 1)
         value[window] = HIGH * mval
-    columns = {"time": time, "v(done)": done, "v(mval)": value}
+    columns = {"time": time, "v(done)": done, "v(mval)": value, "v(dith)": dith}
     columns.update({f"v(mpos{bit})": position[bit] for bit in range(4)})
     columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
     return columns
@@ -170,12 +187,13 @@ def meta_waves(records):
 def test_meta_known_gap_and_spread(tmp_path):
     # forced 1 gives 498 and 497, forced 0 gives 500 three times; one conversion has no event
     records = [(498, 0, 1), (497, 0, 1), (500, 0, 0), (612, 15, 0), (500, 0, 0), (500, 0, 0)]
-    write(tmp_path / "meta.txt", meta_waves(records))
+    write(tmp_path / "meta.txt", meta_waves(records, dithered=(0, 2, 5)))
     status, figures = run_post(tmp_path, "meta")
     assert status == 0
     assert figures["events"] == 5 and figures["forced0"] == 3 and figures["forced1"] == 2
     assert figures["code_gap_lsb"] == pytest.approx(2.5)
     assert figures["code_spread_lsb"] == 1
+    assert figures["dith_pulses"] == 3
 
 
 def test_meta_spread_takes_the_wider_group(tmp_path):
