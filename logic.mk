@@ -7,7 +7,7 @@ LOGIC_SO := $(LOGIC_DIR)/tamis_ctrl_cosim.so
 LOGIC_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 VERILATE := verilator --Mdir $(LOGIC_OBJ) --prefix Vlng --top-module tamis_ctrl_cosim -Irtl --CFLAGS -fpic
 
-.PHONY: logic-lib logic-test
+.PHONY: logic-lib logic-test logic logic-bench
 
 logic-lib: $(LOGIC_SO)
 
@@ -24,7 +24,7 @@ $(LOGIC_SO): $(LOGIC_RTL) rtl/tamis_weights.svh logic.mk
 	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(LOGIC_OBJ)/Vlng.h > $(LOGIC_OBJ)/inouts.h
 
 # stop if Verilator lists the ports in another order than spice/tamis_logic.spice expects
-	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/outputs.h | tr '\n' ' ')" = "pins_digital pins_analog "
+	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/outputs.h | tr '\n' ' ')" = "pins_events pins_analog pins_digital "
 	test "$$(sed 's/VL_DATA([0-9]*,\([a-z_]*\),.*/\1/' $(LOGIC_OBJ)/inputs.h | tr '\n' ' ')" = "pins_in pins_tdset "
 
 # compile the model with the shim and link the library
@@ -35,3 +35,9 @@ $(LOGIC_SO): $(LOGIC_RTL) rtl/tamis_weights.svh logic.mk
 
 logic-test: $(LOGIC_SO)
 	$(PYTHON) -m pytest -v tests/test_ctrl_logic.py tests/test_ctrl_cosim.py
+
+# testbench and reset test, then the OpenROAD flow
+logic: logic-bench flow
+
+logic-bench:
+	$(PYTHON) benches/logic.py --check
