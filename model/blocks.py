@@ -1,0 +1,163 @@
+"""Block simulations behind the model"""
+
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+from . import kit, spice
+from .parameters import ARMED_CM, CODES, Parameters
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+THRESHOLD_LEVELS = [500, 280, 170, 120, 92, 79, 56]
+NOISE_LEVELS = {"56": "vn56_mv", "79": "vn79_mv"}
+OVERDRIVE_NAMES = ["od10", "od1", "od01"]
+SOURCES = 25
+PLATES = 21
+ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+               "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+
+
+class BlockError(Exception):
+    pass
+
+
+def log(message):
+    print(f"blocks: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"{missing[0]} is not set; run the model through signoff")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def header_with(header, folder, overrides):
+    """The corner's header, with supply and temperature replaced where overrides name them."""
+    if not overrides:
+        return header
+    unknown = set(overrides) - {"vdd", "vddd", "temp"}
+    if unknown:
+        raise BlockError(f"no override for {sorted(unknown)[0]}; only vdd, vddd and temp")
+    values = dict(overrides)
+    if "vdd" in values:
+        values.setdefault("vddd", values["vdd"])
+    with open(header) as handle:
+        text = handle.read()
+    patterns = {"temp": r"(?m)^\.temp\s+\S+\s*$", "vdd": r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$",
+                "vddd": r"(?m)^\.param\s+vddd\s*=\s*\S+\s*$"}
+    lines = {"temp": ".temp {}", "vdd": ".param vdd={}", "vddd": ".param vddd={}"}
+    for name, value in values.items():
+        text, count = re.subn(patterns[name], lines[name].format(float(value)), text)
+        if count != 1:
+            raise BlockError(f"{header}: no single line for {name} to override")
+    path = os.path.join(folder, "header_override.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run_block(name, header, netlist, folder):
+    started = time.monotonic()
+    template = os.path.join(BENCHES, f"model_{name}.sp")
+    output = spice.run(spice.deck_text(template, header, netlist), folder, f"model_{name}")
+    log(f"model_{name} ran in {time.monotonic() - started:.0f} s")
+    return spice.read_figures(output)
+
+
+def parse_array(figures, folder=None):
+    source = "model_cdac"
+    return {
+        "steps_mv": [spice.figure(figures, f"step{index}_mv", source) for index in range(10)],
+        "dither_step_mv": spice.figure(figures, "stepd_mv", source),
+        "ctop_ff": spice.figure(figures, "ctop_ff", source),
+    }
+
+
+def parse_comparator(figures, folder=None):
+    source = "model_cmp"
+    thresholds = [spice.figure(figures, f"vth_cm{level}_mv", source) for level in THRESHOLD_LEVELS]
+    decisions = []
+    for cm in ARMED_CM:
+        level = round(cm * 1000)
+        decisions.append([spice.figure(figures, f"tdec_cm{level}_{name}_ns", source)
+                          for name in OVERDRIVE_NAMES])
+    return {"threshold_cm_v": [level / 1000 for level in THRESHOLD_LEVELS],
+            "threshold_mv": thresholds, "decision_ns": decisions}
+
+
+def parse_noise(figures, folder=None):
+    by_cm = {level: spice.figure(figures, name, "model_noise") for level, name in NOISE_LEVELS.items()}
+    return {"noise_by_cm_mv": by_cm, "noise_mv": max(by_cm.values())}
+
+
+def parse_delay(figures, folder=None):
+    table = [spice.figure(figures, f"td_code{code}_ns", "model_dly") for code in range(CODES)]
+    if min(table) <= 0 or max(table) > 31:
+        raise BlockError(f"a Td outside 0 to 31 ns ({min(table):.3f} to {max(table):.3f} ns)")
+    return {"td_ns": table}
+
+
+def parse_switch(figures, folder):
+    if spice.figure(figures, "tables", "model_sw") != 3:
+        raise BlockError("model_sw wrote no tables")
+    ron = spice.read_table(os.path.join(folder, "model_ron.txt"), ["v(a_on)", "ron_kohm"], rows=49)
+    top = spice.read_table(os.path.join(folder, "model_leak_top.txt"), ["v(a)", "v(b)", "into_top"],
+                           rows=SOURCES * PLATES)
+    bridge = spice.read_table(os.path.join(folder, "model_leak_x.txt"), ["v(x)", "into_x"], rows=PLATES)
+    sources = top["v(a)"][:SOURCES]
+    plates = top["v(b)"][::SOURCES]
+    regular = (np.allclose(top["v(a)"].reshape(PLATES, SOURCES), sources)
+               and np.allclose(top["v(b)"].reshape(PLATES, SOURCES).T, plates)
+               and np.allclose(np.diff(sources), sources[1] - sources[0])
+               and np.allclose(np.diff(plates), plates[1] - plates[0]) and plates[1] > plates[0]
+               and sources[1] > sources[0])
+    if not regular:
+        raise BlockError(f"model_leak_top.txt is not a regular {SOURCES} by {PLATES} grid")
+    return {"ron_v": ron["v(a_on)"].tolist(), "ron_kohm": ron["ron_kohm"].tolist(),
+            "leak_source_v": sources.tolist(), "leak_plate_v": plates.tolist(),
+            "leak_top_a": top["into_top"].reshape(PLATES, SOURCES).tolist(),
+            "leak_x_v": bridge["v(x)"].tolist(), "leak_x_a": bridge["into_x"].tolist()}
+
+
+BLOCKS = [("cdac", parse_array, False), ("cmp", parse_comparator, True), ("noise", parse_noise, True),
+          ("dly", parse_delay, True), ("sw", parse_switch, False)]
+
+
+def simulate(overrides=None, folder=None):
+    """Every block simulation at the run's corner; overrides of vdd and temp reach the comparator
+    and the delay only. Writes params.json into the run's folder."""
+    settings = environment()
+    folder = folder or settings["SIGNOFF_DIR"]
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    timing_header = header_with(header, folder, overrides)
+    overrides = dict(overrides or {})
+    corner = settings["SIGNOFF_CORNER"]
+    log(f"simulating the blocks at {corner}" + (f" with {overrides}" if overrides else ""))
+
+    # count the array's units and read their mismatch
+    units = kit.array_units(netlist)
+    sigma, source = kit.unit_sigma(header, units["width_m"], units["length_m"])
+
+    # simulate each block, the comparator and the delay with any overrides
+    values = {}
+    for name, parse, timed in BLOCKS:
+        figures = run_block(name, timing_header if timed else header, netlist, folder)
+        values.update(parse(figures, folder))
+
+    vdd = float(settings["SIGNOFF_VDD"])
+    temp = float(settings["SIGNOFF_TEMP"])
+    params = Parameters(
+        generated=f"by model/blocks.py from the benches/model_*.sp decks at {corner}",
+        corner=corner, process=settings["SIGNOFF_PROCESS"], vdd=vdd, temp=temp,
+        overrides=overrides, groups=units["groups"], bridge_units=units["bridge"],
+        unit_sigma=sigma, unit_source=source,
+        timing_vdd=float(overrides.get("vdd", vdd)), timing_temp=float(overrides.get("temp", temp)),
+        **values).check()
+    params.save(os.path.join(folder, "params.json"))
+    return params

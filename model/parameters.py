@@ -1,0 +1,104 @@
+"""Block-simulation figures that the model runs on"""
+
+import dataclasses
+import json
+import math
+
+ARMED_CM = [0.5, 0.28, 0.17, 0.12, 0.092]
+OVERDRIVES_MV = [10.0, 1.0, 0.1]
+CODES = 64
+VREF = 1.0
+VCM = 0.5
+SOURCE_OHM = 1e3
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    generated: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    overrides: dict
+
+    # array: bench steps of b0 to b9 and the dither unit, top-plate capacitance, units
+    steps_mv: list
+    dither_step_mv: float
+    ctop_ff: float
+    groups: dict
+    bridge_units: int
+    unit_sigma: float
+    unit_source: str
+
+    # comparator: threshold against common mode, decision time at the armed ones, noise
+    threshold_cm_v: list
+    threshold_mv: list
+    decision_ns: list
+    noise_mv: float
+    noise_by_cm_mv: dict
+    timing_vdd: float
+    timing_temp: float
+
+    # delay and switch
+    td_ns: list
+    ron_v: list
+    ron_kohm: list
+    leak_source_v: list
+    leak_plate_v: list
+    leak_top_a: list
+    leak_x_v: list
+    leak_x_a: list
+
+    def check(self):
+        """Refuse a set that a garbled or short simulation could have left."""
+        if not isinstance(self.generated, str) or not self.generated:
+            raise ParameterError("parameters must say where they came from")
+        numbers = [self.vdd, self.temp, self.dither_step_mv, self.ctop_ff, self.unit_sigma,
+                   self.noise_mv, self.timing_vdd, self.timing_temp]
+        numbers += self.steps_mv + self.threshold_cm_v + self.threshold_mv + self.td_ns
+        numbers += [value for row in self.decision_ns for value in row]
+        numbers += self.ron_v + self.ron_kohm + self.leak_x_v + self.leak_x_a
+        numbers += [value for row in self.leak_top_a for value in row]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+            raise ParameterError("a parameter is missing or not a finite number")
+        if len(self.steps_mv) != 10 or min(self.steps_mv) <= 0 or self.dither_step_mv <= 0:
+            raise ParameterError("the array needs ten positive steps and a dither step")
+        if len(self.td_ns) != CODES or min(self.td_ns) <= 0:
+            raise ParameterError(f"the delay needs a positive Td for each of {CODES} codes")
+        if len(self.decision_ns) != len(ARMED_CM):
+            raise ParameterError("decision times are needed at the five armed common modes")
+        for row in self.decision_ns:
+            if len(row) != len(OVERDRIVES_MV) or any(later <= earlier for earlier, later in zip(row, row[1:])):
+                raise ParameterError("decision time must grow as the input falls")
+        if len(self.threshold_cm_v) != len(self.threshold_mv) or len(self.threshold_cm_v) < 2:
+            raise ParameterError("thresholds need two or more common modes")
+        if self.noise_mv <= 0 or self.ctop_ff <= 0 or not 0 < self.unit_sigma < 0.1:
+            raise ParameterError("noise, top-plate capacitance and unit sigma must be positive")
+        if min(self.ron_kohm) <= 0:
+            raise ParameterError("Ron must be positive")
+        shape = (len(self.leak_plate_v), len(self.leak_source_v))
+        if len(self.leak_top_a) != shape[0] or any(len(row) != shape[1] for row in self.leak_top_a):
+            raise ParameterError("the leakage grid does not match its axes")
+        return self
+
+    def save(self, path):
+        """JSON with the note of its origin on the first line."""
+        data = dataclasses.asdict(self)
+        first = json.dumps({"generated": data.pop("generated")})[:-1]
+        rest = json.dumps(data, indent=1)[1:]
+        with open(path, "w") as handle:
+            handle.write(first + ",\n" + rest.lstrip("\n") + "\n")
+
+
+def load(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    names = {field.name for field in dataclasses.fields(Parameters)}
+    if set(data) != names:
+        missing = sorted(names - set(data)) or sorted(set(data) - names)
+        raise ParameterError(f"{path}: fields differ from Parameters ({missing[0]})")
+    return Parameters(**data).check()
