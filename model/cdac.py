@@ -1,0 +1,129 @@
+"""Split capacitor array with its bridge and parasitics"""
+
+import numpy as np
+
+from .parameters import VCM, VREF
+
+PORTS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bd"]
+DITHER = 10
+FIT_TOLERANCE = 0.02
+
+
+class ArrayError(Exception):
+    pass
+
+
+class SplitArray:
+    """Charge sharing between the top plate and the bridge node x.
+
+    Capacitances are in units of Cu. With the bottom plates held, C_TT and C_XX are the
+    total capacitances on top and on x and Cb the bridge, so a bottom plate of group g that
+    falls by V moves top by V Cg C_XX / D on top, or by V Cg Cb / D on x, where
+    D = C_TT C_XX - Cb^2. The parasitics on top and on x are whatever the bench's steps need
+    beyond the units, and the steps that charge sharing misses (the parasitics depend on the
+    plate voltages) are kept as one fixed factor each.
+    """
+
+    def __init__(self, params):
+        self.plate = np.array([params.groups[port][0] for port in PORTS])
+        self.counts = np.array([params.groups[port][1] for port in PORTS], dtype=float)
+        if set(self.plate) - {"top", "x"} or min(self.counts) < 1:
+            raise ArrayError("every group needs units on top or on x")
+        self.on_top = self.plate == "top"
+        self.bridge = float(params.bridge_units)
+        self.drive = np.where([port in ("b9", "bd") for port in PORTS], VCM, VREF)
+        self.sigma = params.unit_sigma
+
+        # parasitics from the bench's steps
+        steps = np.array(params.steps_mv + [params.dither_step_mv]) * 1e-3
+        top_charge = np.sum(self.counts[self.on_top] * self.drive[self.on_top])
+        x_charge = np.sum(self.counts[~self.on_top] * self.drive[~self.on_top])
+        ratio = steps[self.on_top].sum() / steps[~self.on_top].sum()
+        self.c_xx = self.bridge * ratio * x_charge / top_charge
+        top_effective = top_charge / steps[self.on_top].sum()
+        self.c_tt = top_effective + self.bridge**2 / self.c_xx
+        self.parasitic_top = self.c_tt - self.counts[self.on_top].sum() - self.bridge
+        self.parasitic_x = self.c_xx - self.counts[~self.on_top].sum() - self.bridge
+        if self.parasitic_top < 0 or self.parasitic_x < 0:
+            raise ArrayError(f"the steps need negative parasitics ({self.parasitic_top:.2f} Cu on top, "
+                             f"{self.parasitic_x:.2f} Cu on x)")
+
+        # unit in farads from the bench's top-plate capacitance
+        self.unit_f = params.ctop_ff * 1e-15 / top_effective
+        self.sample_f = self.c_tt * self.unit_f
+
+        fitted = self._steps(self._units(self.counts, self.bridge))
+        self.correction = steps / fitted
+        self.fit_error = float(np.max(np.abs(self.correction - 1)))
+        if self.fit_error > FIT_TOLERANCE:
+            raise ArrayError(f"charge sharing misses a bench step by {self.fit_error:.1%}")
+        self.steps_v = steps
+        self.lsb_v = steps[9]
+
+    def _units(self, groups, bridge):
+        return {"groups": groups, "bridge": bridge}
+
+    def _totals(self, units):
+        groups, bridge = units["groups"], units["bridge"]
+        c_tt = np.sum(np.where(self.on_top, groups, 0), axis=-1) + bridge + self.parasitic_top
+        c_xx = np.sum(np.where(self.on_top, 0, groups), axis=-1) + bridge + self.parasitic_x
+        return c_tt, c_xx, bridge, c_tt * c_xx - bridge**2
+
+    def _steps(self, units):
+        """Fall of top for each group's bottom plate falling by its drive."""
+        c_tt, c_xx, bridge, det = self._totals(units)
+        coupling = np.where(self.on_top, c_xx[..., None], bridge[..., None] if np.ndim(bridge) else bridge)
+        return self.drive * units["groups"] * coupling / det[..., None]
+
+    def _x_steps(self, units):
+        """Fall of x for each group's bottom plate falling by its drive."""
+        c_tt, c_xx, bridge, det = self._totals(units)
+        coupling = np.where(self.on_top, bridge[..., None] if np.ndim(bridge) else bridge, c_tt[..., None])
+        return self.drive * units["groups"] * coupling / det[..., None]
+
+    def draw(self, rng, count):
+        """One side's units for count dies: each group is a sum of independent units."""
+        spread = self.sigma * np.sqrt(self.counts)
+        groups = self.counts + spread * rng.standard_normal((count, len(PORTS)))
+        bridge = self.bridge + self.sigma * np.sqrt(self.bridge) * rng.standard_normal(count)
+        return self._units(groups, bridge)
+
+    def nominal(self, count=1):
+        return self._units(np.tile(self.counts, (count, 1)), np.full(count, self.bridge))
+
+    def side(self, units):
+        """Steps of top and x in volts, and the charge-to-voltage terms, for one side's units."""
+        c_tt, c_xx, bridge, det = self._totals(units)
+        per_charge = 1 / (det * self.unit_f)
+        return {"top": self._steps(units) * self.correction,
+                "x": self._x_steps(units) * self.correction,
+                "top_from_top": c_xx * per_charge, "top_from_x": bridge * per_charge,
+                "x_from_top": bridge * per_charge, "x_from_x": c_tt * per_charge}
+
+
+class Die:
+    """Both sides of one or more dies, with leading axis over dies."""
+
+    def __init__(self, array, p_units, n_units):
+        self.array = array
+        self.p = array.side(p_units)
+        self.n = array.side(n_units)
+        self.count = len(self.p["top"])
+
+    @classmethod
+    def nominal(cls, array, count=1):
+        return cls(array, array.nominal(count), array.nominal(count))
+
+    @classmethod
+    def drawn(cls, array, seeds):
+        """One die for each seed, its P side then its N side drawn from that seed alone."""
+        sides = []
+        for seed in seeds:
+            rng = np.random.default_rng(seed)
+            sides.append((array.draw(rng, 1), array.draw(rng, 1)))
+        stack = lambda units: {key: np.concatenate([unit[key] for unit in units]) for key in units[0]}  # noqa: E731
+        return cls(array, stack([p for p, _ in sides]), stack([n for _, n in sides]))
+
+    def internal_weights(self):
+        mean = (self.p["top"] + self.n["top"]) / 2
+        return np.concatenate([2 * mean[:, :10] / self.array.lsb_v, np.ones((self.count, 1))], axis=1)

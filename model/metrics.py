@@ -1,0 +1,70 @@
+"""SNDR of a coherent sine and DNL and INL of a ramp"""
+
+import numpy as np
+
+
+class MetricError(Exception):
+    pass
+
+
+def sndr_db(codes, cycles):
+    """Signal to noise and distortion of coherent records along the last axis, in dB.
+
+    The signal is the one bin at `cycles`; everything else but DC counts against it.
+    """
+    codes = np.asarray(codes, dtype=float)
+    count = codes.shape[-1]
+    if count < 8 or count % 2 or not 0 < cycles < count // 2:
+        raise MetricError(f"{cycles} cycles in {count} samples is no coherent record")
+    spectrum = np.abs(np.fft.rfft(codes, axis=-1)) ** 2
+    spectrum[..., 1:-1] *= 2
+    signal = spectrum[..., cycles]
+    rest = spectrum[..., 1:].sum(axis=-1) - signal
+    if np.any(rest <= 0):
+        raise MetricError("a record without noise or distortion")
+    return 10 * np.log10(signal / rest)
+
+
+def transitions(codes):
+    """Transition positions of one uniform input ramp, in ramp samples.
+
+    T[k] is the number of samples below code low + k, for every code from the lowest to one
+    above the highest that the ramp reaches.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 2:
+        raise MetricError("a ramp needs samples")
+    low, high = int(codes.min()), int(codes.max())
+    if high - low < 3:
+        raise MetricError("the ramp spans fewer than four codes")
+    counts = np.bincount(codes - low, minlength=high - low + 1)
+    return low, np.concatenate([[0], np.cumsum(counts)])
+
+
+def linearity(codes):
+    """DNL and INL in LSB of one uniform ramp, its end codes left out.
+
+    The code width is the mean over the inner codes, and INL is each inner transition's
+    distance from the line through the first and last inner transitions.
+    """
+    _, edges = transitions(codes)
+    inner = edges[1:-1].astype(float)
+    width = (inner[-1] - inner[0]) / (len(inner) - 1)
+    if width <= 0:
+        raise MetricError("the ramp is too coarse for its codes")
+    dnl = np.diff(inner) / width - 1
+    inl = (inner - inner[0] - width * np.arange(len(inner))) / width
+    return dnl, inl
+
+
+def worst(values):
+    """Largest magnitude of each record, and the record with the largest."""
+    peaks = np.max(np.abs(values), axis=-1)
+    return peaks, int(np.argmax(peaks))
+
+
+def mean_minus_3sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MetricError("mean minus 3 sigma needs two or more draws")
+    return float(values.mean() - 3 * values.std(ddof=1))
