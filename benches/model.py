@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""TAMIS model bench"""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import blocks, calibration, converter, kit, metrics, spice, timing  # noqa: E402
+from model.cdac import ArrayError, Die  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
+
+SEED = 2026
+CHUNK = 50
+RECORD = 4096
+TONES = {"low": 11, "nyquist": 2039}
+LEVEL_DBFS = -0.5
+RAMP_STEPS = 16
+SPEC_DB = 55.0
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def draws():
+    text = os.environ.get("MODEL_DRAWS", "500")
+    if not text.isdigit() or int(text) < 2:
+        raise ValueError(f"MODEL_DRAWS={text}: two or more draws are needed")
+    return int(text)
+
+
+def die_seeds(first, count):
+    return [[SEED, index] for index in range(first, first + count)]
+
+
+def full_scale_v(model):
+    """Differential peak that the nominal array converts: half its weight sum, in volts."""
+    return float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+
+
+def ramp(model):
+    """A differential ramp a little past the full scale, 16 points to the output LSB."""
+    output_lsb = model.lsb_v * 64 * model.nominal.internal_weights()[0, 0] / model.code_weights[0]
+    edge = 1.01 * full_scale_v(model)
+    return np.arange(-edge, edge, output_lsb / RAMP_STEPS)
+
+
+def convert_chunk(model, die, sets, rng):
+    """SNDR at both tones and the ramp's DNL and INL of a chunk of dies, for each code set."""
+    amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale_v(model)
+    sndr = {name: [] for name in sets}
+    for cycles in TONES.values():
+        sine = converter.Sine(amplitude, cycles, RECORD, phase=0.3)
+        top_p, top_n = converter.sample(model, sine, die.count, rng)
+        made, _ = converter.run(model, die, converter.State(top_p, top_n), converter.source_of(sine), rng)
+        for name, weights in sets.items():
+            sndr[name].append(metrics.sndr_db(converter.codes(made, weights), cycles))
+    worse = {name: np.minimum(*values) for name, values in sndr.items()}
+
+    levels = ramp(model)
+    top_p, top_n = converter.sample(model, levels, die.count)
+    made, _ = converter.run(model, die, converter.State(top_p, top_n), converter.source_of(levels))
+    linear = {}
+    for name, weights in sets.items():
+        results = [metrics.linearity(row) for row in converter.codes(made, weights)]
+        linear[name] = (np.array([np.max(np.abs(dnl)) for dnl, _ in results]),
+                        np.array([np.max(np.abs(inl)) for _, inl in results]))
+    return worse, linear
+
+
+def main():
+    started = time.monotonic()
+    try:
+        count = draws()
+        params = blocks.simulate()
+        model = converter.Model(params)
+    except (ValueError, blocks.BlockError, spice.SimulationError, kit.KitError, ParameterError,
+            ArrayError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    progress(f"block simulations took {time.monotonic() - started:.0f} s")
+
+    # trim Td at each armed decision
+    codes = timing.trim(params)
+    windows = calibration.windows(params, codes)
+    for decision, (code, window) in enumerate(zip(codes, windows)):
+        note = "" if timing.in_range(window) else "  (no code places it between 0.3 and 5 LSB)"
+        progress(f"d{decision}: Td code {code}, {params.td_ns[code]:.3f} ns, window {window:.3f} LSB{note}")
+
+    # draw the dies, calibrate each and convert
+    sndr = {"cal": [], "uncal": []}
+    dnl = {"cal": [], "uncal": []}
+    inl = {"cal": [], "uncal": []}
+    seconds = []
+    retrims = 0
+    table = calibration.LfsrTable()
+    for first in range(0, count, CHUNK):
+        size = min(CHUNK, count - first)
+        die = Die.drawn(model.array, die_seeds(first, size))
+        rng = np.random.default_rng([SEED, 1, first])
+        result = calibration.calibrate(model, die, windows, rng, table)
+        retrims += int(result["retrim"].sum())
+        seconds.append(sum(result["seconds"].values()))
+        sets = {"cal": result["code_weights"], "uncal": model.code_weights}
+        worse, linear = convert_chunk(model, die, sets, rng)
+        for name in sets:
+            sndr[name].append(worse[name])
+            dnl[name].append(linear[name][0])
+            inl[name].append(linear[name][1])
+        progress(f"{first + size} of {count} draws, {time.monotonic() - started:.0f} s")
+
+    cal = np.concatenate(sndr["cal"])
+    uncal = np.concatenate(sndr["uncal"])
+    cal_m3s = metrics.mean_minus_3sigma(cal)
+    uncal_m3s = metrics.mean_minus_3sigma(uncal)
+    calibration_s = np.concatenate(seconds)
+
+    print("note: the SNDR figures are estimates of the Python model, from the block simulations "
+          f"at {params.corner}; the worse of a tone at {TONES['low'] * 1e6 / RECORD / 1e3:.1f} kHz "
+          f"and one at {TONES['nyquist'] * 1e6 / RECORD / 1e3:.1f} kHz, {LEVEL_DBFS} dBFS, {count} draws")
+    print(f"sndr_cal_m3s_db = {cal_m3s:.3f}")
+    print(f"sndr_uncal_m3s_db = {uncal_m3s:.3f}")
+    print(f"cal_gain_db = {cal_m3s - uncal_m3s:.3f}")
+    print(f"sndr_cal_mean_db = {cal.mean():.3f}")
+    print(f"sndr_uncal_mean_db = {uncal.mean():.3f}")
+    for name in ("uncal", "cal"):
+        print(f"dnl_{name}_lsb = {np.max(np.concatenate(dnl[name])):.3f}")
+        print(f"inl_{name}_lsb = {np.max(np.concatenate(inl[name])):.3f}")
+    for decision, (code, window) in enumerate(zip(codes, windows)):
+        print(f"td_code_d{decision} = {code}")
+        print(f"window_d{decision}_lsb = {window:.4f}")
+    print(f"retrim_draws = {retrims}")
+    print(f"cal_time_mean_s = {calibration_s.mean():.2f}")
+    print(f"comparator_noise_mv = {params.noise_mv:.4f}")
+    if uncal_m3s >= SPEC_DB:
+        print(f"note: the uncalibrated converter does not miss {SPEC_DB:.0f} dB, while the specification "
+              "asks for a unit chosen so that it misses")
+    progress(f"done in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
