@@ -13,7 +13,7 @@ from model import blocks, calibration, converter, kit, metrics, spice, timing  #
 from model.cdac import ArrayError, Die  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
-SEED = 2026
+SEED = calibration.DIE_SEED
 CHUNK = 50
 RECORD = 4096
 TONES = {"low": 11, "nyquist": 2039}
@@ -52,14 +52,15 @@ def ramp(model):
 def convert_chunk(model, die, sets, rng):
     """SNDR at both tones and the ramp's DNL and INL of a chunk of dies, for each code set."""
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale_v(model)
-    sndr = {name: [] for name in sets}
-    for cycles in TONES.values():
+    sndr = {}
+    for tone, cycles in TONES.items():
         sine = converter.Sine(amplitude, cycles, RECORD, phase=0.3)
         top_p, top_n = converter.sample(model, sine, die.count, rng)
         made, _ = converter.run(model, die, converter.State(top_p, top_n), converter.source_of(sine), rng)
         for name, weights in sets.items():
-            sndr[name].append(metrics.sndr_db(converter.codes(made, weights), cycles))
-    worse = {name: np.minimum(*values) for name, values in sndr.items()}
+            sndr[name, tone] = metrics.sndr_db(converter.codes(made, weights), cycles)
+    for name in sets:
+        sndr[name, "worse"] = metrics.worse_tone(sndr[name, "low"], sndr[name, "nyquist"])
 
     levels = ramp(model)
     top_p, top_n = converter.sample(model, levels, die.count)
@@ -67,9 +68,9 @@ def convert_chunk(model, die, sets, rng):
     linear = {}
     for name, weights in sets.items():
         results = [metrics.linearity(row) for row in converter.codes(made, weights)]
-        linear[name] = (np.array([np.max(np.abs(dnl)) for dnl, _ in results]),
-                        np.array([np.max(np.abs(inl)) for _, inl in results]))
-    return worse, linear
+        linear[name] = ([metrics.largest(dnl) for dnl, _ in results],
+                        [metrics.largest(inl) for _, inl in results])
+    return sndr, linear
 
 
 def main():
@@ -83,6 +84,12 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     progress(f"block simulations took {time.monotonic() - started:.0f} s")
+    report(model, count, started)
+    return 0
+
+
+def report(model, count, started):
+    params = model.params
 
     # trim Td at each armed decision
     codes = timing.trim(params)
@@ -92,7 +99,7 @@ def main():
         progress(f"d{decision}: Td code {code}, {params.td_ns[code]:.3f} ns, window {window:.3f} LSB{note}")
 
     # draw the dies, calibrate each and convert
-    sndr = {"cal": [], "uncal": []}
+    sndr = {}
     dnl = {"cal": [], "uncal": []}
     inl = {"cal": [], "uncal": []}
     seconds = []
@@ -106,15 +113,17 @@ def main():
         retrims += int(result["retrim"].sum())
         seconds.append(sum(result["seconds"].values()))
         sets = {"cal": result["code_weights"], "uncal": model.code_weights}
-        worse, linear = convert_chunk(model, die, sets, rng)
+        figures, linear = convert_chunk(model, die, sets, rng)
+        for key, values in figures.items():
+            sndr.setdefault(key, []).append(values)
         for name in sets:
-            sndr[name].append(worse[name])
             dnl[name].append(linear[name][0])
             inl[name].append(linear[name][1])
         progress(f"{first + size} of {count} draws, {time.monotonic() - started:.0f} s")
 
-    cal = np.concatenate(sndr["cal"])
-    uncal = np.concatenate(sndr["uncal"])
+    sndr = {key: np.concatenate(values) for key, values in sndr.items()}
+    cal = sndr["cal", "worse"]
+    uncal = sndr["uncal", "worse"]
     cal_m3s = metrics.mean_minus_3sigma(cal)
     uncal_m3s = metrics.mean_minus_3sigma(uncal)
     calibration_s = np.concatenate(seconds)
@@ -127,9 +136,12 @@ def main():
     print(f"cal_gain_db = {cal_m3s - uncal_m3s:.3f}")
     print(f"sndr_cal_mean_db = {cal.mean():.3f}")
     print(f"sndr_uncal_mean_db = {uncal.mean():.3f}")
+    for name in ("cal", "uncal"):
+        for tone in TONES:
+            print(f"sndr_{name}_{tone}_m3s_db = {metrics.mean_minus_3sigma(sndr[name, tone]):.3f}")
     for name in ("uncal", "cal"):
-        print(f"dnl_{name}_lsb = {np.max(np.concatenate(dnl[name])):.3f}")
-        print(f"inl_{name}_lsb = {np.max(np.concatenate(inl[name])):.3f}")
+        print(f"dnl_{name}_lsb = {metrics.largest(np.concatenate(dnl[name])):.3f}")
+        print(f"inl_{name}_lsb = {metrics.largest(np.concatenate(inl[name])):.3f}")
     for decision, (code, window) in enumerate(zip(codes, windows)):
         print(f"td_code_d{decision} = {code}")
         print(f"window_d{decision}_lsb = {window:.4f}")
@@ -140,7 +152,6 @@ def main():
         print(f"note: the uncalibrated converter does not miss {SPEC_DB:.0f} dB, while the specification "
               "asks for a unit chosen so that it misses")
     progress(f"done in {time.monotonic() - started:.0f} s")
-    return 0
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from . import estimator, lfsr, timing
 from .converter import DECISIONS, RATE_HZ, State, decide, run
 from .parameters import VCM, VREF
 
+DIE_SEED = 2026
 TARGETS = [4, 3, 2, 1, 0]
 ESTIMATED = 5
 SPARE = 640
@@ -36,6 +37,12 @@ def event_rate(params, decision, window_lsb, weight_sum):
     Decision j has 2^j thresholds across the range, and each catches the window's share.
     """
     return min(1.0, 2**decision * window_lsb / weight_sum)
+
+
+def later_sums(decisions, decision, weights):
+    """L of every conversion: the decisions after d(j) weighted by each die's set."""
+    later = decisions[..., decision + 1:].astype(np.int64)
+    return np.einsum("dck,dk->dc", later, np.asarray(weights, dtype=np.int64)[:, decision + 1:])
 
 
 def target_state(model, die, rng, decision, count, half_window_v):
@@ -86,7 +93,7 @@ def estimate_target(model, die, weights, decision, half_window_v, rate, table, r
     # drop forced decisions past the redundancy, then fill each value in order
     later = made[..., decision + 1:]
     valid = ~(later.all(axis=-1) | (~later).all(axis=-1))
-    totals = np.einsum("dck,dk->dc", later.astype(np.int64), weights[:, decision + 1:])
+    totals = later_sums(made, decision, weights)
     filled0 = np.cumsum(valid & ~forced, axis=1)
     filled1 = np.cumsum(valid & forced, axis=1)
     take0 = valid & ~forced & (filled0 <= estimator.EVENTS)

@@ -57,10 +57,17 @@ def linearity(codes):
     return dnl, inl
 
 
-def worst(values):
-    """Largest magnitude of each record, and the record with the largest."""
-    peaks = np.max(np.abs(values), axis=-1)
-    return peaks, int(np.argmax(peaks))
+def worse_tone(first, second):
+    """The lower SNDR of two tones, draw by draw."""
+    return np.minimum(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
+
+
+def largest(values):
+    """Largest magnitude of a set of DNL or INL values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MetricError("no values")
+    return float(np.max(np.abs(values)))
 
 
 def mean_minus_3sigma(values):

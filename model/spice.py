@@ -81,11 +81,12 @@ def figure(figures, name, source="the log"):
 
 
 def read_table(path, columns, rows=None):
-    """A wrdata file written with wr_vecnames and wr_singlescale, as named columns."""
+    """A wrdata file written with wr_vecnames and wr_singlescale, as named columns; lines
+    starting with * are notes."""
     if not os.path.isfile(path):
         raise SimulationError(f"{path}: no such table")
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
     if len(lines) < 2:
         raise SimulationError(f"{path}: no data rows")
     names = lines[0]

@@ -1,0 +1,11 @@
+* cap_cmim with a 2 % unit-area spread, in the kit's form
+.model cmim_core C (CJ=cap_carea CJSW=40E-18)
+.subckt cap_cmim PLUS MINUS
+.param l=7u
+.param w=7u
+.param mm_ok=1
+.param sf=1E-6
+R1 PLUS 1 r=55m
+.param cap_carea_mm='agauss(1, 0.02, (mm_ok != 1 ? 0 : 1))'
+C1 1 MINUS cmim_core l=l/sf w=w/sf scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.ends cap_cmim

@@ -1,0 +1,214 @@
+"""Block simulation output, the array's netlist and the kit's mismatch, as the model reads them"""
+
+import json
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import blocks, kit, parameters, spice  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+KIT = os.path.join(CASES, "model_kit")
+UNIT = 1.145e-6
+
+
+def figures_of(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return spice.read_figures(handle.read())
+
+
+def test_array_steps():
+    print("reading the array's steps")
+    values = blocks.parse_array(figures_of("model_cdac.log"))
+    assert values["steps_mv"][0] == pytest.approx(421.069)
+    assert values["steps_mv"][9] == pytest.approx(1.32819)
+    assert values["dither_step_mv"] == pytest.approx(1.32906)
+    assert values["ctop_ff"] == pytest.approx(81.6018)
+
+
+def test_garbled_step_fails():
+    with pytest.raises(spice.SimulationError, match="step5_mv"):
+        blocks.parse_array(figures_of("model_cdac_garbled.log"))
+
+
+def test_comparator_figures():
+    print("reading thresholds and decision times")
+    values = blocks.parse_comparator(figures_of("model_cmp.log"))
+    assert values["threshold_cm_v"] == [0.5, 0.28, 0.17, 0.12, 0.092, 0.079, 0.056]
+    assert values["threshold_mv"][0] == pytest.approx(-1.16796)
+    assert len(values["decision_ns"]) == 5
+    for row in values["decision_ns"]:
+        assert row[0] < row[1] < row[2]
+
+
+def test_missing_decision_time_fails():
+    with pytest.raises(spice.SimulationError, match="tdec_cm92_od01_ns"):
+        blocks.parse_comparator(figures_of("model_cmp_short.log"))
+
+
+@pytest.mark.parametrize("first, second", [("0.41", "0.37"), ("0.37", "0.41")])
+def test_noise_takes_the_larger_common_mode(first, second):
+    print(f"noise {first} mV at 56 mV and {second} mV at 79 mV")
+    values = blocks.parse_noise({"vn56_mv": first, "vn79_mv": second})
+    assert values["noise_mv"] == pytest.approx(0.41)
+
+
+def test_noise_from_its_log():
+    values = blocks.parse_noise(figures_of("model_noise.log"))
+    assert values["noise_mv"] == pytest.approx(0.351982)
+
+
+def test_delay_table():
+    table = blocks.parse_delay(figures_of("model_dly.log"))["td_ns"]
+    assert len(table) == 64 and table[0] == pytest.approx(5.18934)
+
+
+def test_delay_past_the_half_cycle_fails():
+    with pytest.raises(blocks.BlockError, match="outside"):
+        blocks.parse_delay(figures_of("model_dly_long.log"))
+
+
+def test_switch_tables(tmp_path):
+    print("reading Ron and the leakage grid")
+    for name in os.listdir(os.path.join(CASES, "model_sw")):
+        shutil.copy(os.path.join(CASES, "model_sw", name), tmp_path)
+    values = blocks.parse_switch({"tables": "3"}, str(tmp_path))
+    assert len(values["leak_source_v"]) == 25 and len(values["leak_plate_v"]) == 21
+    assert values["leak_source_v"][0] == pytest.approx(0.02)
+    assert values["leak_plate_v"][-1] == pytest.approx(1.0)
+    assert values["leak_top_a"][0][0] == pytest.approx(4.4628373174e-12)
+    assert max(values["ron_kohm"]) == pytest.approx(11.747, abs=0.01)
+
+
+def test_short_leakage_table_fails():
+    with pytest.raises(spice.SimulationError, match="rows"):
+        blocks.parse_switch({"tables": "3"}, os.path.join(CASES, "model_sw_short"))
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no such table"):
+        blocks.parse_switch({"tables": "3"}, str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        blocks.parse_switch({}, str(tmp_path))
+
+
+@pytest.mark.parametrize("line", ["Error: measure tq : out of interval", " meas tran tq when v(q)=0.6 failed!",
+                                  "doAnalyses: TRAN:  Timestep too small", "error: threshold below the search range"])
+def test_log_with_a_failure_is_refused(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(f"vth_cm500_mv = -1.2\n{line}\n", "a log")
+
+
+def test_clean_log_passes():
+    spice.check_log("Note: No compatibility mode selected!\nvth_cm500_mv = -1.2\n", "a log")
+
+
+@pytest.mark.parametrize("text", ["x = 1e400", "x = nan", "x = -", "y = 2"])
+def test_unreadable_figures_fail(text):
+    with pytest.raises(spice.SimulationError):
+        spice.figure(spice.read_figures(text), "x")
+
+
+def test_deck_needs_a_title(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* no title\nr1 a 0 1k\n")
+    with pytest.raises(spice.SimulationError, match="title"):
+        spice.deck_text(str(deck), "h.spice", "n.spice")
+    deck.write_text("a title\nr1 a 0 1k\n")
+    text = spice.deck_text(str(deck), "h.spice", "n.spice", {"cm": 0.5})
+    assert text.splitlines()[:4] == ["a title", ".include h.spice", ".include n.spice", ".param cm=0.5"]
+
+
+def test_array_units():
+    print("counting tamis_cdac's units")
+    units = kit.array_units(os.path.join(CASES, "model_cdac_units.spice"))
+    counts = {port: count for port, (plate, count) in units["groups"].items()}
+    assert counts == {"b0": 16, "b1": 8, "b2": 4, "b3": 2, "b4": 1, "b5": 8, "b6": 4, "b7": 2, "b8": 1,
+                      "b9": 1, "bd": 1}
+    assert {port: plate for port, (plate, _) in units["groups"].items()}["b5"] == "x"
+    assert units["groups"]["b4"][0] == "top"
+    assert units["bridge"] == 2
+    assert units["width_m"] == pytest.approx(UNIT)
+
+
+@pytest.mark.parametrize("name, words", [("model_cdac_m2.spice", "m=2"), ("model_cdac_mixed.spice", "is"),
+                                         ("model_cdac_nobridge.spice", "bridge"), ("model_cdac_absent.spice", "no such")])
+def test_broken_arrays_fail(name, words):
+    with pytest.raises(kit.KitError, match=words):
+        kit.array_units(os.path.join(CASES, name))
+
+
+def header(tmp_path, library, section):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* a corner\n.lib {library} {section}\n.temp 27\n.param vdd=1.2\n.param vddd=1.2\n")
+    return str(path)
+
+
+def test_unit_sigma_from_the_mismatch_section(tmp_path):
+    print("2 % of unit area at 1 um2 scales to 2 % / 1.145 at 1.145 um square")
+    sigma, source = kit.unit_sigma(header(tmp_path, os.path.join(KIT, "cornerCAP.lib"), "cap_typ"), UNIT, UNIT)
+    assert sigma == pytest.approx(0.02 / 1.145)
+    assert "cap_typ_mismatch" in source
+
+
+def test_unit_sigma_refuses_another_form(tmp_path):
+    with pytest.raises(kit.KitError, match="agauss"):
+        kit.unit_sigma(header(tmp_path, os.path.join(KIT, "cornerCAP.lib"), "cap_wcs"), UNIT, UNIT)
+
+
+def test_unit_sigma_of_a_missing_kit(tmp_path):
+    missing = os.path.join(str(tmp_path), "nokit", "libs.tech", "ngspice", "models", "cornerCAP.lib")
+    with pytest.raises(kit.KitError, match="no such file"):
+        kit.unit_sigma(header(tmp_path, missing, "cap_typ"), UNIT, UNIT)
+    with pytest.raises(kit.KitError, match="no section"):
+        kit.unit_sigma(header(tmp_path, os.path.join(KIT, "cornerCAP.lib"), "cap_bcs"), UNIT, UNIT)
+
+
+def test_header_overrides(tmp_path):
+    print("replacing supply and temperature for the timing decks")
+    path = header(tmp_path, "lib", "cap_typ")
+    changed = blocks.header_with(path, str(tmp_path / "run"), {"vdd": 1.08, "temp": -20})
+    text = open(changed).read()
+    assert ".temp -20.0" in text and ".param vdd=1.08" in text and ".param vddd=1.08" in text
+    assert ".temp 27" not in text
+    assert blocks.header_with(path, str(tmp_path / "run"), None) == path
+    with pytest.raises(blocks.BlockError, match="ibias"):
+        blocks.header_with(path, str(tmp_path / "run"), {"ibias": 1e-6})
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".param vdd=1.2\n")
+    with pytest.raises(blocks.BlockError, match="temp"):
+        blocks.header_with(str(bare), str(tmp_path / "run"), {"temp": 85})
+
+
+def test_environment_must_come_from_signoff(monkeypatch):
+    for name in blocks.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(blocks.BlockError, match="SIGNOFF_HEADER"):
+        blocks.simulate()
+
+
+def test_parameters_round_trip(tmp_path):
+    print("saving and loading a parameter set")
+    params = parameters.load(os.path.join(CASES, "model_params_tt.json"))
+    path = tmp_path / "params.json"
+    params.save(str(path))
+    assert open(path).readline().startswith('{"generated": ')
+    assert parameters.load(str(path)) == params
+
+
+@pytest.mark.parametrize("field, value", [("td_ns", [5.0] * 63), ("steps_mv", [1.0] * 9), ("noise_mv", math.nan),
+                                          ("decision_ns", [[3.0, 2.0, 4.0]] * 5), ("generated", "")])
+def test_short_or_garbled_parameters_fail(tmp_path, field, value):
+    with open(os.path.join(CASES, "model_params_tt.json")) as handle:
+        data = json.load(handle)
+    data[field] = value
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(str(path))
