@@ -76,7 +76,7 @@ def estimate_target(model, die, weights, decision, half_window_v, rate, table, r
 
     weights are each die's estimator set E0 to E4 with the nominal W5 to W10 (output LSB,
     six fractional bits). Returns Ej, the conversions it took, the drops past the redundancy
-    and whether the drops reached four (retrim).
+    and whether four drops or a stall raised retrim.
     """
     count = 2 * estimator.EVENTS + SPARE
     state, inputs, decisions = target_state(model, die, rng, decision, count, half_window_v)
@@ -98,13 +98,20 @@ def estimate_target(model, die, weights, decision, half_window_v, rate, table, r
     filled1 = np.cumsum(valid & forced, axis=1)
     take0 = valid & ~forced & (filled0 <= estimator.EVENTS)
     take1 = valid & forced & (filled1 <= estimator.EVENTS)
-    if np.any(filled0[:, -1] < estimator.EVENTS) or np.any(filled1[:, -1] < estimator.EVENTS):
+    full = (filled0[:, -1] >= estimator.EVENTS) & (filled1[:, -1] >= estimator.EVENTS)
+    last = np.where(full, np.maximum(np.argmax(filled0 >= estimator.EVENTS, axis=1),
+                                     np.argmax(filled1 >= estimator.EVENTS, axis=1)), count - 1)
+    dropped = np.cumsum(~valid, axis=1)
+    fourth = np.where(dropped[:, -1] >= estimator.DROP_LIMIT,
+                      np.argmax(dropped >= estimator.DROP_LIMIT, axis=1), count)
+    retrim = fourth <= last
+    if np.any(~full & ~retrim):
         raise RuntimeError(f"d{decision}: {count} events did not fill both forced values")
-    last = np.maximum(np.argmax(filled0 >= estimator.EVENTS, axis=1), np.argmax(filled1 >= estimator.EVENTS, axis=1))
-    upto = np.arange(count) <= last[:, None]
+    upto = np.arange(count) <= np.minimum(last, fourth)[:, None]
     drops = np.sum(~valid & upto, axis=1)
-    first_four = np.argmax(np.cumsum(~valid, axis=1) >= estimator.DROP_LIMIT, axis=1)
-    retrim = (drops >= estimator.DROP_LIMIT) & (first_four <= last)
+
+    # a gap of more than 65536 conversions lets the stall counter raise retrim first
+    retrim |= np.any(upto & (gaps > estimator.STALL_LIMIT + 1), axis=1)
 
     estimates = np.array([estimator.estimate(int(s0), int(s1)) for s0, s1 in
                           zip(np.sum(totals * take0, axis=1), np.sum(totals * take1, axis=1))])

@@ -1,0 +1,214 @@
+"""The model's array, conversion, window and calibration on the typical corner's figures"""
+
+import copy
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import calibration, estimator, lfsr, parameters, timing  # noqa: E402
+from model.cdac import Die  # noqa: E402
+from model.converter import Model, Sine, State, codes, convert, decide, run, sample, source_of  # noqa: E402
+from model.sampling import BOLTZMANN  # noqa: E402
+
+PARAMS = parameters.load(os.path.join(ROOT, "tests", "cases", "model_params_tt.json"))
+SIX = [-0.8, -0.48, -0.16, 0.16, 0.48, 0.8]
+
+
+@pytest.fixture(scope="module")
+def model():
+    return Model(PARAMS)
+
+
+def quiet(params):
+    """A model with the comparator's threshold at zero and no leakage."""
+    plain = Model(params)
+    plain.comparator.threshold_table_v = np.zeros_like(plain.comparator.threshold_table_v)
+    plain.leakage.grid = np.zeros_like(plain.leakage.grid)
+    plain.leakage.x_a = np.zeros_like(plain.leakage.x_a)
+    return plain
+
+
+def test_nominal_weights_follow_the_bench_steps(model):
+    print("internal weights are twice each step over the last one")
+    weights = model.nominal.internal_weights()[0]
+    assert weights[9] == pytest.approx(2.0) and weights[10] == 1.0
+    assert weights[0] == pytest.approx(2 * 421.069 / 1.32819, rel=1e-9)
+    assert weights[5] == pytest.approx(2 * 21.323 / 1.32819, rel=1e-9)
+    assert model.array.fit_error < 0.005
+
+
+def test_one_more_unit_on_the_msb(model):
+    print("a 17th unit on b0 of the P side, by hand against the model")
+    array = model.array
+    units = array.nominal()
+    units["groups"] = units["groups"].copy()
+    units["groups"][0, 0] += 1
+    die = Die(array, units, array.nominal())
+    c_tt, c_xx, bridge = array.c_tt + 1, array.c_xx, array.bridge
+    step = 17 * c_xx / (c_tt * c_xx - bridge**2) * array.correction[0]
+    expected = (2 * step / array.lsb_v + model.nominal.internal_weights()[0, 0]) / 2
+    assert die.internal_weights()[0, 0] == pytest.approx(expected, rel=1e-9)
+    assert die.internal_weights()[0, 0] > model.nominal.internal_weights()[0, 0] + 10
+
+
+def test_decide_matches_the_conversion_in_volts():
+    print("residue in LSB against plate voltages, threshold and leakage off")
+    plain = quiet(PARAMS)
+    rng = np.random.default_rng(4)
+    die = Die.drawn(plain.array, [[1, 2]])
+    rows = np.stack([die.p["top"][0], die.n["top"][0]]) * 2 / plain.lsb_v
+    weights = np.concatenate([rows[:, :10], np.ones((2, 1))], axis=1)
+    levels = rng.uniform(-0.85, 0.85, 200)
+    top_p, top_n = sample(plain, levels, 1)
+    made, _ = run(plain, die, State(top_p, top_n), source_of(levels))
+    for level, row in zip(levels, made[0]):
+        decisions, _ = decide(level / plain.lsb_v, weights)
+        assert decisions == row.astype(int).tolist()
+
+
+def test_six_static_codes_rise(model):
+    found = convert(PARAMS, SIX, noise=False)
+    print(f"codes of the six inputs: {found.tolist()}")
+    assert np.all(np.diff(found) > 150)
+    middle = convert(PARAMS, [0.0], noise=False)[0]
+    assert abs(middle - model.code_weights.sum() / 128) < 2
+
+
+def test_over_range_saturates(model):
+    high, low = convert(PARAMS, [0.95, -0.95], noise=False)
+    assert high == (model.code_weights.sum() + 32) >> 6
+    assert low == 0
+
+
+def test_noise_moves_codes_but_not_their_mean():
+    rng = np.random.default_rng(9)
+    found = convert(PARAMS, np.full(2000, 0.1234), rng=rng)
+    quiet_code = convert(PARAMS, [0.1234], noise=False)[0]
+    print(f"noisy codes spread {found.std():.3f} about {found.mean():.3f}, quiet {quiet_code}")
+    assert 0.2 < found.std() < 1.0
+    assert abs(found.mean() - quiet_code) < 1.0
+
+
+def test_codes_and_later_sums_match_the_twin(model):
+    print("vectorised code and L against the estimator twin")
+    rng = np.random.default_rng(5)
+    decisions = rng.random((3, 40, 11)) < 0.5
+    weights = np.tile(model.code_weights, (3, 1)) + rng.integers(-90, 90, (3, 11))
+    found = codes(decisions, weights)
+    later = calibration.later_sums(decisions, 2, weights)
+    for die in range(3):
+        for index in range(40):
+            bits = decisions[die, index].astype(int).tolist()
+            assert found[die, index] == estimator.code(bits, weights[die].tolist())
+            assert later[die, index] == estimator.later_sum(bits, 2, weights[die].tolist())
+
+
+def test_forced_decision_and_its_dither(model):
+    print("d0 forced to 1 within 5 LSB of its threshold, then with the dither unit switched")
+    levels = np.linspace(-5, 5, 401) * model.lsb_v
+    top_p, top_n = sample(model, levels, 1)
+    plain, meta = run(model, model.nominal, State(top_p.copy(), top_n.copy()), source_of(levels),
+                      armed=0, half_window_v=np.inf, forced=True)
+    assert meta.all() and plain[..., 0].all()
+    dithered, _ = run(model, model.nominal, State(top_p.copy(), top_n.copy()), source_of(levels),
+                      armed=0, half_window_v=np.inf, forced=True, dither=True)
+    drop = (calibration.later_sums(plain, 0, model.code_weights[None, :])
+            - calibration.later_sums(dithered, 0, model.code_weights[None, :])).mean() / 64
+    step = PARAMS.dither_step_mv / PARAMS.steps_mv[9] * model.code_weights[10] / 64
+    assert drop == pytest.approx(step, abs=0.1)
+
+
+def test_sampled_noise_and_tracking(model):
+    print("kT/C of the bench's top plate, and the lag through Ron")
+    assert model.ktc_v == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / 81.6018e-15), rel=1e-9)
+    assert model.ktc_v == pytest.approx(225.35e-6, rel=1e-3)
+    ron = np.interp(0.5, PARAMS.ron_v, PARAMS.ron_kohm) * 1e3
+    assert model.switch.delay(0.5) == pytest.approx((1e3 + ron) * model.array.sample_f)
+    sine = Sine(0.8, 2039, 4096)
+    top_p, top_n = sample(model, sine, 1)
+    lag = (top_p - top_n)[0] - sine.differential(sine.times)
+    assert np.max(np.abs(lag)) < 0.8 * 2 * math.pi * sine.frequency_hz * 2e-9
+
+
+def test_leakage_interpolates_a_plane(model):
+    plain = quiet(PARAMS).leakage
+    sources, plates = np.meshgrid(plain.source, plain.plate)
+    plain.grid = 2e-12 * sources - 3e-12 * plates + 1e-13
+    assert plain.into_top(0.333, 0.517) == pytest.approx(2e-12 * 0.333 - 3e-12 * 0.517 + 1e-13)
+
+
+def test_window_and_decision_time_agree():
+    for decision in range(5):
+        for td in (2.0, 3.0, 4.5, 7.0):
+            half = timing.half_window_v(PARAMS, decision, td)
+            assert timing.decision_time_ns(PARAMS, decision, half) == pytest.approx(td)
+        windows = [timing.window_lsb(PARAMS, decision, code) for code in range(16)]
+        assert all(later > earlier for earlier, later in zip(windows, windows[1:]))
+        assert 0.1 < timing.efold_ns(PARAMS, decision) < 0.4
+
+
+def with_windows(windows_by_code):
+    """Parameters whose delay gives the listed windows at d0 and long Td elsewhere."""
+    changed = copy.deepcopy(PARAMS)
+    table = [30.0] * 64
+    for code, window in windows_by_code.items():
+        half = window * PARAMS.steps_mv[9] * 1e-3 / 2
+        table[code] = float(timing.decision_time_ns(PARAMS, 0, half))
+    changed.td_ns = table
+    return changed
+
+
+@pytest.mark.parametrize("first, second, picked", [(0.8, 1.6, 10), (1.6, 0.8, 20), (0.29, 4.5, 20), (4.5, 0.29, 10)])
+def test_trim_prefers_one_lsb_inside_the_range(first, second, picked):
+    print(f"code 10 gives {first} LSB and code 20 gives {second} LSB")
+    params = with_windows({10: first, 20: second})
+    assert timing.trim(params)[0] == picked
+
+
+def test_lfsr_table_follows_the_twin():
+    table = calibration.LfsrTable()
+    register = lfsr.Prbs9()
+    for step in range(700):
+        forced, dither = table.bits(step)
+        assert (forced, dither) == (bool(register.forced_bit()), bool(register.dither_bit()))
+        register.step()
+
+
+def test_event_rate():
+    assert calibration.event_rate(PARAMS, 0, 1.0, 1000.0) == pytest.approx(0.001)
+    assert calibration.event_rate(PARAMS, 3, 1.0, 1000.0) == pytest.approx(0.008)
+
+
+def test_calibration_finds_a_heavy_msb(model):
+    print("a die with b0 a sixth of a unit heavy on both sides, calibrated at the trimmed windows")
+    array = model.array
+    units = array.nominal(2)
+    units["groups"] = units["groups"].copy()
+    units["groups"][1, 0] += 1 / 6
+    die = Die(array, units, copy.deepcopy(units))
+    windows = calibration.windows(PARAMS, timing.trim(PARAMS))
+    result = calibration.calibrate(model, die, windows, np.random.default_rng(3))
+    e0 = result["estimates"][:, 0]
+    print(f"  E0 {e0[0] / 64:.3f} on the nominal die and {e0[1] / 64:.3f} on the heavy one")
+    # every other step shrinks as b0 grows, and E0 is measured against the LSB array
+    weights = die.internal_weights()
+    growth = (weights[1, 0] / weights[1, 5]) / (weights[0, 0] / weights[0, 5]) - 1
+    print(f"  E0 grew by {(e0[1] / e0[0] - 1) * 100:.3f} %, the weight ratio by {growth * 100:.3f} %")
+    assert abs(e0[0] - model.code_weights[0]) < 2 * 64
+    assert (e0[1] - e0[0]) / 64 == pytest.approx(e0[0] * growth / 64, abs=0.3)
+    assert not result["retrim"].any()
+
+    sine = Sine(0.8, 2039, 4096)
+    top_p, top_n = sample(model, sine, 2, np.random.default_rng(1))
+    made, _ = run(model, die, State(top_p, top_n), source_of(sine), np.random.default_rng(2))
+    from model.metrics import sndr_db
+    before = sndr_db(codes(made, model.code_weights), 2039)
+    after = sndr_db(codes(made, result["code_weights"]), 2039)
+    print(f"  heavy die {before[1]:.2f} dB before and {after[1]:.2f} dB after")
+    assert after[1] > before[1] + 3
