@@ -58,18 +58,21 @@ tran: all
 	  *) echo "error: no corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2 ;; esac
 	signoff sim signoff/tamis.toml tran --corner $(CORNER) --samples 0
 
-# the model's figures at every corner, with and without calibration, over SEEDS draws
+# the model's figures at every corner, with and without calibration, over SEEDS draws; a
+# missed row still prints every corner, and the target fails at the end
 SEEDS ?= 500
 .PHONY: cal brute
 cal: all
 	@mkdir -p build/cal
-	@for corner in $(CORNERS); do \
-	  rm -rf build/cal/$$corner; echo "== model at $$corner, $(SEEDS) draws"; \
+	@missed=0; for corner in $(CORNERS); do \
+	  rm -rf build/cal/$$corner; echo "== model at $$corner, $(SEEDS) draws"; start=$$(date +%s); \
 	  MODEL_DRAWS=$(SEEDS) signoff sim signoff/tamis.toml model --corner $$corner --samples 0 -j 1 \
-	    --out build/cal/$$corner > build/cal/$$corner.log 2>&1 || { cat build/cal/$$corner.log; exit 1; }; \
+	    --out build/cal/$$corner > build/cal/$$corner.log 2>&1 || missed=1; \
 	  grep -E '^(note|sndr_|cal_gain|dnl_|inl_|window_|retrim)' build/cal/$$corner/spec/model/$$corner/command.log \
 	    || { cat build/cal/$$corner.log; exit 1; }; \
-	done
+	  grep '^row' build/cal/$$corner.log; \
+	  echo "the bench took $$(($$(date +%s) - start)) s at $$corner"; \
+	done; exit $$missed
 
 # one brute-force background calibration a corner, beside the sampled one of the same draw
 brute: all
@@ -77,8 +80,10 @@ brute: all
 	@failed=0; for corner in $(CORNERS); do \
 	  rm -rf build/brute/$$corner; echo "== brute force at $$corner"; \
 	  MODEL_DRAWS=2 signoff sim signoff/tamis.toml model --corner $$corner --samples 0 -j 1 \
-	    --out build/brute/$$corner > build/brute/$$corner.log 2>&1 || { cat build/brute/$$corner.log; exit 1; }; \
-	  $(PYTHON) -m model.brute build/brute/$$corner/spec/model/$$corner/params.json || failed=1; \
+	    --out build/brute/$$corner > build/brute/$$corner.log 2>&1; \
+	  params=build/brute/$$corner/spec/model/$$corner/params.json; \
+	  test -s $$params || { cat build/brute/$$corner.log; exit 1; }; \
+	  $(PYTHON) -m model.brute $$params || failed=1; \
 	done; exit $$failed
 
 # each block's shortest bench at the crossings of the specification's ranges
