@@ -25,12 +25,31 @@ def environment(name):
     return value
 
 
+def inline(text, depth=0):
+    """Text with each `.include $ROOT/...` replaced by that file, since ngspice itself does not
+    know $ROOT, which the included controller interface also uses."""
+    if depth > 4:
+        raise measure.MeasureError("includes nest too deep")
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            path = os.path.join(ROOT, fields[1][len("$ROOT/"):])
+            if not os.path.isfile(path):
+                raise measure.MeasureError(f"{path}: no such include")
+            with open(path) as handle:
+                out.append(inline(handle.read(), depth + 1))
+        else:
+            out.append(line.replace("$ROOT", ROOT))
+    return "\n".join(out)
+
+
 def transistor_deck(template, header, netlist):
     """The tran bench as a deck of its own, with the corner's header and the listed cells."""
     lines = template.splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise measure.MeasureError("the tran deck has no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
+    body = inline("\n".join(lines[1:]))
     if ".control" not in body:
         raise measure.MeasureError("the tran deck has no .control block")
 
@@ -58,7 +77,7 @@ def transistor_codes(folder):
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
     with open(os.path.join(folder, "agree_tran.log")) as log:
         text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*Error|Cannot open|failed to load", text, re.MULTILINE):
         raise measure.MeasureError(f"the transistor run failed (exit {result.returncode}), see agree_tran.log")
 
     # pair each held input with its code
