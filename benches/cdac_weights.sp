@@ -18,11 +18,12 @@ rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
 xswtop ins top smp vdd 0 tamis_sw
 xswx vref x smp vdd 0 tamis_rst
+xswm vref bm smp vdd 0 tamis_rst
 
 * array with the comparator, held in reset as while the plates switch, and wire estimates
 vinn inn 0 0.5
 vclkc clkc 0 0
-xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd tamis_cdac
+xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd bm tamis_cdac
 xcmp top inn clkc q qb op on vdd 0 tamis_cmp
 cwtop top 0 {cwtop}
 cwx x 0 {cwx}
@@ -69,11 +70,11 @@ rsw9 swc9 swr9 1k
 xbufsw9 sw9 swr9 vddd 0 sg13g2_buf_1
 xdrv9 sw9 b9 vcm vdd 0 tamis_drvcm
 
-* dither unit from VCM to ground at 830 ns
+* dither unit from VDD to ground at 830 ns, as its driver in the converter
 vswd swcd 0 pwl(0 0 830n 0 831n {vddd})
 rswd swcd swrd 1k
 xbufswd swd swrd vddd 0 sg13g2_buf_1
-xdrvd swd bd vcm vdd 0 tamis_drvcm
+xdrvd swd bd vdd vdd 0 tamis_drv
 
 * known charge into top at the end, for its capacitance
 iq 0 top pulse(0 10u 890n 10p 10p 1n 10u)

@@ -17,7 +17,7 @@ xbuf9 in9 ctl9 vddd 0 sg13g2_buf_1
 * drivers on their largest loads: 16 Cu on b0, the dummy on b9, top and x held at ground
 xdrv0 in0 b0 vref vdd 0 tamis_drv
 xdrv9 in9 b9 vcm vdd 0 tamis_drvcm
-xarray 0 0 b0 vref vref vref vref vref vref vref vref b9 vcm tamis_cdac
+xarray 0 0 b0 vref vref vref vref vref vref vref vref b9 vref vref tamis_cdac
 cwire0 b0 0 3f
 cwire9 b9 0 1f
 

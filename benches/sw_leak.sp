@@ -9,8 +9,10 @@ xswp vinp tp smp vdd 0 tamis_sw
 xswn vinn tn smp vdd 0 tamis_sw
 xrsp vref xp smp vdd 0 tamis_rst
 xrsn vref xn smp vdd 0 tamis_rst
-xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd tamis_cdac
-xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd tamis_cdac
+xrmp vref bpm smp vdd 0 tamis_rst
+xrmn vref bnm smp vdd 0 tamis_rst
+xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd bpm tamis_cdac
+xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd bnm tamis_cdac
 xdp0 swp0 bp0 vref vdd 0 tamis_drv
 xdp1 swp1 bp1 vref vdd 0 tamis_drv
 xdp2 swp2 bp2 vref vdd 0 tamis_drv
@@ -31,8 +33,8 @@ xdn6 swn6 bn6 vref vdd 0 tamis_drv
 xdn7 swn7 bn7 vref vdd 0 tamis_drv
 xdn8 swn8 bn8 vref vdd 0 tamis_drv
 xdn9 swn9 bn9 vcm vdd 0 tamis_drvcm
-xddp 0 bpd vcm vdd 0 tamis_drvcm
-xddn 0 bnd vcm vdd 0 tamis_drvcm
+xddp 0 bpd vdd vdd 0 tamis_drv
+xddn 0 bnd vdd vdd 0 tamis_drv
 xcmp tp tn 0 q qb op on vdd 0 tamis_cmp
 cwtp tp 0 {cwtop}
 cwtn tn 0 {cwtop}

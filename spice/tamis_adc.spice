@@ -11,13 +11,15 @@
 xswp vinp tp smp vdd vss tamis_sw
 xswn vinn tn smp vdd vss tamis_sw
 
-* bridge-node reset to VREF while sampling
+* bridge-node reset to VREF while sampling, with the middle of each dither unit
 xrsp vref xp smp vdd vss tamis_rst
 xrsn vref xn smp vdd vss tamis_rst
+xrmp vref bpm smp vdd vss tamis_rst
+xrmn vref bnm smp vdd vss tamis_rst
 
 * capacitor arrays
-xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd tamis_cdac
-xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd tamis_cdac
+xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd bpm tamis_cdac
+xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd bnm tamis_cdac
 
 * bottom-plate drivers, P side
 xdp0 swp0 bp0 vref vdd vss tamis_drv
@@ -43,10 +45,11 @@ xdn7 swn7 bn7 vref vdd vss tamis_drv
 xdn8 swn8 bn8 vref vdd vss tamis_drv
 xdn9 swn9 bn9 vcm vdd vss tamis_drvcm
 
-* dither unit on x: DITH takes the P side's from VCM to ground while estimating, and the
-* N side's stays at VCM, so both bridge nodes carry the same load
-xddp dith bpd vcm vdd vss tamis_drvcm
-xddn vss bnd vcm vdd vss tamis_drvcm
+* dither unit on x: DITH takes the P side's from VDD to ground while estimating, and the
+* N side's stays at VDD, so both bridge nodes carry the same load. The unit swings from VDD
+* rather than VREF for a larger step, since the dither's size need not be exact.
+xddp dith bpd vdd vdd vss tamis_drv
+xddn vss bnd vdd vdd vss tamis_drv
 
 * comparator, detector and delay
 xcmp tp tn clkc q qb op on vdd vss tamis_cmp

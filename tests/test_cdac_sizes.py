@@ -14,7 +14,7 @@ MIM_F_AREA_UM2 = 1.30
 GROUPS = {
     ("top", "b0"): 16, ("top", "b1"): 8, ("top", "b2"): 4, ("top", "b3"): 2, ("top", "b4"): 1,
     ("top", "x"): 2,
-    ("x", "b5"): 8, ("x", "b6"): 4, ("x", "b7"): 2, ("x", "b8"): 1, ("x", "b9"): 1, ("x", "bd"): 1,
+    ("x", "b5"): 8, ("x", "b6"): 4, ("x", "b7"): 2, ("x", "b8"): 1, ("x", "b9"): 1, ("x", "bm"): 1, ("bm", "bd"): 1,
 }
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 LENGTH = re.compile(r"^([0-9.]+(?:e-?[0-9]+)?)(u|n|p)?$", re.IGNORECASE)
@@ -39,7 +39,7 @@ def read_units(path):
         lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
     if not lines or not lines[0].startswith(".subckt tamis_cdac "):
         raise NetlistError("no .subckt tamis_cdac line")
-    if lines[0].split()[2:] != ["top", "x"] + [f"b{i}" for i in range(10)] + ["bd"]:
+    if lines[0].split()[2:] != ["top", "x"] + [f"b{i}" for i in range(10)] + ["bd", "bm"]:
         raise NetlistError(f"port order {lines[0].split()[2:]}")
     if lines[-1].split()[0] != ".ends":
         raise NetlistError("netlist ends without .ends")
@@ -67,8 +67,9 @@ def check(path):
             raise NetlistError(f"unit {c0}-{c1} is {width} x {length} um")
         if width * length < MIM_F_AREA_UM2:
             raise NetlistError(f"unit {c0}-{c1} area {width * length:.4f} um2 breaks MIM.f")
-    if len(units) != 50:
-        raise NetlistError(f"{len(units)} units, expected 50")
+    if len(units) != 51:
+        raise NetlistError(f"{len(units)} units, expected 51")
+
     counts = {}
     for c0, c1, _, _ in units:
         counts[(c0, c1)] = counts.get((c0, c1), 0) + 1
@@ -80,7 +81,7 @@ def check(path):
 def test_array_netlist():
     print(f"checking {NETLIST}")
     units = check(NETLIST)
-    assert len(units) == 50
+    assert len(units) == 51
 
 
 @pytest.mark.parametrize("case", [

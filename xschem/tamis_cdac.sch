@@ -16,7 +16,8 @@ C {devices/iopin.sym} 6500 270 1 0 {name=p9 lab=b6}
 C {devices/iopin.sym} 7020 270 1 0 {name=p10 lab=b7}
 C {devices/iopin.sym} 7280 270 1 0 {name=p11 lab=b8}
 C {devices/iopin.sym} 7540 270 1 0 {name=p12 lab=b9}
-C {devices/iopin.sym} 7670 270 1 0 {name=p13 lab=bd}
+C {devices/iopin.sym} 7670 330 1 0 {name=p13 lab=bd}
+C {devices/iopin.sym} 7760 200 0 0 {name=p14 lab=bm}
 T {one side of the split array, unit cap_cmim 1.145 um square (2.15 fF)} -200 -420 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -140 0 0 {name=Cb0_0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 N 0 -240 0 -170 {}
@@ -249,7 +250,10 @@ N 7540 170 7540 220 {}
 N 7540 220 7540 270 {}
 C {sg13g2_pr/cap_cmim.sym} 7670 140 0 0 {name=Cbd_0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 N 7670 40 7670 110 {}
-N 7670 170 7670 270 {}
+N 7670 170 7670 200 {}
+N 7670 200 7760 200 {}
+C {sg13g2_pr/cap_cmim.sym} 7670 230 0 0 {name=Cbd_1 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+N 7670 260 7670 330 {}
 N 4680 40 4810 40 {}
 N 4810 40 5070 40 {}
 N 5070 40 5200 40 {}
@@ -269,6 +273,6 @@ N 7020 40 7280 40 {}
 N 7280 40 7540 40 {}
 N 7540 40 7670 40 {}
 N 7670 40 7800 40 {}
-T {LSB array on x: b5 to b8 drive 8, 4, 2 and 1 Cu; b9 drives the 1 Cu dummy; bd drives the 1 Cu dither unit} 5070 330 0 0 0.2 0.2 {}
+T {LSB array on x: b5 to b8 drive 8, 4, 2 and 1 Cu; b9 drives the 1 Cu dummy; bd drives the dither unit, two units in series (0.5 Cu on x) whose middle bm is reset with x} 5070 330 0 0 0.2 0.2 {}
 T {Each unit is its own instance, never m>1, so every unit draws its own mismatch.
 w = l = 1.145 um keeps the unit above the 1.30 um2 of rule MIM.f.} -200 420 0 0 0.2 0.2 {}

@@ -368,22 +368,27 @@ not kept: the comparator's latch tracks reordered so that op and on have mirrore
 (shift 1.68 against 1.66 mV without mismatch), and the detector's XNOR PMOS turned round so
 that both gate straps pass xm.
 
-## The dither unit costs redundancy
+## The dither unit cost the redundancy of d4
 
-The dither that the weight estimation needs is a 1 Cu cap_cmim on each bridge node, the same as
-the dummy. The P side's bottom plate is taken from VCM to ground after a forced decision when the
-LFSR's dither bit is 1, and the N side's stays at VCM, so that both bridge nodes carry the same
-load. The smallest unit the kit's rule MIM.f allows is this one, and a MOS capacitor on x would
-make the LSB weights depend on the voltage of x. The unit moves the residue by 1.33 mV, one
-internal LSB (``stepd_mv`` against ``step9_mv`` in ``cdac_weights``, tt_1v20_27, schematic array
-with the extracted comparator), so the dither is 0 or one LSB with equal odds, 0.5 LSB rms.
+The dither that the weight estimation needs was first a 1 Cu cap_cmim on each bridge node, the
+same as the dummy, its bottom plate taken from VCM to ground on the P side after a forced
+decision when the LFSR's dither bit is 1 and held at VCM on the N side, so that both bridge nodes
+carry the same load. That unit on x made the MSB array heavier against the LSB array: d4 went
+from 37.7 to 39.7 internal LSB against 63.2 for the later decisions, so its redundancy fell from
+12.7 to 11.7 LSB either way (``tools/weights.py``, tt_1v20_27, schematic array with the
+extracted comparator). The controller's testbench then showed a forced wrong decision 12 LSB from
+the threshold going past the redundancy at every armed decision, where the first review's case
+needs it absorbed.
 
-The extra unit on x makes the MSB array heavier against the LSB array again. The weight of d0
-went from 602 to 634 internal LSB and the weight sum from 1230 to 1292, so the redundancy of d0
-fell from 26 to 24 internal LSB, about 16 mV either way, and the full scale is now 0.86 V
-differential peak (``tools/weights.py``, tt_1v20_27). The nominal
-weights and the code scale were regenerated from that run. The rows that lean on the redundancy
-(``offset_shift``, ``dr2_decision`` and ``forced_gap``) keep their limits.
+The smallest unit that the kit's rule MIM.f allows is the array's own, and a MOS capacitor on x
+would make the LSB weights depend on the voltage of x. The dither unit is now two units in
+series, about 0.6 Cu on x, with their middle reset to VREF by a tamis_rst while sampling, because
+a floating middle left ngspice without an operating point (every gmin and source stepping
+failed, and the run went on from a transient start). Its bottom plate swings from VDD to ground,
+for a step of 1.27 mV against 1.36 mV for one internal LSB (``stepd_mv`` and ``step9_mv`` in
+``cdac_weights``, tt_1v20_27), so the dither is 0 or 0.94 LSB with equal odds, 0.47 LSB rms.
+d4 now weighs 39.0 internal LSB, a redundancy of 12.1 LSB either way, and the nominal weights
+and code scale were regenerated from that run.
 
 ## ngspice read vddd on the controller's interface as a parameter
 
