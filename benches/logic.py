@@ -11,9 +11,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 
-import logic_vectors  # noqa: E402
+from model import logic_vectors  # noqa: E402
 
 RTL = ROOT / "rtl" / "tamis_ctrl.sv"
 BENCH = ROOT / "tests" / "logic" / "tamis_logic_tb.sv"
@@ -45,6 +45,31 @@ def simulate(top, folder, name, arguments=()):
         if done.returncode != 0:
             raise BenchError(f"{command[0]} exited with {done.returncode}: {output.strip()[-500:]}")
     return output
+
+
+def drift_windows(folder):
+    """d0's window (internal LSB) after each drift of a Td trim, from block simulations at this corner.
+
+    Td is trimmed at 1.20 V and 27 C and run at 1.08 V, then trimmed at 1.08 V and -20 C and run
+    at 1.32 V and 85 C.
+    """
+    try:
+        from model import blocks, timing
+    except ImportError as error:
+        raise BenchError(f"the model has no block simulations or windows: {error}") from None
+    conditions = {"trim_1v20": {}, "run_1v08": {"vdd": 1.08},
+                  "trim_1v08_m20": {"vdd": 1.08, "temp": -20}, "run_1v32_85": {"vdd": 1.32, "temp": 85}}
+    params = {}
+    for name, overrides in conditions.items():
+        print(f"simulating the blocks for {name}", flush=True)
+        params[name] = blocks.simulate(overrides, str(folder / name))
+    windows = {}
+    for drift, trimmed, running in (("wide", "trim_1v20", "run_1v08"), ("closed", "trim_1v08_m20", "run_1v32_85")):
+        code = timing.trim(params[trimmed])[0]
+        windows[drift] = timing.window_lsb(params[running], 0, code)
+        print(f"d0 trimmed for {trimmed} to Td code {code}: window "
+              f"{timing.window_lsb(params[trimmed], 0, code):.3g} LSB there, {windows[drift]:.3g} LSB for {running}")
+    return windows
 
 
 def bench_failures(text):
@@ -80,13 +105,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     try:
+        windows = drift_windows(folder)
         print("writing the vectors from the model", flush=True)
-        vectors = logic_vectors.build()
+        vectors = logic_vectors.build(windows)
         vectors.write(folder / "vectors.txt")
         print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines")
         failures = bench_failures(simulate(BENCH, folder, "logic_tb", [f"+vectors={folder / 'vectors.txt'}"]))
         unknown = unknown_outputs(simulate(RESET, folder, "reset_tb"))
-    except (BenchError, logic_vectors.VectorError, OSError, ValueError) as error:
+    except Exception as error:  # every failure to run, the model's included, ends the bench non-zero
         print(f"error: {error}")
         return 1
     print(f"ran in {time.monotonic() - start:.0f} s")

@@ -1,16 +1,14 @@
-#!/usr/bin/env python3
 """Controller testbench vectors"""
 
-import argparse
 import random
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from estimator import DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights  # noqa: E402
-from lfsr import Prbs9  # noqa: E402
+from model.estimator import DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights  # noqa: E402
+from model.lfsr import Prbs9  # noqa: E402
 
 SEED = 20
 REDUNDANCY = 13
@@ -61,16 +59,13 @@ class Vectors:
         """
         self.model.cal_en, self.model.target = cal_en, target
         armed = self.model.arm()
-        forced = None
-        decisions, residues = self.decide(vin, weights)
+        value, dither_bit = self.lfsr.decision_bits(armed) if armed is not None else (0, 0)
+        decisions, metastable = self.decide(vin, weights, armed=armed, window_lsb=window, forced_value=value,
+                                            dither_lsb=dither * dither_bit)
+        forced = (armed, value, dither_bit) if metastable else None
         meta = spurious_meta
         if armed is not None:
-            meta &= ~(1 << armed)
-            if abs(residues[armed]) < window / 2:
-                value, dither_bit = self.lfsr.decision_bits(armed)
-                forced = (armed, value, dither_bit)
-                decisions, residues = self.decide(vin, weights, (armed, value), dither * dither_bit)
-                meta |= 1 << armed
+            meta = meta & ~(1 << armed) | int(metastable) << armed
         if repeat > 1 and forced is not None:
             raise VectorError("a repeated conversion must not force a decision")
 
@@ -246,9 +241,10 @@ def window_too_wide(vectors, weights, generator, window):
     if window / 2 <= REDUNDANCY:
         raise VectorError(f"a window of {window:.2f} LSB at 1.08 V stays inside the redundancy")
     vectors.convert(False, 0, 0.0, weights)
+    spread = min(window / 2, sum(weights[:DECISIONS - 1]) / 2)
     drops = 0
     for _ in range(2000):
-        vin = prefix_input(weights, 0, generator.uniform(-window / 2, window / 2), generator)
+        vin = generator.uniform(-spread, spread)
         result = vectors.convert(True, 0, vin, weights, window)
         drops += not result["valid"]
         if result["retrim"]:
@@ -265,9 +261,11 @@ def window_too_wide(vectors, weights, generator, window):
 def window_closed(vectors, weights, generator, window):
     """Trimmed at 1.08 V, -20 C and run at 1.32 V, 85 C: no events, retrim from the stall count (B1)."""
     vectors.section("window_closed")
-    if window >= 0.01:
-        raise VectorError(f"a window of {window:.3g} LSB at 1.32 V, 85 C is not closed")
     full = sum(weights[:DECISIONS - 1]) / 2
+    expected = window / (2 * full) * (STALL_LIMIT + 1)
+    if expected >= 0.05:
+        raise VectorError(f"a window of {window:.3g} LSB at 1.32 V, 85 C expects {expected:.2f} events "
+                          "before the stall limit, so it is not closed")
     for _ in range(64):
         vectors.convert(True, 0, generator.uniform(-full, full), weights, window)
 
@@ -283,26 +281,17 @@ def window_closed(vectors, weights, generator, window):
 
 
 def model_decide():
-    """The model's comparator and array, as decide(vin, weights, forced, dither) -> decisions, residues."""
+    """The model's noise-free conversion: decide(residue, weights, armed, window_lsb, forced_value, dither_lsb)."""
     try:
-        import converter
+        from model import converter
     except ImportError as error:
         raise VectorError(f"no comparator model: {error}") from None
     return converter.decide
 
 
-def model_windows():
-    """d0's window in internal LSB for the two drifts after a trim, typical process."""
-    try:
-        import timing
-    except ImportError as error:
-        raise VectorError(f"no windows from the model: {error}") from None
-    return timing.drift_windows()
-
-
-def build(decide=None, weights=None, nominal=None, volts_per_lsb=None, windows=None, seed=SEED, normal_count=60):
+def build(windows, decide=None, weights=None, nominal=None, volts_per_lsb=None, seed=SEED, normal_count=60):
+    """Every section; windows holds d0's window (internal LSB) after each drift, as "wide" and "closed"."""
     decide = decide or model_decide()
-    windows = windows or model_windows()
     weights = weights or internal_weights()
     nominal = nominal or read_weights()
     volts_per_lsb = volts_per_lsb or FULL_SCALE / (sum(weights[:DECISIONS - 1]) / 2)
@@ -326,21 +315,3 @@ def build(decide=None, weights=None, nominal=None, volts_per_lsb=None, windows=N
     window_closed(vectors, weights, generator, windows["closed"])
     return vectors
 
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output")
-    parser.add_argument("--seed", type=int, default=SEED)
-    arguments = parser.parse_args()
-    try:
-        vectors = build(seed=arguments.seed)
-    except (VectorError, OSError, ValueError) as error:
-        print(f"error: {error}")
-        return 1
-    vectors.write(arguments.output)
-    print(f"wrote {vectors.conversions} conversions in {len(vectors.lines)} lines to {arguments.output}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

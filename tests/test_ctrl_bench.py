@@ -10,30 +10,31 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-import logic_vectors as lv  # noqa: E402
-from estimator import DECISIONS, read_weights  # noqa: E402
+from model import logic_vectors as lv  # noqa: E402
+from model.estimator import DECISIONS, read_weights  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "lfsr_taps.patch"
 WINDOWS = {"wide": 40.0, "closed": 0.0}
 
 
-def ideal_decide(residue, weights, forced=None, dither=0.0):
-    """An ideal comparator on the given weights: decisions and the residue at each, internal LSB."""
-    decisions, residues = [], []
+def ideal_decide(residue, weights, armed=None, window_lsb=0.0, forced_value=None, dither_lsb=0.0):
+    """An ideal comparator on the given weights (internal LSB): decisions, and whether META forced."""
+    decisions, meta = [], False
     for index in range(DECISIONS):
-        residues.append(residue)
-        bit = forced[1] if forced is not None and forced[0] == index else int(residue > 0)
+        bit = int(residue > 0)
+        if index == armed and abs(residue) < window_lsb / 2:
+            meta, bit = True, forced_value
         decisions.append(bit)
         if index < DECISIONS - 1:
             residue -= (1 if bit else -1) * weights[index] / 2
-        if forced is not None and forced[0] == index:
-            residue -= dither
-    return decisions, residues
+        if meta and index == armed:
+            residue -= dither_lsb
+    return decisions, meta
 
 
 def short_vectors(seed=3):
@@ -174,9 +175,23 @@ def test_generator_checks_over_range_codes():
 
 
 def test_generator_needs_the_model(monkeypatch):
-    monkeypatch.setitem(sys.modules, "converter", None)
+    monkeypatch.setitem(sys.modules, "model.converter", None)
     with pytest.raises(lv.VectorError):
         lv.model_decide()
+
+
+def test_bench_needs_the_model_windows(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model.blocks", None)
+    with pytest.raises(logic.BenchError):
+        logic.drift_windows(tmp_path)
+
+
+def test_full_set_matches_the_controller(tmp_path):
+    """Every section, with an ideal comparator in place of the model's, runs clean in Icarus."""
+    vectors = lv.build(WINDOWS, decide=ideal_decide, normal_count=5)
+    vectors.write(tmp_path / "vectors.txt")
+    assert vectors.conversions > 5 * 2 * 4096 + 65536
+    assert logic.bench_failures(run_bench(ROOT / "rtl", tmp_path / "vectors.txt", tmp_path)) == 0
 
 
 def test_vector_lines_carry_every_field():

@@ -7,11 +7,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 
-import estimator  # noqa: E402
-from estimator import EVENTS, Estimator, code, estimate, later_sum, past_redundancy, read_weights  # noqa: E402
-from lfsr import PERIOD, Prbs9  # noqa: E402
+from model import estimator  # noqa: E402
+from model.estimator import EVENTS, Estimator, code, estimate, later_sum, past_redundancy, read_weights  # noqa: E402
+from model.lfsr import PERIOD, Prbs9  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 INTERNAL = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
