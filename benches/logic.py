@@ -109,8 +109,10 @@ def main():
         print("writing the vectors from the model", flush=True)
         vectors = logic_vectors.build(windows)
         vectors.write(folder / "vectors.txt")
-        print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines")
+        print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines, "
+              f"{len(vectors.problems)} cases that the model's converter or the twin misses")
         failures = bench_failures(simulate(BENCH, folder, "logic_tb", [f"+vectors={folder / 'vectors.txt'}"]))
+        failures += len(vectors.problems)
         unknown = unknown_outputs(simulate(RESET, folder, "reset_tb"))
     except Exception as error:  # every failure to run, the model's included, ends the bench non-zero
         print(f"error: {error}")

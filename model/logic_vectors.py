@@ -36,10 +36,20 @@ class Vectors:
         self.nominal = nominal
         self.decide = decide
         self.lines = []
+        self.problems = []
+        self.current = "start"
         self.conversions = 0
         self.reset()
 
+    def expect(self, condition, problem):
+        """Record a case that the model's converter or the twin does not meet; the bench counts it."""
+        if not condition:
+            self.problems.append(f"{self.current}: {problem}")
+            print(f"FAIL model, {self.current}: {problem}")
+        return condition
+
     def section(self, name):
+        self.current = name
         self.lines.append(f"S {name}")
         print(f"section {name} from conversion {self.conversions}")
 
@@ -120,8 +130,7 @@ def over_range(vectors, weights, volts_per_lsb):
     vectors.section("over_range")
     top = vectors.convert(False, 0, 0.95 / volts_per_lsb, weights)["code"]
     bottom = vectors.convert(False, 0, -0.95 / volts_per_lsb, weights)["code"]
-    if (top, bottom) != (998, 0):
-        raise VectorError(f"+0.95 V and -0.95 V give {top} and {bottom}, not 998 and 0")
+    vectors.expect((top, bottom) == (998, 0), f"+0.95 V and -0.95 V give {top} and {bottom}, not 998 and 0")
 
 
 def forced_each_target(vectors, weights, generator):
@@ -136,8 +145,7 @@ def forced_each_target(vectors, weights, generator):
                 seen.add(result["forced"][1])
             if seen == {0, 1}:
                 break
-        if seen != {0, 1}:
-            raise VectorError(f"d{target} was not forced to both values")
+        vectors.expect(seen == {0, 1}, f"d{target} was not forced to both values")
 
 
 def forced_wrong_in_redundancy(vectors, weights, generator):
@@ -150,10 +158,11 @@ def forced_wrong_in_redundancy(vectors, weights, generator):
             vin = sum(sign * weights[index] / 2 for index in range(target)) + residue
             result = vectors.convert(True, target, vin, weights, 26.0, dither=0.0)
             plain = code(vectors.decide(vin, weights)[0], vectors.model.weights + vectors.nominal[5:])
-            if result["forced"] is None or result["decisions"][target] == int(residue > 0):
-                raise VectorError(f"d{target} was not forced the wrong way")
-            if not result["valid"] or abs(result["code"] - plain) > 1:
-                raise VectorError(f"forced d{target} gives code {result['code']}, the plain conversion {plain}")
+            wrong = result["forced"] is not None and result["decisions"][target] != int(residue > 0)
+            vectors.expect(wrong, f"d{target} was not forced the wrong way")
+            vectors.expect(result["valid"] and abs(result["code"] - plain) <= 1,
+                           f"forced d{target} {sign * 12:+d} LSB from the threshold gives code {result['code']}, "
+                           f"valid {int(result['valid'])}, against {plain} unforced")
 
 
 def both_values_after_reset(vectors, weights, generator):
@@ -164,8 +173,7 @@ def both_values_after_reset(vectors, weights, generator):
     for _ in range(8):
         vin = prefix_input(weights, 0, generator.uniform(-1, 1), generator)
         values.append(vectors.convert(True, 0, vin, weights, TRIM_WINDOW)["forced"][1])
-    if set(values) != {0, 1}:
-        raise VectorError(f"forced values after reset: {values}")
+    vectors.expect(set(values) == {0, 1}, f"forced values after reset: {values}")
 
 
 def control_changes(vectors, weights, generator):
@@ -177,10 +185,10 @@ def control_changes(vectors, weights, generator):
             j = target if target < 5 else 4
             vin = prefix_input(weights, j, generator.uniform(-1, 1), generator)
             result = vectors.convert(cal_en, target, vin, weights, TRIM_WINDOW)
-            if (result["forced"] is not None) != (cal_en and target in (0, 1, 2, 3, 4, 7)):
-                raise VectorError(f"cal_en {cal_en}, target {target}: forcing is {result['forced']}")
-        if cal_en and target == 2 and result["events"] != count:
-            raise VectorError(f"{result['events']} events after {count} at a new target")
+            vectors.expect((result["forced"] is not None) == (cal_en and target in (0, 1, 2, 3, 4, 7)),
+                           f"cal_en {cal_en}, target {target}: forcing is {result['forced']}")
+        if cal_en and target == 2:
+            vectors.expect(result["events"] == count, f"{result['events']} events after {count} at a new target")
     vectors.power_down(3)
 
 
@@ -194,8 +202,8 @@ def single_target(vectors, weights, generator, target, error):
             break
         vin = prefix_input(die, target, generator.uniform(-TRIM_WINDOW / 2, TRIM_WINDOW / 2), generator)
         vectors.convert(True, target, vin, die, TRIM_WINDOW)
-    if vectors.model.cal_done or vectors.model.weights != vectors.nominal[:5]:
-        raise VectorError(f"estimating d{target} alone changed the code's set")
+    vectors.expect(not vectors.model.cal_done and vectors.model.weights == vectors.nominal[:5],
+                   f"estimating d{target} alone changed the code's set")
     vectors.convert(False, target, 0.0, die)
 
 
@@ -216,19 +224,16 @@ def full_estimation(vectors, weights, generator, errors, pauses):
         vin = prefix_input(die, j, generator.uniform(-TRIM_WINDOW / 2, TRIM_WINDOW / 2), generator)
         before = list(vectors.model.weights)
         result = vectors.convert(True, WALK, vin, die, TRIM_WINDOW)
-        if not result["cal_done"] and result["weights"] != before:
-            raise VectorError("the code's set changed before E0 was done")
+        vectors.expect(result["cal_done"] or result["weights"] == before, "the code's set changed before E0 was done")
         conversions += 1
         if conversions > 12 * EVENTS * 5:
             raise VectorError("the estimation did not finish")
-    if not vectors.model.cal_done:
-        raise VectorError("the walk stopped without cal_done")
+    vectors.expect(vectors.model.cal_done, "the walk stopped without cal_done")
     scale = vectors.nominal[0] / weights[0]
     for index in range(5):
         error = vectors.model.estimates[index] / scale - die[index]
         print(f"  E{index} = {vectors.model.estimates[index]} ({error:+.3f} internal LSB from the die)")
-        if abs(error) > 0.5:
-            raise VectorError(f"E{index} is {error:+.3f} internal LSB from the die")
+        vectors.expect(abs(error) <= 0.5, f"E{index} is {error:+.3f} internal LSB from the die")
     vectors.section("after_copy")
     full = sum(die[:DECISIONS - 1]) / 2
     for _ in range(20):
@@ -238,8 +243,8 @@ def full_estimation(vectors, weights, generator, errors, pauses):
 def window_too_wide(vectors, weights, generator, window):
     """Trimmed at 1.20 V and run at 1.08 V: forced decisions past the redundancy, dropped, then retrim."""
     vectors.section("window_too_wide")
-    if window / 2 <= REDUNDANCY:
-        raise VectorError(f"a window of {window:.2f} LSB at 1.08 V stays inside the redundancy")
+    if not vectors.expect(window / 2 > REDUNDANCY, f"a window of {window:.3g} LSB at 1.08 V stays inside the redundancy"):
+        return
     vectors.convert(False, 0, 0.0, weights)
     spread = min(window / 2, sum(weights[:DECISIONS - 1]) / 2)
     drops = 0
@@ -249,12 +254,10 @@ def window_too_wide(vectors, weights, generator, window):
         drops += not result["valid"]
         if result["retrim"]:
             break
-    if not vectors.model.retrim or drops != 4:
-        raise VectorError(f"retrim {vectors.model.retrim} after {drops} drops")
+    vectors.expect(vectors.model.retrim and drops == 4, f"retrim {vectors.model.retrim} after {drops} drops")
     for _ in range(5):
         vin = prefix_input(weights, 0, generator.uniform(-1, 1), generator)
-        if vectors.convert(True, 0, vin, weights, window)["forced"]:
-            raise VectorError("forcing went on after retrim")
+        vectors.expect(not vectors.convert(True, 0, vin, weights, window)["forced"], "forcing went on after retrim")
     vectors.convert(False, 0, 0.0, weights)
 
 
@@ -263,20 +266,18 @@ def window_closed(vectors, weights, generator, window):
     vectors.section("window_closed")
     full = sum(weights[:DECISIONS - 1]) / 2
     expected = window / (2 * full) * (STALL_LIMIT + 1)
-    if expected >= 0.05:
-        raise VectorError(f"a window of {window:.3g} LSB at 1.32 V, 85 C expects {expected:.2f} events "
-                          "before the stall limit, so it is not closed")
+    if not vectors.expect(expected < 0.05, f"a window of {window:.3g} LSB at 1.32 V, 85 C expects {expected:.2f} "
+                                           "events before the stall limit, so it is not closed"):
+        return
     for _ in range(64):
         vectors.convert(True, 0, generator.uniform(-full, full), weights, window)
 
     # repeat one input that no window this narrow can catch, to keep the file short
     vin = generator.uniform(-full, full)
     vectors.convert(True, 0, vin, weights, window, repeat=STALL_LIMIT - 64)
-    if vectors.model.retrim or vectors.model.stall != STALL_LIMIT:
-        raise VectorError("retrim rose before the stall limit")
+    vectors.expect(not vectors.model.retrim and vectors.model.stall == STALL_LIMIT, "retrim rose before the stall limit")
     vectors.convert(True, 0, vin, weights, window)
-    if not vectors.model.retrim:
-        raise VectorError("no retrim after the stall limit")
+    vectors.expect(vectors.model.retrim, "no retrim after the stall limit")
     vectors.convert(False, 0, vin, weights)
 
 

@@ -158,20 +158,32 @@ def test_reset_output_needs_its_figure():
     assert logic.unknown_outputs("reset_unknown = 4\n") == 4
 
 
-def test_generator_rejects_windows_of_the_wrong_kind():
+def test_generator_counts_windows_of_the_wrong_kind():
     weights = lv.internal_weights()
     vectors = lv.Vectors(read_weights(), ideal_decide)
-    with pytest.raises(lv.VectorError):
-        lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
-    with pytest.raises(lv.VectorError):
-        lv.window_closed(vectors, weights, random.Random(1), 0.3)
+    lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
+    lv.window_closed(vectors, weights, random.Random(1), 0.3)
+    assert len(vectors.problems) == 2 and vectors.conversions == 0
+    lv.window_too_wide(vectors, weights, random.Random(1), 30.0)
+    lv.window_closed(vectors, weights, random.Random(1), 1e-4)
+    assert len(vectors.problems) == 2 and vectors.conversions > 65536
 
 
-def test_generator_checks_over_range_codes():
+def test_generator_counts_over_range_codes():
     weights = lv.internal_weights()
     vectors = lv.Vectors(read_weights(), ideal_decide)
-    with pytest.raises(lv.VectorError):
-        lv.over_range(vectors, weights, 0.01)
+    lv.over_range(vectors, weights, 0.01)
+    assert len(vectors.problems) == 1 and "not 998 and 0" in vectors.problems[0]
+
+
+def test_generator_counts_a_redundancy_below_12_lsb():
+    """DR3 at d0 fails when the later decisions span less than 24 internal LSB more than d0."""
+    weights = lv.internal_weights()
+    narrow = [weights[0] + 2 * (sum(weights[1:10]) - weights[0]) / 2 - 22.0] + weights[1:]
+    assert (sum(narrow[1:10]) - narrow[0]) / 2 == pytest.approx(11.0)
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, narrow, random.Random(1))
+    assert vectors.problems and all("d0" in problem for problem in vectors.problems)
 
 
 def test_generator_needs_the_model(monkeypatch):
@@ -191,6 +203,7 @@ def test_full_set_matches_the_controller(tmp_path):
     vectors = lv.build(WINDOWS, decide=ideal_decide, normal_count=5)
     vectors.write(tmp_path / "vectors.txt")
     assert vectors.conversions > 5 * 2 * 4096 + 65536
+    assert vectors.problems == []
     assert logic.bench_failures(run_bench(ROOT / "rtl", tmp_path / "vectors.txt", tmp_path)) == 0
 
 
