@@ -232,7 +232,7 @@ def full_estimation(vectors, weights, generator, errors, pauses):
     scale = vectors.nominal[0] / weights[0]
     for index in range(5):
         error = vectors.model.estimates[index] / scale - die[index]
-        print(f"  E{index} = {vectors.model.estimates[index]} ({error:+.3f} internal LSB from the die)")
+        print(f"  E{index} is {vectors.model.estimates[index]}, {error:+.3f} internal LSB from the die")
         vectors.expect(abs(error) <= 0.5, f"E{index} is {error:+.3f} internal LSB from the die")
     vectors.section("after_copy")
     full = sum(die[:DECISIONS - 1]) / 2
