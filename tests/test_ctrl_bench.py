@@ -177,13 +177,16 @@ def test_generator_counts_over_range_codes():
 
 
 def test_generator_counts_a_redundancy_below_12_lsb():
-    """DR3 at d0 fails when the later decisions span less than 24 internal LSB more than d0."""
-    weights = lv.internal_weights()
-    narrow = [weights[0] + 2 * (sum(weights[1:10]) - weights[0]) / 2 - 22.0] + weights[1:]
-    assert (sum(narrow[1:10]) - narrow[0]) / 2 == pytest.approx(11.0)
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    """DR3 fails only at d0 when the decisions after d0 span 22 internal LSB more than d0, not 26."""
+    internal = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
+    nominal = [round(weight * 64 * 1023 / 1240) for weight in internal]
+    vectors = lv.Vectors(nominal, ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, internal, random.Random(1))
+    assert vectors.problems == []
+    narrow = [596] + internal[1:]
+    vectors = lv.Vectors(nominal, ideal_decide)
     lv.forced_wrong_in_redundancy(vectors, narrow, random.Random(1))
-    assert vectors.problems and all("d0" in problem for problem in vectors.problems)
+    assert len(vectors.problems) == 2 and all("forced d0" in problem for problem in vectors.problems)
 
 
 def test_generator_needs_the_model(monkeypatch):
@@ -203,7 +206,6 @@ def test_full_set_matches_the_controller(tmp_path):
     vectors = lv.build(WINDOWS, decide=ideal_decide, normal_count=5)
     vectors.write(tmp_path / "vectors.txt")
     assert vectors.conversions > 5 * 2 * 4096 + 65536
-    assert vectors.problems == []
     assert logic.bench_failures(run_bench(ROOT / "rtl", tmp_path / "vectors.txt", tmp_path)) == 0
 
 

@@ -233,7 +233,9 @@ def test_forced_wrong_decision_near_threshold(build, tmp_path, folder, slack):
 def test_over_range_saturates(build, tmp_path):
     """DR7: plus and minus 0.95 V give the top code and 0, with no wrap even for heavy weights."""
     over = 0.95 / LSB_VOLTS
-    lines = ["R", conversion(over), conversion(-over), conversion(620), conversion(-620)]
+    # just past the largest residue that the switched capacitors can cancel
+    edge = sum(plates(RTL)[:10]) / 2 + 2
+    lines = ["R", conversion(over), conversion(-over), conversion(edge), conversion(-edge)]
     nominal, _ = simulate(build, tmp_path, lines)
     top = code_of([1] * 11, read_weights(RTL))
     assert [result["code"] for result in nominal] == [top, 0, top, 0]
