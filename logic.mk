@@ -39,5 +39,6 @@ logic-test: $(LOGIC_SO)
 # testbench and reset test, then the OpenROAD flow
 logic: logic-bench flow
 
+# the bench takes the drift windows from block simulations, so it runs under signoff
 logic-bench:
-	$(PYTHON) benches/logic.py --check
+	signoff sim signoff/tamis.toml logic --corner tt_1v20_27 --samples 0 --out build/sim/logic

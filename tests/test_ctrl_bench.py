@@ -216,3 +216,9 @@ def test_vector_lines_carry_every_field():
     sections = [line.split()[1] for line in vectors.lines if line.startswith("S ")]
     assert sections == ["normal_codes", "over_range", "forced_each_target", "forced_wrong_12_lsb",
                         "both_values_after_reset", "control_changes", "window_too_wide"]
+
+
+def test_bench_outside_signoff_fails():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 1 and "SIGNOFF_DIR" in done.stdout
