@@ -377,3 +377,16 @@ line as nodes, and past that it took vddd for the parameter of the same name, so
 buffers had no supply. A scratch deck with a resistor subcircuit, which was not kept, showed the
 same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
 event-count nodes, and ``spice/tamis_logic.spice`` says why.
+
+## A forced wrong decision 12 LSB from the threshold goes past the redundancy
+
+The logic bench forces each of d0 to d4 the wrong way with its residue 12 internal LSB from the
+threshold, as the design review's DR3 asks. With the array that carries the dither unit on x, each
+of the ten cases leaves every later decision equal, so valid falls and the event is dropped,
+although the code stays within 1 LSB of the unforced one (``signoff sim signoff/tamis.toml logic
+--corner tt_1v20_27``, model's noise-free conversion on the weights of ``rtl/tamis_weights.svh``).
+The dither unit adds 1 Cu on x, which makes d0 to d4 heavier against the LSB array. The decisions
+after d4 now span 23.4 internal LSB more than d4 (39.75 against 63.18 in the generated table), so
+the redundancy is 11.7 LSB each way, where it was 12.7 before the unit and 13 in the plan. This is
+not fixed yet: the bridge or the unit must change so that the later decisions span at least 24
+internal LSB more than each of d0 to d4.
