@@ -189,14 +189,22 @@ def test_generator_counts_a_redundancy_below_12_lsb():
     assert len(vectors.problems) == 2 and all("forced d0" in problem for problem in vectors.problems)
 
 
+def hide(monkeypatch, name):
+    """Make `from model import name` fail, even after another test has imported it."""
+    import model
+
+    monkeypatch.setitem(sys.modules, f"model.{name}", None)
+    monkeypatch.delattr(model, name, raising=False)
+
+
 def test_generator_needs_the_model(monkeypatch):
-    monkeypatch.setitem(sys.modules, "model.converter", None)
+    hide(monkeypatch, "converter")
     with pytest.raises(lv.VectorError):
         lv.model_decide()
 
 
 def test_bench_needs_the_model_windows(monkeypatch, tmp_path):
-    monkeypatch.setitem(sys.modules, "model.blocks", None)
+    hide(monkeypatch, "blocks")
     with pytest.raises(logic.BenchError):
         logic.drift_windows(tmp_path)
 
