@@ -10,30 +10,31 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-import logic_vectors as lv  # noqa: E402
-from estimator import DECISIONS, read_weights  # noqa: E402
+from model import logic_vectors as lv  # noqa: E402
+from model.estimator import DECISIONS, read_weights  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "lfsr_taps.patch"
 WINDOWS = {"wide": 40.0, "closed": 0.0}
 
 
-def ideal_decide(residue, weights, forced=None, dither=0.0):
-    """An ideal comparator on the given weights: decisions and the residue at each, internal LSB."""
-    decisions, residues = [], []
+def ideal_decide(residue, weights, armed=None, window_lsb=0.0, forced_value=None, dither_lsb=0.0):
+    """An ideal comparator on the given weights (internal LSB): decisions, and whether META forced."""
+    decisions, meta = [], False
     for index in range(DECISIONS):
-        residues.append(residue)
-        bit = forced[1] if forced is not None and forced[0] == index else int(residue > 0)
+        bit = int(residue > 0)
+        if index == armed and abs(residue) < window_lsb / 2:
+            meta, bit = True, forced_value
         decisions.append(bit)
         if index < DECISIONS - 1:
             residue -= (1 if bit else -1) * weights[index] / 2
-        if forced is not None and forced[0] == index:
-            residue -= dither
-    return decisions, residues
+        if meta and index == armed:
+            residue -= dither_lsb
+    return decisions, meta
 
 
 def short_vectors(seed=3):
@@ -157,26 +158,63 @@ def test_reset_output_needs_its_figure():
     assert logic.unknown_outputs("reset_unknown = 4\n") == 4
 
 
-def test_generator_rejects_windows_of_the_wrong_kind():
+def test_generator_counts_windows_of_the_wrong_kind():
     weights = lv.internal_weights()
     vectors = lv.Vectors(read_weights(), ideal_decide)
-    with pytest.raises(lv.VectorError):
-        lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
-    with pytest.raises(lv.VectorError):
-        lv.window_closed(vectors, weights, random.Random(1), 0.3)
+    lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
+    lv.window_closed(vectors, weights, random.Random(1), 0.3)
+    assert len(vectors.problems) == 2 and vectors.conversions == 0
+    lv.window_too_wide(vectors, weights, random.Random(1), 30.0)
+    lv.window_closed(vectors, weights, random.Random(1), 1e-4)
+    assert len(vectors.problems) == 2 and vectors.conversions > 65536
 
 
-def test_generator_checks_over_range_codes():
+def test_generator_counts_over_range_codes():
     weights = lv.internal_weights()
     vectors = lv.Vectors(read_weights(), ideal_decide)
-    with pytest.raises(lv.VectorError):
-        lv.over_range(vectors, weights, 0.01)
+    lv.over_range(vectors, weights, 0.01)
+    assert len(vectors.problems) == 1 and "not 998 and 0" in vectors.problems[0]
+
+
+def test_generator_counts_a_redundancy_below_12_lsb():
+    """DR3 fails only at d0 when the decisions after d0 span 22 internal LSB more than d0, not 26."""
+    internal = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
+    nominal = [round(weight * 64 * 1023 / 1240) for weight in internal]
+    vectors = lv.Vectors(nominal, ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, internal, random.Random(1))
+    assert vectors.problems == []
+    narrow = [596] + internal[1:]
+    vectors = lv.Vectors(nominal, ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, narrow, random.Random(1))
+    assert len(vectors.problems) == 2 and all("forced d0" in problem for problem in vectors.problems)
+
+
+def hide(monkeypatch, name):
+    """Make `from model import name` fail, even after another test has imported it."""
+    import model
+
+    monkeypatch.setitem(sys.modules, f"model.{name}", None)
+    monkeypatch.delattr(model, name, raising=False)
 
 
 def test_generator_needs_the_model(monkeypatch):
-    monkeypatch.setitem(sys.modules, "converter", None)
+    hide(monkeypatch, "converter")
     with pytest.raises(lv.VectorError):
         lv.model_decide()
+
+
+def test_bench_needs_the_model_windows(monkeypatch, tmp_path):
+    hide(monkeypatch, "blocks")
+    with pytest.raises(logic.BenchError):
+        logic.drift_windows(tmp_path)
+
+
+def test_full_set_matches_the_controller(tmp_path):
+    """Every section, with an ideal comparator in place of the model's, runs clean in Icarus."""
+    vectors = lv.build(WINDOWS, decide=ideal_decide, normal_count=5)
+    vectors.write(tmp_path / "vectors.txt")
+    assert vectors.conversions > 5 * 2 * 4096 + 65536
+    assert logic.bench_failures(run_bench(ROOT / "rtl", tmp_path / "vectors.txt", tmp_path)) == 0
 
 
 def test_vector_lines_carry_every_field():
@@ -186,3 +224,9 @@ def test_vector_lines_carry_every_field():
     sections = [line.split()[1] for line in vectors.lines if line.startswith("S ")]
     assert sections == ["normal_codes", "over_range", "forced_each_target", "forced_wrong_12_lsb",
                         "both_values_after_reset", "control_changes", "window_too_wide"]
+
+
+def test_bench_outside_signoff_fails():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 1 and "SIGNOFF_DIR" in done.stdout
