@@ -21,8 +21,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+# A site of padding on each side of every cell opens Metal2 to the pins, so that detailed
+# routing starts with fewer violations and needs fewer passes.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # Clock tree: Liberty's fanout limit of 8 binds the leaves and the root
