@@ -45,7 +45,9 @@ from the rising edge. The budgets at the ports are in `tamis_ctrl.sdc`:
 | every other input (host) | 18.75 ns after the rising edge at the latest, 0 ns at the earliest |
 | every other output (host) | 18.75 ns before the next rising edge |
 
-Inputs are driven by sg13g2_buf_4, and each output carries 10 fF.
+Inputs are driven by sg13g2_buf_4, and each output carries 10 fF. `rst_n` counts as a host
+input, so its release is timed (recovery and removal) at both edges. This assumes that the host
+releases it in step with `clk`, because the controller has no reset synchronizer.
 
 ## Figures
 
