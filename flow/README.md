@@ -67,19 +67,20 @@ read. Its parsers are tested by `tests/test_flow.py`.
 
 ## Last run
 
-`signoff sim signoff/tamis.toml flow --corner tt_1v20_27 --samples 0 -j 1` on commit 80e22f3
+`signoff sim signoff/tamis.toml flow --corner tt_1v20_27 --samples 0 -j 1` on commit af5bbbc
 (routed layout with the flow's own RC extraction) gave:
 
 | figure | value | limit |
 |---|---|---|
 | violations | 0 | 0 |
-| slack_slow_ns | 0.295 | 0 or more |
-| slack_fast_ns | 0.129 | 0 or more |
+| slack_slow_ns | 0.235 | 0 or more |
+| slack_fast_ns | 0.116 | 0 or more |
 | derate_pct | 5 | 5 or more |
 
-It took 4 min 31 s on two cores (NUM_CORES = 2), of which detailed routing took 2 min 39 s. The
-design has 5118 instances after synthesis (361 registers) on a die of 414 by 414 um. The worst
-slow path runs from `q` to the plate registers, and the worst fast one is the removal of `rst_n`.
+It took 4 min 8 s on two cores (NUM_CORES = 2), of which detailed routing took 2 min 22 s. The
+design has 5218 instances after synthesis (361 registers) on a die of 417 by 417 um. The worst
+slow path is a setup check from `q` to a decision register, and the worst fast one is a hold
+check between two stages of the LFSR.
 
 ## Not covered
 
