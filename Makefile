@@ -68,7 +68,7 @@ cal: all
 	  rm -rf build/cal/$$corner; echo "== model at $$corner, $(SEEDS) draws"; start=$$(date +%s); \
 	  MODEL_DRAWS=$(SEEDS) signoff sim signoff/tamis.toml model --corner $$corner --samples 0 -j 1 \
 	    --out build/cal/$$corner > build/cal/$$corner.log 2>&1 || missed=1; \
-	  grep -E '^(note|sndr_|cal_gain|dnl_|inl_|window_|retrim)' build/cal/$$corner/spec/model/$$corner/command.log \
+	  grep -E '^(note|sndr_|cal_gain|dnl_|inl_|td_code|window_|retrim|cal_time)' build/cal/$$corner/spec/model/$$corner/command.log \
 	    || { cat build/cal/$$corner.log; exit 1; }; \
 	  grep '^row' build/cal/$$corner.log; \
 	  echo "the bench took $$(($$(date +%s) - start)) s at $$corner"; \

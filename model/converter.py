@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import estimator, timing
+from . import estimator
 from .cdac import Die, SplitArray
 from .comparator import Comparator
 from .parameters import VCM, VREF, Parameters
@@ -66,8 +66,8 @@ class Sine:
 def sample(model, signal, count=1, rng=None):
     """Top-plate voltages of both sides at the end of tracking, shape (count, samples).
 
-    A sine is tracked through (Rs + Ron(V)) C on each side, so each side samples its input a
-    voltage-dependent time early. Static levels are held long enough to settle.
+    A sine is tracked through (Rs + Ron(V)) C on each side, so each side holds its input as it
+    was a voltage-dependent time before the switch opened. Static levels settle fully.
     """
     if isinstance(signal, Sine):
         p_in = VCM + signal.differential(signal.times) / 2
@@ -120,6 +120,8 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
     its dither bit set lowers the P side's bridge node by the dither unit's step. Leakage
     charges the floating plates between decisions.
     """
+    if armed is not None and forced is None:
+        raise ValueError(f"d{armed} is armed and needs its forced values")
     shape = state.top_p.shape
     made = np.zeros(shape + (DECISIONS,), dtype=bool) if decisions is None else decisions.copy()
     meta = np.zeros(shape, dtype=bool)

@@ -377,3 +377,15 @@ line as nodes, and past that it took vddd for the parameter of the same name, so
 buffers had no supply. A scratch deck with a resistor subcircuit, which was not kept, showed the
 same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
 event-count nodes, and ``spice/tamis_logic.spice`` says why.
+
+## The calibrated SNDR misses 55 dB at ss near Nyquist
+
+The model bench gives a calibrated mean minus 3 sigma SNDR of 48.3 dB at ss_1v08_m20 over 500
+draws, from the 497.8 kHz tone, while the 2.7 kHz tone alone gives 57.5 dB (`make cal
+SEEDS=500`, model, block simulations on the schematic switch and array with the extracted
+comparator, detector and delay). The model samples each side of a moving input through
+(1 kOhm + Ron(V)) times the top plate's capacitance, and the sampling switch's Ron varies by 57
+kOhm over 0.06 to 0.94 V at ss_1v08_m20 (row ``ron_variation``), so the near-Nyquist tone
+carries a third harmonic that calibration cannot remove. The fix is a sampling switch sized for
+ss with its hold leakage at ff_1v32_85 cancelled, as review finding B2 asks. Until tamis_sw is
+resized, row ``sndr_cal`` misses at ss_1v08_m20 together with row ``ron_variation``.
