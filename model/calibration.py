@@ -31,7 +31,7 @@ class LfsrTable:
         return self.forced[index], self.dither[index]
 
 
-def event_rate(params, decision, window_lsb, weight_sum):
+def event_rate(decision, window_lsb, weight_sum):
     """Events a conversion for an input spread evenly over the full scale.
 
     Decision j has 2^j thresholds across the range, and each catches the window's share.
@@ -134,7 +134,7 @@ def calibrate(model, die, windows_lsb, rng, table=None):
     weight_sum = float(np.sum(model.nominal.internal_weights()))
     for decision in TARGETS:
         half = windows_lsb[decision] * model.lsb_v / 2
-        rate = event_rate(model.params, decision, windows_lsb[decision], weight_sum)
+        rate = event_rate(decision, windows_lsb[decision], weight_sum)
         estimates, conversions, dropped, stopped = estimate_target(
             model, die, weights, decision, half, rate, table, rng)
         weights[:, decision] = np.where(retrim | stopped, weights[:, decision], estimates)

@@ -13,13 +13,22 @@ class ArrayError(Exception):
     pass
 
 
+def units(groups, bridge):
+    """Capacitances of one side in Cu: each bottom group and the bridge, one row a die."""
+    return {"groups": groups, "bridge": bridge}
+
+
+def stacked(sides):
+    return {key: np.concatenate([side[key] for side in sides]) for key in sides[0]}
+
+
 class SplitArray:
     """Charge sharing between the top plate and the bridge node x.
 
     Capacitances are in units of Cu. With the bottom plates held, C_TT and C_XX are the
-    total capacitances on top and on x and Cb the bridge, so a bottom plate of group g that
-    falls by V moves top by V Cg C_XX / D on top, or by V Cg Cb / D on x, where
-    D = C_TT C_XX - Cb^2. The parasitics on top and on x are whatever the bench's steps need
+    total capacitances on top and on x and Cb the bridge. A bottom plate of group g that falls
+    by V then lowers top by V Cg C_XX / D if the group sits on top, or by V Cg Cb / D if it sits
+    on x, where D = C_TT C_XX - Cb^2. The parasitics on top and on x are whatever the bench's steps need
     beyond the units, and the steps that charge sharing misses (the parasitics depend on the
     plate voltages) are kept as one fixed factor each.
     """
@@ -52,7 +61,7 @@ class SplitArray:
         self.unit_f = params.ctop_ff * 1e-15 / top_effective
         self.sample_f = self.c_tt * self.unit_f
 
-        fitted = self._steps(self._units(self.counts, self.bridge))
+        fitted = self._steps(units(self.counts, self.bridge))
         self.correction = steps / fitted
         self.fit_error = float(np.max(np.abs(self.correction - 1)))
         if self.fit_error > FIT_TOLERANCE:
@@ -60,43 +69,42 @@ class SplitArray:
         self.steps_v = steps
         self.lsb_v = steps[9]
 
-    def _units(self, groups, bridge):
-        return {"groups": groups, "bridge": bridge}
-
-    def _totals(self, units):
-        groups, bridge = units["groups"], units["bridge"]
+    def _totals(self, sizes):
+        groups, bridge = sizes["groups"], sizes["bridge"]
         c_tt = np.sum(np.where(self.on_top, groups, 0), axis=-1) + bridge + self.parasitic_top
         c_xx = np.sum(np.where(self.on_top, 0, groups), axis=-1) + bridge + self.parasitic_x
         return c_tt, c_xx, bridge, c_tt * c_xx - bridge**2
 
-    def _steps(self, units):
+    def _steps(self, sizes):
         """Fall of top for each group's bottom plate falling by its drive."""
-        c_tt, c_xx, bridge, det = self._totals(units)
-        coupling = np.where(self.on_top, c_xx[..., None], bridge[..., None] if np.ndim(bridge) else bridge)
-        return self.drive * units["groups"] * coupling / det[..., None]
+        c_tt, c_xx, bridge, det = self._totals(sizes)
+        bridge = np.asarray(bridge)[..., None]
+        coupling = np.where(self.on_top, np.asarray(c_xx)[..., None], bridge)
+        return self.drive * sizes["groups"] * coupling / np.asarray(det)[..., None]
 
-    def _x_steps(self, units):
+    def _x_steps(self, sizes):
         """Fall of x for each group's bottom plate falling by its drive."""
-        c_tt, c_xx, bridge, det = self._totals(units)
-        coupling = np.where(self.on_top, bridge[..., None] if np.ndim(bridge) else bridge, c_tt[..., None])
-        return self.drive * units["groups"] * coupling / det[..., None]
+        c_tt, c_xx, bridge, det = self._totals(sizes)
+        bridge = np.asarray(bridge)[..., None]
+        coupling = np.where(self.on_top, bridge, np.asarray(c_tt)[..., None])
+        return self.drive * sizes["groups"] * coupling / np.asarray(det)[..., None]
 
     def draw(self, rng, count):
         """One side's units for count dies: each group is a sum of independent units."""
         spread = self.sigma * np.sqrt(self.counts)
         groups = self.counts + spread * rng.standard_normal((count, len(PORTS)))
         bridge = self.bridge + self.sigma * np.sqrt(self.bridge) * rng.standard_normal(count)
-        return self._units(groups, bridge)
+        return units(groups, bridge)
 
     def nominal(self, count=1):
-        return self._units(np.tile(self.counts, (count, 1)), np.full(count, self.bridge))
+        return units(np.tile(self.counts, (count, 1)), np.full(count, self.bridge))
 
-    def side(self, units):
+    def side(self, sizes):
         """Steps of top and x in volts, and the charge-to-voltage terms, for one side's units."""
-        c_tt, c_xx, bridge, det = self._totals(units)
+        c_tt, c_xx, bridge, det = self._totals(sizes)
         per_charge = 1 / (det * self.unit_f)
-        return {"top": self._steps(units) * self.correction,
-                "x": self._x_steps(units) * self.correction,
+        return {"top": self._steps(sizes) * self.correction,
+                "x": self._x_steps(sizes) * self.correction,
                 "top_from_top": c_xx * per_charge, "top_from_x": bridge * per_charge,
                 "x_from_top": bridge * per_charge, "x_from_x": c_tt * per_charge}
 
@@ -117,12 +125,12 @@ class Die:
     @classmethod
     def drawn(cls, array, seeds):
         """One die for each seed, its P side then its N side drawn from that seed alone."""
-        sides = []
+        p_sides, n_sides = [], []
         for seed in seeds:
             rng = np.random.default_rng(seed)
-            sides.append((array.draw(rng, 1), array.draw(rng, 1)))
-        stack = lambda units: {key: np.concatenate([unit[key] for unit in units]) for key in units[0]}  # noqa: E731
-        return cls(array, stack([p for p, _ in sides]), stack([n for _, n in sides]))
+            p_sides.append(array.draw(rng, 1))
+            n_sides.append(array.draw(rng, 1))
+        return cls(array, stacked(p_sides), stacked(n_sides))
 
     def internal_weights(self):
         mean = (self.p["top"] + self.n["top"]) / 2

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import estimator
-from .cdac import Die, SplitArray
+from .cdac import DITHER, Die, SplitArray
 from .comparator import Comparator
 from .parameters import VCM, VREF, Parameters
 from .sampling import Leakage, Switch, ktc_v
@@ -157,8 +157,8 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
             state.x_n -= ~decided * _per_die(n["x"], k)
         if k == armed and dither is not None:
             lowered = meta & (np.asarray(dither) != 0)
-            state.top_p -= lowered * _per_die(p["top"], SWITCHED)
-            state.x_p -= lowered * _per_die(p["x"], SWITCHED)
+            state.top_p -= lowered * _per_die(p["top"], DITHER)
+            state.x_p -= lowered * _per_die(p["x"], DITHER)
     return made, meta
 
 

@@ -181,8 +181,8 @@ def test_lfsr_table_follows_the_twin():
 
 
 def test_event_rate():
-    assert calibration.event_rate(PARAMS, 0, 1.0, 1000.0) == pytest.approx(0.001)
-    assert calibration.event_rate(PARAMS, 3, 1.0, 1000.0) == pytest.approx(0.008)
+    assert calibration.event_rate(0, 1.0, 1000.0) == pytest.approx(0.001)
+    assert calibration.event_rate(3, 1.0, 1000.0) == pytest.approx(0.008)
 
 
 def test_calibration_finds_a_heavy_msb(model):
