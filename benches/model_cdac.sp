@@ -1,6 +1,19 @@
-model_cdac: split array steps and top-plate capacitance for the model, as cdac_weights
-.option reltol=1e-6 vntol=1e-9 method=gear
-.param cwtop=2f cwx=0.5f vsample=0.94
+model_cdac: both split arrays with the comparator between them, steps and sampled levels
+
+* Both sides sample 0.5 V, and then capacitors fall one at a time as in a conversion of an
+* input just above zero (P's b0, then N's b1 to b9) or just below it (N's b0, then P's b1 to
+* b9 and P's dither unit), every 60 ns from 250 ns, with the comparator in reset between
+* them. Each step is read on both top plates, which float as they do in the converter, so
+* the coupling through the comparator's inputs and any difference between its two inputs
+* reach the steps. Short runs at other inputs give the level that each side holds after its
+* switch opens. Against a step of 0.1 ns and reltol of 1e-6, the 0.5 ns and 1e-5 below move
+* no step by more than 3 uV and no held level by more than 21 uV at tt_1v20_27, and take a
+* quarter of the time.
+
+.option reltol=1e-5 vntol=1e-9 method=gear
+.param cwtop=2f cwx=0.5f vinp=0.5 vinn=0.5
+.param tp0=2u tp1=2u tp2=2u tp3=2u tp4=2u tp5=2u tp6=2u tp7=2u tp8=2u tp9=2u tpd=2u
+.param tn0=2u tn1=2u tn2=2u tn3=2u tn4=2u tn5=2u tn6=2u tn7=2u tn8=2u tn9=2u qp=2u qn=2u
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -8,149 +21,201 @@ vlogic vddd 0 {vddd}
 vref vref 0 1.0
 vcm vcm 0 0.5
 
-* input held at vsample through 1 kOhm
-vin in 0 {vsample}
+* inputs through 1 kOhm, sampled until 187 ns
+vip ip 0 {vinp}
+vin in 0 {vinn}
+rip ip ips 1k
 rin in ins 1k
-
-* sampling switch on top, reset switch on x, both open after 187 ns
 vsmp smpc 0 pwl(0 {vddd} 187n {vddd} 188n 0)
 rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
-xswtop ins top smp vdd 0 tamis_sw
-xswx vref x smp vdd 0 tamis_rst
+xswp ips tp smp vdd 0 tamis_sw
+xswn ins tn smp vdd 0 tamis_sw
+xrsp vref xp smp vdd 0 tamis_rst
+xrsn vref xn smp vdd 0 tamis_rst
 
-* array with the comparator, held in reset as while the plates switch, and wire estimates
-vinn inn 0 0.5
+* arrays, comparator held in reset with its loads, wire estimates
+xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd tamis_cdac
+xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd tamis_cdac
 vclkc clkc 0 0
-xarray top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd tamis_cdac
-xcmp top inn clkc q qb op on vdd 0 tamis_cmp
-cwtop top 0 {cwtop}
-cwx x 0 {cwx}
+xcmp tp tn clkc q qb op on vdd 0 tamis_cmp
+xbq qo q vddd 0 sg13g2_buf_1
+xbqb qbo qb vddd 0 sg13g2_buf_1
+vdly dly 0 0
+vpd pd 0 0
+xdet op on dly pd meta vdd 0 tamis_det
+cwtp tp 0 {cwtop}
+cwtn tn 0 {cwtop}
+cwxp xp 0 {cwx}
+cwxn xn 0 {cwx}
 
-* bottom plates grounded one at a time, every 60 ns from 250 ns
-vsw0 swc0 0 pwl(0 0 250n 0 251n {vddd})
-rsw0 swc0 swr0 1k
-xbufsw0 sw0 swr0 vddd 0 sg13g2_buf_1
-xdrv0 sw0 b0 vref vdd 0 tamis_drv
-vsw1 swc1 0 pwl(0 0 310n 0 311n {vddd})
-rsw1 swc1 swr1 1k
-xbufsw1 sw1 swr1 vddd 0 sg13g2_buf_1
-xdrv1 sw1 b1 vref vdd 0 tamis_drv
-vsw2 swc2 0 pwl(0 0 370n 0 371n {vddd})
-rsw2 swc2 swr2 1k
-xbufsw2 sw2 swr2 vddd 0 sg13g2_buf_1
-xdrv2 sw2 b2 vref vdd 0 tamis_drv
-vsw3 swc3 0 pwl(0 0 430n 0 431n {vddd})
-rsw3 swc3 swr3 1k
-xbufsw3 sw3 swr3 vddd 0 sg13g2_buf_1
-xdrv3 sw3 b3 vref vdd 0 tamis_drv
-vsw4 swc4 0 pwl(0 0 490n 0 491n {vddd})
-rsw4 swc4 swr4 1k
-xbufsw4 sw4 swr4 vddd 0 sg13g2_buf_1
-xdrv4 sw4 b4 vref vdd 0 tamis_drv
-vsw5 swc5 0 pwl(0 0 550n 0 551n {vddd})
-rsw5 swc5 swr5 1k
-xbufsw5 sw5 swr5 vddd 0 sg13g2_buf_1
-xdrv5 sw5 b5 vref vdd 0 tamis_drv
-vsw6 swc6 0 pwl(0 0 610n 0 611n {vddd})
-rsw6 swc6 swr6 1k
-xbufsw6 sw6 swr6 vddd 0 sg13g2_buf_1
-xdrv6 sw6 b6 vref vdd 0 tamis_drv
-vsw7 swc7 0 pwl(0 0 670n 0 671n {vddd})
-rsw7 swc7 swr7 1k
-xbufsw7 sw7 swr7 vddd 0 sg13g2_buf_1
-xdrv7 sw7 b7 vref vdd 0 tamis_drv
-vsw8 swc8 0 pwl(0 0 730n 0 731n {vddd})
-rsw8 swc8 swr8 1k
-xbufsw8 sw8 swr8 vddd 0 sg13g2_buf_1
-xdrv8 sw8 b8 vref vdd 0 tamis_drv
-vsw9 swc9 0 pwl(0 0 790n 0 791n {vddd})
-rsw9 swc9 swr9 1k
-xbufsw9 sw9 swr9 vddd 0 sg13g2_buf_1
-xdrv9 sw9 b9 vcm vdd 0 tamis_drvcm
+* one bottom-plate driver from VREF or from VCM, its control rising at start
+.subckt model_plate out vref vddd vdd start=2u
+vctl ctl 0 pwl(0 0 {start} 0 {start+1n} {vddd})
+rctl ctl ctlr 1k
+xbuf sw ctlr vddd 0 sg13g2_buf_1
+xdrv sw out vref vdd 0 tamis_drv
+.ends
+.subckt model_platecm out vcm vddd vdd start=2u
+vctl ctl 0 pwl(0 0 {start} 0 {start+1n} {vddd})
+rctl ctl ctlr 1k
+xbuf sw ctlr vddd 0 sg13g2_buf_1
+xdrv sw out vcm vdd 0 tamis_drvcm
+.ends
+xpp0 bp0 vref vddd vdd model_plate start={tp0}
+xpp1 bp1 vref vddd vdd model_plate start={tp1}
+xpp2 bp2 vref vddd vdd model_plate start={tp2}
+xpp3 bp3 vref vddd vdd model_plate start={tp3}
+xpp4 bp4 vref vddd vdd model_plate start={tp4}
+xpp5 bp5 vref vddd vdd model_plate start={tp5}
+xpp6 bp6 vref vddd vdd model_plate start={tp6}
+xpp7 bp7 vref vddd vdd model_plate start={tp7}
+xpp8 bp8 vref vddd vdd model_plate start={tp8}
+xpp9 bp9 vcm vddd vdd model_platecm start={tp9}
+xppd bpd vcm vddd vdd model_platecm start={tpd}
+xpn0 bn0 vref vddd vdd model_plate start={tn0}
+xpn1 bn1 vref vddd vdd model_plate start={tn1}
+xpn2 bn2 vref vddd vdd model_plate start={tn2}
+xpn3 bn3 vref vddd vdd model_plate start={tn3}
+xpn4 bn4 vref vddd vdd model_plate start={tn4}
+xpn5 bn5 vref vddd vdd model_plate start={tn5}
+xpn6 bn6 vref vddd vdd model_plate start={tn6}
+xpn7 bn7 vref vddd vdd model_plate start={tn7}
+xpn8 bn8 vref vddd vdd model_plate start={tn8}
+xpn9 bn9 vcm vddd vdd model_platecm start={tn9}
+xpnd bnd vcm vddd vdd model_platecm start=2u
 
-* dither unit from VCM to ground at 830 ns
-vswd swcd 0 pwl(0 0 830n 0 831n {vddd})
-rswd swcd swrd 1k
-xbufswd swd swrd vddd 0 sg13g2_buf_1
-xdrvd swd bd vcm vdd 0 tamis_drvcm
-
-* known charge into top at the end, for its capacitance
-iq 0 top pulse(0 10u 890n 10p 10p 1n 10u)
+* known charge into one top plate at the end, for its capacitance
+iqp 0 tp pulse(0 10u {qp} 10p 10p 1n 10u)
+iqn 0 tn pulse(0 10u {qn} 10p 10p 1n 10u)
 
 .control
-tran 0.1n 930n
+save v(tp) v(tn)
 
-* take each step, corrected for hold drift
-meas tran va0 find v(top) at=229n
-meas tran vb0 find v(top) at=249n
-meas tran vc0 find v(top) at=269n
-let step0 = (2 * vb0 - va0 - vc0) * 1e3
-meas tran va1 find v(top) at=289n
-meas tran vb1 find v(top) at=309n
-meas tran vc1 find v(top) at=329n
-let step1 = (2 * vb1 - va1 - vc1) * 1e3
-meas tran va2 find v(top) at=349n
-meas tran vb2 find v(top) at=369n
-meas tran vc2 find v(top) at=389n
-let step2 = (2 * vb2 - va2 - vc2) * 1e3
-meas tran va3 find v(top) at=409n
-meas tran vb3 find v(top) at=429n
-meas tran vc3 find v(top) at=449n
-let step3 = (2 * vb3 - va3 - vc3) * 1e3
-meas tran va4 find v(top) at=469n
-meas tran vb4 find v(top) at=489n
-meas tran vc4 find v(top) at=509n
-let step4 = (2 * vb4 - va4 - vc4) * 1e3
-meas tran va5 find v(top) at=529n
-meas tran vb5 find v(top) at=549n
-meas tran vc5 find v(top) at=569n
-let step5 = (2 * vb5 - va5 - vc5) * 1e3
-meas tran va6 find v(top) at=589n
-meas tran vb6 find v(top) at=609n
-meas tran vc6 find v(top) at=629n
-let step6 = (2 * vb6 - va6 - vc6) * 1e3
-meas tran va7 find v(top) at=649n
-meas tran vb7 find v(top) at=669n
-meas tran vc7 find v(top) at=689n
-let step7 = (2 * vb7 - va7 - vc7) * 1e3
-meas tran va8 find v(top) at=709n
-meas tran vb8 find v(top) at=729n
-meas tran vc8 find v(top) at=749n
-let step8 = (2 * vb8 - va8 - vc8) * 1e3
-meas tran va9 find v(top) at=769n
-meas tran vb9 find v(top) at=789n
-meas tran vc9 find v(top) at=809n
-let step9 = (2 * vb9 - va9 - vc9) * 1e3
-meas tran vad find v(top) at=809n
-meas tran vbd find v(top) at=829n
-meas tran vcd find v(top) at=849n
-let stepd = (2 * vbd - vad - vcd) * 1e3
+* levels held after sampling, P from 0.1 to 0.9 V with N opposite
+foreach level 100 300 700 900
+  let here = $level / 1000
+  set here = $&here
+  let other = 1 - here
+  set other = $&other
+  let opposite = 1000 - $level
+  set opposite = $&opposite
+  alterparam vinp = $here
+  alterparam vinn = $other
+  reset
+  tran 0.1n 230n
+  meas tran vheldp find v(tp) at=229n
+  meas tran vheldn find v(tn) at=229n
+  let heldp = (vheldp - $here) * 1e3
+  let heldn = (vheldn - $other) * 1e3
+  echo "heldp_{$level}_mv = $&heldp"
+  echo "heldn_{$opposite}_mv = $&heldn"
+end
+alterparam vinp = 0.5
+alterparam vinn = 0.5
 
-* capacitance of top from 10.1 fC
-meas tran vqa find v(top) at=869n
-meas tran vqb find v(top) at=889n
-meas tran vqc find v(top) at=909n
-let ctop = 10u * 1.01n / (vqc - 2 * vqb + vqa) * 1e15
-let vtop0 = vb0 * 1e3
-let vtop9 = vc9 * 1e3
-meas tran vxend find v(x) at=809n
-let vx9 = vxend * 1e3
+* input just above zero: P's b0, then N's b1 to b9; P's capacitance at the end
+alterparam tp0 = 250n
+alterparam tn1 = 310n
+alterparam tn2 = 370n
+alterparam tn3 = 430n
+alterparam tn4 = 490n
+alterparam tn5 = 550n
+alterparam tn6 = 610n
+alterparam tn7 = 670n
+alterparam tn8 = 730n
+alterparam tn9 = 790n
+alterparam qp = 860n
+reset
+tran 0.5n 900n
+meas tran vp_a find v(tp) at=229n
+meas tran vn_a find v(tn) at=229n
+let heldp = (vp_a - 0.5) * 1e3
+let heldn = (vn_a - 0.5) * 1e3
+echo "heldp_500_mv = $&heldp"
+echo "heldn_500_mv = $&heldn"
+foreach index 0 1 2 3 4 5 6 7 8 9
+  let centre = 249n + 60n * $index
+  let before = centre - 20n
+  let after = centre + 20n
+  meas tran pa find v(tp) at=$&before
+  meas tran pb find v(tp) at=$&centre
+  meas tran pc find v(tp) at=$&after
+  meas tran na find v(tn) at=$&before
+  meas tran nb find v(tn) at=$&centre
+  meas tran nc find v(tn) at=$&after
+  let fallp = (2 * pb - pa - pc) * 1e3
+  let falln = (2 * nb - na - nc) * 1e3
+  if $index = 0
+    echo "stepp0_mv = $&fallp"
+    echo "crossp0_mv = $&falln"
+  else
+    echo "stepn{$index}_mv = $&falln"
+    echo "crossn{$index}_mv = $&fallp"
+  end
+end
+meas tran qa find v(tp) at=839n
+meas tran qb find v(tp) at=859n
+meas tran qc find v(tp) at=879n
+let ctop = 10u * 1.01n / (qc - 2 * qb + qa) * 1e15
+echo "ctopp_ff = $&ctop"
 
-echo "step0_mv = $&step0"
-echo "step1_mv = $&step1"
-echo "step2_mv = $&step2"
-echo "step3_mv = $&step3"
-echo "step4_mv = $&step4"
-echo "step5_mv = $&step5"
-echo "step6_mv = $&step6"
-echo "step7_mv = $&step7"
-echo "step8_mv = $&step8"
-echo "step9_mv = $&step9"
-echo "stepd_mv = $&stepd"
-echo "ctop_ff = $&ctop"
-echo "vtop_sampled_mv = $&vtop0"
-echo "vtop_end_mv = $&vtop9"
-echo "vx_end_mv = $&vx9"
+* input just below zero: N's b0, then P's b1 to b9 and its dither unit; N's capacitance
+alterparam tp0 = 2u
+alterparam tn1 = 2u
+alterparam tn2 = 2u
+alterparam tn3 = 2u
+alterparam tn4 = 2u
+alterparam tn5 = 2u
+alterparam tn6 = 2u
+alterparam tn7 = 2u
+alterparam tn8 = 2u
+alterparam tn9 = 2u
+alterparam qp = 2u
+alterparam tn0 = 250n
+alterparam tp1 = 310n
+alterparam tp2 = 370n
+alterparam tp3 = 430n
+alterparam tp4 = 490n
+alterparam tp5 = 550n
+alterparam tp6 = 610n
+alterparam tp7 = 670n
+alterparam tp8 = 730n
+alterparam tp9 = 790n
+alterparam tpd = 850n
+alterparam qn = 920n
+reset
+tran 0.5n 960n
+foreach index 0 1 2 3 4 5 6 7 8 9 10
+  let centre = 249n + 60n * $index
+  let before = centre - 20n
+  let after = centre + 20n
+  meas tran pa find v(tp) at=$&before
+  meas tran pb find v(tp) at=$&centre
+  meas tran pc find v(tp) at=$&after
+  meas tran na find v(tn) at=$&before
+  meas tran nb find v(tn) at=$&centre
+  meas tran nc find v(tn) at=$&after
+  let fallp = (2 * pb - pa - pc) * 1e3
+  let falln = (2 * nb - na - nc) * 1e3
+  if $index = 0
+    echo "stepn0_mv = $&falln"
+    echo "crossn0_mv = $&fallp"
+  end
+  if $index > 0
+    if $index < 10
+      echo "stepp{$index}_mv = $&fallp"
+      echo "crossp{$index}_mv = $&falln"
+    else
+      echo "stepd_mv = $&fallp"
+      echo "crossd_mv = $&falln"
+    end
+  end
+end
+meas tran qa find v(tn) at=899n
+meas tran qb find v(tn) at=919n
+meas tran qc find v(tn) at=939n
+let ctop = 10u * 1.01n / (qc - 2 * qb + qa) * 1e15
+echo "ctopn_ff = $&ctop"
 .endc
 .end

@@ -15,6 +15,7 @@ BENCHES = os.path.join(ROOT, "benches")
 THRESHOLD_LEVELS = [500, 280, 170, 120, 92, 79, 56]
 NOISE_LEVELS = {"56": "vn56_mv", "79": "vn79_mv"}
 OVERDRIVE_NAMES = ["od10", "od1", "od01"]
+HELD_LEVELS = [100, 300, 500, 700, 900]
 SOURCES = 25
 PLATES = 21
 ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -72,11 +73,17 @@ def run_block(name, header, netlist, folder):
 
 def parse_array(figures, folder=None):
     source = "model_cdac"
-    return {
-        "steps_mv": [spice.figure(figures, f"step{index}_mv", source) for index in range(10)],
-        "dither_step_mv": spice.figure(figures, "stepd_mv", source),
-        "ctop_ff": spice.figure(figures, "ctop_ff", source),
-    }
+    values = {}
+    for side in ("p", "n"):
+        values[f"steps_{side}_mv"] = [spice.figure(figures, f"step{side}{index}_mv", source) for index in range(10)]
+        values[f"cross_{side}_mv"] = [spice.figure(figures, f"cross{side}{index}_mv", source) for index in range(10)]
+        values[f"ctop_{side}_ff"] = spice.figure(figures, f"ctop{side}_ff", source)
+    values["dither_step_mv"] = spice.figure(figures, "stepd_mv", source)
+    values["dither_cross_mv"] = spice.figure(figures, "crossd_mv", source)
+    values["held_v"] = [level / 1000 for level in HELD_LEVELS]
+    values["held_p_mv"] = [spice.figure(figures, f"heldp_{level}_mv", source) for level in HELD_LEVELS]
+    values["held_n_mv"] = [spice.figure(figures, f"heldn_{level}_mv", source) for level in HELD_LEVELS]
+    return values
 
 
 def parse_comparator(figures, folder=None):

@@ -30,7 +30,7 @@ def background(model, die, windows, rng, table):
     from the following conversion with the LFSR where that conversion finds it.
     """
     twin = estimator.Estimator(model.code_weights, cal_en=True, target=estimator.WALK)
-    edge = float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+    edge = float(np.sum(model.internal_weights())) / 2 * model.lsb_v
     done = 0
     finished = {}
     started = time.monotonic()
@@ -58,7 +58,7 @@ def background(model, die, windows, rng, table):
 
 def sndr_with(model, die, sets, rng):
     """SNDR of one near-Nyquist record, the same decisions coded with each set of weights."""
-    amplitude = 10 ** (-0.5 / 20) * float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+    amplitude = 10 ** (-0.5 / 20) * float(np.sum(model.internal_weights())) / 2 * model.lsb_v
     sine = Sine(amplitude, TONE, RECORD, phase=0.3)
     top_p, top_n = sample(model, sine, 1, rng)
     made, _ = run(model, die, State(top_p, top_n), source_of(sine), rng)
@@ -78,7 +78,7 @@ def main(argv=None):
         print(f"brute: {error}", file=sys.stderr)
         return 1
     model = Model(params)
-    die = Die.drawn(model.array, [[SEED, args.die]])
+    die = Die.drawn(model.arrays, [[SEED, args.die]])
     table = calibration.LfsrTable()
     windows = calibration.windows(params, timing.trim(params))
     progress(f"{params.corner}, draw {args.die}, windows " + " ".join(f"{w:.3f}" for w in windows) + " LSB")

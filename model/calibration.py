@@ -56,10 +56,12 @@ def target_state(model, die, rng, decision, count, half_window_v):
     shape = (die.count, count)
     earlier = rng.random(shape + (decision,)) < 0.5
     p, n = die.p, die.n
-    drop_p = np.einsum("dck,dk->dc", earlier, p["top"][:, :decision])
-    drop_n = np.einsum("dck,dk->dc", ~earlier, n["top"][:, :decision])
-    x_p = VREF - np.einsum("dck,dk->dc", earlier, p["x"][:, :decision])
-    x_n = VREF - np.einsum("dck,dk->dc", ~earlier, n["x"][:, :decision])
+    higher = lambda side, key: np.einsum("dck,dk->dc", earlier, side[key][:, :decision])  # noqa: E731
+    lower = lambda side, key: np.einsum("dck,dk->dc", ~earlier, side[key][:, :decision])  # noqa: E731
+    drop_p = higher(p, "top") + lower(n, "other")
+    drop_n = lower(n, "top") + higher(p, "other")
+    x_p = VREF - higher(p, "x")
+    x_n = VREF - lower(n, "x")
     common = VCM - (drop_p + drop_n) / 2
     seen = rng.uniform(-half_window_v, half_window_v, shape)
     noise = model.comparator.noise_v * rng.standard_normal(shape)
@@ -131,7 +133,7 @@ def calibrate(model, die, windows_lsb, rng, table=None):
     retrim = np.zeros(die.count, dtype=bool)
     seconds = {}
     drops = {}
-    weight_sum = float(np.sum(model.nominal.internal_weights()))
+    weight_sum = float(np.sum(model.internal_weights()))
     for decision in TARGETS:
         half = windows_lsb[decision] * model.lsb_v / 2
         rate = event_rate(decision, windows_lsb[decision], weight_sum)

@@ -1,4 +1,4 @@
-"""Split capacitor array with its bridge and parasitics"""
+"""Split capacitor arrays with their bridges and parasitics"""
 
 import numpy as np
 
@@ -23,17 +23,19 @@ def stacked(sides):
 
 
 class SplitArray:
-    """Charge sharing between the top plate and the bridge node x.
+    """Charge sharing between one side's top plate and its bridge node x.
 
     Capacitances are in units of Cu. With the bottom plates held, C_TT and C_XX are the
     total capacitances on top and on x and Cb the bridge. A bottom plate of group g that falls
     by V then lowers top by V Cg C_XX / D if the group sits on top, or by V Cg Cb / D if it sits
-    on x, where D = C_TT C_XX - Cb^2. The parasitics on top and on x are whatever the bench's steps need
-    beyond the units, and the steps that charge sharing misses (the parasitics depend on the
-    plate voltages) are kept as one fixed factor each.
+    on x, where D = C_TT C_XX - Cb^2. The parasitics on top and on x are whatever the bench's
+    steps need beyond the units, and the steps that charge sharing misses (the parasitics
+    depend on the plate voltages) are kept as one fixed factor each. The other side's top
+    plate follows each step by the small share that the bench measured through the
+    comparator.
     """
 
-    def __init__(self, params):
+    def __init__(self, params, side):
         self.plate = np.array([params.groups[port][0] for port in PORTS])
         self.counts = np.array([params.groups[port][1] for port in PORTS], dtype=float)
         if set(self.plate) - {"top", "x"} or min(self.counts) < 1:
@@ -43,13 +45,27 @@ class SplitArray:
         self.drive = np.where([port in ("b9", "bd") for port in PORTS], VCM, VREF)
         self.sigma = params.unit_sigma
 
-        # parasitics from the bench's steps
-        steps = np.array(params.steps_mv + [params.dither_step_mv]) * 1e-3
-        top_charge = np.sum(self.counts[self.on_top] * self.drive[self.on_top])
-        x_charge = np.sum(self.counts[~self.on_top] * self.drive[~self.on_top])
-        ratio = steps[self.on_top].sum() / steps[~self.on_top].sum()
+        # the bench's steps of this side; the N side's dither unit never moves
+        if side == "p":
+            steps = np.array(params.steps_p_mv + [params.dither_step_mv]) * 1e-3
+            cross = np.array(params.cross_p_mv + [params.dither_cross_mv]) * 1e-3
+            ctop_ff = params.ctop_p_ff
+        elif side == "n":
+            steps = np.array(params.steps_n_mv + [np.nan]) * 1e-3
+            cross = np.array(params.cross_n_mv + [0.0]) * 1e-3
+            ctop_ff = params.ctop_n_ff
+        else:
+            raise ValueError(f"no side {side}")
+        measured = np.isfinite(steps)
+
+        # parasitics from the measured steps
+        top = self.on_top & measured
+        bottom = ~self.on_top & measured
+        top_charge = np.sum(self.counts[top] * self.drive[top])
+        x_charge = np.sum(self.counts[bottom] * self.drive[bottom])
+        ratio = steps[top].sum() / steps[bottom].sum()
         self.c_xx = self.bridge * ratio * x_charge / top_charge
-        top_effective = top_charge / steps[self.on_top].sum()
+        top_effective = top_charge / steps[top].sum()
         self.c_tt = top_effective + self.bridge**2 / self.c_xx
         self.parasitic_top = self.c_tt - self.counts[self.on_top].sum() - self.bridge
         self.parasitic_x = self.c_xx - self.counts[~self.on_top].sum() - self.bridge
@@ -58,16 +74,15 @@ class SplitArray:
                              f"{self.parasitic_x:.2f} Cu on x)")
 
         # unit in farads from the bench's top-plate capacitance
-        self.unit_f = params.ctop_ff * 1e-15 / top_effective
+        self.unit_f = ctop_ff * 1e-15 / top_effective
         self.sample_f = self.c_tt * self.unit_f
 
         fitted = self._steps(units(self.counts, self.bridge))
-        self.correction = steps / fitted
+        self.correction = np.where(measured, steps / fitted, 1.0)
         self.fit_error = float(np.max(np.abs(self.correction - 1)))
         if self.fit_error > FIT_TOLERANCE:
             raise ArrayError(f"charge sharing misses a bench step by {self.fit_error:.1%}")
-        self.steps_v = steps
-        self.lsb_v = steps[9]
+        self.cross = np.where(measured, cross / np.where(measured, steps, 1.0), 0.0)
 
     def _totals(self, sizes):
         groups, bridge = sizes["groups"], sizes["bridge"]
@@ -90,7 +105,7 @@ class SplitArray:
         return self.drive * sizes["groups"] * coupling / np.asarray(det)[..., None]
 
     def draw(self, rng, count):
-        """One side's units for count dies: each group is a sum of independent units."""
+        """This side's units for count dies: each group is a sum of independent units."""
         spread = self.sigma * np.sqrt(self.counts)
         groups = self.counts + spread * rng.standard_normal((count, len(PORTS)))
         bridge = self.bridge + self.sigma * np.sqrt(self.bridge) * rng.standard_normal(count)
@@ -100,11 +115,11 @@ class SplitArray:
         return units(np.tile(self.counts, (count, 1)), np.full(count, self.bridge))
 
     def side(self, sizes):
-        """Steps of top and x in volts, and the charge-to-voltage terms, for one side's units."""
+        """Falls of this top, of x and of the other top in volts, and the charge-to-voltage terms."""
         c_tt, c_xx, bridge, det = self._totals(sizes)
         per_charge = 1 / (det * self.unit_f)
-        return {"top": self._steps(sizes) * self.correction,
-                "x": self._x_steps(sizes) * self.correction,
+        top = self._steps(sizes) * self.correction
+        return {"top": top, "x": self._x_steps(sizes) * self.correction, "other": top * self.cross,
                 "top_from_top": c_xx * per_charge, "top_from_x": bridge * per_charge,
                 "x_from_top": bridge * per_charge, "x_from_x": c_tt * per_charge}
 
@@ -112,26 +127,32 @@ class SplitArray:
 class Die:
     """Both sides of one or more dies, with leading axis over dies."""
 
-    def __init__(self, array, p_units, n_units):
-        self.array = array
-        self.p = array.side(p_units)
-        self.n = array.side(n_units)
+    def __init__(self, arrays, p_units, n_units):
+        self.arrays = arrays
+        self.p = arrays[0].side(p_units)
+        self.n = arrays[1].side(n_units)
         self.count = len(self.p["top"])
 
     @classmethod
-    def nominal(cls, array, count=1):
-        return cls(array, array.nominal(count), array.nominal(count))
+    def nominal(cls, arrays, count=1):
+        return cls(arrays, arrays[0].nominal(count), arrays[1].nominal(count))
 
     @classmethod
-    def drawn(cls, array, seeds):
+    def drawn(cls, arrays, seeds):
         """One die for each seed, its P side then its N side drawn from that seed alone."""
         p_sides, n_sides = [], []
         for seed in seeds:
             rng = np.random.default_rng(seed)
-            p_sides.append(array.draw(rng, 1))
-            n_sides.append(array.draw(rng, 1))
-        return cls(array, stacked(p_sides), stacked(n_sides))
+            p_sides.append(arrays[0].draw(rng, 1))
+            n_sides.append(arrays[1].draw(rng, 1))
+        return cls(arrays, stacked(p_sides), stacked(n_sides))
 
-    def internal_weights(self):
-        mean = (self.p["top"] + self.n["top"]) / 2
-        return np.concatenate([2 * mean[:, :10] / self.array.lsb_v, np.ones((self.count, 1))], axis=1)
+    def differential(self):
+        """Fall of P less N for each group on the P side, and its rise for each on the N side."""
+        return self.p["top"] - self.p["other"], self.n["top"] - self.n["other"]
+
+    def internal_weights(self, lsb_v):
+        """d0 to d10 in internal LSB: the mean of both sides' differential steps over half an LSB."""
+        fall, rise = self.differential()
+        mean = (fall + rise) / 2
+        return np.concatenate([2 * mean[:, :10] / lsb_v, np.ones((self.count, 1))], axis=1)

@@ -22,14 +22,18 @@ class Model:
 
     def __init__(self, params):
         self.params = params
-        self.array = SplitArray(params)
-        self.lsb_v = self.array.lsb_v
+        self.arrays = (SplitArray(params, "p"), SplitArray(params, "n"))
+        self.lsb_v = params.lsb_v()
         self.comparator = Comparator(params)
-        self.switch = Switch(params, self.array.sample_f)
+        self.switches = (Switch(params, self.arrays[0].sample_f, params.held_p_mv),
+                         Switch(params, self.arrays[1].sample_f, params.held_n_mv))
         self.leakage = Leakage(params)
-        self.ktc_v = ktc_v(params)
-        self.nominal = Die.nominal(self.array)
+        self.ktc_v = (ktc_v(params, params.ctop_p_ff), ktc_v(params, params.ctop_n_ff))
+        self.nominal = Die.nominal(self.arrays)
         self.code_weights = np.array(estimator.read_weights(), dtype=np.int64)
+
+    def internal_weights(self, die=None):
+        return (die or self.nominal).internal_weights(self.lsb_v)
 
 
 _models = {}
@@ -64,25 +68,26 @@ class Sine:
 
 
 def sample(model, signal, count=1, rng=None):
-    """Top-plate voltages of both sides at the end of tracking, shape (count, samples).
+    """Top-plate voltages of both sides once the switches have opened, shape (count, samples).
 
     A sine is tracked through (Rs + Ron(V)) C on each side, so each side holds its input as it
-    was a voltage-dependent time before the switch opened. Static levels settle fully.
+    was a voltage-dependent time before the switch opened. Static levels settle fully. Each
+    switch then adds the charge it injects as it opens, as the bench found it at that input.
     """
+    switch_p, switch_n = model.switches
     if isinstance(signal, Sine):
         p_in = VCM + signal.differential(signal.times) / 2
         n_in = VCM - signal.differential(signal.times) / 2
-        p_late = VCM + signal.differential(signal.times - model.switch.delay(p_in)) / 2
-        n_late = VCM - signal.differential(signal.times - model.switch.delay(n_in)) / 2
-        top_p, top_n = p_late, n_late
+        top_p = VCM + signal.differential(signal.times - switch_p.delay(p_in)) / 2
+        top_n = VCM - signal.differential(signal.times - switch_n.delay(n_in)) / 2
     else:
         levels = np.atleast_1d(np.asarray(signal, dtype=float))
         top_p, top_n = VCM + levels / 2, VCM - levels / 2
-    top_p = np.broadcast_to(top_p, (count, np.size(top_p))).copy()
-    top_n = np.broadcast_to(top_n, (count, np.size(top_n))).copy()
+    top_p = np.broadcast_to(switch_p.opened(top_p), (count, np.size(top_p))).copy()
+    top_n = np.broadcast_to(switch_n.opened(top_n), (count, np.size(top_n))).copy()
     if rng is not None:
-        top_p += model.ktc_v * rng.standard_normal(top_p.shape)
-        top_n += model.ktc_v * rng.standard_normal(top_n.shape)
+        top_p += model.ktc_v[0] * rng.standard_normal(top_p.shape)
+        top_n += model.ktc_v[1] * rng.standard_normal(top_n.shape)
     return top_p, top_n
 
 
@@ -149,15 +154,16 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
             decided = np.where(meta, forced, decided)
         made[..., k] = decided
 
-        # ground the capacitor on the side found higher
+        # ground the capacitor on the side found higher; the other top follows a little
         if k < SWITCHED:
-            state.top_p -= decided * _per_die(p["top"], k)
+            state.top_p -= decided * _per_die(p["top"], k) + ~decided * _per_die(n["other"], k)
+            state.top_n -= ~decided * _per_die(n["top"], k) + decided * _per_die(p["other"], k)
             state.x_p -= decided * _per_die(p["x"], k)
-            state.top_n -= ~decided * _per_die(n["top"], k)
             state.x_n -= ~decided * _per_die(n["x"], k)
         if k == armed and dither is not None:
             lowered = meta & (np.asarray(dither) != 0)
             state.top_p -= lowered * _per_die(p["top"], DITHER)
+            state.top_n -= lowered * _per_die(p["other"], DITHER)
             state.x_p -= lowered * _per_die(p["x"], DITHER)
     return made, meta
 

@@ -25,10 +25,19 @@ class Parameters:
     temp: float
     overrides: dict
 
-    # array: bench steps of b0 to b9 and the dither unit, top-plate capacitance, units
-    steps_mv: list
+    # arrays: each side's steps of b0 to b9 on its own top and on the other, P's dither
+    # unit, each top's capacitance, the levels held after sampling, and the units
+    steps_p_mv: list
+    cross_p_mv: list
+    steps_n_mv: list
+    cross_n_mv: list
     dither_step_mv: float
-    ctop_ff: float
+    dither_cross_mv: float
+    ctop_p_ff: float
+    ctop_n_ff: float
+    held_v: list
+    held_p_mv: list
+    held_n_mv: list
     groups: dict
     bridge_units: int
     unit_sigma: float
@@ -57,16 +66,23 @@ class Parameters:
         """Refuse a set that a garbled or short simulation could have left."""
         if not isinstance(self.generated, str) or not self.generated:
             raise ParameterError("parameters must say where they came from")
-        numbers = [self.vdd, self.temp, self.dither_step_mv, self.ctop_ff, self.unit_sigma,
-                   self.noise_mv, self.timing_vdd, self.timing_temp]
-        numbers += self.steps_mv + self.threshold_cm_v + self.threshold_mv + self.td_ns
+        numbers = [self.vdd, self.temp, self.dither_step_mv, self.dither_cross_mv, self.ctop_p_ff,
+                   self.ctop_n_ff, self.unit_sigma, self.noise_mv, self.timing_vdd, self.timing_temp]
+        numbers += self.steps_p_mv + self.cross_p_mv + self.steps_n_mv + self.cross_n_mv
+        numbers += self.held_v + self.held_p_mv + self.held_n_mv
+        numbers += self.threshold_cm_v + self.threshold_mv + self.td_ns
         numbers += [value for row in self.decision_ns for value in row]
         numbers += self.ron_v + self.ron_kohm + self.leak_x_v + self.leak_x_a
         numbers += [value for row in self.leak_top_a for value in row]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
             raise ParameterError("a parameter is missing or not a finite number")
-        if len(self.steps_mv) != 10 or min(self.steps_mv) <= 0 or self.dither_step_mv <= 0:
-            raise ParameterError("the array needs ten positive steps and a dither step")
+        for steps in (self.steps_p_mv, self.steps_n_mv, self.cross_p_mv, self.cross_n_mv):
+            if len(steps) != 10:
+                raise ParameterError("each side needs ten steps on each top plate")
+        if min(self.steps_p_mv + self.steps_n_mv) <= 0 or self.dither_step_mv <= 0:
+            raise ParameterError("every step must lower its own top plate")
+        if len(self.held_v) != len(self.held_p_mv) or len(self.held_v) != len(self.held_n_mv):
+            raise ParameterError("the held levels do not match their inputs")
         if len(self.td_ns) != CODES or min(self.td_ns) <= 0:
             raise ParameterError(f"the delay needs a positive Td for each of {CODES} codes")
         if len(self.decision_ns) != len(ARMED_CM):
@@ -76,7 +92,7 @@ class Parameters:
                 raise ParameterError("decision time must grow as the input falls")
         if len(self.threshold_cm_v) != len(self.threshold_mv) or len(self.threshold_cm_v) < 2:
             raise ParameterError("thresholds need two or more common modes")
-        if self.noise_mv <= 0 or self.ctop_ff <= 0 or not 0 < self.unit_sigma < 0.1:
+        if self.noise_mv <= 0 or min(self.ctop_p_ff, self.ctop_n_ff) <= 0 or not 0 < self.unit_sigma < 0.1:
             raise ParameterError("noise, top-plate capacitance and unit sigma must be positive")
         if min(self.ron_kohm) <= 0:
             raise ParameterError("Ron must be positive")
@@ -84,6 +100,12 @@ class Parameters:
         if len(self.leak_top_a) != shape[0] or any(len(row) != shape[1] for row in self.leak_top_a):
             raise ParameterError("the leakage grid does not match its axes")
         return self
+
+    def lsb_v(self):
+        """Internal LSB: the mean over both sides of d9's differential step."""
+        fall = self.steps_p_mv[9] - self.cross_p_mv[9]
+        rise = self.steps_n_mv[9] - self.cross_n_mv[9]
+        return (fall + rise) / 2 * 1e-3
 
     def save(self, path):
         """JSON with the note of its origin on the first line."""

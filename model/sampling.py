@@ -9,20 +9,28 @@ from .parameters import SOURCE_OHM
 BOLTZMANN = 1.380649e-23
 
 
-def ktc_v(params):
+def ktc_v(params, ctop_ff):
     """Sampled noise of one top plate: kT over the capacitance that the bench sees on top."""
-    return math.sqrt(BOLTZMANN * (params.temp + 273.15) / (params.ctop_ff * 1e-15))
+    return math.sqrt(BOLTZMANN * (params.temp + 273.15) / (ctop_ff * 1e-15))
 
 
 class Switch:
-    def __init__(self, params, sample_f):
+    """One side's sampling switch on its top plate."""
+
+    def __init__(self, params, sample_f, held_mv):
         self.v = np.array(params.ron_v)
         self.ron = np.array(params.ron_kohm) * 1e3
         self.sample_f = sample_f
+        self.held_v = np.array(params.held_v)
+        self.held = np.array(held_mv) * 1e-3
 
     def delay(self, v):
         """Lag of the top plate behind a moving input: (Rs + Ron(V)) times the sampled capacitance."""
         return (SOURCE_OHM + np.interp(v, self.v, self.ron)) * self.sample_f
+
+    def opened(self, v):
+        """Top plate once the switch has opened on it: the input plus the charge it injects."""
+        return v + np.interp(v, self.held_v, self.held)
 
 
 class Leakage:

@@ -12,7 +12,7 @@ WINDOW_AIM_LSB = 1.0
 
 
 def lsb_v(params):
-    return params.steps_mv[9] * 1e-3
+    return params.lsb_v()
 
 
 def _curve(params, decision):

@@ -34,50 +34,96 @@ def quiet(params):
     return plain
 
 
+def differential(params, index):
+    """Mean over both sides of the bench's differential step of one capacitor, in volts."""
+    fall = params.steps_p_mv[index] - params.cross_p_mv[index]
+    rise = params.steps_n_mv[index] - params.cross_n_mv[index]
+    return (fall + rise) / 2 * 1e-3
+
+
 def test_nominal_weights_follow_the_bench_steps(model):
-    print("internal weights are twice each step over the last one")
-    weights = model.nominal.internal_weights()[0]
+    print("internal weights are twice each mean differential step over the last one")
+    weights = model.internal_weights()[0]
     assert weights[9] == pytest.approx(2.0) and weights[10] == 1.0
-    assert weights[0] == pytest.approx(2 * 421.069 / 1.32819, rel=1e-9)
-    assert weights[5] == pytest.approx(2 * 21.323 / 1.32819, rel=1e-9)
-    assert model.array.fit_error < 0.005
+    assert weights[0] == pytest.approx(2 * differential(PARAMS, 0) / differential(PARAMS, 9), rel=1e-9)
+    assert weights[5] == pytest.approx(2 * differential(PARAMS, 5) / differential(PARAMS, 9), rel=1e-9)
+    assert max(array.fit_error for array in model.arrays) < 0.005
+
+
+def test_the_n_side_steps_further(model):
+    print("the N side's top plate is lighter, so its steps are larger")
+    fall, rise = model.nominal.differential()
+    assert np.all(rise[0, :10] > 1.03 * fall[0, :10])
+    assert PARAMS.ctop_n_ff < 0.97 * PARAMS.ctop_p_ff
 
 
 def test_one_more_unit_on_the_msb(model):
     print("a 17th unit on b0 of the P side, by hand against the model")
-    array = model.array
+    array = model.arrays[0]
     units = array.nominal()
     units["groups"] = units["groups"].copy()
     units["groups"][0, 0] += 1
-    die = Die(array, units, array.nominal())
+    die = Die(model.arrays, units, model.arrays[1].nominal())
     c_tt, c_xx, bridge = array.c_tt + 1, array.c_xx, array.bridge
-    step = 17 * c_xx / (c_tt * c_xx - bridge**2) * array.correction[0]
-    expected = (2 * step / array.lsb_v + model.nominal.internal_weights()[0, 0]) / 2
-    assert die.internal_weights()[0, 0] == pytest.approx(expected, rel=1e-9)
-    assert die.internal_weights()[0, 0] > model.nominal.internal_weights()[0, 0] + 10
+    step = 17 * c_xx / (c_tt * c_xx - bridge**2) * array.correction[0] * (1 - array.cross[0])
+    nominal = model.nominal.differential()
+    expected = (step + nominal[1][0, 0]) / model.lsb_v
+    assert model.internal_weights(die)[0, 0] == pytest.approx(expected, rel=1e-9)
+    assert model.internal_weights(die)[0, 0] > model.internal_weights()[0, 0] + 10
 
 
 def test_decide_matches_the_conversion_in_volts():
     print("residue in LSB against plate voltages, threshold and leakage off")
     plain = quiet(PARAMS)
     rng = np.random.default_rng(4)
-    die = Die.drawn(plain.array, [[1, 2]])
-    rows = np.stack([die.p["top"][0], die.n["top"][0]]) * 2 / plain.lsb_v
+    die = Die.drawn(plain.arrays, [[1, 2]])
+    rows = np.stack([row[0] for row in die.differential()]) * 2 / plain.lsb_v
     weights = np.concatenate([rows[:, :10], np.ones((2, 1))], axis=1)
     levels = rng.uniform(-0.85, 0.85, 200)
     top_p, top_n = sample(plain, levels, 1)
     made, _ = run(plain, die, State(top_p, top_n), source_of(levels))
-    for level, row in zip(levels, made[0]):
-        decisions, _ = decide(level / plain.lsb_v, weights)
+    for start, row in zip((top_p - top_n)[0], made[0]):
+        decisions, _ = decide(start / plain.lsb_v, weights)
         assert decisions == row.astype(int).tolist()
+
+
+def balanced(params):
+    """The same corner with the N side's steps, capacitance and held levels made the P side's."""
+    even = copy.deepcopy(params)
+    even.steps_n_mv = list(params.steps_p_mv)
+    even.cross_n_mv = list(params.cross_p_mv)
+    even.ctop_n_ff = params.ctop_p_ff
+    even.held_n_mv = list(params.held_p_mv)
+    return even
 
 
 def test_six_static_codes_rise(model):
     found = convert(PARAMS, SIX, noise=False)
     print(f"codes of the six inputs: {found.tolist()}")
     assert np.all(np.diff(found) > 150)
-    middle = convert(PARAMS, [0.0], noise=False)[0]
-    assert abs(middle - model.code_weights.sum() / 128) < 2
+
+
+def test_middle_code_follows_the_side_that_steps_further(model):
+    print("the code of +10 mV on balanced sides, then moved by the N side's longer steps")
+    level = 0.01
+    even = quiet(balanced(PARAMS))
+    lift = level / even.lsb_v * model.code_weights[0] / 64 / even.internal_weights()[0, 0]
+    assert abs(convert(even, [level], noise=False)[0] - model.code_weights.sum() / 128 - lift) <= 1
+    plain = quiet(PARAMS)
+    for switch in plain.switches:
+        switch.held = np.zeros_like(switch.held)
+    fall, rise = plain.nominal.differential()
+    shift = np.sum(rise[0, :10] - fall[0, :10]) / 2 / plain.lsb_v
+    scale = model.code_weights[0] / 64 / plain.internal_weights()[0, 0]
+    expected = model.code_weights.sum() / 128 + shift * scale + level / plain.lsb_v * scale
+    print(f"  expected {expected:.2f}, a shift of {shift * scale:.2f} codes")
+    assert shift * scale > 5
+    assert abs(convert(plain, [level], noise=False)[0] - expected) <= 1
+
+    print("just below zero, d0's N step leaves a residue that the P side cannot take back")
+    stuck = (model.code_weights[1:].sum() + 32) >> 6
+    assert convert(plain, [-0.001], noise=False)[0] == stuck
+    assert convert(quiet(balanced(PARAMS)), [-0.001], noise=False)[0] != stuck
 
 
 def test_over_range_saturates(model):
@@ -120,20 +166,32 @@ def test_forced_decision_and_its_dither(model):
                       armed=0, half_window_v=np.inf, forced=True, dither=True)
     drop = (calibration.later_sums(plain, 0, model.code_weights[None, :])
             - calibration.later_sums(dithered, 0, model.code_weights[None, :])).mean() / 64
-    step = PARAMS.dither_step_mv / PARAMS.steps_mv[9] * model.code_weights[10] / 64
+    step = (PARAMS.dither_step_mv - PARAMS.dither_cross_mv) * 1e-3 / model.lsb_v * model.code_weights[10] / 64
     assert drop == pytest.approx(step, abs=0.1)
 
 
 def test_sampled_noise_and_tracking(model):
-    print("kT/C of the bench's top plate, and the lag through Ron")
-    assert model.ktc_v == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / 81.6018e-15), rel=1e-9)
-    assert model.ktc_v == pytest.approx(225.35e-6, rel=1e-3)
+    print("kT/C of each bench top plate, and the lag through Ron")
+    assert model.ktc_v[0] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / (PARAMS.ctop_p_ff * 1e-15)), rel=1e-9)
+    assert model.ktc_v[0] == pytest.approx(225.3e-6, rel=1e-3)
+    assert model.ktc_v[1] > model.ktc_v[0]
     ron = np.interp(0.5, PARAMS.ron_v, PARAMS.ron_kohm) * 1e3
-    assert model.switch.delay(0.5) == pytest.approx((1e3 + ron) * model.array.sample_f)
+    assert model.switches[0].delay(0.5) == pytest.approx((1e3 + ron) * model.arrays[0].sample_f)
+    plain = quiet(PARAMS)
+    for switch in plain.switches:
+        switch.held = np.zeros_like(switch.held)
     sine = Sine(0.8, 2039, 4096)
-    top_p, top_n = sample(model, sine, 1)
+    top_p, top_n = sample(plain, sine, 1)
     lag = (top_p - top_n)[0] - sine.differential(sine.times)
-    assert np.max(np.abs(lag)) < 0.8 * 2 * math.pi * sine.frequency_hz * 2e-9
+    assert 1e-3 < np.max(np.abs(lag)) < 0.8 * 2 * math.pi * sine.frequency_hz * 2e-9
+
+
+def test_held_levels(model):
+    print("each side holds its input plus what its switch injects")
+    top_p, top_n = sample(model, [0.0, -0.8], 1)
+    assert top_p[0, 0] - 0.5 == pytest.approx(PARAMS.held_p_mv[2] * 1e-3)
+    assert top_n[0, 1] - 0.9 == pytest.approx(PARAMS.held_n_mv[4] * 1e-3)
+    assert top_p[0, 1] - 0.1 == pytest.approx(PARAMS.held_p_mv[0] * 1e-3)
 
 
 def test_leakage_interpolates_a_plane(model):
@@ -158,7 +216,7 @@ def with_windows(windows_by_code):
     changed = copy.deepcopy(PARAMS)
     table = [30.0] * 64
     for code, window in windows_by_code.items():
-        half = window * PARAMS.steps_mv[9] * 1e-3 / 2
+        half = window * PARAMS.lsb_v() / 2
         table[code] = float(timing.decision_time_ns(PARAMS, 0, half))
     changed.td_ns = table
     return changed
@@ -185,19 +243,31 @@ def test_event_rate():
     assert calibration.event_rate(3, 1.0, 1000.0) == pytest.approx(0.008)
 
 
-def test_calibration_finds_a_heavy_msb(model):
-    print("a die with b0 a sixth of a unit heavy on both sides, calibrated at the trimmed windows")
-    array = model.array
-    units = array.nominal(2)
-    units["groups"] = units["groups"].copy()
-    units["groups"][1, 0] += 1 / 6
-    die = Die(array, units, copy.deepcopy(units))
+def test_unequal_sides_stop_the_calibration_of_d0(model):
+    print("the N side's d0 steps further than the P side's later decisions reach back")
     windows = calibration.windows(PARAMS, timing.trim(PARAMS))
+    result = calibration.calibrate(model, model.nominal, windows, np.random.default_rng(3))
+    print(f"  drops at d0: {result['drops'][0][0]}, retrim: {result['retrim'][0]}")
+    assert result["drops"][0][0] == 4 and result["retrim"][0]
+    assert result["drops"][1][0] == 0
+    assert np.array_equal(result["code_weights"][0], model.code_weights)
+
+
+def test_calibration_finds_a_heavy_msb():
+    print("a die with b0 a sixth of a unit heavy on both sides, balanced sides, trimmed windows")
+    params = balanced(PARAMS)
+    model = Model(params)
+    sides = [array.nominal(2) for array in model.arrays]
+    for units in sides:
+        units["groups"] = units["groups"].copy()
+        units["groups"][1, 0] += 1 / 6
+    die = Die(model.arrays, *sides)
+    windows = calibration.windows(params, timing.trim(params))
     result = calibration.calibrate(model, die, windows, np.random.default_rng(3))
     e0 = result["estimates"][:, 0]
     print(f"  E0 {e0[0] / 64:.3f} on the nominal die and {e0[1] / 64:.3f} on the heavy one")
     # every other step shrinks as b0 grows, and E0 is measured against the LSB array
-    weights = die.internal_weights()
+    weights = model.internal_weights(die)
     growth = (weights[1, 0] / weights[1, 5]) / (weights[0, 0] / weights[0, 5]) - 1
     print(f"  E0 grew by {(e0[1] / e0[0] - 1) * 100:.3f} %, the weight ratio by {growth * 100:.3f} %")
     assert abs(e0[0] - model.code_weights[0]) < 2 * 64

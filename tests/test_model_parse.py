@@ -24,16 +24,22 @@ def figures_of(name):
 
 
 def test_array_steps():
-    print("reading the array's steps")
+    print("reading both arrays' steps and held levels")
     values = blocks.parse_array(figures_of("model_cdac.log"))
-    assert values["steps_mv"][0] == pytest.approx(421.069)
-    assert values["steps_mv"][9] == pytest.approx(1.32819)
-    assert values["dither_step_mv"] == pytest.approx(1.32906)
-    assert values["ctop_ff"] == pytest.approx(81.6018)
+    assert values["steps_p_mv"][0] == pytest.approx(423.115)
+    assert values["steps_n_mv"][0] == pytest.approx(441.626)
+    assert values["cross_p_mv"][0] == pytest.approx(3.5354)
+    assert values["steps_p_mv"][9] == pytest.approx(1.33104)
+    assert values["dither_step_mv"] == pytest.approx(1.33111)
+    assert values["ctop_p_ff"] == pytest.approx(81.6267)
+    assert values["ctop_n_ff"] == pytest.approx(78.2511)
+    assert values["held_v"] == [0.1, 0.3, 0.5, 0.7, 0.9]
+    assert values["held_p_mv"][0] == pytest.approx(0.4918)
+    assert values["held_n_mv"][-1] == pytest.approx(12.248)
 
 
 def test_garbled_step_fails():
-    with pytest.raises(spice.SimulationError, match="step5_mv"):
+    with pytest.raises(spice.SimulationError, match="stepn5_mv"):
         blocks.parse_array(figures_of("model_cdac_garbled.log"))
 
 
@@ -202,7 +208,7 @@ def test_parameters_round_trip(tmp_path):
     assert parameters.load(str(path)) == params
 
 
-@pytest.mark.parametrize("field, value", [("td_ns", [5.0] * 63), ("steps_mv", [1.0] * 9), ("noise_mv", math.nan),
+@pytest.mark.parametrize("field, value", [("td_ns", [5.0] * 63), ("steps_n_mv", [1.0] * 9), ("noise_mv", math.nan),
                                           ("decision_ns", [[3.0, 2.0, 4.0]] * 5), ("generated", "")])
 def test_short_or_garbled_parameters_fail(tmp_path, field, value):
     with open(os.path.join(CASES, "model_params_tt.json")) as handle:
