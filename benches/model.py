@@ -39,12 +39,12 @@ def die_seeds(first, count):
 
 def full_scale_v(model):
     """Differential peak that the nominal array converts: half its weight sum, in volts."""
-    return float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+    return float(np.sum(model.internal_weights())) / 2 * model.lsb_v
 
 
 def ramp(model):
     """A differential ramp a little past the full scale, 16 points to the output LSB."""
-    output_lsb = model.lsb_v * 64 * model.nominal.internal_weights()[0, 0] / model.code_weights[0]
+    output_lsb = model.lsb_v * 64 * model.internal_weights()[0, 0] / model.code_weights[0]
     edge = 1.01 * full_scale_v(model)
     return np.arange(-edge, edge, output_lsb / RAMP_STEPS)
 
@@ -107,7 +107,7 @@ def report(model, count, started):
     table = calibration.LfsrTable()
     for first in range(0, count, CHUNK):
         size = min(CHUNK, count - first)
-        die = Die.drawn(model.array, die_seeds(first, size))
+        die = Die.drawn(model.arrays, die_seeds(first, size))
         rng = np.random.default_rng([SEED, 1, first])
         result = calibration.calibrate(model, die, windows, rng, table)
         retrims += int(result["retrim"].sum())
