@@ -34,8 +34,8 @@ def test_array_steps():
     assert values["ctop_p_ff"] == pytest.approx(81.6267)
     assert values["ctop_n_ff"] == pytest.approx(78.2511)
     assert values["held_v"] == [0.1, 0.3, 0.5, 0.7, 0.9]
-    assert values["held_p_mv"][0] == pytest.approx(0.4918)
-    assert values["held_n_mv"][-1] == pytest.approx(12.248)
+    assert values["held_p_mv"][0] == pytest.approx(0.4937)
+    assert values["held_n_mv"][-1] == pytest.approx(12.2458)
 
 
 def test_garbled_step_fails():

@@ -378,14 +378,39 @@ buffers had no supply. A scratch deck with a resistor subcircuit, which was not 
 same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
 event-count nodes, and ``spice/tamis_logic.spice`` says why.
 
-## The calibrated SNDR misses 55 dB at ss near Nyquist
+## The sampling switch distorts a near-Nyquist tone at ss
 
-The model bench gives a calibrated mean minus 3 sigma SNDR of 48.3 dB at ss_1v08_m20 over 500
-draws, from the 497.8 kHz tone, while the 2.7 kHz tone alone gives 57.5 dB (`make cal
-SEEDS=500`, model, block simulations on the schematic switch and array with the extracted
-comparator, detector and delay). The model samples each side of a moving input through
-(1 kOhm + Ron(V)) times the top plate's capacitance, and the sampling switch's Ron varies by 57
-kOhm over 0.06 to 0.94 V at ss_1v08_m20 (row ``ron_variation``), so the near-Nyquist tone
-carries a third harmonic that calibration cannot remove. The fix is a sampling switch sized for
-ss with its hold leakage at ff_1v32_85 cancelled, as review finding B2 asks. Until tamis_sw is
-resized, row ``sndr_cal`` misses at ss_1v08_m20 together with row ``ron_variation``.
+At ss_1v08_m20 the model bench gives 47.3 dB mean minus 3 sigma for the 497.8 kHz tone against
+51.2 dB for the 2.7 kHz tone over 500 draws (`make cal SEEDS=500`, model, block simulations on
+the schematic switch and arrays with the extracted comparator, detector and delay). An earlier
+version of the model, which took both sides' steps from the P side, calibrated every draw and
+gave 48.3 dB at 497.8 kHz against 57.5 dB at 2.7 kHz. The model samples each side of a moving
+input through (1 kOhm + Ron(V)) times the top plate's capacitance, and the sampling switch's
+Ron varies by 57 kOhm over 0.06 to 0.94 V at ss_1v08_m20 (row ``ron_variation``), so the
+near-Nyquist tone carries a third harmonic that calibration cannot remove. The fix is a
+sampling switch sized for ss with its hold leakage at ff_1v32_85 cancelled, as review finding
+B2 asks. Until tamis_sw is resized, row ``sndr_cal`` misses at ss_1v08_m20 together with row
+``ron_variation``, whatever calibration does.
+
+## The comparator's inputs load the two top plates unequally
+
+The extracted tamis_cmp carries 7.6 fF from inp to ground in reset against 4.3 fF from inn, at
+every common mode from 56 mV to 0.9 V (a scratch AC deck on the extracted comparator and
+detector at tt_1v20_27, not kept). Bench ``model_cdac``, with both arrays floating on the
+comparator as in the converter, then finds top plates of 81.6 and 78.3 fF and every N-side step
+4.3 % larger than the P side's at tt_1v20_27. A one-conversion copy of bench ``tran`` (not
+kept) shows the same: d0's N step is 442.6 mV at -0.16 V and its P step 424.0 mV at +0.16 V.
+
+The six static codes of ``tran`` sit about 10 codes above a model that takes both sides from
+the P side, because the N side's longer steps add an offset of half their excess. Worse, d0's
+N step exceeds by about 3.3 mV what the P side's later decisions can take back. Inputs from
+about -2.6 mV to 0 V then all give the code of d0 at 0 with every later decision at 1, and
+every d0 forced to 0 near its threshold goes past the redundancy. The estimator drops four
+such events and raises retrim, so d0 is never estimated and the calibrated SNDR equals the
+uncalibrated one on every draw (model bench, `make cal SEEDS=500`).
+
+The fix is an equal load on both top plates: about 3.4 fF more on TN, or a comparator whose
+two inputs carry the same wiring. In a scratch copy of ``model_cdac`` with 3.37 fF added to TN
+at tt_1v20_27, the two sides' d0 steps agreed within 0.02 mV, and the model gave a calibrated
+mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The fix belongs to the
+comparator's layout or to the assembly and is not made yet.

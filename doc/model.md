@@ -20,7 +20,8 @@ The bench draws 500 dies unless you set `MODEL_DRAWS`, which `make cal` sets fro
 drawn from the seed `[2026, n]` alone, so a die keeps its mismatch whatever the number of draws.
 The bench writes `params.json` (every block figure) and the decks and logs of its simulations
 into its run folder, and exits with an error when a simulation fails or prints an unreadable
-figure. It takes about 3 minutes a corner on one core, two of them in the block simulations.
+figure. It takes about 3.5 minutes a corner on one core, two and a half of them in the block
+simulations.
 
 ## Block simulations
 
@@ -28,13 +29,15 @@ figure. It takes about 3 minutes a corner on one core, two of them in the block 
 
 | deck | simulates | gives the model |
 |---|---|---|
-| `model_cdac.sp` | one side's array with its switches, drivers and comparator, grounding b0 to b9 and the dither unit in turn from a 0.94 V sample (as `cdac_weights.sp`) | the top-plate steps and capacitance, from which the parasitics, the weights and the internal LSB follow |
+| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 on its own top plate and on the other, the step of P's dither unit, each top plate's capacitance, and the level each side holds once its switch has opened |
 | `model_cmp.sp` | the comparator with its loads, one evaluation a run | the threshold at 0.50, 0.28, 0.17, 0.12, 0.092, 0.079 and 0.056 V common mode (bisected to 8 uV), and the decision time at 10, 1 and 0.1 mV above the threshold at the five armed common modes |
 | `model_noise.sp` | the comparator's input-referred noise, as `cmp_noise.sp` | a .noise estimate at 56 and 79 mV common mode, the larger of which the model uses for every decision |
 | `model_dly.sp` | the delay with the detector, one code a cycle | Td of all 64 codes (0.2 ns time step, about 0.01 ns shorter than `dly_td` at tt_1v20_27) |
 | `model_sw.sp` | the sampling switch closed and open, the reset switch open | Ron from 0.02 to 0.98 V, and the static current into the top plate over a grid of input and plate voltages and into the bridge node from VREF |
 
-The unit's mismatch comes from the section `cap_<corner>_mismatch` of the kit's `cornerCAP.lib`
+The two top plates float during the steps, as in the converter, so the deck sees the
+coupling through the comparator's inputs and any difference between them. The unit's mismatch
+comes from the section `cap_<corner>_mismatch` of the kit's `cornerCAP.lib`
 named by the corner's CAP line: the cap_cmim model spreads each instance's area term by a
 Gaussian factor scaled by 1/sqrt(area), which gives 0.87 % at 1.145 um square. The units of
 each capacitor group and the bridge are counted in `tamis_cdac`'s netlist, so a change of the
@@ -46,12 +49,13 @@ own supply and temperature.
 
 ## Conversion
 
-The internal LSB is the bench's step of b9, the dummy's half unit on x (1.33 mV at tt_1v20_27).
-A decision whose capacitor has top-plate step s has the weight w = 2 s / LSB, and moves the
-differential residue by w / 2, down on the side it finds higher. d10 switches nothing and
-weighs 1.
+A falling capacitor lowers its own top plate by its step and the other top plate by a small
+share of it (0.8 % for b0 at tt_1v20_27). The internal LSB is the mean over both sides of
+d9's differential step, the dummy's half unit on x (1.35 mV at tt_1v20_27). A decision's
+weight is the mean of its two sides' differential steps over half an LSB, so that each
+decision moves the residue by about half its weight. d10 switches nothing and weighs 1.
 
-Each side's array is solved by charge sharing between the top plate and x. The parasitics on
+Each side's array is solved by charge sharing between its top plate and x. The parasitics on
 top and on x are set so that the nominal units give the bench's steps, and each group keeps the
 small factor (0.3 % at most at tt_1v20_27) by which charge sharing misses its step, because the
 real parasitics depend on the plate voltages. Mismatch is drawn unit by unit on both sides, and
@@ -59,8 +63,8 @@ the weights then follow from the same solution.
 
 | effect | in the model |
 |---|---|
-| sampling | each top plate tracks its input with a lag (1 kOhm + Ron(V)) C, C being the top plate's capacitance with x held, so a moving input is sampled at a voltage-dependent time |
-| kT/C | sqrt(kT / Ctop) on each top plate at the corner's temperature, Ctop as the bench measures it |
+| sampling | each top plate tracks its input with a lag (1 kOhm + Ron(V)) C, C being the top plate's capacitance with x held, so a moving input is sampled at a voltage-dependent time, and then holds it plus the level its switch adds on opening, interpolated in the bench's five inputs |
+| kT/C | sqrt(kT / Ctop) on each top plate at the corner's temperature, Ctop as the bench measures it on that side |
 | comparator | decides on P less N less its threshold at the decision's actual common mode, with Gaussian noise of the .noise estimate |
 | hold leakage | the tabulated currents charge both top plates and bridge nodes in each half cycle, with the input as it is at that time |
 | META | at the armed decision only, when the comparator's input is within the half window, and the decision is then the LFSR's forced value |
@@ -98,40 +102,56 @@ full scale.
 
 ## Results
 
-One run of `make cal SEEDS=500` (model, from block simulations with the comparator, detector and
-delay extracted and every other block schematic, 500 draws a corner) gave the figures below.
-It exits with an error, because row ``sndr_cal`` misses at ss_1v08_m20 and the stretch row
-``cal_gain`` misses at every corner.
+One run of `make cal SEEDS=500` on commit 0c5c082 (model, from block simulations with the
+comparator, detector and delay extracted and every other block schematic, 500 draws a corner)
+gave the figures below. The target exits with an error, because row ``sndr_cal`` and the
+stretch row ``cal_gain`` miss at every corner.
 
 | figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
 |---|---|---|---|
-| sndr_cal_m3s_db (at least 55) | 56.84 | **48.32** | 56.04 |
-| sndr_uncal_m3s_db (at most 55) | 51.70 | 47.31 | 49.71 |
-| cal_gain_db (stretch, at least 8) | **5.13** | **1.02** | **6.34** |
-| calibrated, 2.7 kHz tone alone | 56.90 | 57.47 | 56.02 |
-| calibrated, 497.8 kHz tone alone | 56.82 | 48.32 | 56.10 |
-| DNL, worst draw, uncalibrated and calibrated (LSB) | 2.13, 0.94 | 2.13, 0.93 | 1.69, 1.18 |
-| INL, worst draw, uncalibrated and calibrated (LSB) | 2.25, 1.01 | 2.22, 0.97 | 2.81, 1.50 |
-| windows d0 to d4 (LSB) | 1.27 0.59 0.85 1.10 0.90 | 1.39 1.11 0.82 0.92 0.71 | 1.05 0.71 1.06 0.83 1.27 |
-| mean calibration time at 1 MS/s | 22.6 s | 18.0 s | 22.5 s |
+| sndr_cal_m3s_db (at least 55) | **51.70** | **47.31** | **51.51** |
+| sndr_uncal_m3s_db (at most 55) | 51.70 | 47.31 | 51.51 |
+| cal_gain_db (stretch, at least 8) | **0** | **0** | **0** |
+| draws whose calibration asked for a retrim | 500 | 500 | 500 |
+| 2.7 kHz and 497.8 kHz tones alone, uncalibrated (dB) | 51.73, 51.72 | 51.21, 47.31 | 51.61, 51.52 |
+| DNL and INL, worst draw (LSB) | 4.00, 2.85 | 3.55, 2.69 | 4.73, 3.40 |
+| windows d0 to d4 (LSB) | 1.25 0.57 0.83 1.08 0.89 | 1.37 1.09 0.81 0.91 1.38 | 1.03 1.42 1.04 0.81 1.24 |
 | comparator noise, .noise estimate | 0.352 mV | 0.276 mV | 0.441 mV |
-| bench time | 174 s | 174 s | 183 s |
+| bench time | 191 s | 199 s | 202 s |
 
-The uncalibrated converter misses 55 dB at every corner, as the specification asks of the unit.
-At ss_1v08_m20 the near-Nyquist tone sets the figure through the sampling switch's Ron (see the
-design notes, 'The calibrated SNDR misses 55 dB at ss near Nyquist'). Even calibrated, the DNL
-reaches about 0.9 LSB, because the internal steps of 1.33 mV are coded into output LSB 1.3
-times as wide and the LSB array keeps its mismatch. At ff_1v32_85 the hold leakage adds up to
-2.8 LSB of INL before calibration. The model's leakage is close to bench ``sw_leak``. For a
--0.75 V input at ff_1v32_85 it moves the differential residue by 2.0 mV by d10, or 2.5 mV over
-a hold of 843.75 ns in proportion, where ``sw_leak`` gave 1.87 LSB of 1.47 mV (2.75 mV) at 1.32 V
-in the CI run of commit 7d1605e, before the dither unit was added.
+Every draw stops at d0 with four forced decisions past the redundancy, because the N side's
+d0 step is longer than the P side's later decisions can take back, so calibration never
+copies its estimates into the code's set and the calibrated figures are the uncalibrated
+ones. The same gap gives the flat spot just below mid-scale that sets the DNL. The cause is
+the comparator's unequal input capacitance, and the design notes ('The comparator's inputs
+load the two top plates unequally') give it with its fix. A scratch copy of the array deck
+with the two plates loaded equally gave 56.9 dB calibrated over 100 draws at tt_1v20_27. At
+ss_1v08_m20 the near-Nyquist tone is also limited by the sampling switch's Ron (design notes,
+'The sampling switch distorts a near-Nyquist tone at ss'). The uncalibrated converter misses
+55 dB at every corner, as the specification asks of the unit.
+
+With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
+those of bench ``tran`` (whole converter on transistors, one run a corner of the same commit)
+by at most 2 codes:
+
+| corner | model | ``tran`` |
+|---|---|---|
+| tt_1v20_27 | 48 233 418 603 789 975 | 47 232 417 602 788 973 |
+| ss_1v08_m20 | 52 235 418 601 784 967 | 52 235 418 600 783 966 |
+| ff_1v32_85 | 41 229 418 607 795 984 | 40 229 417 606 794 982 |
+
+The model's hold leakage is about two thirds of what bench ``sw_leak`` finds. For a -0.75 V
+input at ff_1v32_85 it moves the differential residue by 1.4 mV by d10, or 1.8 mV over a hold
+of 843.75 ns in proportion, where ``sw_leak`` gave 1.87 LSB of 1.47 mV (2.75 mV) at 1.32 V in
+the CI run of commit 7d1605e, before the dither unit was added. The model takes static
+currents from a DC sweep of the open switches, so whatever leaks only while the plates move
+is left out.
 
 ## Interface
 
 | call | returns |
 |---|---|
-| `model.blocks.simulate(overrides=None)` | `Parameters` from the block simulations of the run that `SIGNOFF_*` describes, also written to `params.json` |
+| `model.blocks.simulate(overrides=None, folder=None)` | `Parameters` from the block simulations of the run that `SIGNOFF_*` describes, also written to `params.json` in folder (the run's own by default), about 2 minutes a call |
 | `model.converter.convert(params, vin_volts, weights=None, noise=True, rng=None, code_weights=None)` | codes of static differential inputs in volts (or of a `Sine`), on the nominal die or a drawn `Die` |
 | `model.converter.decide(residue_lsb, internal_weights, armed=None, window_lsb=0.0, forced_value=None, dither_lsb=0.0, offset_lsb=0.0)` | one noise-free conversion in internal LSB: the decisions and META |
 | `model.timing.window_lsb(params, decision, td_code)` | the window of an armed decision at a Td code |
@@ -139,8 +159,10 @@ in the CI run of commit 7d1605e, before the dither unit was added.
 
 ## What the model leaves out
 
-The switches' charge injection and the signal-dependent instant at which they open, incomplete
-settling of the plates and references, and the comparator's kickback are not modelled. The
+The signal-dependent instant at which the switches open, incomplete settling of the plates
+and references, and the comparator's kickback while it evaluates are not modelled. The steps
+are taken near mid-scale, and their change with the plate voltages elsewhere is left out
+beyond one fixed factor each. The
 comparator's thresholds are those of the nominal device, without its mismatch, and its noise at
 the armed decisions' common modes is taken equal to the larger of the 56 mV and 79 mV figures.
 The window is taken against the decision time at Q, as `dly_td` takes it, and not against the
