@@ -50,7 +50,11 @@ def background(model, die, windows, rng, table):
             if twin.armed != armed:
                 break
         done += index + 1
-        if twin.armed != armed or twin.cal_done:
+        if twin.retrim:
+            finished[armed] = done
+            progress(f"d{armed} asked for a retrim after {done} conversions and {twin.drops} drops, "
+                     f"{time.monotonic() - started:.0f} s")
+        elif twin.armed != armed or twin.cal_done:
             finished[armed] = done
             progress(f"d{armed} estimated after {done} conversions, {time.monotonic() - started:.0f} s")
     return twin, done, finished
@@ -97,6 +101,10 @@ def main(argv=None):
     print(f"cpu_s = {elapsed:.0f}")
     print(f"cal_done = {int(twin.cal_done)}")
     print(f"retrim = {int(twin.retrim)}")
+    if twin.retrim:
+        print(f"retrim at d{min(finished)} after {twin.drops} drops; its estimate stays nominal")
+    sampled_retrim = bool(sampled["retrim"][0])
+    print(f"sampled_retrim = {int(sampled_retrim)}")
     print(f"{'':4} {'brute':>10} {'sampled':>10} {'difference':>11}   output LSB")
     for decision in range(calibration.ESTIMATED):
         brute = twin.estimates[decision] / 64
