@@ -21,20 +21,20 @@ def progress(message):
     print(f"brute: {message}", file=sys.stderr, flush=True)
 
 
-def background(model, die, windows, rng, table):
-    """Conversions one by one with a random input, through the estimator twin, until cal_done.
+def background(model, die, windows, rng, table, target=estimator.WALK):
+    """Conversions one by one with a random input, through the estimator twin, until it disarms.
 
     Each conversion's input is uniform over the full scale and held while it converts. The
     analog side runs a block of conversions ahead with the decision the estimator has armed;
     once the estimator moves on, the rest of the block is dropped and the next block starts
     from the following conversion with the LFSR where that conversion finds it.
     """
-    twin = estimator.Estimator(model.code_weights, cal_en=True, target=estimator.WALK)
+    twin = estimator.Estimator(model.code_weights, cal_en=True, target=target)
     edge = float(np.sum(model.internal_weights())) / 2 * model.lsb_v
     done = 0
     finished = {}
     started = time.monotonic()
-    while not twin.cal_done and not twin.retrim and done < LIMIT:
+    while twin.arm() is not None and done < LIMIT:
         armed = twin.arm()
         levels = rng.uniform(-edge, edge, BLOCK)
         top_p, top_n = sample(model, levels, 1, rng)
