@@ -148,6 +148,9 @@ def report(model, count, started):
     print(f"retrim_draws = {retrims}")
     print(f"cal_time_mean_s = {calibration_s.mean():.2f}")
     print(f"comparator_noise_mv = {params.noise_mv:.4f}")
+    if retrims:
+        print(f"note: {retrims} of {count} draws asked for a retrim during calibration and keep the "
+              "nominal weights")
     if uncal_m3s >= SPEC_DB:
         print(f"note: the uncalibrated converter does not miss {SPEC_DB:.0f} dB, while the specification "
               "asks for a unit chosen so that it misses")
