@@ -21,20 +21,20 @@ def progress(message):
     print(f"brute: {message}", file=sys.stderr, flush=True)
 
 
-def background(model, die, windows, rng, table):
-    """Conversions one by one with a random input, through the estimator twin, until cal_done.
+def background(model, die, windows, rng, table, target=estimator.WALK):
+    """Conversions one by one with a random input, through the estimator twin, until it disarms.
 
     Each conversion's input is uniform over the full scale and held while it converts. The
     analog side runs a block of conversions ahead with the decision the estimator has armed;
     once the estimator moves on, the rest of the block is dropped and the next block starts
     from the following conversion with the LFSR where that conversion finds it.
     """
-    twin = estimator.Estimator(model.code_weights, cal_en=True, target=estimator.WALK)
-    edge = float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+    twin = estimator.Estimator(model.code_weights, cal_en=True, target=target)
+    edge = float(np.sum(model.internal_weights())) / 2 * model.lsb_v
     done = 0
     finished = {}
     started = time.monotonic()
-    while not twin.cal_done and not twin.retrim and done < LIMIT:
+    while twin.arm() is not None and done < LIMIT:
         armed = twin.arm()
         levels = rng.uniform(-edge, edge, BLOCK)
         top_p, top_n = sample(model, levels, 1, rng)
@@ -50,7 +50,11 @@ def background(model, die, windows, rng, table):
             if twin.armed != armed:
                 break
         done += index + 1
-        if twin.armed != armed or twin.cal_done:
+        if twin.retrim:
+            finished[armed] = done
+            progress(f"d{armed} asked for a retrim after {done} conversions and {twin.drops} drops, "
+                     f"{time.monotonic() - started:.0f} s")
+        elif twin.armed != armed or twin.cal_done:
             finished[armed] = done
             progress(f"d{armed} estimated after {done} conversions, {time.monotonic() - started:.0f} s")
     return twin, done, finished
@@ -58,7 +62,7 @@ def background(model, die, windows, rng, table):
 
 def sndr_with(model, die, sets, rng):
     """SNDR of one near-Nyquist record, the same decisions coded with each set of weights."""
-    amplitude = 10 ** (-0.5 / 20) * float(np.sum(model.nominal.internal_weights())) / 2 * model.lsb_v
+    amplitude = 10 ** (-0.5 / 20) * float(np.sum(model.internal_weights())) / 2 * model.lsb_v
     sine = Sine(amplitude, TONE, RECORD, phase=0.3)
     top_p, top_n = sample(model, sine, 1, rng)
     made, _ = run(model, die, State(top_p, top_n), source_of(sine), rng)
@@ -78,7 +82,7 @@ def main(argv=None):
         print(f"brute: {error}", file=sys.stderr)
         return 1
     model = Model(params)
-    die = Die.drawn(model.array, [[SEED, args.die]])
+    die = Die.drawn(model.arrays, [[SEED, args.die]])
     table = calibration.LfsrTable()
     windows = calibration.windows(params, timing.trim(params))
     progress(f"{params.corner}, draw {args.die}, windows " + " ".join(f"{w:.3f}" for w in windows) + " LSB")
@@ -97,6 +101,10 @@ def main(argv=None):
     print(f"cpu_s = {elapsed:.0f}")
     print(f"cal_done = {int(twin.cal_done)}")
     print(f"retrim = {int(twin.retrim)}")
+    if twin.retrim:
+        print(f"retrim at d{min(finished)} after {twin.drops} drops; its estimate stays nominal")
+    sampled_retrim = bool(sampled["retrim"][0])
+    print(f"sampled_retrim = {int(sampled_retrim)}")
     print(f"{'':4} {'brute':>10} {'sampled':>10} {'difference':>11}   output LSB")
     for decision in range(calibration.ESTIMATED):
         brute = twin.estimates[decision] / 64

@@ -1,0 +1,171 @@
+# Model
+
+The Python model in `model/` converts as the circuit does: top-plate sampling on two split
+arrays, monotonic switching, a comparator with an offset that follows the common mode, noise, a
+metastable window at the armed decision, and the controller's own code and estimator
+arithmetic. It takes every figure from block simulations that it runs at the corner it is asked
+for, through signoff's header and netlists, so the transistors behind each figure are the ones
+the other benches simulate (the comparator, detector and delay extracted, the rest schematic).
+Every SNDR, DNL and INL figure it prints is an estimate of the model, not of the circuit.
+
+## Running it
+
+| command | what it does |
+|---|---|
+| `make cal SEEDS=500` | runs the model bench at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 and prints mean minus 3 sigma SNDR, DNL and INL with and without calibration |
+| `signoff sim signoff/tamis.toml model --corner C --samples 0 -j 1 --out build/sim/model` | the model bench at one corner, as CI runs it |
+| `make brute` | one brute-force background calibration a corner, beside the sampled calibration of the same draw (see the document Calibration) |
+
+The bench draws 500 dies unless you set `MODEL_DRAWS`, which `make cal` sets from `SEEDS`. Die n is
+drawn from the seed `[2026, n]` alone, so a die keeps its mismatch whatever the number of draws.
+The bench writes `params.json` (every block figure) and the decks and logs of its simulations
+into its run folder, and exits with an error when a simulation fails or prints an unreadable
+figure. It takes about 3.5 minutes a corner on one core, two and a half of them in the block
+simulations.
+
+## Block simulations
+
+`model/blocks.py` runs five decks from `benches/` and reads the kit's mismatch.
+
+| deck | simulates | gives the model |
+|---|---|---|
+| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 on its own top plate and on the other, the step of P's dither unit, each top plate's capacitance, and the level each side holds once its switch has opened |
+| `model_cmp.sp` | the comparator with its loads, one evaluation a run | the threshold at 0.50, 0.28, 0.17, 0.12, 0.092, 0.079 and 0.056 V common mode (bisected to 8 uV), and the decision time at 10, 1 and 0.1 mV above the threshold at the five armed common modes |
+| `model_noise.sp` | the comparator's input-referred noise, as `cmp_noise.sp` | a .noise estimate at 56 and 79 mV common mode, the larger of which the model uses for every decision |
+| `model_dly.sp` | the delay with the detector, one code a cycle | Td of all 64 codes (0.2 ns time step, about 0.01 ns shorter than `dly_td` at tt_1v20_27) |
+| `model_sw.sp` | the sampling switch closed and open, the reset switch open | Ron from 0.02 to 0.98 V, and the static current into the top plate over a grid of input and plate voltages and into the bridge node from VREF |
+
+The two top plates float during the steps, as in the converter, so the deck sees the
+coupling through the comparator's inputs and any difference between them. The unit's mismatch
+comes from the section `cap_<corner>_mismatch` of the kit's `cornerCAP.lib`
+named by the corner's CAP line: the cap_cmim model spreads each instance's area term by a
+Gaussian factor scaled by 1/sqrt(area), which gives 0.87 % at 1.145 um square. The units of
+each capacitor group and the bridge are counted in `tamis_cdac`'s netlist, so a change of the
+array reaches the model.
+
+`simulate(overrides)` replaces the supply (`vdd`, with `vddd` following it) and the temperature
+for the comparator, noise and delay decks only. The array and the switch stay at the corner's
+own supply and temperature.
+
+## Conversion
+
+A falling capacitor lowers its own top plate by its step and the other top plate by a small
+share of it (0.8 % for b0 at tt_1v20_27). The internal LSB is the mean over both sides of
+d9's differential step, the dummy's half unit on x (1.35 mV at tt_1v20_27). A decision's
+weight is the mean of its two sides' differential steps over half an LSB, so that each
+decision moves the residue by about half its weight. d10 switches nothing and weighs 1.
+
+Each side's array is solved by charge sharing between its top plate and x. The parasitics on
+top and on x are set so that the nominal units give the bench's steps, and each group keeps the
+small factor (0.3 % at most at tt_1v20_27) by which charge sharing misses its step, because the
+real parasitics depend on the plate voltages. Mismatch is drawn unit by unit on both sides, and
+the weights then follow from the same solution.
+
+| effect | in the model |
+|---|---|
+| sampling | each top plate tracks its input with a lag (1 kOhm + Ron(V)) C, C being the top plate's capacitance with x held, so a moving input is sampled at a voltage-dependent time, and then holds it plus the level its switch adds on opening, interpolated in the bench's five inputs |
+| kT/C | sqrt(kT / Ctop) on each top plate at the corner's temperature, Ctop as the bench measures it on that side |
+| comparator | decides on P less N less its threshold at the decision's actual common mode, with Gaussian noise of the .noise estimate |
+| hold leakage | the tabulated currents charge both top plates and bridge nodes in each half cycle, with the input as it is at that time |
+| META | at the armed decision only, when the comparator's input is within the half window, and the decision is then the LFSR's forced value |
+| dither | when a forced decision has its dither bit set, the P side's dither unit lowers XP by its bench step |
+| code | the controller's arithmetic on W0 to W10 from `rtl/tamis_weights.svh`, or on C0 to C4 after calibration |
+
+The window of decision j is the range of inputs whose decision time exceeds its Td. The decision
+time is taken as straight in log(input) between the bench's 10, 1 and 0.1 mV points and along
+the end segments beyond them. `timing.trim(params)` picks, at each armed decision, the code
+whose window is nearest 1 LSB in ratio among those between 0.3 and 5 LSB.
+
+## Calibration
+
+A brute-force calibration needs tens of millions of conversions a die, so the bench samples it.
+For each target from d4 down to d0, every event is drawn directly: the earlier decisions at
+random, the comparator's input evenly across the window with its noise independent of it, the
+LFSR's state a random number of conversions after the last event (from the event rate at that
+threshold), and then decisions j+1 to d10 with noise, offsets, leakage and the dither. L and the
+estimate use the estimator's arithmetic, 4096 events of each forced value, and the estimator's
+set E(j+1) to E4. A conversion whose later decisions are all equal is dropped. Four drops, or a
+gap of more than 65536 conversions, raise retrim, and that die keeps the nominal weights. The
+time each target takes at 1 MS/s follows from the same gaps, for an input spread evenly over the
+full scale.
+
+## Figures of the bench
+
+| figure | meaning |
+|---|---|
+| sndr_cal_m3s_db, sndr_uncal_m3s_db | mean minus 3 sigma over the draws of the worse of two coherent sines at -0.5 dBFS of the array's full scale (2.7 kHz and 497.8 kHz, 4096 samples), with the calibrated and the nominal weights |
+| cal_gain_db | their difference |
+| sndr_{cal,uncal}_{low,nyquist}_m3s_db | each tone alone |
+| dnl_{cal,uncal}_lsb, inl_{cal,uncal}_lsb | largest magnitude over the draws, from a noise-free ramp of 16 points an output LSB, end codes left out, INL against the end-point line |
+| td_code_dj, window_dj_lsb | the trimmed Td code and its window |
+| retrim_draws, cal_time_mean_s | draws whose calibration asked for a retrim, and the mean calibration time at 1 MS/s |
+
+## Results
+
+One run of `make cal SEEDS=500` on commit 0c5c082 (model, from block simulations with the
+comparator, detector and delay extracted and every other block schematic, 500 draws a corner)
+gave the figures below. The target exits with an error, because row ``sndr_cal`` and the
+stretch row ``cal_gain`` miss at every corner.
+
+| figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|
+| sndr_cal_m3s_db (at least 55) | **51.70** | **47.31** | **51.51** |
+| sndr_uncal_m3s_db (at most 55) | 51.70 | 47.31 | 51.51 |
+| cal_gain_db (stretch, at least 8) | **0** | **0** | **0** |
+| draws whose calibration asked for a retrim | 500 | 500 | 500 |
+| 2.7 kHz and 497.8 kHz tones alone, uncalibrated (dB) | 51.73, 51.72 | 51.21, 47.31 | 51.61, 51.52 |
+| DNL and INL, worst draw (LSB) | 4.00, 2.85 | 3.55, 2.69 | 4.73, 3.40 |
+| windows d0 to d4 (LSB) | 1.25 0.57 0.83 1.08 0.89 | 1.37 1.09 0.81 0.91 1.38 | 1.03 1.42 1.04 0.81 1.24 |
+| comparator noise, .noise estimate | 0.352 mV | 0.276 mV | 0.441 mV |
+| bench time | 191 s | 199 s | 202 s |
+
+Every draw stops at d0 with four forced decisions past the redundancy, because the N side's
+d0 step is longer than the P side's later decisions can take back, so calibration never
+copies its estimates into the code's set and the calibrated figures are the uncalibrated
+ones. The same gap gives the flat spot just below mid-scale that sets the DNL. The cause is
+the comparator's unequal input capacitance, and the design notes ('The comparator's inputs
+load the two top plates unequally') give it with its fix. A scratch copy of the array deck
+with the two plates loaded equally gave 56.9 dB calibrated over 100 draws at tt_1v20_27. At
+ss_1v08_m20 the near-Nyquist tone is also limited by the sampling switch's Ron (design notes,
+'The sampling switch distorts a near-Nyquist tone at ss'). The uncalibrated converter misses
+55 dB at every corner, as the specification asks of the unit.
+
+With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
+those of bench ``tran`` (whole converter on transistors, one run a corner of the same commit)
+by at most 2 codes:
+
+| corner | model | ``tran`` |
+|---|---|---|
+| tt_1v20_27 | 48 233 418 603 789 975 | 47 232 417 602 788 973 |
+| ss_1v08_m20 | 52 235 418 601 784 967 | 52 235 418 600 783 966 |
+| ff_1v32_85 | 41 229 418 607 795 984 | 40 229 417 606 794 982 |
+
+The model's hold leakage is about two thirds of what bench ``sw_leak`` finds. For a -0.75 V
+input at ff_1v32_85 it moves the differential residue by 1.4 mV by d10, or 1.8 mV over a hold
+of 843.75 ns in proportion, where ``sw_leak`` gave 1.87 LSB of 1.47 mV (2.75 mV) at 1.32 V in
+the CI run of commit 7d1605e, before the dither unit was added. The model takes static
+currents from a DC sweep of the open switches, so whatever leaks only while the plates move
+is left out.
+
+## Interface
+
+| call | returns |
+|---|---|
+| `model.blocks.simulate(overrides=None, folder=None)` | `Parameters` from the block simulations of the run that `SIGNOFF_*` describes, also written to `params.json` in folder (the run's own by default), about 2 minutes a call |
+| `model.converter.convert(params, vin_volts, weights=None, noise=True, rng=None, code_weights=None)` | codes of static differential inputs in volts (or of a `Sine`), on the nominal die or a drawn `Die` |
+| `model.converter.decide(residue_lsb, internal_weights, armed=None, window_lsb=0.0, forced_value=None, dither_lsb=0.0, offset_lsb=0.0)` | one noise-free conversion in internal LSB: the decisions and META |
+| `model.timing.window_lsb(params, decision, td_code)` | the window of an armed decision at a Td code |
+| `model.timing.trim(params)` | the Td code of each armed decision |
+
+## What the model leaves out
+
+The signal-dependent instant at which the switches open, incomplete settling of the plates
+and references, and the comparator's kickback while it evaluates are not modelled. The steps
+are taken near mid-scale, and their change with the plate voltages elsewhere is left out
+beyond one fixed factor each. The
+comparator's thresholds are those of the nominal device, without its mismatch, and its noise at
+the armed decisions' common modes is taken equal to the larger of the 56 mV and 79 mV figures.
+The window is taken against the decision time at Q, as `dly_td` takes it, and not against the
+detector's own capture. The sampled calibration starts each event at decision j and so leaves
+out the leakage before it, and assumes inputs spread evenly over the full scale. The LSB array
+(d5 to d9) keeps its nominal weights.
