@@ -33,10 +33,12 @@ xswp ips tp smp vdd 0 tamis_sw
 xswn ins tn smp vdd 0 tamis_sw
 xrsp vref xp smp vdd 0 tamis_rst
 xrsn vref xn smp vdd 0 tamis_rst
+xrmp vref bpm smp vdd 0 tamis_rst
+xrmn vref bnm smp vdd 0 tamis_rst
 
 * arrays, comparator held in reset with its loads, wire estimates
-xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd tamis_cdac
-xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd tamis_cdac
+xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd bpm tamis_cdac
+xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd bnm tamis_cdac
 vclkc clkc 0 0
 xcmp tp tn clkc q qb op on vdd 0 tamis_cmp
 xbq qo q vddd 0 sg13g2_buf_1
@@ -49,7 +51,7 @@ cwtn tn 0 {cwtop}
 cwxp xp 0 {cwx}
 cwxn xn 0 {cwx}
 
-* one bottom-plate driver from VREF or from VCM, its control rising at start
+* one bottom-plate driver from VREF (or VDD for the dither unit) or from VCM, its control rising at start
 .subckt model_plate out vref vddd vdd start=2u
 vctl ctl 0 pwl(0 0 {start} 0 {start+1n} {vddd})
 rctl ctl ctlr 1k
@@ -72,7 +74,7 @@ xpp6 bp6 vref vddd vdd model_plate start={tp6}
 xpp7 bp7 vref vddd vdd model_plate start={tp7}
 xpp8 bp8 vref vddd vdd model_plate start={tp8}
 xpp9 bp9 vcm vddd vdd model_platecm start={tp9}
-xppd bpd vcm vddd vdd model_platecm start={tpd}
+xppd bpd vdd vddd vdd model_plate start={tpd}
 xpn0 bn0 vref vddd vdd model_plate start={tn0}
 xpn1 bn1 vref vddd vdd model_plate start={tn1}
 xpn2 bn2 vref vddd vdd model_plate start={tn2}
@@ -83,7 +85,7 @@ xpn6 bn6 vref vddd vdd model_plate start={tn6}
 xpn7 bn7 vref vddd vdd model_plate start={tn7}
 xpn8 bn8 vref vddd vdd model_plate start={tn8}
 xpn9 bn9 vcm vddd vdd model_platecm start={tn9}
-xpnd bnd vcm vddd vdd model_platecm start=2u
+xpnd bnd vdd vddd vdd model_plate start=2u
 
 * known charge into one top plate at the end, for its capacitance
 iqp 0 tp pulse(0 10u {qp} 10p 10p 1n 10u)

@@ -32,7 +32,8 @@ class SplitArray:
     steps need beyond the units, and the steps that charge sharing misses (the parasitics
     depend on the plate voltages) are kept as one fixed factor each. The other side's top
     plate follows each step by the small share that the bench measured through the
-    comparator.
+    comparator. The dither unit, two units in series with a reset middle, takes no part in
+    the sharing: its load on x is part of the parasitic there, and its step is the bench's.
     """
 
     def __init__(self, params, side):
@@ -40,6 +41,7 @@ class SplitArray:
         self.counts = np.array([params.groups[port][1] for port in PORTS], dtype=float)
         if set(self.plate) - {"top", "x"} or min(self.counts) < 1:
             raise ArrayError("every group needs units on top or on x")
+        self.counts[DITHER] = 0.0
         self.on_top = self.plate == "top"
         self.bridge = float(params.bridge_units)
         self.drive = np.where([port in ("b9", "bd") for port in PORTS], VCM, VREF)
@@ -56,7 +58,10 @@ class SplitArray:
             ctop_ff = params.ctop_n_ff
         else:
             raise ValueError(f"no side {side}")
+        dither_top = steps[DITHER] if side == "p" else 0.0
+        dither_cross = cross[DITHER] if side == "p" else 0.0
         measured = np.isfinite(steps)
+        measured[DITHER] = False
 
         # parasitics from the measured steps
         top = self.on_top & measured
@@ -78,11 +83,16 @@ class SplitArray:
         self.sample_f = self.c_tt * self.unit_f
 
         fitted = self._steps(units(self.counts, self.bridge))
-        self.correction = np.where(measured, steps / fitted, 1.0)
+        self.correction = np.where(measured, steps / np.where(measured, fitted, 1.0), 1.0)
         self.fit_error = float(np.max(np.abs(self.correction - 1)))
         if self.fit_error > FIT_TOLERANCE:
             raise ArrayError(f"charge sharing misses a bench step by {self.fit_error:.1%}")
         self.cross = np.where(measured, cross / np.where(measured, steps, 1.0), 0.0)
+
+        # the dither unit's own step on top, its share on x and on the other top
+        self.dither_top = dither_top
+        self.dither_x = dither_top * self.c_tt / self.bridge
+        self.dither_other = dither_cross
 
     def _totals(self, sizes):
         groups, bridge = sizes["groups"], sizes["bridge"]
@@ -119,7 +129,12 @@ class SplitArray:
         c_tt, c_xx, bridge, det = self._totals(sizes)
         per_charge = 1 / (det * self.unit_f)
         top = self._steps(sizes) * self.correction
-        return {"top": top, "x": self._x_steps(sizes) * self.correction, "other": top * self.cross,
+        x = self._x_steps(sizes) * self.correction
+        other = top * self.cross
+        top[..., DITHER] = self.dither_top
+        x[..., DITHER] = self.dither_x
+        other[..., DITHER] = self.dither_other
+        return {"top": top, "x": x, "other": other,
                 "top_from_top": c_xx * per_charge, "top_from_x": bridge * per_charge,
                 "x_from_top": bridge * per_charge, "x_from_x": c_tt * per_charge}
 

@@ -4,8 +4,9 @@ import math
 import os
 import re
 
-PORTS = ["top", "x", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bd"]
-BOTTOM = PORTS[2:]
+PORTS = ["top", "x", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bd", "bm"]
+BOTTOM = PORTS[2:-1]
+DITHER_MIDDLE = "bm"
 CELL = "tamis_cdac"
 SCALE = re.compile(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'")
 AGAUSS = re.compile(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,"
@@ -48,7 +49,8 @@ def array_units(netlist):
     """Unit count of every group of tamis_cdac, the unit's size, and the bridge's count.
 
     Groups are keyed by bottom port (b0 to b9, bd) with the plate they sit on; the bridge
-    joins top and x. Every capacitor must be a cap_cmim of one size with m=1.
+    joins top and x, and the dither unit bd is two units in series through bm, counted as one
+    group on x. Every capacitor must be a cap_cmim of one size with m=1.
     """
     lines = logical_lines(netlist)
     start = [index for index, line in enumerate(lines)
@@ -63,6 +65,7 @@ def array_units(netlist):
     counts = {port: 0 for port in BOTTOM}
     bridge = 0
     size = None
+    series = []
     for line in lines[start[0] + 1:]:
         if line.lower().startswith(".ends"):
             break
@@ -81,6 +84,14 @@ def array_units(netlist):
         if {plus, minus} == {"top", "x"}:
             bridge += 1
             continue
+
+        # the dither unit is two units in series from x through bm to bd
+        if {plus, minus} in ({"x", DITHER_MIDDLE}, {DITHER_MIDDLE, "bd"}):
+            if groups["bd"] not in (None, "x"):
+                raise KitError(f"{netlist}: bd has units on both top and x")
+            groups["bd"] = "x"
+            series.append(frozenset((plus, minus)))
+            continue
         plate, bottom = (plus, minus) if plus in ("top", "x") else (minus, plus)
         if plate not in ("top", "x") or bottom not in counts:
             raise KitError(f"{netlist}: {fields[0]} joins {plus} and {minus}")
@@ -88,6 +99,9 @@ def array_units(netlist):
             raise KitError(f"{netlist}: {bottom} has units on both top and x")
         groups[bottom] = plate
         counts[bottom] += 1
+    if sorted(series, key=sorted) != sorted([frozenset(("x", DITHER_MIDDLE)), frozenset((DITHER_MIDDLE, "bd"))], key=sorted):
+        raise KitError(f"{netlist}: the dither unit is not one unit from x to bm and one from bm to bd")
+    counts["bd"] = 1
     empty = [port for port, plate in groups.items() if plate is None]
     if empty or bridge == 0 or size is None or min(size) <= 0:
         raise KitError(f"{netlist}: {CELL} lacks units on {', '.join(empty) or 'its bridge'}")

@@ -144,7 +144,8 @@ def test_array_units():
 
 
 @pytest.mark.parametrize("name, words", [("model_cdac_m2.spice", "m=2"), ("model_cdac_mixed.spice", "is"),
-                                         ("model_cdac_nobridge.spice", "bridge"), ("model_cdac_absent.spice", "no such")])
+                                         ("model_cdac_nobridge.spice", "bridge"), ("model_cdac_absent.spice", "no such"),
+                                         ("model_cdac_dither_single.spice", "dither")])
 def test_broken_arrays_fail(name, words):
     with pytest.raises(kit.KitError, match=words):
         kit.array_units(os.path.join(CASES, name))

@@ -1,5 +1,5 @@
 * tamis_cdac with one unit of b3 doubled by m=2
-.subckt tamis_cdac top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd
+.subckt tamis_cdac top x b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bd bm
 XCb0_0 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb0_1 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb0_2 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
@@ -49,5 +49,6 @@ XCb7_0 x b7 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb7_1 x b7 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb8_0 x b8 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb9_0 x b9 cap_cmim w=1.145e-6 l=1.145e-6 m=1
-XCbd_0 x bd cap_cmim w=1.145e-6 l=1.145e-6 m=1
+XCbd_0 x bm cap_cmim w=1.145e-6 l=1.145e-6 m=1
+XCbd_1 bm bd cap_cmim w=1.145e-6 l=1.145e-6 m=1
 .ends tamis_cdac
