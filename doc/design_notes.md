@@ -449,3 +449,18 @@ two inputs carry the same wiring. In a scratch copy of ``model_cdac`` with 3.37 
 at tt_1v20_27, the two sides' d0 steps agreed within 0.02 mV, and the model gave a calibrated
 mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The fix belongs to the
 comparator's layout or to the assembly and is not made yet.
+
+## d0's step from mid-scale outgrew the later decisions
+
+A conversion of a zero input on transistors (the ``tran`` deck with both inputs at 0.5 V,
+tt_1v20_27, extracted core, a design-time run that was not kept) showed d0 lowering N by
+445.6 mV and P following it by 7.8 mV, a differential step of 437.8 mV, while d1 to d10 then
+removed only 435.4 mV and left 2.3 mV, about 1.7 LSB, unresolved: a gap of missing codes at
+mid-scale. The ``cdac_weights`` bench measures d0's step as 421 mV, with the other comparator
+input held by a source. With both top plates floating, as in a conversion, the comparator's
+input pair couples them through its shared source, and the step of a plate that falls from
+0.5 V is about 4 % larger. The model's two-array deck sees the same step, and in the model
+every d0 estimation then dropped four forced events past the redundancy and asked for a retrim.
+b0 now drives 15 Cu instead of 16, so that d0 weighs 583 internal LSB against 647 for the later
+decisions in ``cdac_weights`` (``tools/weights.py``, tt_1v20_27), about 32 LSB of redundancy
+either way before the 4 % growth takes some 23 of it. The full scale stays at 0.86 V.
