@@ -12,7 +12,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 UNIT_UM = 1.145
 MIM_F_AREA_UM2 = 1.30
 GROUPS = {
-    ("top", "b0"): 15, ("top", "b1"): 8, ("top", "b2"): 4, ("top", "b3"): 2, ("top", "b4"): 1,
+    ("top", "b0"): 16, ("top", "b1"): 8, ("top", "b2"): 4, ("top", "b3"): 2, ("top", "b4"): 1,
     ("top", "x"): 2,
     ("x", "b5"): 8, ("x", "b6"): 4, ("x", "b7"): 2, ("x", "b8"): 1, ("x", "b9"): 1, ("x", "bm"): 1, ("bm", "bd"): 1,
 }
@@ -67,8 +67,8 @@ def check(path):
             raise NetlistError(f"unit {c0}-{c1} is {width} x {length} um")
         if width * length < MIM_F_AREA_UM2:
             raise NetlistError(f"unit {c0}-{c1} area {width * length:.4f} um2 breaks MIM.f")
-    if len(units) != 50:
-        raise NetlistError(f"{len(units)} units, expected 50")
+    if len(units) != 51:
+        raise NetlistError(f"{len(units)} units, expected 51")
 
     counts = {}
     for c0, c1, _, _ in units:
@@ -81,7 +81,7 @@ def check(path):
 def test_array_netlist():
     print(f"checking {NETLIST}")
     units = check(NETLIST)
-    assert len(units) == 50
+    assert len(units) == 51
 
 
 @pytest.mark.parametrize("case", [

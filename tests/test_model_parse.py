@@ -135,7 +135,7 @@ def test_array_units():
     print("counting tamis_cdac's units")
     units = kit.array_units(os.path.join(CASES, "model_cdac_units.spice"))
     counts = {port: count for port, (plate, count) in units["groups"].items()}
-    assert counts == {"b0": 15, "b1": 8, "b2": 4, "b3": 2, "b4": 1, "b5": 8, "b6": 4, "b7": 2, "b8": 1,
+    assert counts == {"b0": 16, "b1": 8, "b2": 4, "b3": 2, "b4": 1, "b5": 8, "b6": 4, "b7": 2, "b8": 1,
                       "b9": 1, "bd": 1}
     assert {port: plate for port, (plate, _) in units["groups"].items()}["b5"] == "x"
     assert units["groups"]["b4"][0] == "top"

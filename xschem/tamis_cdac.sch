@@ -64,6 +64,9 @@ N 1690 -110 1690 -60 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 -140 0 0 {name=Cb0_14 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 N 1820 -240 1820 -170 {}
 N 1820 -110 1820 -60 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 -140 0 0 {name=Cb0_15 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+N 1950 -240 1950 -170 {}
+N 1950 -110 1950 -60 {}
 N 0 -60 130 -60 {}
 N 130 -60 260 -60 {}
 N 260 -60 390 -60 {}
@@ -78,6 +81,7 @@ N 1300 -60 1430 -60 {}
 N 1430 -60 1560 -60 {}
 N 1560 -60 1690 -60 {}
 N 1690 -60 1820 -60 {}
+N 1820 -60 1950 -60 {}
 N 1040 -60 1040 -10 {}
 C {sg13g2_pr/cap_cmim.sym} 2210 -140 0 0 {name=Cb1_0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 N 2210 -240 2210 -170 {}
@@ -139,7 +143,7 @@ C {sg13g2_pr/cap_cmim.sym} 4420 -140 0 0 {name=Cb4_0 model=cap_cmim w=1.145e-6 l
 N 4420 -240 4420 -170 {}
 N 4420 -110 4420 -60 {}
 N 4420 -60 4420 -10 {}
-T {MSB array on top: b0 to b4 drive 15, 8, 4, 2 and 1 Cu; b0 is one unit short of binary for d0's redundancy} 0 -300 0 0 0.2 0.2 {}
+T {MSB array on top: b0 to b4 drive 16, 8, 4, 2 and 1 Cu} 0 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4680 -140 0 0 {name=Cbr_0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 N 4680 -240 4680 -170 {}
 N 4680 -110 4680 40 {}

@@ -15,6 +15,7 @@ XCb0_11 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb0_12 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb0_13 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb0_14 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
+XCb0_15 top b0 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb1_0 top b1 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb1_1 top b1 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb1_2 top b1 cap_cmim w=1.145e-6 l=1.145e-6 m=1
