@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TAMIS model bench"""
 
+import json
 import os
 import sys
 import time
@@ -53,12 +54,15 @@ def convert_chunk(model, die, sets, rng):
     """SNDR at both tones and the ramp's DNL and INL of a chunk of dies, for each code set."""
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale_v(model)
     sndr = {}
+    spectrum = None
     for tone, cycles in TONES.items():
         sine = converter.Sine(amplitude, cycles, RECORD, phase=0.3)
         top_p, top_n = converter.sample(model, sine, die.count, rng)
         made, _ = converter.run(model, die, converter.State(top_p, top_n), converter.source_of(sine), rng)
         for name, weights in sets.items():
             sndr[name, tone] = metrics.sndr_db(converter.codes(made, weights), cycles)
+        if tone == "nyquist":
+            spectrum = metrics.spectrum_dbfs(converter.codes(made, sets["cal"])[0])
     for name in sets:
         sndr[name, "worse"] = metrics.worse_tone(sndr[name, "low"], sndr[name, "nyquist"])
 
@@ -69,8 +73,8 @@ def convert_chunk(model, die, sets, rng):
     for name, weights in sets.items():
         results = [metrics.linearity(row) for row in converter.codes(made, weights)]
         linear[name] = ([metrics.largest(dnl) for dnl, _ in results],
-                        [metrics.largest(inl) for _, inl in results])
-    return sndr, linear
+                        [metrics.largest(inl) for _, inl in results], results)
+    return sndr, linear, spectrum
 
 
 def main():
@@ -104,6 +108,8 @@ def report(model, count, started):
     inl = {"cal": [], "uncal": []}
     seconds = []
     retrims = 0
+    worst = {"inl": -1.0}
+    spectrum = None
     table = calibration.LfsrTable()
     for first in range(0, count, CHUNK):
         size = min(CHUNK, count - first)
@@ -113,12 +119,20 @@ def report(model, count, started):
         retrims += int(result["retrim"].sum())
         seconds.append(sum(result["seconds"].values()))
         sets = {"cal": result["code_weights"], "uncal": model.code_weights}
-        figures, linear = convert_chunk(model, die, sets, rng)
+        figures, linear, chunk_spectrum = convert_chunk(model, die, sets, rng)
+        spectrum = chunk_spectrum if spectrum is None else spectrum
         for key, values in figures.items():
             sndr.setdefault(key, []).append(values)
         for name in sets:
             dnl[name].append(linear[name][0])
             inl[name].append(linear[name][1])
+
+        # keep the curves of the draw with the worst INL before calibration, for the datasheet
+        index = int(np.argmax(linear["uncal"][1]))
+        if linear["uncal"][1][index] > worst["inl"]:
+            worst = {"inl": linear["uncal"][1][index], "draw": first + index,
+                     **{f"{kind}_{name}": linear[name][2][index][column].tolist()
+                        for name in sets for column, kind in enumerate(("dnl", "inl"))}}
         progress(f"{first + size} of {count} draws, {time.monotonic() - started:.0f} s")
 
     sndr = {key: np.concatenate(values) for key, values in sndr.items()}
@@ -154,6 +168,13 @@ def report(model, count, started):
     if uncal_m3s >= SPEC_DB:
         print(f"note: the uncalibrated converter does not miss {SPEC_DB:.0f} dB, while the specification "
               "asks for a unit chosen so that it misses")
+    plots = {"generated": "by benches/model.py", "corner": params.corner, "draw": worst["draw"],
+             **{key: value for key, value in worst.items() if "_" in key},
+             "sndr_cal_db": cal.tolist(), "sndr_uncal_db": uncal.tolist(),
+             "spectrum_db": spectrum.tolist(),
+             "spectrum_label": f"calibrated draw 0, {LEVEL_DBFS} dBFS near Nyquist"}
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "model_plots.json"), "w") as handle:
+        json.dump(plots, handle)
     progress(f"done in {time.monotonic() - started:.0f} s")
 
 

@@ -3,6 +3,9 @@
 import numpy as np
 
 
+FULL_SCALE_CODES = 511.5
+
+
 class MetricError(Exception):
     pass
 
@@ -23,6 +26,15 @@ def sndr_db(codes, cycles):
     if np.any(rest <= 0):
         raise MetricError("a record without noise or distortion")
     return 10 * np.log10(signal / rest)
+
+
+def spectrum_dbfs(codes):
+    """Power spectrum of one coherent record of 10-bit codes, 0 dB for a full-scale sine."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 8 or codes.size % 2:
+        raise MetricError("a spectrum needs one record of an even number of samples")
+    amplitude = np.abs(np.fft.rfft(codes - codes.mean())) / (codes.size / 2)
+    return 20 * np.log10(np.maximum(amplitude / FULL_SCALE_CODES, 1e-12))
 
 
 def transitions(codes):

@@ -115,3 +115,22 @@ def test_mean_minus_3sigma():
     assert metrics.mean_minus_3sigma([1, 2, 3, 4]) == pytest.approx(2.5 - 3 * np.std([1, 2, 3, 4], ddof=1))
     with pytest.raises(metrics.MetricError):
         metrics.mean_minus_3sigma([55.0])
+
+
+def test_spectrum_of_a_known_sine():
+    print("a sine 0.5 dB below full scale reads -0.5 dBFS at its bin, its harmonic 40 dB lower")
+    samples = np.arange(4096)
+    amplitude = 511.5 * 10 ** (-0.5 / 20)
+    codes = 511.5 + amplitude * np.sin(2 * np.pi * 101 * samples / 4096)
+    codes += amplitude / 100 * np.sin(2 * np.pi * 303 * samples / 4096)
+    spectrum = metrics.spectrum_dbfs(codes)
+    assert spectrum[101] == pytest.approx(-0.5, abs=0.01)
+    assert spectrum[303] == pytest.approx(-40.5, abs=0.01)
+    assert spectrum[200] < -200
+
+
+@pytest.mark.parametrize("codes", [np.zeros(7), np.zeros((2, 8))])
+def test_spectrum_refuses_odd_or_stacked_records(codes):
+    print("a spectrum needs one record of an even length")
+    with pytest.raises(metrics.MetricError):
+        metrics.spectrum_dbfs(codes)
