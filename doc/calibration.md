@@ -13,7 +13,7 @@ run. The brute force converts a new input every microsecond, uniform over the ar
 and held while it converts, with kT/C, the comparator's noise and thresholds, hold leakage, the
 trimmed windows and the dither unit. Every conversion goes through the estimator twin
 (`model/estimator.py`) with the LFSR stepped sixteen times a conversion from its seed, target 7,
-until cal_done rises. The sampled calibration of the same die runs beside it, and both sets of
+until the estimator disarms with cal_done or with a retrim. The sampled calibration of the same die runs beside it, and both sets of
 weights then code one near-Nyquist record of that die.
 
 You can run one corner from a finished bench run:
@@ -22,27 +22,39 @@ You can run one corner from a finished bench run:
 
 ## Record
 
-One run of `make brute` on commit 3d4c5a0 of the model branch, with the comparator, detector and
-delay extracted and every other block schematic, beside other jobs on an 8-core machine. It took
-14 min 17 s, and each corner finished with cal_done and without a retrim. Estimates are in output
-LSB, as the controller holds them divided by 64.
+One run of `make brute` on commit e040f9c, with the comparator, detector and delay extracted
+and every other block schematic, beside other jobs on an 8-core machine, took 12 min 3 s and
+exited with an error. At every corner the brute force estimated d4 down to d1 and then asked
+for a retrim at d0 after four forced decisions past the redundancy, as the sampled calibration
+of the same die did. d0's estimate stays nominal, cal_done never rises and the code keeps the
+nominal weights, so the three sets code the near-Nyquist record alike. The cause is the
+unequal load of the two top plates (see the design notes, 'The comparator's inputs load the
+two top plates unequally'). Estimates are in output LSB, as the controller holds them divided
+by 64.
 
-| corner | E0 brute, sampled | E1 brute, sampled | E2 brute, sampled | E3 brute, sampled | E4 brute, sampled | largest difference |
-|---|---|---|---|---|---|---|
-| tt_1v20_27 | 488.2969, 488.3438 | 244.5938, 244.5938 | 121.8594, 121.8750 | 61.4219, 61.4219 | 30.6719, 30.6719 | 0.047 |
-| ss_1v08_m20 | 487.1875, 487.1875 | 244.0469, 244.0312 | 121.5469, 121.5469 | 61.1719, 61.1562 | 30.5469, 30.5469 | 0.016 |
-| ff_1v32_85 | 487.1250, 487.0625 | 244.2344, 244.2031 | 122.3438, 122.3125 | 61.5312, 61.5156 | 30.7031, 30.7031 | 0.063 |
-
-| corner | windows d0 to d4, LSB | conversions | time at 1 MS/s, brute and sampled | CPU | SNDR nominal, brute, sampled (497.8 kHz, dB) |
+| corner | E1 brute, sampled | E2 brute, sampled | E3 brute, sampled | E4 brute, sampled | largest difference |
 |---|---|---|---|---|---|
-| tt_1v20_27 | 1.273 0.586 0.849 1.101 0.903 | 22 737 972 | 22.7 s, 22.5 s | 183 s | 56.07, 57.07, 57.14 |
-| ss_1v08_m20 | 1.391 1.113 0.820 0.924 0.714 | 18 092 394 | 18.1 s, 18.1 s | 144 s | 48.33, 48.47, 48.49 |
-| ff_1v32_85 | 1.047 0.710 1.059 0.830 1.270 | 22 251 294 | 22.3 s, 22.6 s | 164 s | 55.12, 56.61, 56.49 |
+| tt_1v20_27 | 245.1875, 245.1094 | 122.1719, 122.1406 | 61.3906, 61.3750 | 30.6562, 30.6406 | 0.078 |
+| ss_1v08_m20 | 244.5312, 244.5781 | 121.8281, 121.8438 | 61.2344, 61.2344 | 30.5781, 30.5938 | 0.047 |
+| ff_1v32_85 | 244.2188, 244.1406 | 121.7500, 121.7031 | 61.2812, 61.2969 | 30.6562, 30.6562 | 0.078 |
 
-The two calibrations agree within 0.063 output LSB, a few times the 0.013 LSB that 4096 events a
-value leave to chance. The sampled calibration leaves out the leakage before the armed decision,
-which is largest at ff_1v32_85, where the difference is largest too. The SNDR of one record of
-draw 0 does not move by more than 0.13 dB between the two sets. At ss_1v08_m20 the record stays
-near 48.4 dB with either set, because the sampling switch's distortion of the near-Nyquist tone
-is not a weight error (see the design notes, 'The calibrated SNDR misses 55 dB at ss near
-Nyquist').
+| corner | windows d0 to d4, LSB | conversions to the retrim | time at 1 MS/s, brute and sampled | CPU | SNDR of draw 0 at 497.8 kHz |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 1.248 0.575 0.832 1.079 0.886 | 14 526 503 | 14.5 s, 14.4 s | 114 s | 56.17 dB |
+| ss_1v08_m20 | 1.368 1.094 0.806 0.908 1.378 | 10 102 218 | 10.1 s, 10.1 s | 91 s | 48.40 dB |
+| ff_1v32_85 | 1.025 1.420 1.038 0.813 1.244 | 8 641 269 | 8.6 s, 8.6 s | 75 s | 55.25 dB |
+
+An earlier version of the model (commit 1084d9d) took both sides' steps from one array on the
+comparator's P input, so its sides were equal. One run of `make brute` on that commit finished
+the walk at every corner, and the two calibrations agreed within 0.063 output LSB on E0 to E4:
+
+| corner | E0 brute, sampled | largest difference over E0 to E4 | conversions | SNDR of draw 0, nominal, brute, sampled |
+|---|---|---|---|---|
+| tt_1v20_27 | 488.2969, 488.3438 | 0.047 | 22 737 972 | 56.07, 57.07, 57.14 dB |
+| ss_1v08_m20 | 487.1875, 487.1875 | 0.016 | 18 092 394 | 48.33, 48.47, 48.49 dB |
+| ff_1v32_85 | 487.1250, 487.0625 | 0.063 | 22 251 294 | 55.12, 56.61, 56.49 dB |
+
+The two calibrations differ by a few times the 0.013 LSB that 4096 events a value leave to
+chance. The sampled calibration leaves out the leakage before the armed decision and assumes
+an even spread of residues across each window, and the brute force's inputs are uniform over
+the full scale, so the two see slightly different residues at the armed decision.
