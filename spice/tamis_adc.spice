@@ -52,7 +52,10 @@ xddp dith bpd vdd vdd vss tamis_drv
 xddn vss bnd vdd vdd vss tamis_drv
 
 * comparator, detector and delay
+* The drawn comparator loads inp with 3.3 fF more wiring than inn, so TN gets a 3.38 fF
+* cap_cmim (1.64 fF/um2) to give both top plates the same capacitance and steps.
 xcmp tp tn clkc q qb op on vdd vss tamis_cmp
+xcbal tn vss cap_cmim w=1.435e-6 l=1.435e-6 m=1
 xdet op on dly pd meta vdd vss tamis_det
 xdly clkc dly ibias tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 pd vdd vss tamis_dly
 

@@ -400,19 +400,6 @@ buffers had no supply. A scratch deck with a resistor subcircuit, which was not 
 same change between 98 and 99 nodes ahead of vddd. The supplies now come before the sixteen
 event-count nodes, and ``spice/tamis_logic.spice`` says why.
 
-## A forced wrong decision 12 LSB from the threshold goes past the redundancy
-
-The logic bench forces each of d0 to d4 the wrong way with its residue 12 internal LSB from the
-threshold, as the design review's DR3 asks. With the array that carries the dither unit on x, each
-of the ten cases leaves every later decision equal, so valid falls and the event is dropped,
-although the code stays within 1 LSB of the unforced one (``signoff sim signoff/tamis.toml logic
---corner tt_1v20_27``, model's noise-free conversion on the weights of ``rtl/tamis_weights.svh``).
-The dither unit adds 1 Cu on x, which makes d0 to d4 heavier against the LSB array. The decisions
-after d4 now span 23.4 internal LSB more than d4 (39.75 against 63.18 in the generated table), so
-the redundancy is 11.7 LSB each way, where it was 12.7 before the unit and 13 in the plan. This is
-not fixed yet: the bridge or the unit must change so that the later decisions span at least 24
-internal LSB more than each of d0 to d4.
-
 ## The sampling switch distorts a near-Nyquist tone at ss
 
 At ss_1v08_m20 the model bench gives 47.3 dB mean minus 3 sigma for the 497.8 kHz tone against
@@ -449,18 +436,3 @@ two inputs carry the same wiring. In a scratch copy of ``model_cdac`` with 3.37 
 at tt_1v20_27, the two sides' d0 steps agreed within 0.02 mV, and the model gave a calibrated
 mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The fix belongs to the
 comparator's layout or to the assembly and is not made yet.
-
-## d0's step from mid-scale outgrew the later decisions
-
-A conversion of a zero input on transistors (the ``tran`` deck with both inputs at 0.5 V,
-tt_1v20_27, extracted core, a design-time run that was not kept) showed d0 lowering N by
-445.6 mV and P following it by 7.8 mV, a differential step of 437.8 mV, while d1 to d10 then
-removed only 435.4 mV and left 2.3 mV, about 1.7 LSB, unresolved: a gap of missing codes at
-mid-scale. The ``cdac_weights`` bench measures d0's step as 421 mV, with the other comparator
-input held by a source. With both top plates floating, as in a conversion, the comparator's
-input pair couples them through its shared source, and the step of a plate that falls from
-0.5 V is about 4 % larger. The model's two-array deck sees the same step, and in the model
-every d0 estimation then dropped four forced events past the redundancy and asked for a retrim.
-b0 now drives 15 Cu instead of 16, so that d0 weighs 583 internal LSB against 647 for the later
-decisions in ``cdac_weights`` (``tools/weights.py``, tt_1v20_27), about 32 LSB of redundancy
-either way before the 4 % growth takes some 23 of it. The full scale stays at 0.86 V.
