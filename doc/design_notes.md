@@ -434,5 +434,7 @@ uncalibrated one on every draw (model bench, `make cal SEEDS=500`).
 The fix is an equal load on both top plates: about 3.4 fF more on TN, or a comparator whose
 two inputs carry the same wiring. In a scratch copy of ``model_cdac`` with 3.37 fF added to TN
 at tt_1v20_27, the two sides' d0 steps agreed within 0.02 mV, and the model gave a calibrated
-mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The fix belongs to the
-comparator's layout or to the assembly and is not made yet.
+mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The assembly now carries a
+cap_cmim of 1.435 um square (3.38 fF) from TN to ground, and so do the benches that build both
+top plates on the comparator (``model_cdac`` and ``sw_leak``). Redrawing the comparator with
+equal input wiring would remove the need for it.
