@@ -14,6 +14,7 @@ from model import brute, calibration, parameters  # noqa: E402
 from model.cdac import Die  # noqa: E402
 from model.converter import Model  # noqa: E402
 
+UNEQUAL = os.path.join(ROOT, "tests", "cases", "model_params_tt_unequal.json")
 CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
 
 
@@ -58,7 +59,7 @@ def test_missing_parameters_fail(tmp_path, capsys):
 
 def test_unequal_sides_ask_for_a_retrim_at_d0():
     print("the typical corner's own sides stop d0, as the sampled calibration does")
-    model = Model(parameters.load(CASE))
+    model = Model(parameters.load(UNEQUAL))
     die = Die.drawn(model.arrays, [[calibration.DIE_SEED, 0]])
     twin, conversions, finished = brute.background(model, die, [5.0] * 5, np.random.default_rng(1),
                                                    calibration.LfsrTable(), target=0)

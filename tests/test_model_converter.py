@@ -17,12 +17,19 @@ from model.converter import Model, Sine, State, codes, convert, decide, run, sam
 from model.sampling import BOLTZMANN  # noqa: E402
 
 PARAMS = parameters.load(os.path.join(ROOT, "tests", "cases", "model_params_tt.json"))
+# an earlier array whose comparator loaded the two top plates unequally
+UNEQUAL = parameters.load(os.path.join(ROOT, "tests", "cases", "model_params_tt_unequal.json"))
 SIX = [-0.8, -0.48, -0.16, 0.16, 0.48, 0.8]
 
 
 @pytest.fixture(scope="module")
 def model():
     return Model(PARAMS)
+
+
+@pytest.fixture(scope="module")
+def unequal():
+    return Model(UNEQUAL)
 
 
 def quiet(params):
@@ -50,11 +57,11 @@ def test_nominal_weights_follow_the_bench_steps(model):
     assert max(array.fit_error for array in model.arrays) < 0.005
 
 
-def test_the_n_side_steps_further(model):
+def test_the_n_side_steps_further(unequal):
     print("the N side's top plate is lighter, so its steps are larger")
-    fall, rise = model.nominal.differential()
+    fall, rise = unequal.nominal.differential()
     assert np.all(rise[0, :10] > 1.03 * fall[0, :10])
-    assert PARAMS.ctop_n_ff < 0.97 * PARAMS.ctop_p_ff
+    assert UNEQUAL.ctop_n_ff < 0.97 * UNEQUAL.ctop_p_ff
 
 
 def test_one_more_unit_on_the_msb(model):
@@ -103,27 +110,27 @@ def test_six_static_codes_rise(model):
     assert np.all(np.diff(found) > 150)
 
 
-def test_middle_code_follows_the_side_that_steps_further(model):
+def test_middle_code_follows_the_side_that_steps_further(unequal):
     print("the code of +10 mV on balanced sides, then moved by the N side's longer steps")
     level = 0.01
-    even = quiet(balanced(PARAMS))
-    lift = level / even.lsb_v * model.code_weights[0] / 64 / even.internal_weights()[0, 0]
-    assert abs(convert(even, [level], noise=False)[0] - model.code_weights.sum() / 128 - lift) <= 1
-    plain = quiet(PARAMS)
+    even = quiet(balanced(UNEQUAL))
+    lift = level / even.lsb_v * unequal.code_weights[0] / 64 / even.internal_weights()[0, 0]
+    assert abs(convert(even, [level], noise=False)[0] - unequal.code_weights.sum() / 128 - lift) <= 1
+    plain = quiet(UNEQUAL)
     for switch in plain.switches:
         switch.held = np.zeros_like(switch.held)
     fall, rise = plain.nominal.differential()
     shift = np.sum(rise[0, :10] - fall[0, :10]) / 2 / plain.lsb_v
-    scale = model.code_weights[0] / 64 / plain.internal_weights()[0, 0]
-    expected = model.code_weights.sum() / 128 + shift * scale + level / plain.lsb_v * scale
+    scale = unequal.code_weights[0] / 64 / plain.internal_weights()[0, 0]
+    expected = unequal.code_weights.sum() / 128 + shift * scale + level / plain.lsb_v * scale
     print(f"  expected {expected:.2f}, a shift of {shift * scale:.2f} codes")
     assert shift * scale > 5
     assert abs(convert(plain, [level], noise=False)[0] - expected) <= 1
 
     print("just below zero, d0's N step leaves a residue that the P side cannot take back")
-    stuck = (model.code_weights[1:].sum() + 32) >> 6
+    stuck = (unequal.code_weights[1:].sum() + 32) >> 6
     assert convert(plain, [-0.001], noise=False)[0] == stuck
-    assert convert(quiet(balanced(PARAMS)), [-0.001], noise=False)[0] != stuck
+    assert convert(quiet(balanced(UNEQUAL)), [-0.001], noise=False)[0] != stuck
 
 
 def test_over_range_saturates(model):
@@ -243,14 +250,14 @@ def test_event_rate():
     assert calibration.event_rate(3, 1.0, 1000.0) == pytest.approx(0.008)
 
 
-def test_unequal_sides_stop_the_calibration_of_d0(model):
+def test_unequal_sides_stop_the_calibration_of_d0(unequal):
     print("the N side's d0 steps further than the P side's later decisions reach back")
-    windows = calibration.windows(PARAMS, timing.trim(PARAMS))
-    result = calibration.calibrate(model, model.nominal, windows, np.random.default_rng(3))
+    windows = calibration.windows(UNEQUAL, timing.trim(UNEQUAL))
+    result = calibration.calibrate(unequal, unequal.nominal, windows, np.random.default_rng(3))
     print(f"  drops at d0: {result['drops'][0][0]}, retrim: {result['retrim'][0]}")
     assert result["drops"][0][0] == 4 and result["retrim"][0]
     assert result["drops"][1][0] == 0
-    assert np.array_equal(result["code_weights"][0], model.code_weights)
+    assert np.array_equal(result["code_weights"][0], unequal.code_weights)
 
 
 def test_calibration_finds_a_heavy_msb():
