@@ -109,13 +109,14 @@ def main():
         vectors.write(folder / "vectors.txt")
         print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines, "
               f"{len(vectors.problems)} cases that the model's converter or the twin misses")
-        failures = bench_failures(simulate(BENCH, folder, "logic_tb", [f"+vectors={folder / 'vectors.txt'}"]))
-        failures += len(vectors.problems)
+        twin = bench_failures(simulate(BENCH, folder, "logic_tb", [f"+vectors={folder / 'vectors.txt'}"]))
+        failures = twin + len(vectors.problems)
         unknown = unknown_outputs(simulate(RESET, folder, "reset_tb"))
     except Exception as error:  # every failure to run, the model's included, ends the bench non-zero
         print(f"error: {error}")
         return 1
     print(f"ran in {time.monotonic() - start:.0f} s")
+    print(f"twin_failures = {twin}")
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")
     return 0
