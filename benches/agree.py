@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TAMIS model against the transistors on the six codes"""
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -109,8 +110,12 @@ def largest_difference(first, second):
 def main():
     try:
         folder = environment("SIGNOFF_DIR")
-        transistors = transistor_codes(folder)
-        model = model_codes()
+
+        # simulate the model's blocks beside the transistor run, each ngspice on one thread
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            blocks_done = pool.submit(model_codes)
+            transistors = transistor_codes(folder)
+            model = blocks_done.result()
         for index, (a, b) in enumerate(zip(transistors, model)):
             print(f"input {STATIC[index]:+.2f} V: transistors {a}, model {b}")
             measure.emit(f"code_tr{index}", a)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Controller testbench and reset test"""
 
+import concurrent.futures
 import os
 import re
 import shutil
@@ -58,10 +59,13 @@ def drift_windows(folder):
         raise BenchError(f"the model has no block simulations or windows: {error}") from None
     conditions = {"trim_1v20": {}, "run_1v08": {"vdd": 1.08},
                   "trim_1v08_m20": {"vdd": 1.08, "temp": -20}, "run_1v32_85": {"vdd": 1.32, "temp": 85}}
-    params = {}
-    for name, overrides in conditions.items():
-        print(f"simulating the blocks for {name}", flush=True)
-        params[name] = blocks.simulate(overrides, str(folder / name))
+    # run the four conditions side by side, each ngspice on one thread in its own folder, since
+    # the fault check reruns this bench and its block simulations set its time
+    print(f"simulating the blocks for {', '.join(conditions)}", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions)) as pool:
+        running = {name: pool.submit(blocks.simulate, overrides, str(folder / name))
+                   for name, overrides in conditions.items()}
+        params = {name: future.result() for name, future in running.items()}
     windows = {}
     for drift, trimmed, running in (("wide", "trim_1v20", "run_1v08"), ("closed", "trim_1v08_m20", "run_1v32_85")):
         code = timing.trim(params[trimmed])[0]
