@@ -3,8 +3,7 @@ Design review
 
 The plan was read and checked by hand calculation before any circuit existed. Each finding
 below was fixed in the plan before design started, and no limit was eased. The last column names
-the test or run that covers the case now, or says that it is not covered yet and which part will
-cover it. Rows in a configuration are those of ``signoff/tamis.toml``. Figures in the failing
+the test or run that covers the case now, or says where it is still open in the pending list. Rows in a configuration are those of ``signoff/tamis.toml``. Figures in the failing
 cases are hand calculations, except where a failing case names the run that made its figure.
 Figures in the last column come from the whole run of ``signoff run signoff/tamis.toml`` that
 ``make test`` makes, except the weight sum, which comes from the ``cdac_weights`` bench run by
@@ -35,9 +34,10 @@ First review
        corner. META acts only at the armed decision, never at d5 to d10, and at none in a normal
        conversion.
      - Bench ``cmp_tdec`` prints td at the five armed common modes (``td_d0_ns`` to ``td_d4_ns``).
-       Bench ``tran`` converts with estimation off at every corner, and ``tran`` with estimation on
-       is not built yet (the estimator, a later part). Bench ``meta`` arms d0 alone.
-       The model's use of td per decision is not covered yet (the model).
+       Bench ``tran`` converts with estimation off at every corner, and bench ``meta`` arms d0
+       alone with estimation on. The model bench ``model`` takes td(V) at the five armed common
+       modes from its own comparator simulation and trims a Td code for each decision at every
+       corner (it prints ``td_code_d0`` to ``td_code_d4`` and their windows).
    * - DR2
      - serious
      - At ss, -20 C, 1.08 V a short-channel PMOS pair has -0.05 to +0.07 V of overdrive at d0, so
@@ -54,7 +54,11 @@ First review
      - ``tests/test_ctrl_logic.py`` (Icarus): a forced wrong decision 12 internal LSB from the
        threshold at each of d0 to d4 gives the right code. On transistors, rows ``forced_gap``
        (at most 3 LSB) and ``forced_both`` show both forced values of d0 giving mean codes within
-       3 LSB of each other. The signed-off logic bench (row ``logic_bench``) is not built yet.
+       3 LSB of each other. The signed-off logic bench (row ``logic_bench``) repeats the case at
+       each of d0 to d4 on the model's conversions: the code is right in every case, but at d1 to
+       d4 every later decision is equal, so valid falls. The dither unit left 12.1 to 12.4 LSB of
+       redundancy where the case needs about 13, and ``logic_bench`` stands in the pending list
+       with 8 failures.
    * - DR4
      - serious
      - rst_n cleared the LFSR to 0, which x^9+x^5+1 maps to 0, so every forced value was 0 and no
@@ -62,8 +66,9 @@ First review
      - rst_n loads 9'h1FF, and the state holds through power-down.
      - Rows ``forced_both`` and ``forced_both1`` on transistors, and ``tests/test_ctrl_logic.py``
        (Icarus): both forced values occur after reset in the PRBS9 order, reset restarts the
-       sequence, and the state holds through power-down. The signed-off reset test (row
-       ``logic_reset``) is not built yet.
+       sequence, and the state holds through power-down. Bench ``logic`` checks that both forced
+       values occur after reset against the model's twin, and its Icarus reset test (row
+       ``logic_reset``) finds no output unknown after reset.
    * - DR5
      - serious
      - 64 events per forced value estimate a 0.4 LSB error within 0.05 LSB for one seed in three.
@@ -71,15 +76,18 @@ First review
        shift truncates.
      - 4096 events per forced value, Wj = (S0 - S1) >> 12 rounded before the shift, six
        fractional bits, dither added to the residue seen after decision j.
-     - Not covered yet (the model's known-answer test with a control run whose dither sits at the
-       input).
+     - ``tests/test_model_known.py``: a 0.4 LSB MSB error is estimated within 0.05 LSB, the
+       slopes of the mean transfer with 0.5 LSB Gaussian dither are 1.014 and 0.986, and a control
+       run with the dither at the input estimates 37.4 as exactly 37.000.
    * - DR6
      - serious
      - A brute-force background calibration of 500 draws at three corners needs 1.6 to 7.8
        CPU-hours.
      - The model draws the residue inside the window and runs only the later decisions.
        Brute force stays a make target.
-     - Not covered yet (the model bench's time in CI, and one brute-force draw a corner).
+     - Bench ``model`` calibrates 500 draws by sampling in about 3.5 minutes a corner in CI.
+       ``make brute`` runs one brute-force draw a corner, and the document Calibration records
+       it against the sampled calibration of the same draw.
    * - DR7
      - serious
      - A code scaled by 1023/1210 wraps once calibration makes the weights heavier (a +0.885 V
@@ -87,7 +95,8 @@ First review
      - Scale by 1023/1240 and saturate at 0 and 1023, in the controller and the model.
      - Rows ``overrange_hi`` and ``overrange_lo`` (bench ``tran``, +0.95 V and -0.95 V, every
        corner), and ``tests/test_ctrl_logic.py``, where a weight table 5 % heavy saturates at 1023
-       without wrapping. The model's check is not built yet. The weights generated in commit
+       without wrapping. Bench ``logic`` checks +0.95 V and -0.95 V against the model's twin. The
+       weights generated in commit
        8ced8a8 (``cdac_weights`` at tt_1v20_27, schematic comparator) summed to 1229, not 1210, so
        the scale became 1023/1260 with the same 2.5 % of headroom. The scale now follows the
        weights with the drawn comparator (1023/1261 in ``rtl/tamis_weights.svh``), and +0.95 V
@@ -98,7 +107,9 @@ First review
        0.8 mV noise limit, so a comparator that meets its noise row can fail the SNDR row.
      - Goal of 0.6 mV on the comparator's noise, sine at -0.5 dBFS, kT/C at each corner's
        temperature.
-     - The goal on ``cmp_noise.vn_mv`` in ``signoff/tamis.toml``. The model rows are not built yet.
+     - The goal on ``cmp_noise.vn_mv`` in ``signoff/tamis.toml``. Bench ``model`` takes each
+       corner's comparator noise and kT/C at its temperature, with a sine at -0.5 dBFS (rows
+       ``sndr_cal`` and ``sndr_uncal`` at every corner).
    * - DR9
      - moderate
      - A 5 kOhm switch at ss needs 17 um devices and 19 fF on the top plate, and at ff, 85 C its
@@ -109,7 +120,9 @@ First review
        ff_1v32_85. At the ff, 1.08 V, 85 C crossing (ff_1v08_85), ``make crossings`` ran
        ``sw_ron`` (7.6 kOhm of Ron variation) and ``sw_leak`` (1.83 LSB against row ``leakage``'s
        0.25 LSB), both schematic, recorded in Crossings, section 'Switch, array, bridge node and
-       drivers'. The model's leakage is not covered yet.
+       drivers'. The model takes the switch's hold leakage from its own simulation, and row
+       ``agree`` compares it with the transistors at ff_1v32_85. The model's leakage is about two
+       thirds of ``sw_leak``'s at ff, because it takes only static currents (pending).
    * - DR10
      - moderate
      - A unit of w = l = 1.14 um is 1.2996 um2, below rule MIM.f (1.30 um2).
@@ -140,7 +153,9 @@ simulated when it was raised.
        held through power-down.
      - New estimates go into a second register set that only the estimator uses, and W0 to W4
        are copied to the code calculation in one step once W0 is complete.
-     - Not covered yet (the estimator in the controller and its self-checking bench).
+     - Bench ``logic``: a full estimation from d4 to d0, with power-down in the middle, checks
+       that the code keeps the old set until C0 to C4 take E0 to E4 in one clock, against the
+       model's twin bit for bit.
    * - SR2
      - serious
      - Td trimmed at 1.20 V and a supply that falls to 1.08 V during a long estimation slow the
@@ -148,7 +163,9 @@ simulated when it was raised.
        bits give wrong codes and a W0 about 18 LSB low is stored.
      - A conversion in which every decision after the forced one is equal is marked invalid,
        forcing stops, that target's sums are cleared and a retrim is requested.
-     - Not covered yet (the estimator, with a run trimmed at 1.20 V and converting at 1.08 V).
+     - Bench ``logic``: Td trimmed at 1.20 V and run at 1.08 V (windows from the model's block
+       simulations) gives conversions past the redundancy with valid low, four drops, then the
+       sums cleared, forcing stopped and retrim held until cal_en falls.
    * - SR3
      - serious
      - The sampling switch was budgeted for static settling only. A Ron that varies from 20 to
@@ -157,8 +174,9 @@ simulated when it was raised.
      - The switch's Ron against voltage at each corner goes into the model, the SNDR rows run
        near Nyquist, and the variation of Ron is budgeted at about 13 kOhm.
      - Row ``ron_variation`` (bench ``sw_ron``, at most 13 kOhm at every corner), met at tt and ff
-       and open at ss_1v08_m20 with 57 kOhm. The model's use of Ron and the SNDR rows near Nyquist
-       are not built yet.
+       and open at ss_1v08_m20 with 57 kOhm. Bench ``model`` samples a near-Nyquist tone through
+       the simulated Ron(V), and the worse tone sets the SNDR rows. Row ``sndr_cal`` misses at
+       ss_1v08_m20 for that reason (pending).
    * - SR4
      - moderate
      - The comparator's noise was tied to no common mode, and at the 0.5 V bench default the pair
@@ -276,8 +294,7 @@ Third review of the plan
 ------------------------
 
 The updated plan was read again with the first circuit's simulated figures, and checked by hand
-calculation only. The estimator, the dither and the model are built in a later part, and
-the rows below say so where that part will cover a case.
+calculation only.
 
 .. list-table::
    :header-rows: 1
@@ -295,22 +312,27 @@ the rows below say so where that part will cover a case.
        keeps its nominal weights.
      - The controller counts conversions since the target's last event and raises retrim past
        about 16 expected intervals. The event count is an output for the host's trim.
-     - Not built yet (the estimator and its logic bench, with both drifts).
+     - Bench ``logic``: Td trimmed at 1.08 V, -20 C and run at 1.32 V, 85 C (windows from the
+       model's block simulations at those conditions) gives no events, and retrim rises from the
+       stall count. The event count is checked against the model's twin.
    * - B2
      - serious
      - Ron varied by 57 kOhm at ss (bench ``sw_ron``, schematic), so the calibrated SNDR near
        Nyquist would land near 49 dB, and a switch 4.4 times wider leaks 4.4 times more at ff,
        85 C.
      - tamis_sw is sized for ss and its leakage is measured as a differential residue error.
-     - Rows ``ron_variation`` and ``leakage``, both open (see R2). The model's SNDR near Nyquist
-       is not built yet.
+     - Rows ``ron_variation`` and ``leakage``, both open (see R2). Bench ``model`` takes the
+       near-Nyquist tone, and row ``sndr_cal`` misses at ss_1v08_m20 (pending).
    * - B3
      - serious
      - The dither was in the model only, so d4's estimate on transistors would be off by 0.2 to
        0.3 LSB at ss while the planned model would report 0.006 LSB.
      - The dither is built in the circuit, a small element on x switched by a spare LFSR bit
        while estimating.
-     - Not built yet (the dither element, its bench and the model).
+     - The dither unit on each bridge node (two cap_cmim units in series), its step on
+       transistors in ``cdac_weights`` (``stepd_mv``), rows ``dither_idle`` (no DITH edge in a
+       normal conversion, every corner) and ``dither_active`` (bench ``meta``, tt_1v20_27), and
+       bench ``model``, which takes the step from its own array simulation.
    * - B4
      - serious
      - The code scale was stated three ways, so the model and the controller could differ by up
@@ -318,24 +340,28 @@ the rows below say so where that part will cover a case.
      - One unit for the weights, L and the estimates, output LSB with six fractional bits, and
        the only scale in the generated nominal table.
      - ``rtl/tamis_weights.svh`` holds the code's weights in that unit, generated by
-       ``tools/weights.py``. The estimator, the logic bench checked against the model bit for bit,
-       and the agreement row are not built yet.
+       ``tools/weights.py``. Bench ``logic`` checks the controller against the model's twin bit
+       for bit (row ``logic_twin``), and row ``agree`` compares the model with the transistors on
+       the six codes at every corner.
    * - B5
      - serious
      - Three TDSEL bits moved the window by e^5 or more a step, so no trim placed it inside the
        redundancy at every armed decision.
      - Td steps of at most two e-folds at each armed decision and corner, and a window target of
        0.3 to 5 LSB.
-     - Row ``td_step`` on the extracted delay at every corner (see R7). The model's trim search is
-       not built yet.
+     - Row ``td_step`` on the extracted delay at every corner (see R7). Bench ``model`` trims a Td
+       code for each armed decision at every corner and prints its window.
    * - B6
      - moderate
      - The planted 1 Cu bridge was aimed at ``sndr_uncal``, a max row that a worse array passes
        more easily, so it could never be caught.
      - The fault is aimed at a row that it turns from pass to fail.
-     - Not built yet (the fault comes with the model).
+     - ``tests/faults/bridge_1cu.patch`` leaves one bridge unit out, and row ``sndr_cal_tt``
+       (the model at tt_1v20_27) turns from pass to fail in signoff's fault check.
    * - B7
      - moderate
      - One forced decision past the redundancy cleared all of a target's sums.
      - That event is dropped and counted, and the sums are cleared with retrim after four.
-     - Not built yet (the estimator and its logic bench).
+     - Bench ``logic``: Td trimmed at 1.20 V and run at 1.08 V widens the window past the
+       redundancy, and the controller drops four events with valid low, then clears the sums
+       and raises retrim, as the model's twin does.

@@ -388,7 +388,12 @@ failed, and the run went on from a transient start). Its bottom plate swings fro
 for a step of 1.27 mV against 1.36 mV for one internal LSB (``stepd_mv`` and ``step9_mv`` in
 ``cdac_weights``, tt_1v20_27), so the dither is 0 or 0.94 LSB with equal odds, 0.47 LSB rms.
 d4 now weighs 39.0 internal LSB, a redundancy of 12.1 LSB either way, and the nominal weights
-and code scale were regenerated from that run.
+and code scale were regenerated from that run. That is still short of the case: at d1 to d4 the
+forced wrong decision 12 LSB from the threshold gives the right code, but every later decision
+is equal and valid falls (bench ``logic``, tt_1v20_27, 8 failures). The case needs about 13 LSB,
+which the plan had before the dither unit. Taking it back means less capacitance on x, for example
+the dummy as two units in series swung from VREF, or a smaller bridge-node reset switch, and row
+``logic_bench`` stays in the pending list until then.
 
 ## ngspice read vddd on the controller's interface as a parameter
 
