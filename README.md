@@ -9,13 +9,13 @@ delayed edge, a 9-bit LFSR (x^9+x^5+1) forces the bit, and the code gap between 
 paths is that capacitor's weight error.
 
 ```
-VINP -1k-> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu + dummy 1 Cu
+VINP -1k-> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu + dummy 1 Cu + dither
                             |     bottom plates <- 9 x tamis_drv (VREF/0) + tamis_drvcm (VCM/0) <- SWP[0:9]
-                            |     XP reset to VREF by tamis_rst while SMP
+                            |     dither unit (2 Cu in series) <- tamis_drv (VDD/0) <- DITH, XP reset to VREF
                             +--> tamis_cmp (PMOS StrongARM + SR latch) --Q------> tamis_ctrl (SystemVerilog,
                             |        | OP/ON                                        ngspice d_cosim)
 VINN -1k-> tamis_sw -> TN --+    tamis_det (XOR + capture flop) --META-------->   sequence, SAR, LFSR forcing,
-  (mirror array TN/XN)                 ^ DLY                                      first-metastable record
+  (mirror array TN/XN)                 ^ DLY                                      weight estimator
 CLK -> tamis_ctrl -> CLKC, TDSEL[5:0] -> tamis_dly (current DAC on a ramp, 6-bit Td code, IBIAS from the bench)
 ```
 
@@ -77,6 +77,10 @@ model and the logic, and the datasheet.
 | command | what it does |
 |---|---|
 | `make tran CORNER=ss_1v08_m20` | converts six static inputs from -0.8 V to +0.8 V on transistors at one corner (tt_1v20_27 by default) and prints their codes and the largest error after a least-squares line |
+| `make cal SEEDS=500` | runs the model bench at the three corners, each with its own block simulations, and prints the mean minus 3 sigma SNDR, DNL and INL with and without calibration (about 4 minutes a corner) |
+| `make brute` | runs one brute-force background calibration a corner, conversion by conversion, beside the sampled calibration of the same draw; the document Calibration records the last run |
+| `make logic` | runs the controller's self-checking testbench and its Icarus reset test (about 3 minutes), then the stock OpenROAD flow (`make flow`, about 4 minutes) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the figures of the last `signoff run` |
 | `make core` | draws the core (tamis_cmp, tamis_det, tamis_dly) from its Magic scripts, signs it off with `signoff run signoff/core.toml` (DRC, LVS, extraction and one row on each cell), and reruns the comparator's benches on the extracted cells |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`signoff/crossings/crossings.toml`) and prints every figure; the document Crossings records the last run |
 | `make doc/core_layout.png` | draws the picture of the core's layout in `doc/` |
@@ -85,16 +89,12 @@ model and the logic, and the datasheet.
 `make test` is the test command that CI runs (`.ci/run`, which also installs the packages it
 needs).
 
-Each of these targets was run once in the clean clone of commit 7d1605e after its CI run:
-`make tran` (6 min 19 s), `make crossings` (17 min 54 s, exit 2, because rows
-``ron_variation`` and ``leakage`` miss at four crossings as they do at the locked corners),
-`make core` (6 min 22 s, SIGNOFF PASS for the core) and `make doc/core_layout.png`, which
-rewrote the committed picture unchanged.
-
 ## Tools
 
 The project needs ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the
+KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (with OpenROAD and Yosys), Python 3 with NumPy
+and Matplotlib (pytest for the tests), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off
+command `signoff`, which judges every figure against the
 specification's locked limits (`signoff/tamis.limits.toml`). The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on the pending list `signoff/pending`, which CI prints.
