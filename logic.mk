@@ -37,7 +37,9 @@ logic-test: $(LOGIC_SO)
 	$(PYTHON) -m pytest -v tests/test_ctrl_logic.py tests/test_ctrl_cosim.py
 
 # testbench and reset test, then the OpenROAD flow
-logic: logic-bench flow
+# run the flow even when the testbench misses a row, and fail at the end
+logic:
+	@status=0; $(MAKE) logic-bench || status=1; $(MAKE) flow || status=1; exit $$status
 
 # the bench takes the drift windows from block simulations, so it runs under signoff
 logic-bench:

@@ -149,7 +149,7 @@ def power_breakdown(figures):
         ("detector (VDD)", figures["p_det_uw"]),
         ("switches, drivers' gates and the rest of VDD", rest),
         ("array and drivers (VREF)", figures["p_vref_uw"]),
-        ("dummy and dither units (VCM)", figures["p_vcm_uw"]),
+        ("dummies (VCM)", figures["p_vcm_uw"]),
         ("total", figures["pa_uw"]),
     ]
 

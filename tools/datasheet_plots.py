@@ -78,10 +78,10 @@ def save(figure, folder, name):
 
 def linearity(data, folder):
     figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
-    codes = np.arange(len(data["dnl_uncal"]))
     for axis, kind in zip(axes, ("dnl", "inl")):
-        axis.plot(codes, data[f"{kind}_uncal"], lw=0.6, label="before calibration")
-        axis.plot(codes, data[f"{kind}_cal"], lw=0.6, label="after calibration")
+        for name, label in (("uncal", "before calibration"), ("cal", "after calibration")):
+            values = data[f"{kind}_{name}"]
+            axis.plot(np.arange(len(values)), values, lw=0.6, label=label)
         axis.set_ylabel(f"{kind.upper()}, LSB")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7, loc="upper right")

@@ -10,7 +10,7 @@ bursts, and gives a valid code within two conversion periods of wake-up. Its cap
 built from the PDK's smallest MIM unit, and the converter measures the true weights of its five
 largest capacitors in the background from metastable comparator decisions.
 
-The figures below come from {run} and name their source: the Python model, the schematic, the
+The figures below come from {run}. Each names its source: the Python model, the schematic, the
 extracted comparator, detector and delay (extracted), or the whole converter on transistors
 with that extracted core. The verdict of that run was SIGNOFF {verdict} for the converter and
 SIGNOFF {core_verdict} for the drawn core. Only SIGNOFF PASS is signed off.

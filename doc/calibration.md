@@ -58,3 +58,7 @@ The two calibrations differ by a few times the 0.013 LSB that 4096 events a valu
 chance. The sampled calibration leaves out the leakage before the armed decision and assumes
 an even spread of residues across each window, and the brute force's inputs are uniform over
 the full scale, so the two see slightly different residues at the armed decision.
+
+These runs predate the capacitor that balances the two top plates. `make brute` was not run
+again on the balanced design, so the stop at d0 recorded above describes the earlier array, and
+the sampled calibration of the CI run of commit c9a3ca5 finished the walk on every draw.

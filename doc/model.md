@@ -102,43 +102,42 @@ full scale.
 
 ## Results
 
-One run of `make cal SEEDS=500` on commit 0c5c082 (model, from block simulations with the
-comparator, detector and delay extracted and every other block schematic, 500 draws a corner)
-gave the figures below. The target exits with an error, because row ``sndr_cal`` and the
-stretch row ``cal_gain`` miss at every corner.
+The whole CI run of commit c9a3ca5 (`.ci/run` in a clean clone, model bench ``model`` at each
+corner, 500 draws, block simulations with the comparator, detector and delay extracted and
+every other block schematic) gave the figures below. The calibrated row misses only at
+ss_1v08_m20.
 
 | figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
 |---|---|---|---|
-| sndr_cal_m3s_db (at least 55) | **51.70** | **47.31** | **51.51** |
-| sndr_uncal_m3s_db (at most 55) | 51.70 | 47.31 | 51.51 |
-| cal_gain_db (stretch, at least 8) | **0** | **0** | **0** |
-| draws whose calibration asked for a retrim | 500 | 500 | 500 |
-| 2.7 kHz and 497.8 kHz tones alone, uncalibrated (dB) | 51.73, 51.72 | 51.21, 47.31 | 51.61, 51.52 |
-| DNL and INL, worst draw (LSB) | 4.00, 2.85 | 3.55, 2.69 | 4.73, 3.40 |
-| windows d0 to d4 (LSB) | 1.25 0.57 0.83 1.08 0.89 | 1.37 1.09 0.81 0.91 1.38 | 1.03 1.42 1.04 0.81 1.24 |
+| sndr_cal_m3s_db (at least 55) | 56.89 | **48.28** | 55.98 |
+| sndr_uncal_m3s_db (at most 55) | 51.71 | 47.19 | 51.63 |
+| cal_gain_db (stretch, at least 8) | **5.18** | **1.09** | **4.35** |
+| calibrated, 2.7 kHz and 497.8 kHz tones alone (dB) | 56.97, 56.88 | 57.28, 48.28 | 56.06, 55.97 |
+| draws whose calibration asked for a retrim | 0 | 0 | 0 |
+| DNL and INL of the worst draw, uncalibrated (LSB) | 1.92, 2.16 | 2.28, 2.30 | 1.42, 2.37 |
+| DNL and INL of the worst draw, calibrated (LSB) | 0.98, 1.23 | 0.95, 1.27 | 1.23, 1.26 |
+| windows d0 to d4 (LSB) | 1.25 0.58 0.83 1.08 0.89 | 1.37 1.09 0.81 0.91 1.38 | 1.03 1.42 1.04 0.81 1.24 |
+| mean calibration time at 1 MS/s | 22.5 s | 17.5 s | 18.6 s |
 | comparator noise, .noise estimate | 0.352 mV | 0.276 mV | 0.441 mV |
-| bench time | 191 s | 199 s | 202 s |
+| bench time in CI | 206 s | 310 s | 325 s |
 
-Every draw stops at d0 with four forced decisions past the redundancy, because the N side's
-d0 step is longer than the P side's later decisions can take back, so calibration never
-copies its estimates into the code's set and the calibrated figures are the uncalibrated
-ones. The same gap gives the flat spot just below mid-scale that sets the DNL. The cause is
-the comparator's unequal input capacitance, and the design notes ('The comparator's inputs
-load the two top plates unequally') give it with its fix. A scratch copy of the array deck
-with the two plates loaded equally gave 56.9 dB calibrated over 100 draws at tt_1v20_27. At
-ss_1v08_m20 the near-Nyquist tone is also limited by the sampling switch's Ron (design notes,
-'The sampling switch distorts a near-Nyquist tone at ss'). The uncalibrated converter misses
-55 dB at every corner, as the specification asks of the unit.
+At ss_1v08_m20 the near-Nyquist tone is limited by the sampling switch's Ron (design notes,
+'The sampling switch distorts a near-Nyquist tone at ss'), while the low tone calibrates to
+57.3 dB. The uncalibrated converter misses 55 dB at every corner, as the specification asks of
+the unit.
+
+An earlier run of `make cal SEEDS=500` on commit 0c5c082, before TN was balanced, calibrated no
+draw: the N side's d0 step outgrew the P side's later decisions, and every draw asked for a
+retrim at d0 (design notes, 'The comparator's inputs load the two top plates unequally').
 
 With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
-those of bench ``tran`` (whole converter on transistors, one run a corner of the same commit)
-by at most 2 codes:
+those of the whole converter on transistors by at most one code (bench ``agree``, same CI run):
 
-| corner | model | ``tran`` |
+| corner | model | transistors |
 |---|---|---|
-| tt_1v20_27 | 48 233 418 603 789 975 | 47 232 417 602 788 973 |
-| ss_1v08_m20 | 52 235 418 601 784 967 | 52 235 418 600 783 966 |
-| ff_1v32_85 | 41 229 418 607 795 984 | 40 229 417 606 794 982 |
+| tt_1v20_27 | 28 217 406 595 784 973 | 28 218 407 595 783 973 |
+| ss_1v08_m20 | 32 220 406 592 779 966 | 33 220 407 592 779 966 |
+| ff_1v32_85 | 21 214 406 598 791 983 | 22 215 407 598 791 983 |
 
 The model's hold leakage is about two thirds of what bench ``sw_leak`` finds. For a -0.75 V
 input at ff_1v32_85 it moves the differential residue by 1.4 mV by d10, or 1.8 mV over a hold
