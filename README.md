@@ -102,6 +102,13 @@ are its longest parts. `make cal SEEDS=500` ran in a clean clone of the same com
 `make test` is the test command that CI runs (`.ci/run`, which also installs the packages it
 needs).
 
+In clean clones of commit c9a3ca5, `make test` ran through `.ci/run`, `make cal SEEDS=500` ran
+(14 min, exit 2 for the miss of ``sndr_cal`` at ss_1v08_m20), `make logic` ran with its present
+recipe (451 s, exit 2 for the miss of ``logic_bench``, with the flow's four figures met) and
+`make datasheet` wrote the committed datasheet. `make tran`, `make brute`, `make core`,
+`make crossings` and `make doc/core_layout.png` were not run on this design; their last runs
+are those that the document Crossings and the document Calibration name.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen,

@@ -443,3 +443,26 @@ mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The assembly
 cap_cmim of 1.435 um square (3.38 fF) from TN to ground, and so do the benches that build both
 top plates on the comparator (``model_cdac`` and ``sw_leak``). Redrawing the comparator with
 equal input wiring would remove the need for it.
+
+## b0 one unit short of binary, tried and reverted
+
+Before the cause of the longer N-side steps was found, b0 was cut to 15 Cu so that d0's later
+decisions could take its step back. The model bench then calibrated every draw at tt_1v20_27
+(56.4 dB mean minus 3 sigma over 500 draws, design-time run, not kept). The unequal input
+wiring of the comparator was the cause, so b0 went back to 16 Cu and TN got its balance
+capacitor instead, which also removes the offset that the longer N-side steps gave.
+
+## Two planted faults stopped working
+
+The first CI run with the dither unit's middle reset (commit 3b9b723) failed signoff's fault
+check twice. The reset fault's patch no longer applied, because its context held the lines that
+the middle reset had moved, so it was written again against the assembly. The bridge fault
+edited the array's schematic, but the fault's copy simulated the netlists already built, so the
+model saw the 2 Cu bridge and the row passed. The fault now has ``build = "make netlists"``.
+
+## make logic stopped before the flow
+
+``make logic`` ran the testbench and then the flow as prerequisites, so a missed row of the
+testbench stopped make before the flow ran (clean clone of c9a3ca5). The recipe now runs both
+parts and fails at the end when either failed.
+
