@@ -70,11 +70,11 @@ rsw9 swc9 swr9 1k
 xbufsw9 sw9 swr9 vddd 0 sg13g2_buf_1
 xdrv9 sw9 b9 vcm vdd 0 tamis_drvcm
 
-* dither unit from VDD to ground at 830 ns, as its driver in the converter
+* dither unit from VCM to ground at 830 ns, as its driver in the converter
 vswd swcd 0 pwl(0 0 830n 0 831n {vddd})
 rswd swcd swrd 1k
 xbufswd swd swrd vddd 0 sg13g2_buf_1
-xdrvd swd bd vdd vdd 0 tamis_drv
+xdrvd swd bd vcm vdd 0 tamis_drvcm
 
 * known charge into top at the end, for its capacitance
 iq 0 top pulse(0 10u 890n 10p 10p 1n 10u)

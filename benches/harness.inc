@@ -64,12 +64,12 @@ xlogic clk rst_n pd_req cal_en target0 target1 target2
 + q meta smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
-+ pd dith done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ pd dithp dithn done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + mpos0 mpos1 mpos2 mpos3 mval valid cal_busy cal_done retrim vddd 0
 + events0 events1 events2 events3 events4 events5 events6 events7 events8 events9 events10 events11
 + events12 events13 events14 events15 tamis_logic
 xadc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
-+ pd dith q meta vdd 0 tamis_adc
++ pd dithp dithn q meta vdd 0 tamis_adc
 .option method=gear reltol=1e-4

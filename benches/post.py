@@ -58,9 +58,10 @@ def supply_draw(data, names=SUPPLIES):
 
 
 def dither_pulses(data, high):
-    """Rising edges of DITH, the dither unit's control."""
+    """Rising edges of DITHP and DITHN, the controls of the two sides' dither units."""
     time = measure.column(data, "time")
-    return len(measure.crossings(time, measure.column(data, "v(dith)"), high / 2, 1))
+    return sum(len(measure.crossings(time, measure.column(data, f"v({name})"), high / 2, 1))
+               for name in ("dithp", "dithn"))
 
 
 def tran():

@@ -33,8 +33,8 @@ xdn6 swn6 bn6 vref vdd 0 tamis_drv
 xdn7 swn7 bn7 vref vdd 0 tamis_drv
 xdn8 swn8 bn8 vref vdd 0 tamis_drv
 xdn9 swn9 bn9 vcm vdd 0 tamis_drvcm
-xddp 0 bpd vdd vdd 0 tamis_drv
-xddn 0 bnd vdd vdd 0 tamis_drv
+xddp 0 bpd vcm vdd 0 tamis_drvcm
+xddn 0 bnd vcm vdd 0 tamis_drvcm
 xcmp tp tn 0 q qb op on vdd 0 tamis_cmp
 xcbal tn 0 cap_cmim w=1.435e-6 l=1.435e-6 m=1
 cwtp tp 0 {cwtop}

@@ -19,8 +19,8 @@ vsn srcn 0 pwl(0 0.9 0.5u 0.9 0.501u 0.74 1.5u 0.74 1.501u 0.58 2.5u 0.58 2.501u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(dith) v(srcp) v(srcn) v(smp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(dithp) v(dithn) v(srcp) v(srcn) v(smp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 tran 0.2n 8.3u uic
-wrdata tran.txt v(dith) v(srcp) v(srcn) v(smp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+wrdata tran.txt v(dithp) v(dithn) v(srcp) v(srcn) v(smp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

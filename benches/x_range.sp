@@ -41,16 +41,16 @@ xd7 d7 vddd control_edge rise=656.25n fall=2u
 xd8 d8 vddd control_edge rise=718.75n fall=2u
 xd9 d9 vddd control_edge rise=781.25n fall=2u
 
-* converters, positive and negative; the positive one also takes its dither unit down with
-* the last step, the lowest that XP can go while estimating
+* converters, positive and negative; each also takes its own side's dither unit down with
+* the last step, the lowest that its bridge node can go while estimating
 xpos posp posn vref vcm ibiasp smp idle idle idle idle idle idle idle
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + idle idle idle idle idle idle idle idle idle idle
-+ idle d9 qpos metapos vdd 0 tamis_adc
++ idle d9 idle qpos metapos vdd 0 tamis_adc
 xneg negp negn vref vcm ibiasn smp idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ idle idle qneg metaneg vdd 0 tamis_adc
++ idle idle d9 qneg metaneg vdd 0 tamis_adc
 
 .control
 save v(xpos.xp) v(xpos.xn) v(xneg.xp) v(xneg.xn) v(smp) v(vddd)

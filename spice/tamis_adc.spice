@@ -3,7 +3,7 @@
 .subckt tamis_adc vinp vinn vref vcm ibias smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5
 + swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9
-+ pd dith q meta vdd vss
++ pd dithp dithn q meta vdd vss
 
 * sampling switches, top-plate sampling
 * No opposite-input dummies. The leakage they cancel is set by each plate's own voltage, so
@@ -45,11 +45,10 @@ xdn7 swn7 bn7 vref vdd vss tamis_drv
 xdn8 swn8 bn8 vref vdd vss tamis_drv
 xdn9 swn9 bn9 vcm vdd vss tamis_drvcm
 
-* dither unit on x: DITH takes the P side's from VDD to ground while estimating, and the
-* N side's stays at VDD, so both bridge nodes carry the same load. The unit swings from VDD
-* rather than VREF for a larger step, since the dither's size need not be exact.
-xddp dith bpd vdd vdd vss tamis_drv
-xddn vss bnd vdd vdd vss tamis_drv
+* dither units on x, one a side, lowered from VCM on opposite values of the LFSR bit so that
+* the dither is zero-mean
+xddp dithp bpd vcm vdd vss tamis_drvcm
+xddn dithn bnd vcm vdd vss tamis_drvcm
 
 * comparator, detector and delay
 * The drawn comparator loads inp with 3.3 fF more wiring than inn, so TN gets a 3.38 fF

@@ -32,14 +32,22 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def converter_waves(inputs, codes, glitch=True, dithered=()):
+def dither_waves(time, dithered_p, dithered_n):
+    """DITHP and DITHN high from d0 of each listed conversion to the end of its frame."""
+    columns = {}
+    for name, dithered in (("v(dithp)", dithered_p), ("v(dithn)", dithered_n)):
+        wave = np.zeros_like(time)
+        for index in dithered:
+            start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
+            wave[(time >= start) & (time < start + 700e-9)] = HIGH
+        columns[name] = wave
+    return columns
+
+
+def converter_waves(inputs, codes, glitch=True, dithered=(), dithered_n=()):
     """One conversion a microsecond: SMP 156 ns from 125 ns, DONE in cycle 14, inputs stepped mid-frame."""
     time = np.arange(0, len(inputs) * 1e-6 + 0.3e-6, 1e-9)
     smp = np.zeros_like(time)
-    dith = np.zeros_like(time)
-    for index in dithered:
-        start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
-        dith[(time >= start) & (time < start + 700e-9)] = HIGH
     done = np.zeros_like(time)
     bits = [np.zeros_like(time) for _ in range(10)]
     srcp = np.full_like(time, 0.5)
@@ -57,7 +65,8 @@ def converter_waves(inputs, codes, glitch=True, dithered=()):
         frame = (time >= start - 0.5e-6) & (time < start + 0.5e-6)
         srcp[frame] = 0.5 + value / 2
         srcn[frame] = 0.5 - value / 2
-    columns = {"time": time, "v(srcp)": srcp, "v(srcn)": srcn, "v(smp)": smp, "v(done)": done, "v(dith)": dith}
+    columns = {"time": time, "v(srcp)": srcp, "v(srcn)": srcn, "v(smp)": smp, "v(done)": done}
+    columns.update(dither_waves(time, dithered, dithered_n))
     columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
     return columns
 
@@ -76,10 +85,27 @@ def test_tran_known_codes(tmp_path):
 
 def test_tran_counts_dither_pulses(tmp_path):
     codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
-    write(tmp_path / "tran.txt", converter_waves(STATIC, codes, dithered=(1, 4)))
+    write(tmp_path / "tran.txt", converter_waves(STATIC, codes, dithered=(1, 4), dithered_n=(2,)))
     status, figures = run_post(tmp_path, "tran")
     assert status == 0
-    assert figures["dith_pulses"] == 2
+    assert figures["dith_pulses"] == 3
+
+
+def test_tran_counts_dither_pulses_of_n_alone(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
+    write(tmp_path / "tran.txt", converter_waves(STATIC, codes, dithered_n=(0, 3, 5)))
+    status, figures = run_post(tmp_path, "tran")
+    assert status == 0
+    assert figures["dith_pulses"] == 3
+
+
+def test_tran_refuses_missing_dither_column(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
+    columns = converter_waves(STATIC, codes)
+    del columns["v(dithn)"]
+    write(tmp_path / "tran.txt", columns)
+    status, _ = run_post(tmp_path, "tran")
+    assert status != 0
 
 
 def test_tran_refuses_misaligned_inputs(tmp_path):
@@ -162,10 +188,6 @@ def meta_waves(records, dithered=()):
     """One conversion a microsecond, DONE in cycle 14, with the code and the metastable record."""
     time = np.arange(0, len(records) * 1e-6 + 0.3e-6, 1e-9)
     done = np.zeros_like(time)
-    dith = np.zeros_like(time)
-    for index in dithered:
-        start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
-        dith[(time >= start) & (time < start + 700e-9)] = HIGH
     bits = [np.zeros_like(time) for _ in range(10)]
     position = [np.zeros_like(time) for _ in range(4)]
     value = np.zeros_like(time)
@@ -178,7 +200,8 @@ def meta_waves(records, dithered=()):
         for bit in range(4):
             position[bit][window] = HIGH * ((mpos >> bit) & 1)
         value[window] = HIGH * mval
-    columns = {"time": time, "v(done)": done, "v(mval)": value, "v(dith)": dith}
+    columns = {"time": time, "v(done)": done, "v(mval)": value}
+    columns.update(dither_waves(time, dithered, ()))
     columns.update({f"v(mpos{bit})": position[bit] for bit in range(4)})
     columns.update({f"v(code{weight})": bits[weight] for weight in range(10)})
     return columns

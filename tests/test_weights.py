@@ -73,3 +73,26 @@ def test_failed_simulation_fails():
     print("checking that a failing simulator stops the script")
     with pytest.raises(weights.WeightsError):
         weights.simulate("unused.toml", "tt_1v20_27", [], command=["false"])
+
+
+def test_redundancy_of_the_nominal_table():
+    print("checking the redundancy of the nominal table")
+    margins = weights.redundancy([float(w) for w in weights.NOMINAL])
+    # d4: (32 + 16 + 8 + 4 + 2 + 1 - 37) / 2, and every binary MSB above it the same
+    assert margins == pytest.approx([13.0] * 5, abs=1e-9)
+
+
+def test_redundancy_follows_each_weight():
+    print("checking that a heavy d4 and a heavy d1 each lose their own redundancy")
+    heavy = [float(w) for w in weights.NOMINAL]
+    heavy[4] = 39.0
+    assert weights.redundancy(heavy) == pytest.approx([14.0, 14.0, 14.0, 14.0, 12.0], abs=1e-9)
+    heavy = [float(w) for w in weights.NOMINAL]
+    heavy[1] = 300.0
+    assert weights.redundancy(heavy) == pytest.approx([15.0, 11.0, 13.0, 13.0, 13.0], abs=1e-9)
+
+
+def test_redundancy_refuses_a_short_table():
+    print("checking that a table without d10 is refused")
+    with pytest.raises(weights.WeightsError):
+        weights.redundancy([float(w) for w in weights.NOMINAL[:-1]])

@@ -115,6 +115,17 @@ def simulate(config, corner, at, command=None):
     return logs[0]
 
 
+def redundancy(weights):
+    """How far, in internal LSB, each of d0 to d4 may be decided wrong and still be taken back.
+
+    The decisions after d(j) move the residue by half their weights, so a wrong d(j) is
+    absorbed while its residue lies within half of their sum less its own weight.
+    """
+    if len(weights) != STEPS + 1:
+        raise WeightsError(f"{len(weights)} weights, expected {STEPS + 1}")
+    return [(sum(weights[index + 1:]) - weights[index]) / 2 for index in range(5)]
+
+
 def report(corner, weights, lsb, figures):
     full_scale = sum(weights) * lsb
     print(f"{corner}: LSB {lsb * 2:.4f} mV differential input, full scale {full_scale:.1f} mV "
@@ -123,6 +134,11 @@ def report(corner, weights, lsb, figures):
         print(f"{corner}: top plate {figures['ctop_ff']:.2f} fF")
     for index, (weight, nominal) in enumerate(zip(weights, NOMINAL)):
         print(f"  d{index:<2} {weight:9.3f}  nominal {nominal:4d}  difference {weight - nominal:+8.3f}")
+    margins = redundancy(weights)
+    print(f"{corner}: redundancy of d0 to d4, internal LSB either way: "
+          + " ".join(f"{margin:.2f}" for margin in margins))
+    if "stepd_mv" in figures:
+        print(f"{corner}: dither step {figures['stepd_mv'] / (2 * lsb):.3f} LSB a side")
 
 
 def main(argv=None):

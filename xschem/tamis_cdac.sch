@@ -144,13 +144,14 @@ N 4420 -240 4420 -170 {}
 N 4420 -110 4420 -60 {}
 N 4420 -60 4420 -10 {}
 T {MSB array on top: b0 to b4 drive 16, 8, 4, 2 and 1 Cu} 0 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4680 -140 0 0 {name=Cbr_0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4680 -140 0 0 {name=Cbr_0 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 N 4680 -240 4680 -170 {}
 N 4680 -110 4680 40 {}
-C {sg13g2_pr/cap_cmim.sym} 4810 -140 0 0 {name=Cbr_1 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4810 -140 0 0 {name=Cbr_1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 N 4810 -240 4810 -170 {}
 N 4810 -110 4810 40 {}
-T {bridge, 2 Cu} 4660 -300 0 0 0.2 0.2 {}
+T {bridge, two 1.2 um squares (2.19 Cu): the MSB weights fall to 35 LSB
+against 63 below them, for 14 LSB of redundancy at d0 to d4} 4660 -300 0 0 0.2 0.2 {}
 N -200 -240 0 -240 {}
 N 0 -240 130 -240 {}
 N 130 -240 260 -240 {}
@@ -273,6 +274,6 @@ N 7020 40 7280 40 {}
 N 7280 40 7540 40 {}
 N 7540 40 7670 40 {}
 N 7670 40 7800 40 {}
-T {LSB array on x: b5 to b8 drive 8, 4, 2 and 1 Cu; b9 drives the 1 Cu dummy; bd drives the dither unit, two units in series (0.5 Cu on x) whose middle bm is reset with x} 5070 330 0 0 0.2 0.2 {}
+T {LSB array on x: b5 to b8 drive 8, 4, 2 and 1 Cu; b9 drives the 1 Cu dummy; bd drives the dither unit, two units in series (0.5 Cu on x) swung from VCM for 0.5 LSB, whose middle bm is reset with x} 5070 330 0 0 0.2 0.2 {}
 T {Each unit is its own instance, never m>1, so every unit draws its own mismatch.
 w = l = 1.145 um keeps the unit above the 1.30 um2 of rule MIM.f.} -200 420 0 0 0.2 0.2 {}
