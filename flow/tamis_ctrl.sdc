@@ -34,7 +34,7 @@ set_input_delay -max [expr {$half_period - 2.0}] -clock clk $comparator_inputs
 set_input_delay -min 0.3 -clock clk -clock_fall -add_delay $comparator_inputs
 
 # Analog controls settle within 5 ns of the falling edge, ahead of the array's settling in the low half
-set analog_outputs [get_ports {smp clkc tdsel[*] swp[*] swn[*] dith pd}]
+set analog_outputs [get_ports {smp clkc tdsel[*] swp[*] swn[*] dithp dithn pd}]
 set_output_delay -max [expr {$half_period - 5.0}] -clock clk $analog_outputs
 set_output_delay -min 0.0 -clock clk $analog_outputs
 

@@ -92,7 +92,8 @@ class Vectors:
         fields = [
             "C", int(cal_en), target, f"{pack(q):x}", f"{meta:x}", repeat,
             result["code"], int(result["valid"]), f"{pack(decisions):x}",
-            forced[0] if forced else 15, forced[1] if forced else 0, forced[2] if forced else 0,
+            forced[0] if forced else 15, forced[1] if forced else 0,
+            int(forced is not None and forced[2] == 1), int(forced is not None and forced[2] == 0),
             int(result["cal_busy"]), int(result["cal_done"]), int(result["retrim"]), result["events"],
             *result["estimates"], *result["weights"],
             result["s0"], result["s1"], result["count0"], result["count1"], result["drops"], result["stall"],

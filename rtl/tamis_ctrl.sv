@@ -23,7 +23,8 @@ module tamis_ctrl #(
     output logic [3:0]  mpos,
     output logic        mval,
     output logic        valid,
-    output logic        dith,
+    output logic        dithp,
+    output logic        dithn,
     output logic        cal_busy,
     output logic        cal_done,
     output logic        retrim,
@@ -65,7 +66,8 @@ module tamis_ctrl #(
   logic [8:0]  lfsr;
   logic [3:0]  meta_position;
   logic        meta_value;
-  logic        dither;
+  logic        dither_p;
+  logic        dither_n;
 
   // Sequencer: a conversion starts at every 16th rising edge unless power-down is requested
   always_ff @(posedge clk or negedge rst_n) begin
@@ -109,8 +111,9 @@ module tamis_ctrl #(
   assign swp = plate_p & {10{plates_free}};
   assign swn = plate_n & {10{plates_free}};
 
-  // Dither unit, released with the plates
-  assign dith = dither & plates_free;
+  // Dither units, released with the plates
+  assign dithp = dither_p & plates_free;
+  assign dithn = dither_n & plates_free;
 
   // Decision in this cycle
   logic [3:0] bit_index;
@@ -136,7 +139,8 @@ module tamis_ctrl #(
       plate_n       <= '0;
       meta_position <= NONE;
       meta_value    <= 1'b0;
-      dither        <= 1'b0;
+      dither_p      <= 1'b0;
+      dither_n      <= 1'b0;
       lfsr          <= LFSR_SEED;
     end else begin
       clkc_enable <= running && phase >= LAST_SAMPLE && phase < LAST_DECISION;
@@ -159,7 +163,8 @@ module tamis_ctrl #(
         plate_n       <= '0;
         meta_position <= NONE;
         meta_value    <= 1'b0;
-        dither        <= 1'b0;
+        dither_p      <= 1'b0;
+        dither_n      <= 1'b0;
       end else if (in_decision) begin
         decisions[bit_index] <= decision;
 
@@ -170,11 +175,13 @@ module tamis_ctrl #(
         end
 
         // Record the first metastable decision and its forced value
-        // lfsr[0] of the same cycle switches the dither unit for the decisions that follow.
+        // lfsr[0] of the same cycle picks the side whose dither unit lowers its residue for the
+        // decisions that follow (1 the P side, 0 the N side), so the dither has zero mean.
         if (forced && meta_position == NONE) begin
           meta_position <= bit_index;
           meta_value    <= lfsr_bit;
-          dither        <= lfsr[0];
+          dither_p      <= lfsr[0];
+          dither_n      <= !lfsr[0];
         end
       end
     end

@@ -6,7 +6,7 @@
 module tamis_ctrl_cosim (
     input  logic [8:0]  pins_in,
     input  logic [29:0] pins_tdset,
-    output logic [29:0] pins_analog,
+    output logic [30:0] pins_analog,
     output logic [19:0] pins_digital,
     output logic [15:0] pins_events
 );
@@ -17,7 +17,7 @@ module tamis_ctrl_cosim (
   logic [2:0]  target;
   logic [5*TD_BITS-1:0] tdset;
 
-  logic        smp, clkc, pd, dith, done, mval, valid, cal_busy, cal_done, retrim;
+  logic        smp, clkc, pd, dithp, dithn, done, mval, valid, cal_busy, cal_done, retrim;
   logic [TD_BITS-1:0] tdsel;
   logic [9:0]  swp, swn, code;
   logic [3:0]  mpos;
@@ -40,19 +40,20 @@ module tamis_ctrl_cosim (
     assign tdset[i] = pins_tdset[5 * TD_BITS - 1 - i];
   end
 
-  // Analog controls: smp clkc tdsel0..5 swp0..9 swn0..9 pd dith
-  assign pins_analog[29] = smp;
-  assign pins_analog[28] = clkc;
-  assign pins_analog[1]  = pd;
-  assign pins_analog[0]  = dith;
+  // Analog controls: smp clkc tdsel0..5 swp0..9 swn0..9 pd dithp dithn
+  assign pins_analog[30] = smp;
+  assign pins_analog[29] = clkc;
+  assign pins_analog[2]  = pd;
+  assign pins_analog[1]  = dithp;
+  assign pins_analog[0]  = dithn;
 
   for (genvar i = 0; i < TD_BITS; i++) begin : g_tdsel
-    assign pins_analog[27 - i] = tdsel[i];
+    assign pins_analog[28 - i] = tdsel[i];
   end
 
   for (genvar i = 0; i < 10; i++) begin : g_plates
-    assign pins_analog[21 - i] = swp[i];
-    assign pins_analog[11 - i] = swn[i];
+    assign pins_analog[22 - i] = swp[i];
+    assign pins_analog[12 - i] = swn[i];
   end
 
   // Results: done code0..9 mpos0..3 mval valid cal_busy cal_done retrim
@@ -82,7 +83,7 @@ module tamis_ctrl_cosim (
       .clk, .rst_n, .pd_req, .cal_en, .target, .tdset, .q, .meta,
       .smp, .clkc, .tdsel, .swp, .swn, .pd,
       .done, .code, .dec(), .mpos, .mval,
-      .valid, .dith, .cal_busy, .cal_done, .retrim, .events
+      .valid, .dithp, .dithn, .cal_busy, .cal_done, .retrim, .events
   );
   /* verilator lint_on PINCONNECTEMPTY */
 

@@ -6,8 +6,8 @@
 + tdset4 tdset5 tdset6 tdset7 tdset8 tdset9 tdset10 tdset11 tdset12 tdset13 tdset14 tdset15 tdset16
 + tdset17 tdset18 tdset19 tdset20 tdset21 tdset22 tdset23 tdset24 tdset25 tdset26 tdset27 tdset28
 + tdset29 q meta smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 swp0 swp1 swp2 swp3 swp4 swp5
-+ swp6 swp7 swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 pd dith done code0 code1
-+ code2 code3 code4 code5 code6 code7 code8 code9 mpos0 mpos1 mpos2 mpos3 mval valid cal_busy
++ swp6 swp7 swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 pd dithp dithn done code0
++ code1 code2 code3 code4 code5 code6 code7 code8 code9 mpos0 mpos1 mpos2 mpos3 mval valid cal_busy
 + cal_done retrim vddd vss events0 events1 events2 events3 events4 events5 events6 events7 events8
 + events9 events10 events11 events12 events13 events14 events15
 
@@ -38,17 +38,17 @@ acore [ d_clk d_rst_n d_pd_req d_cal_en d_target0 d_target1 d_target2 d_q d_meta
 + d_events9 d_events10 d_events11 d_events12 d_events13 d_events14 d_events15 d_smp d_clkc d_tdsel0
 + d_tdsel1 d_tdsel2 d_tdsel3 d_tdsel4 d_tdsel5 d_swp0 d_swp1 d_swp2 d_swp3 d_swp4 d_swp5 d_swp6
 + d_swp7 d_swp8 d_swp9 d_swn0 d_swn1 d_swn2 d_swn3 d_swn4 d_swn5 d_swn6 d_swn7 d_swn8 d_swn9 d_pd
-+ d_dith d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
-+ d_mpos0 d_mpos1 d_mpos2 d_mpos3 d_mval d_valid d_cal_busy d_cal_done d_retrim ] ctrl_model
++ d_dithp d_dithn d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
++ d_code9 d_mpos0 d_mpos1 d_mpos2 d_mpos3 d_mval d_valid d_cal_busy d_cal_done d_retrim ] ctrl_model
 .model ctrl_model d_cosim simulation="$ROOT/build/logic/tamis_ctrl_cosim.so" delay=200p
 
 * output levels at vddd with 100 ps edges
 aanalog [ d_smp d_clkc d_tdsel0 d_tdsel1 d_tdsel2 d_tdsel3 d_tdsel4 d_tdsel5 d_swp0 d_swp1 d_swp2
 + d_swp3 d_swp4 d_swp5 d_swp6 d_swp7 d_swp8 d_swp9 d_swn0 d_swn1 d_swn2 d_swn3 d_swn4 d_swn5 d_swn6
-+ d_swn7 d_swn8 d_swn9 d_pd d_dith ] [ smp_raw clkc_raw tdsel0_raw tdsel1_raw tdsel2_raw tdsel3_raw
-+ tdsel4_raw tdsel5_raw swp0_raw swp1_raw swp2_raw swp3_raw swp4_raw swp5_raw swp6_raw swp7_raw
-+ swp8_raw swp9_raw swn0_raw swn1_raw swn2_raw swn3_raw swn4_raw swn5_raw swn6_raw swn7_raw swn8_raw
-+ swn9_raw pd_raw dith_raw ] logic_out
++ d_swn7 d_swn8 d_swn9 d_pd d_dithp d_dithn ] [ smp_raw clkc_raw tdsel0_raw tdsel1_raw tdsel2_raw
++ tdsel3_raw tdsel4_raw tdsel5_raw swp0_raw swp1_raw swp2_raw swp3_raw swp4_raw swp5_raw swp6_raw
++ swp7_raw swp8_raw swp9_raw swn0_raw swn1_raw swn2_raw swn3_raw swn4_raw swn5_raw swn6_raw swn7_raw
++ swn8_raw swn9_raw pd_raw dithp_raw dithn_raw ] logic_out
 adigital [ d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
 + d_mpos0 d_mpos1 d_mpos2 d_mpos3 d_mval d_valid d_cal_busy d_cal_done d_retrim d_events0 d_events1
 + d_events2 d_events3 d_events4 d_events5 d_events6 d_events7 d_events8 d_events9 d_events10
@@ -88,6 +88,7 @@ xout_swn7 swn7 swn7_raw vddd vss sg13g2_buf_1
 xout_swn8 swn8 swn8_raw vddd vss sg13g2_buf_1
 xout_swn9 swn9 swn9_raw vddd vss sg13g2_buf_1
 xout_pd pd pd_raw vddd vss sg13g2_buf_1
-xout_dith dith dith_raw vddd vss sg13g2_buf_1
+xout_dithp dithp dithp_raw vddd vss sg13g2_buf_1
+xout_dithn dithn dithn_raw vddd vss sg13g2_buf_1
 
 .ends tamis_logic

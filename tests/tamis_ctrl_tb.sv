@@ -41,7 +41,7 @@ module tamis_ctrl_tb;
   logic [9:0]  swp, swn, code;
   logic [10:0] dec;
   logic [3:0]  mpos;
-  logic        valid, dith, cal_busy, cal_done, retrim;
+  logic        valid, dithp, dithn, cal_busy, cal_done, retrim;
   logic [15:0] events;
 
   tamis_ctrl dut (.*);
@@ -112,6 +112,13 @@ module tamis_ctrl_tb;
     if ((smp || pd) && (swp | swn) != 0) fail("plates switched while sampling or powered down");
   end
 
+  // Dither units: one side at most, and never while sampling or powered down
+  always @(dithp or dithn or smp or pd) begin
+    #0.1;
+    if (dithp && dithn) fail("dithp and dithn both set");
+    if ((smp || pd) && (dithp || dithn)) fail("dither unit switched while sampling or powered down");
+  end
+
   // Delay select follows tdset at the armed decision only
   integer decision_index = 0;
   integer conversion = 0;
@@ -130,8 +137,8 @@ module tamis_ctrl_tb;
 
   // Outputs must be known once reset is released
   always @(posedge clk)
-    if (rst_n && (^{smp, clkc, tdsel, swp, swn, pd, done, code, dec, mpos, mval, valid, dith, cal_busy, cal_done, retrim,
-                    events}) === 1'bx)
+    if (rst_n && (^{smp, clkc, tdsel, swp, swn, pd, done, code, dec, mpos, mval, valid, dithp, dithn, cal_busy, cal_done,
+                    retrim, events}) === 1'bx)
       fail("unknown output");
 
   // Stimulus
@@ -183,7 +190,7 @@ module tamis_ctrl_tb;
         tdset  = value_tdset[5*TD_BITS-1:0];
         @(posedge done);
         @(negedge clk);
-        $display("CONV %0d %0d %b %0d %0d", conversion, code, dec, mpos, mval);
+        $display("CONV %0d %0d %b %0d %0d %b%b", conversion, code, dec, mpos, mval, dithp, dithn);
         conversion++;
         wait_boundary();
 

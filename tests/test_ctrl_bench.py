@@ -102,6 +102,31 @@ def test_bench_catches_a_wrong_rounding(vectors_file, tmp_path):
     assert logic.bench_failures(run_bench(folder, vectors_file, tmp_path)) > 0
 
 
+def test_bench_catches_swapped_dither_sides(vectors_file, tmp_path):
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    text = (ROOT / "rtl" / "tamis_ctrl.sv").read_text()
+    lines = ("          dither_p      <= lfsr[0];\n", "          dither_n      <= !lfsr[0];\n")
+    assert all(line in text for line in lines)
+    swapped = text.replace(lines[0], "          dither_p      <= !lfsr[0];\n").replace(lines[1], "          dither_n      <= lfsr[0];\n")
+    (folder / "tamis_ctrl.sv").write_text(swapped)
+    failures = logic.bench_failures(run_bench(folder, vectors_file, tmp_path))
+    print(f"{failures} failed checks with the dither sides swapped")
+    assert failures > 0
+
+
+def test_bench_stops_on_a_line_with_one_dither_column(vectors_file, tmp_path):
+    """A vector line written before the two dither units, one column short, must stop the bench."""
+    line = next(line for line in vectors_file.read_text().splitlines() if line.startswith("C "))
+    fields = line.split()
+    path = tmp_path / "vectors.txt"
+    path.write_text("R\n" + " ".join(fields[:12] + fields[13:]) + "\n")
+    output = run_bench(ROOT / "rtl", path, tmp_path)
+    assert "ERROR garbled C line" in output
+    with pytest.raises(logic.BenchError):
+        logic.bench_failures(output)
+
+
 def test_bench_stops_on_a_garbled_line(tmp_path):
     path = tmp_path / "vectors.txt"
     path.write_text("R\nC 0 0 7ff\n")
@@ -220,7 +245,7 @@ def test_full_set_matches_the_controller(tmp_path):
 def test_vector_lines_carry_every_field():
     vectors = short_vectors()
     lines = [line.split() for line in vectors.lines if line.startswith("C ")]
-    assert lines and all(len(fields) == 32 for fields in lines)
+    assert lines and all(len(fields) == 33 for fields in lines)
     sections = [line.split()[1] for line in vectors.lines if line.startswith("S ")]
     assert sections == ["normal_codes", "over_range", "forced_each_target", "forced_wrong_12_lsb",
                         "both_values_after_reset", "control_changes", "window_too_wide"]

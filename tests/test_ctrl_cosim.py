@@ -94,7 +94,8 @@ def test_estimator_outputs(smoke):
     assert (smoke["valid4"], smoke["busy4"], smoke["events4"]) == (1, 1, 0)
     assert (smoke["events5"], smoke["busy5"]) == (1, 0)
     assert smoke["retrim_max"] < 0.1 and smoke["cal_done_max"] < 0.1
-    # dith rises on the falling edge that takes the forced decision and falls as sampling starts
-    assert abs(smoke["dith_after_clkc_ns"]) < 1
-    assert -1 < smoke["dith_before_smp_ns"] < 1
+    # dithp rises on the falling edge that takes the forced decision and falls as sampling starts
+    assert abs(smoke["dithp_after_clkc_ns"]) < 1
+    assert -1 < smoke["dithp_before_smp_ns"] < 1
+    assert smoke["dithn_max"] < 0.1
 

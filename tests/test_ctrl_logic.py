@@ -112,8 +112,10 @@ def simulate(build, tmp_path, lines, folder=RTL, expect_failures=False):
     if expect_failures:
         return failures
     assert summary and int(summary[1]) == 0 and not failures, done.stdout[-3000:]
-    conversions = [{"code": int(code), "dec": [int(bit) for bit in reversed(dec)], "mpos": int(mpos), "mval": int(mval), "tdsel": []}
-                   for code, dec, mpos, mval in re.findall(r"(?m)^CONV \d+ (\d+) ([01]{11}) (\d+) (\d+)", done.stdout)]
+    conversions = [{"code": int(code), "dec": [int(bit) for bit in reversed(dec)], "mpos": int(mpos), "mval": int(mval),
+                    "dither": (int(dithp), int(dithn)), "tdsel": []}
+                   for code, dec, mpos, mval, dithp, dithn
+                   in re.findall(r"(?m)^CONV \d+ (\d+) ([01]{11}) (\d+) (\d+) ([01])([01])", done.stdout)]
     for index, decision, code in re.findall(r"(?m)^TDSEL (\d+) (\d+) (\d+)", done.stdout):
         conversions[int(index)]["tdsel"].append((int(decision), int(code)))
     wakes = [float(value) for value in re.findall(r"(?m)^WAKE (\S+)", done.stdout)]
@@ -173,6 +175,17 @@ def test_forced_values_follow_lfsr_after_reset(build, tmp_path):
     internal = plates(RTL)
     for vin, target, result in zip(inputs, targets, results):
         assert result["dec"] == decide(vin, (target, result["mval"]), internal)
+
+
+def test_dither_side_follows_lfsr_bit_0(build, tmp_path):
+    """Each forced event raises dithp when LFSR bit 0 is 1 and dithn when it is 0; the others raise neither."""
+    targets = [index % 5 for index in range(20)]
+    assert set(dither_values(targets)) == {0, 1}
+    lines = ["R"] + [conversion(2.0, 1, target, 1) for target in targets] + [conversion(2.0, 0, 0, 1), conversion(-300)]
+    results, _ = simulate(build, tmp_path, lines)
+    print("dither sides:", " ".join(f"{p}{n}" for p, n in (result["dither"] for result in results)))
+    assert [result["dither"] for result in results[:20]] == [(bit, 1 - bit) for bit in dither_values(targets)]
+    assert [result["dither"] for result in results[20:]] == [(0, 0), (0, 0)]
 
 
 def test_armed_code_reaches_tdsel(build, tmp_path):

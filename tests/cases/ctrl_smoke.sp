@@ -80,8 +80,9 @@ xlogic clk rst_n pd_req cal_en target0 target1 target2 tdset0 tdset1 tdset2 tdse
 + tdset6 tdset7 tdset8 tdset9 tdset10 tdset11 tdset12 tdset13 tdset14 tdset15 tdset16 tdset17
 + tdset18 tdset19 tdset20 tdset21 tdset22 tdset23 tdset24 tdset25 tdset26 tdset27 tdset28 tdset29
 + q meta smp clkc tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7
-+ swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 pd dith done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 mpos0
-+ mpos1 mpos2 mpos3 mval valid cal_busy cal_done retrim vddd 0
++ swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 pd dithp dithn done code0 code1 code2
++ code3 code4 code5 code6 code7 code8 code9 mpos0 mpos1 mpos2 mpos3 mval valid cal_busy cal_done
++ retrim vddd 0
 + events0 events1 events2 events3 events4 events5 events6 events7 events8 events9 events10 events11
 + events12 events13 events14 events15 tamis_logic
 
@@ -115,14 +116,16 @@ cload_swn7 swn7 0 5f
 cload_swn8 swn8 0 5f
 cload_swn9 swn9 0 5f
 cload_clkc clkc 0 30f
-cload_dith dith 0 5f
+cload_dithp dithp 0 5f
+cload_dithn dithn 0 5f
 
 .csparam vth={vddd/2}
 
 .control
 save clk smp clkc pd pd_req done tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 meta q code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 mpos0 mpos1 mpos2 mpos3 mval swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
-+ swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 dith valid cal_busy cal_done retrim events0 events1
++ swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 dithp dithn valid cal_busy cal_done retrim events0
++ events1
 tran 0.5n 8800n
 
 * read the digital outputs as numbers
@@ -205,7 +208,7 @@ echo "done_ns = $&done_ns"
 let done_at_ns = (done_up1 - smp_up)*1e9
 echo "done_at_ns = $&done_at_ns"
 
-* estimator record of conversion 4, d0 forced to 0 with the dither bit set
+* estimator record of conversion 4, d0 forced to 0 with the dither bit set, so the P side's unit falls
 meas tran valid4 find validv when v(done)=$&vth fall=4
 meas tran busy4 find busyv when v(done)=$&vth rise=4
 meas tran busy5 find busyv when v(done)=$&vth rise=5
@@ -213,8 +216,9 @@ meas tran events4 find eventsv when v(done)=$&vth rise=4
 meas tran events5 find eventsv when v(done)=$&vth rise=5
 meas tran done_max_ret max v(retrim)
 meas tran done_max_cal max v(cal_done)
-meas tran dith_up when v(dith)=$&vth rise=1
-meas tran dith_down when v(dith)=$&vth fall=1
+meas tran dithp_up when v(dithp)=$&vth rise=1
+meas tran dithp_down when v(dithp)=$&vth fall=1
+meas tran dithn_max max v(dithn)
 meas tran clkc_down34 when v(clkc)=$&vth fall=34
 meas tran smp_up5 when v(smp)=$&vth rise=5
 echo "valid4 = $&valid4"
@@ -224,10 +228,11 @@ echo "events4 = $&events4"
 echo "events5 = $&events5"
 echo "retrim_max = $&done_max_ret"
 echo "cal_done_max = $&done_max_cal"
-let dith_after_clkc_ns = (dith_up - clkc_down34)*1e9
-echo "dith_after_clkc_ns = $&dith_after_clkc_ns"
-let dith_before_smp_ns = (smp_up5 - dith_down)*1e9
-echo "dith_before_smp_ns = $&dith_before_smp_ns"
+let dithp_after_clkc_ns = (dithp_up - clkc_down34)*1e9
+echo "dithp_after_clkc_ns = $&dithp_after_clkc_ns"
+let dithp_before_smp_ns = (smp_up5 - dithp_down)*1e9
+echo "dithp_before_smp_ns = $&dithp_before_smp_ns"
+echo "dithn_max = $&dithn_max"
 
 * power-down at the end of conversion 5, release and first code
 meas tran done_down5 when v(done)=$&vth fall=5

@@ -17,7 +17,7 @@ module tamis_logic_tb;
   logic        q = 1'b0;
   logic        meta = 1'b0;
 
-  logic        smp, clkc, pd, done, mval, valid, dith, cal_busy, cal_done, retrim;
+  logic        smp, clkc, pd, done, mval, valid, dithp, dithn, cal_busy, cal_done, retrim;
   logic [TD_BITS-1:0] tdsel;
   logic [9:0]  swp, swn, code;
   logic [10:0] dec;
@@ -57,7 +57,7 @@ module tamis_logic_tb;
 
   // One conversion: drive Q and META in each decision cycle, then check the code and the record
   logic [10:0] drive_q, drive_meta;
-  int          expect_code, expect_valid, expect_mpos, expect_mval, expect_dith;
+  int          expect_code, expect_valid, expect_mpos, expect_mval, expect_dithp, expect_dithn;
   logic [10:0] expect_dec;
 
   task automatic convert(output logic started);
@@ -71,8 +71,8 @@ module tamis_logic_tb;
     for (int k = 0; k < 11; k++) begin
       @(posedge clk);
       #1;
-      if (k == 0 && dith !== 1'b0)
-        fail("dith set before the first decision");
+      if (k == 0 && {dithp, dithn} !== 2'b00)
+        fail("a dither unit set before the first decision");
       q    = drive_q[k];
       meta = drive_meta[k];
     end
@@ -85,7 +85,8 @@ module tamis_logic_tb;
     expect_value("dec", dec, expect_dec);
     expect_value("mpos", mpos, expect_mpos);
     expect_value("mval", mval, expect_mval);
-    expect_value("dith", dith, expect_dith);
+    expect_value("dithp", dithp, expect_dithp);
+    expect_value("dithn", dithn, expect_dithn);
     conversions++;
 
     // move on to cycle 15, where the estimator shows its new state
@@ -119,7 +120,7 @@ module tamis_logic_tb;
 
   // Vectors
   // S name: section. R: reset. P cycles: power-down for that many cycles.
-  // C cal_en target q meta repeat code valid dec mpos mval dith cal_busy cal_done retrim events
+  // C cal_en target q meta repeat code valid dec mpos mval dithp dithn cal_busy cal_done retrim events
   //   E0..E4 C0..C4 S0 S1 count0 count1 drops stall (q, meta and dec in hex, bit k for dk)
   int    file, count, lines;
   string command;
@@ -163,13 +164,13 @@ module tamis_logic_tb;
         repeat (cycles) @(posedge clk);
         #1;
         if (pd !== 1'b1) fail("pd not raised");
-        if (smp || swp || swn || dith) fail("controls not held in power-down");
+        if (smp || swp || swn || dithp || dithn) fail("controls not held in power-down");
         #20 pd_req = 1'b0;
 
       end else if (command == "C") begin
-        count = $fscanf(file, " %d %d %h %h %d %d %d %h %d %d %d",
+        count = $fscanf(file, " %d %d %h %h %d %d %d %h %d %d %d %d",
                         value_cal, value_target, drive_q, drive_meta, repeats,
-                        expect_code, expect_valid, expect_dec, expect_mpos, expect_mval, expect_dith);
+                        expect_code, expect_valid, expect_dec, expect_mpos, expect_mval, expect_dithp, expect_dithn);
         count += $fscanf(file, " %d %d %d %d", expect_busy, expect_done, expect_retrim, expect_events);
         count += $fscanf(file, " %d %d %d %d %d", expect_estimate[0], expect_estimate[1], expect_estimate[2],
                          expect_estimate[3], expect_estimate[4]);
@@ -177,7 +178,7 @@ module tamis_logic_tb;
                          expect_weight[3], expect_weight[4]);
         count += $fscanf(file, " %d %d %d %d %d %d", expect_sum0, expect_sum1, expect_count0, expect_count1,
                          expect_drops, expect_stall);
-        if (count != 31) begin
+        if (count != 32) begin
           $display("ERROR garbled C line %0d", lines);
           $finish;
         end

@@ -5,7 +5,7 @@
 module tamis_reset_tb;
 
   localparam int TD_BITS = 6;
-  localparam int OUTPUTS = 20;
+  localparam int OUTPUTS = 21;
 
   // Every input starts unknown, as it may at power-up
   logic        clk = 1'bx;
@@ -17,7 +17,7 @@ module tamis_reset_tb;
   logic        q = 1'bx;
   logic        meta = 1'bx;
 
-  logic        smp, clkc, pd, done, mval, valid, dith, cal_busy, cal_done, retrim;
+  logic        smp, clkc, pd, done, mval, valid, dithp, dithn, cal_busy, cal_done, retrim;
   logic [TD_BITS-1:0] tdsel;
   logic [9:0]  swp, swn, code;
   logic [10:0] dec;
@@ -27,17 +27,17 @@ module tamis_reset_tb;
   tamis_ctrl dut (.*);
 
   string names [OUTPUTS] = '{"smp", "clkc", "tdsel", "swp", "swn", "pd", "done", "code", "dec", "mpos", "mval",
-                             "valid", "dith", "cal_busy", "cal_done", "retrim", "events", "estimates", "weights",
-                             "lfsr"};
+                             "valid", "dithp", "dithn", "cal_busy", "cal_done", "retrim", "events", "estimates",
+                             "weights", "lfsr"};
   logic [OUTPUTS-1:0] unknown = '0;
 
   // Note each output that holds an unknown bit at a check
   task automatic check(input string when);
     logic [OUTPUTS-1:0] now;
     now = {^lfsr_state() === 1'bx, ^dut.weights === 1'bx, ^dut.estimates === 1'bx, ^events === 1'bx,
-           retrim === 1'bx, cal_done === 1'bx, cal_busy === 1'bx, dith === 1'bx, valid === 1'bx, mval === 1'bx,
-           ^mpos === 1'bx, ^dec === 1'bx, ^code === 1'bx, done === 1'bx, pd === 1'bx, ^swn === 1'bx,
-           ^swp === 1'bx, ^tdsel === 1'bx, clkc === 1'bx, smp === 1'bx};
+           retrim === 1'bx, cal_done === 1'bx, cal_busy === 1'bx, dithn === 1'bx, dithp === 1'bx, valid === 1'bx,
+           mval === 1'bx, ^mpos === 1'bx, ^dec === 1'bx, ^code === 1'bx, done === 1'bx, pd === 1'bx,
+           ^swn === 1'bx, ^swp === 1'bx, ^tdsel === 1'bx, clkc === 1'bx, smp === 1'bx};
     for (int i = 0; i < OUTPUTS; i++)
       if (now[i] && !unknown[i])
         $display("unknown %s %s", names[i], when);

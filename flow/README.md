@@ -41,7 +41,7 @@ from the rising edge. The budgets at the ports are in `tamis_ctrl.sdc`:
 |---|---|
 | `clk` | 62.5 ns period |
 | `q`, `meta` | valid 2 ns before the falling edge that takes them; held 0.3 ns after the falling edge, until the comparator resets |
-| analog controls (`smp`, `clkc`, `tdsel`, `swp`, `swn`, `dith`, `pd`) | settled 5 ns after a falling edge (36.25 ns after the rising edge) |
+| analog controls (`smp`, `clkc`, `tdsel`, `swp`, `swn`, `dithp`, `dithn`, `pd`) | settled 5 ns after a falling edge (36.25 ns after the rising edge) |
 | every other input (host) | 18.75 ns after the rising edge at the latest, 0 ns at the earliest |
 | every other output (host) | 18.75 ns before the next rising edge |
 
