@@ -8,12 +8,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.estimator import DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights  # noqa: E402
-from model.lfsr import Prbs9  # noqa: E402
+from model.lfsr import PERIOD, Prbs9  # noqa: E402
+from tools.weights import redundancy  # noqa: E402
 
 SEED = 20
-REDUNDANCY = 13
 TRIM_WINDOW = 2.0
 FULL_SCALE = 0.89
+
+# Dither step of each side's unit as built (cdac_weights, tt_1v20_27), in internal LSB. Bit 1
+# lowers the P side and bit 0 the N side, so the residue (P less N) falls or rises by it.
+DITHER_LSB = 0.485
 
 
 class VectorError(Exception):
@@ -61,17 +65,19 @@ class Vectors:
     def power_down(self, cycles):
         self.lines.append(f"P {cycles}")
 
-    def convert(self, cal_en, target, vin, weights, window=0.0, dither=1.0, spurious_meta=0, repeat=1):
+    def convert(self, cal_en, target, vin, weights, window=0.0, dither=DITHER_LSB, spurious_meta=0, repeat=1):
         """One conversion of vin (internal LSB) on an array of the given true weights.
 
         META is set at the armed decision when its residue lies within the window (full width,
-        internal LSB), and at the decisions in spurious_meta, which are not armed.
+        internal LSB), and at the decisions in spurious_meta, which are not armed. After a forced
+        decision the residue falls by dither when the LFSR's dither bit is 1 and rises by it when
+        the bit is 0.
         """
         self.model.cal_en, self.model.target = cal_en, target
         armed = self.model.arm()
         value, dither_bit = self.lfsr.decision_bits(armed) if armed is not None else (0, 0)
         decisions, metastable = self.decide(vin, weights, armed=armed, window_lsb=window, forced_value=value,
-                                            dither_lsb=dither * dither_bit)
+                                            dither_lsb=dither if dither_bit else -dither)
         forced = (armed, value, dither_bit) if metastable else None
         meta = spurious_meta
         if armed is not None:
@@ -149,21 +155,37 @@ def forced_each_target(vectors, weights, generator):
         vectors.expect(seen == {0, 1}, f"d{target} was not forced to both values")
 
 
+def step_to_dither_bit(vectors, weights, target, dither_bit):
+    """Normal conversions at mid-scale until the LFSR's dither bit at d(target) is the one given."""
+    for _ in range(PERIOD):
+        if vectors.lfsr.decision_bits(target)[1] == dither_bit:
+            return
+        vectors.convert(False, target, 0.0, weights)
+    raise VectorError(f"the LFSR never gave dither bit {dither_bit} at d{target}")
+
+
 def forced_wrong_in_redundancy(vectors, weights, generator):
-    """A forced wrong decision 12 internal LSB from the threshold still gives the right code (DR3)."""
+    """A forced wrong decision 12 internal LSB from the threshold still gives the right code (DR3).
+
+    Each target runs with the earlier decisions all 1 and all 0, each with both dither bits.
+    """
     vectors.section("forced_wrong_12_lsb")
     for target in range(5):
         for sign in (1, -1):
-            value, _ = vectors.lfsr.decision_bits(target)
-            residue = -12.0 if value else 12.0
-            vin = sum(sign * weights[index] / 2 for index in range(target)) + residue
-            result = vectors.convert(True, target, vin, weights, 26.0, dither=0.0)
-            plain = code(vectors.decide(vin, weights)[0], vectors.model.weights + vectors.nominal[5:])
-            wrong = result["forced"] is not None and result["decisions"][target] != int(residue > 0)
-            vectors.expect(wrong, f"d{target} was not forced the wrong way")
-            vectors.expect(result["valid"] and abs(result["code"] - plain) <= 1,
-                           f"forced d{target} {sign * 12:+d} LSB from the threshold gives code {result['code']}, "
-                           f"valid {int(result['valid'])}, against {plain} unforced")
+            for dither_bit in (1, 0):
+                step_to_dither_bit(vectors, weights, target, dither_bit)
+                value, _ = vectors.lfsr.decision_bits(target)
+                residue = -12.0 if value else 12.0
+                vin = sum(sign * weights[index] / 2 for index in range(target)) + residue
+                result = vectors.convert(True, target, vin, weights, 26.0)
+                plain = code(vectors.decide(vin, weights)[0], vectors.model.weights + vectors.nominal[5:])
+                wrong = result["forced"] is not None and result["decisions"][target] != int(residue > 0)
+                case = f"d{target} after earlier decisions of {int(sign > 0)}, dither bit {dither_bit}"
+                vectors.expect(wrong, f"{case}: not forced the wrong way")
+                vectors.expect(wrong and result["forced"][2] == dither_bit, f"{case}: the dither bit differs")
+                vectors.expect(result["valid"] and abs(result["code"] - plain) <= 1,
+                               f"{case}: forced wrong 12 LSB from the threshold gives code {result['code']}, "
+                               f"valid {int(result['valid'])}, against {plain} unforced")
 
 
 def both_values_after_reset(vectors, weights, generator):
@@ -244,7 +266,9 @@ def full_estimation(vectors, weights, generator, errors, pauses):
 def window_too_wide(vectors, weights, generator, window):
     """Trimmed at 1.20 V and run at 1.08 V: forced decisions past the redundancy, dropped, then retrim."""
     vectors.section("window_too_wide")
-    if not vectors.expect(window / 2 > REDUNDANCY, f"a window of {window:.3g} LSB at 1.08 V stays inside the redundancy"):
+    margin = redundancy(weights)[0]
+    if not vectors.expect(window / 2 > margin, f"a window of {window:.3g} LSB at 1.08 V stays inside d0's redundancy "
+                                               f"of {margin:.2f} LSB"):
         return
     vectors.convert(False, 0, 0.0, weights)
     spread = min(window / 2, sum(weights[:DECISIONS - 1]) / 2)

@@ -211,7 +211,79 @@ def test_generator_counts_a_redundancy_below_12_lsb():
     narrow = [596] + internal[1:]
     vectors = lv.Vectors(nominal, ideal_decide)
     lv.forced_wrong_in_redundancy(vectors, narrow, random.Random(1))
-    assert len(vectors.problems) == 2 and all("forced d0" in problem for problem in vectors.problems)
+    print("\n".join(vectors.problems))
+    assert len(vectors.problems) == 4 and all(problem.startswith("forced_wrong_12_lsb: d0 ") for problem in vectors.problems)
+
+
+def forced_lines(vectors):
+    """Target, forced value, dithp, dithn and valid of each forced conversion in the vector lines."""
+    lines = [line.split() for line in vectors.lines if line.startswith("C ")]
+    return [(int(fields[2]), int(fields[10]), int(fields[11]), int(fields[12]), int(fields[7]))
+            for fields in lines if fields[9] != "15"]
+
+
+def test_generator_runs_dr3_with_every_dither_bit():
+    print("checking that each target, sign and dither bit of DR3 is run once")
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, lv.internal_weights(), random.Random(1))
+    forced = forced_lines(vectors)
+    assert vectors.problems == []
+    assert len(forced) == 20 and all(dithp + dithn == 1 for _, _, dithp, dithn, _ in forced)
+    assert sorted((target, dithp) for target, _, dithp, _, _ in forced) == sorted(
+        (target, bit) for target in range(5) for bit in (0, 1) for _ in (1, -1))
+    assert vectors.conversions > 20
+
+
+def test_generator_dither_pushes_each_way():
+    """With d4 0.3 LSB short of the case, only a dither away from the threshold fails it.
+
+    d4 at 37.6 internal LSB leaves (63 - 37.6) / 2 = 12.7 LSB of redundancy, so the absorption
+    limit is 12.2 LSB: 12 + 0.485 goes past it and 12 - 0.485 does not.
+    """
+    internal = [592, 296, 148, 74, 37.6, 32, 16, 8, 4, 2, 1]
+    nominal = [round(weight * 64 * 1023 / 1240) for weight in [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]]
+    vectors = lv.Vectors(nominal, ideal_decide)
+    lv.forced_wrong_in_redundancy(vectors, internal, random.Random(1))
+    at_d4 = [line for line in forced_lines(vectors) if line[0] == 4]
+    print(at_d4)
+    # a forced 0 leaves the residue high, and dither bit 0 (N lowered) raises it further; a forced 1 the other way
+    assert len(at_d4) == 4 and {valid for *_, valid in at_d4} == {0, 1}
+    assert all(valid == int(value != dithp) for _, value, dithp, _, valid in at_d4)
+    missed = [line for line in at_d4 if not line[4]]
+    assert len(vectors.problems) == len(missed)
+    assert all(problem.startswith("forced_wrong_12_lsb: d4 ") for problem in vectors.problems)
+
+
+def test_generator_signs_the_dither():
+    """Dither bit 1 passes +0.485 to decide and bit 0 passes -0.485, so the residue moves both ways."""
+    seen = []
+
+    def recording_decide(residue, weights, **options):
+        seen.append(options["dither_lsb"])
+        return ideal_decide(residue, weights, **options)
+
+    vectors = lv.Vectors(read_weights(), recording_decide)
+    weights = lv.internal_weights()
+    for bit in (1, 0, 1):
+        lv.step_to_dither_bit(vectors, weights, 0, bit)
+        seen.clear()
+        result = vectors.convert(True, 0, 0.5, weights, lv.TRIM_WINDOW)
+        assert result["forced"][2] == bit and seen == [lv.DITHER_LSB if bit else -lv.DITHER_LSB]
+    assert lv.DITHER_LSB == 0.485
+
+
+def test_window_check_follows_the_weight_table():
+    """A 28 LSB window is past the redundancy of 13 LSB of integer weights but not past the table's 14.5."""
+    window = 28.0
+    table = lv.internal_weights()
+    assert lv.redundancy(table)[0] > window / 2 > 13
+    vectors = lv.Vectors(read_weights(), ideal_decide)
+    lv.window_too_wide(vectors, table, random.Random(1), window)
+    assert len(vectors.problems) == 1 and "redundancy" in vectors.problems[0]
+    integer = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
+    vectors = lv.Vectors([round(weight * 64 * 1023 / 1240) for weight in integer], ideal_decide)
+    lv.window_too_wide(vectors, integer, random.Random(1), window)
+    assert not any("redundancy" in problem for problem in vectors.problems)
 
 
 def hide(monkeypatch, name):
