@@ -67,20 +67,21 @@ read. Its parsers are tested by `tests/test_flow.py`.
 
 ## Last run
 
-`signoff sim signoff/tamis.toml flow --corner tt_1v20_27 --samples 0 -j 1` on commit af5bbbc
-(routed layout with the flow's own RC extraction) gave:
+`signoff sim signoff/tamis.toml flow --corner tt_1v20_27` on commit c57dbdd (routed layout with
+the flow's own RC extraction) gave:
 
 | figure | value | limit |
 |---|---|---|
 | violations | 0 | 0 |
-| slack_slow_ns | 0.235 | 0 or more |
-| slack_fast_ns | 0.116 | 0 or more |
+| slack_slow_ns | 0.201 | 0 or more |
+| slack_fast_ns | 0.096 | 0 or more |
 | derate_pct | 5 | 5 or more |
 
-It took 4 min 8 s on two cores (NUM_CORES = 2), of which detailed routing took 2 min 22 s. The
-design has 5218 instances after synthesis (361 registers) on a die of 417 by 417 um. The worst
-slow path is a setup check from `q` to a decision register, and the worst fast one is a hold
-check between two stages of the LFSR.
+It took 4 min 11 s with NUM_CORES = 2 on a machine shared with other runs, of which detailed
+routing took 2 min 15 s. The design has 4997 instances after synthesis (362 registers) on a die
+of 410 by 410 um. The worst slow path is a hold check from `meta` to a plate register
+(`plate_n[7]`), with the worst setup check, from `q` to `decisions[0]`, at 0.255 ns. The worst
+fast path is the removal check of `rst_n` at a register of the stall count.
 
 ## Not covered
 
