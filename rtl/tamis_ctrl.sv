@@ -175,8 +175,8 @@ module tamis_ctrl #(
         end
 
         // Record the first metastable decision and its forced value
-        // lfsr[0] of the same cycle picks the side whose dither unit lowers its residue for the
-        // decisions that follow (1 the P side, 0 the N side), so the dither has zero mean.
+        // lfsr[0] of the same cycle picks the side whose dither unit falls for the decisions that
+        // follow (1 the P side, 0 the N side), so the dither has zero mean.
         if (forced && meta_position == NONE) begin
           meta_position <= bit_index;
           meta_value    <= lfsr_bit;
