@@ -1,19 +1,20 @@
 model_cdac: both split arrays with the comparator between them, steps and sampled levels
 
 * Both sides sample 0.5 V, and then capacitors fall one at a time as in a conversion of an
-* input just above zero (P's b0, then N's b1 to b9) or just below it (N's b0, then P's b1 to
-* b9 and P's dither unit), every 60 ns from 250 ns, with the comparator in reset between
-* them. Each step is read on both top plates, which float as they do in the converter, so
-* the coupling through the comparator's inputs and any difference between its two inputs
-* reach the steps. Short runs at other inputs give the level that each side holds after its
-* switch opens. Against a step of 0.1 ns and reltol of 1e-6, the 0.5 ns and 1e-5 below move
-* no step by more than 3 uV and no held level by more than 21 uV at tt_1v20_27, and take a
-* quarter of the time.
+* input just above zero (P's b0, then N's b1 to b9 and N's dither unit) or just below it
+* (N's b0, then P's b1 to b9 and P's dither unit), every 60 ns from 250 ns, with the
+* comparator in reset between them. Each step is read on both top plates, which float as
+* they do in the converter, so the coupling through the comparator's inputs and any
+* difference between its two inputs reach the steps. The dither units fall from VCM, as their
+* tamis_drvcm drivers take them in the converter. Short runs at other inputs give the level
+* that each side holds after its switch opens. Against a step of 0.1 ns and reltol of 1e-6,
+* the 0.5 ns and 1e-5 below move no step by more than 3 uV and no held level by more than
+* 21 uV at tt_1v20_27, and take a quarter of the time.
 
 .option reltol=1e-5 vntol=1e-9 method=gear
 .param cwtop=2f cwx=0.5f vinp=0.5 vinn=0.5
 .param tp0=2u tp1=2u tp2=2u tp3=2u tp4=2u tp5=2u tp6=2u tp7=2u tp8=2u tp9=2u tpd=2u
-.param tn0=2u tn1=2u tn2=2u tn3=2u tn4=2u tn5=2u tn6=2u tn7=2u tn8=2u tn9=2u qp=2u qn=2u
+.param tn0=2u tn1=2u tn2=2u tn3=2u tn4=2u tn5=2u tn6=2u tn7=2u tn8=2u tn9=2u tnd=2u qp=2u qn=2u
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -52,7 +53,7 @@ cwtn tn 0 {cwtop}
 cwxp xp 0 {cwx}
 cwxn xn 0 {cwx}
 
-* one bottom-plate driver from VREF (or VDD for the dither unit) or from VCM, its control rising at start
+* one bottom-plate driver from VREF or from VCM, its control rising at start
 .subckt model_plate out vref vddd vdd start=2u
 vctl ctl 0 pwl(0 0 {start} 0 {start+1n} {vddd})
 rctl ctl ctlr 1k
@@ -75,7 +76,7 @@ xpp6 bp6 vref vddd vdd model_plate start={tp6}
 xpp7 bp7 vref vddd vdd model_plate start={tp7}
 xpp8 bp8 vref vddd vdd model_plate start={tp8}
 xpp9 bp9 vcm vddd vdd model_platecm start={tp9}
-xppd bpd vdd vddd vdd model_plate start={tpd}
+xppd bpd vcm vddd vdd model_platecm start={tpd}
 xpn0 bn0 vref vddd vdd model_plate start={tn0}
 xpn1 bn1 vref vddd vdd model_plate start={tn1}
 xpn2 bn2 vref vddd vdd model_plate start={tn2}
@@ -86,7 +87,7 @@ xpn6 bn6 vref vddd vdd model_plate start={tn6}
 xpn7 bn7 vref vddd vdd model_plate start={tn7}
 xpn8 bn8 vref vddd vdd model_plate start={tn8}
 xpn9 bn9 vcm vddd vdd model_platecm start={tn9}
-xpnd bnd vdd vddd vdd model_plate start=2u
+xpnd bnd vcm vddd vdd model_platecm start={tnd}
 
 * known charge into one top plate at the end, for its capacitance
 iqp 0 tp pulse(0 10u {qp} 10p 10p 1n 10u)
@@ -117,7 +118,7 @@ end
 alterparam vinp = 0.5
 alterparam vinn = 0.5
 
-* input just above zero: P's b0, then N's b1 to b9; P's capacitance at the end
+* input just above zero: P's b0, then N's b1 to b9 and its dither unit; P's capacitance
 alterparam tp0 = 250n
 alterparam tn1 = 310n
 alterparam tn2 = 370n
@@ -128,16 +129,17 @@ alterparam tn6 = 610n
 alterparam tn7 = 670n
 alterparam tn8 = 730n
 alterparam tn9 = 790n
-alterparam qp = 860n
+alterparam tnd = 850n
+alterparam qp = 920n
 reset
-tran 0.5n 900n
+tran 0.5n 960n
 meas tran vp_a find v(tp) at=229n
 meas tran vn_a find v(tn) at=229n
 let heldp = (vp_a - 0.5) * 1e3
 let heldn = (vn_a - 0.5) * 1e3
 echo "heldp_500_mv = $&heldp"
 echo "heldn_500_mv = $&heldn"
-foreach index 0 1 2 3 4 5 6 7 8 9
+foreach index 0 1 2 3 4 5 6 7 8 9 10
   let centre = 249n + 60n * $index
   let before = centre - 20n
   let after = centre + 20n
@@ -152,14 +154,20 @@ foreach index 0 1 2 3 4 5 6 7 8 9
   if $index = 0
     echo "stepp0_mv = $&fallp"
     echo "crossp0_mv = $&falln"
-  else
-    echo "stepn{$index}_mv = $&falln"
-    echo "crossn{$index}_mv = $&fallp"
+  end
+  if $index > 0
+    if $index < 10
+      echo "stepn{$index}_mv = $&falln"
+      echo "crossn{$index}_mv = $&fallp"
+    else
+      echo "stepnd_mv = $&falln"
+      echo "crossnd_mv = $&fallp"
+    end
   end
 end
-meas tran qa find v(tp) at=839n
-meas tran qb find v(tp) at=859n
-meas tran qc find v(tp) at=879n
+meas tran qa find v(tp) at=899n
+meas tran qb find v(tp) at=919n
+meas tran qc find v(tp) at=939n
 let ctop = 10u * 1.01n / (qc - 2 * qb + qa) * 1e15
 echo "ctopp_ff = $&ctop"
 
@@ -174,6 +182,7 @@ alterparam tn6 = 2u
 alterparam tn7 = 2u
 alterparam tn8 = 2u
 alterparam tn9 = 2u
+alterparam tnd = 2u
 alterparam qp = 2u
 alterparam tn0 = 250n
 alterparam tp1 = 310n
@@ -210,8 +219,8 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
       echo "stepp{$index}_mv = $&fallp"
       echo "crossp{$index}_mv = $&falln"
     else
-      echo "stepd_mv = $&fallp"
-      echo "crossd_mv = $&falln"
+      echo "steppd_mv = $&fallp"
+      echo "crosspd_mv = $&falln"
     end
   end
 end

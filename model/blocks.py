@@ -78,8 +78,8 @@ def parse_array(figures, folder=None):
         values[f"steps_{side}_mv"] = [spice.figure(figures, f"step{side}{index}_mv", source) for index in range(10)]
         values[f"cross_{side}_mv"] = [spice.figure(figures, f"cross{side}{index}_mv", source) for index in range(10)]
         values[f"ctop_{side}_ff"] = spice.figure(figures, f"ctop{side}_ff", source)
-    values["dither_step_mv"] = spice.figure(figures, "stepd_mv", source)
-    values["dither_cross_mv"] = spice.figure(figures, "crossd_mv", source)
+        values[f"dither_step_{side}_mv"] = spice.figure(figures, f"step{side}d_mv", source)
+        values[f"dither_cross_{side}_mv"] = spice.figure(figures, f"cross{side}d_mv", source)
     values["held_v"] = [level / 1000 for level in HELD_LEVELS]
     values["held_p_mv"] = [spice.figure(figures, f"heldp_{level}_mv", source) for level in HELD_LEVELS]
     values["held_n_mv"] = [spice.figure(figures, f"heldn_{level}_mv", source) for level in HELD_LEVELS]
@@ -147,9 +147,12 @@ def simulate(overrides=None, folder=None):
     corner = settings["SIGNOFF_CORNER"]
     log(f"simulating the blocks at {corner}" + (f" with {overrides}" if overrides else ""))
 
-    # count the array's units and read their mismatch
-    units = kit.array_units(netlist)
+    # count the array's units, size the bridge and read their mismatch
+    units = kit.array_units(netlist, header)
     sigma, source = kit.unit_sigma(header, units["width_m"], units["length_m"])
+    bridge_sigma, _ = kit.unit_sigma(header, units["bridge_width_m"], units["bridge_length_m"])
+    log(f"bridge of {units['bridge']} capacitors, {units['bridge_cu']:.4f} units; sigma {sigma:.3%} "
+        f"a unit and {bridge_sigma:.3%} a bridge capacitor")
 
     # simulate each block, the comparator and the delay with any overrides
     values = {}
@@ -162,8 +165,8 @@ def simulate(overrides=None, folder=None):
     params = Parameters(
         generated=f"by model/blocks.py from the benches/model_*.sp decks at {corner}",
         corner=corner, process=settings["SIGNOFF_PROCESS"], vdd=vdd, temp=temp,
-        overrides=overrides, groups=units["groups"], bridge_units=units["bridge"],
-        unit_sigma=sigma, unit_source=source,
+        overrides=overrides, groups=units["groups"], bridge_count=units["bridge"],
+        bridge_cu=units["bridge_cu"], bridge_sigma=bridge_sigma, unit_sigma=sigma, unit_source=source,
         timing_vdd=float(overrides.get("vdd", vdd)), timing_temp=float(overrides.get("temp", temp)),
         **values).check()
     params.save(os.path.join(folder, "params.json"))

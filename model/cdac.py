@@ -34,6 +34,8 @@ class SplitArray:
     plate follows each step by the small share that the bench measured through the
     comparator. The dither unit, two units in series with a reset middle, takes no part in
     the sharing: its load on x is part of the parasitic there, and its step is the bench's.
+    The bridge is in units too, and its capacitors may be of another size than the unit, each
+    with its own sigma.
     """
 
     def __init__(self, params, side):
@@ -43,25 +45,24 @@ class SplitArray:
             raise ArrayError("every group needs units on top or on x")
         self.counts[DITHER] = 0.0
         self.on_top = self.plate == "top"
-        self.bridge = float(params.bridge_units)
+        self.bridge = float(params.bridge_cu)
+        self.bridge_count = int(params.bridge_count)
         self.drive = np.where([port in ("b9", "bd") for port in PORTS], VCM, VREF)
         self.sigma = params.unit_sigma
+        self.bridge_sigma = params.bridge_sigma
 
-        # the bench's steps of this side; the N side's dither unit never moves
+        # the bench's steps of this side, its dither unit last
         if side == "p":
-            steps = np.array(params.steps_p_mv + [params.dither_step_mv]) * 1e-3
-            cross = np.array(params.cross_p_mv + [params.dither_cross_mv]) * 1e-3
+            steps = np.array(params.steps_p_mv + [params.dither_step_p_mv]) * 1e-3
+            cross = np.array(params.cross_p_mv + [params.dither_cross_p_mv]) * 1e-3
             ctop_ff = params.ctop_p_ff
         elif side == "n":
-            steps = np.array(params.steps_n_mv + [np.nan]) * 1e-3
-            cross = np.array(params.cross_n_mv + [0.0]) * 1e-3
+            steps = np.array(params.steps_n_mv + [params.dither_step_n_mv]) * 1e-3
+            cross = np.array(params.cross_n_mv + [params.dither_cross_n_mv]) * 1e-3
             ctop_ff = params.ctop_n_ff
         else:
             raise ValueError(f"no side {side}")
-        dither_top = steps[DITHER] if side == "p" else 0.0
-        dither_cross = cross[DITHER] if side == "p" else 0.0
-        measured = np.isfinite(steps)
-        measured[DITHER] = False
+        measured = np.arange(len(PORTS)) != DITHER
 
         # parasitics from the measured steps
         top = self.on_top & measured
@@ -90,9 +91,9 @@ class SplitArray:
         self.cross = np.where(measured, cross / np.where(measured, steps, 1.0), 0.0)
 
         # the dither unit's own step on top, its share on x and on the other top
-        self.dither_top = dither_top
-        self.dither_x = dither_top * self.c_tt / self.bridge
-        self.dither_other = dither_cross
+        self.dither_top = steps[DITHER]
+        self.dither_x = steps[DITHER] * self.c_tt / self.bridge
+        self.dither_other = cross[DITHER]
 
     def _totals(self, sizes):
         groups, bridge = sizes["groups"], sizes["bridge"]
@@ -115,10 +116,11 @@ class SplitArray:
         return self.drive * sizes["groups"] * coupling / np.asarray(det)[..., None]
 
     def draw(self, rng, count):
-        """This side's units for count dies: each group is a sum of independent units."""
+        """This side's units for count dies: each group and the bridge are sums of independent capacitors."""
         spread = self.sigma * np.sqrt(self.counts)
         groups = self.counts + spread * rng.standard_normal((count, len(PORTS)))
-        bridge = self.bridge + self.sigma * np.sqrt(self.bridge) * rng.standard_normal(count)
+        bridge_spread = self.bridge * self.bridge_sigma / np.sqrt(self.bridge_count)
+        bridge = self.bridge + bridge_spread * rng.standard_normal(count)
         return units(groups, bridge)
 
     def nominal(self, count=1):

@@ -121,9 +121,9 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
     """Decisions start to d10 of a batch of conversions, shape (dies, conversions).
 
     At the armed decision the comparator is metastable when its input lies within the half
-    window of its threshold: META forces the decision to `forced`, and a forced decision with
-    its dither bit set lowers the P side's bridge node by the dither unit's step. Leakage
-    charges the floating plates between decisions.
+    window of its threshold: META forces the decision to `forced`. A forced decision then
+    lowers one side's dither unit, P's when its dither bit is 1 and N's when it is 0, so the
+    dither is zero-mean. Leakage charges the floating plates between decisions.
     """
     if armed is not None and forced is None:
         raise ValueError(f"d{armed} is armed and needs its forced values")
@@ -160,11 +160,16 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
             state.top_n -= ~decided * _per_die(n["top"], k) + decided * _per_die(p["other"], k)
             state.x_p -= decided * _per_die(p["x"], k)
             state.x_n -= ~decided * _per_die(n["x"], k)
+
+        # dither after a forced decision, one side's unit by the LFSR's bit
         if k == armed and dither is not None:
-            lowered = meta & (np.asarray(dither) != 0)
-            state.top_p -= lowered * _per_die(p["top"], DITHER)
-            state.top_n -= lowered * _per_die(p["other"], DITHER)
-            state.x_p -= lowered * _per_die(p["x"], DITHER)
+            bit = np.asarray(dither) != 0
+            lowered_p = meta & bit
+            lowered_n = meta & ~bit
+            state.top_p -= lowered_p * _per_die(p["top"], DITHER) + lowered_n * _per_die(n["other"], DITHER)
+            state.top_n -= lowered_n * _per_die(n["top"], DITHER) + lowered_p * _per_die(p["other"], DITHER)
+            state.x_p -= lowered_p * _per_die(p["x"], DITHER)
+            state.x_n -= lowered_n * _per_die(n["x"], DITHER)
     return made, meta
 
 
@@ -199,8 +204,8 @@ def decide(residue_lsb, internal_weights, armed=None, window_lsb=0.0, forced_val
     internal_weights holds d0 to d10 in internal LSB, or two rows (P side, N side); the last
     decision switches nothing, and each other moves the residue by half its weight. At the
     armed decision a residue within half the window of the offset sets META, which forces
-    forced_value, and the dither then lowers the residue by dither_lsb. offset_lsb is one value
-    or one per decision.
+    forced_value, and the dither then lowers the residue by dither_lsb: positive when P's
+    dither unit falls, negative when N's does. offset_lsb is one value or one per decision.
     """
     weights = np.asarray(internal_weights, dtype=float)
     weights_p, weights_n = (weights, weights) if weights.ndim == 1 else (weights[0], weights[1])

@@ -25,21 +25,25 @@ class Parameters:
     temp: float
     overrides: dict
 
-    # arrays: each side's steps of b0 to b9 on its own top and on the other, P's dither
-    # unit, each top's capacitance, the levels held after sampling, and the units
+    # arrays: each side's steps of b0 to b9 and of its dither unit, on its own top and on
+    # the other, each top's capacitance, the levels held after sampling, and the units
     steps_p_mv: list
     cross_p_mv: list
     steps_n_mv: list
     cross_n_mv: list
-    dither_step_mv: float
-    dither_cross_mv: float
+    dither_step_p_mv: float
+    dither_cross_p_mv: float
+    dither_step_n_mv: float
+    dither_cross_n_mv: float
     ctop_p_ff: float
     ctop_n_ff: float
     held_v: list
     held_p_mv: list
     held_n_mv: list
     groups: dict
-    bridge_units: int
+    bridge_count: int
+    bridge_cu: float
+    bridge_sigma: float
     unit_sigma: float
     unit_source: str
 
@@ -66,8 +70,9 @@ class Parameters:
         """Refuse a set that a garbled or short simulation could have left."""
         if not isinstance(self.generated, str) or not self.generated:
             raise ParameterError("parameters must say where they came from")
-        numbers = [self.vdd, self.temp, self.dither_step_mv, self.dither_cross_mv, self.ctop_p_ff,
-                   self.ctop_n_ff, self.unit_sigma, self.noise_mv, self.timing_vdd, self.timing_temp]
+        numbers = [self.vdd, self.temp, self.dither_step_p_mv, self.dither_cross_p_mv, self.dither_step_n_mv,
+                   self.dither_cross_n_mv, self.ctop_p_ff, self.ctop_n_ff, self.bridge_cu, self.bridge_sigma,
+                   self.unit_sigma, self.noise_mv, self.timing_vdd, self.timing_temp]
         numbers += self.steps_p_mv + self.cross_p_mv + self.steps_n_mv + self.cross_n_mv
         numbers += self.held_v + self.held_p_mv + self.held_n_mv
         numbers += self.threshold_cm_v + self.threshold_mv + self.td_ns
@@ -79,8 +84,12 @@ class Parameters:
         for steps in (self.steps_p_mv, self.steps_n_mv, self.cross_p_mv, self.cross_n_mv):
             if len(steps) != 10:
                 raise ParameterError("each side needs ten steps on each top plate")
-        if min(self.steps_p_mv + self.steps_n_mv) <= 0 or self.dither_step_mv <= 0:
+        if min(self.steps_p_mv + self.steps_n_mv + [self.dither_step_p_mv, self.dither_step_n_mv]) <= 0:
             raise ParameterError("every step must lower its own top plate")
+        if not isinstance(self.bridge_count, int) or self.bridge_count < 1 or self.bridge_cu <= 0:
+            raise ParameterError("the bridge needs one or more capacitors and a positive value in units")
+        if not 0 < self.bridge_sigma < 0.1:
+            raise ParameterError("the bridge capacitors' sigma must be positive")
         if len(self.held_v) != len(self.held_p_mv) or len(self.held_v) != len(self.held_n_mv):
             raise ParameterError("the held levels do not match their inputs")
         if len(self.td_ns) != CODES or min(self.td_ns) <= 0:

@@ -10,6 +10,7 @@ NETLIST = os.path.join(ROOT, "build", "xschem", "tamis_cdac.spice")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 UNIT_UM = 1.145
+BRIDGE_UM = 1.2
 MIM_F_AREA_UM2 = 1.30
 GROUPS = {
     ("top", "b0"): 16, ("top", "b1"): 8, ("top", "b2"): 4, ("top", "b3"): 2, ("top", "b4"): 1,
@@ -63,8 +64,9 @@ def read_units(path):
 def check(path):
     units = read_units(path)
     for c0, c1, width, length in units:
-        if abs(width - UNIT_UM) > 1e-6 or abs(length - UNIT_UM) > 1e-6:
-            raise NetlistError(f"unit {c0}-{c1} is {width} x {length} um")
+        side = BRIDGE_UM if (c0, c1) == ("top", "x") else UNIT_UM
+        if abs(width - side) > 1e-6 or abs(length - side) > 1e-6:
+            raise NetlistError(f"unit {c0}-{c1} is {width} x {length} um, expected {side} um square")
         if width * length < MIM_F_AREA_UM2:
             raise NetlistError(f"unit {c0}-{c1} area {width * length:.4f} um2 breaks MIM.f")
     if len(units) != 51:

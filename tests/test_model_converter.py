@@ -10,16 +10,30 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from model import calibration, estimator, lfsr, parameters, timing  # noqa: E402
 from model.cdac import Die  # noqa: E402
 from model.converter import Model, Sine, State, codes, convert, decide, run, sample, source_of  # noqa: E402
 from model.sampling import BOLTZMANN  # noqa: E402
+import weights as weight_table  # noqa: E402
 
 PARAMS = parameters.load(os.path.join(ROOT, "tests", "cases", "model_params_tt.json"))
 # an earlier array whose comparator loaded the two top plates unequally
 UNEQUAL = parameters.load(os.path.join(ROOT, "tests", "cases", "model_params_tt_unequal.json"))
 SIX = [-0.8, -0.48, -0.16, 0.16, 0.48, 0.8]
+
+
+def own_table(params):
+    """W0 to W10 scaled as tools/weights.py scales them, from this array's P-side differential steps."""
+    fall = np.array(params.steps_p_mv) - np.array(params.cross_p_mv)
+    internal = [float(step) for step in 2 * fall / fall[9]] + [1.0]
+    denominator = weight_table.full_scale_denominator(internal)
+    return np.array([weight_table.fixed(weight * 1023 / denominator) for weight in internal], dtype=np.int64)
+
+
+# the earlier array's MSB-to-LSB ratio differs from today's, so it codes with a table of its own
+UNEQUAL_TABLE = own_table(UNEQUAL)
 
 
 @pytest.fixture(scope="module")
@@ -29,12 +43,16 @@ def model():
 
 @pytest.fixture(scope="module")
 def unequal():
-    return Model(UNEQUAL)
+    unequal = Model(UNEQUAL)
+    unequal.code_weights = UNEQUAL_TABLE
+    return unequal
 
 
-def quiet(params):
+def quiet(params, table=None):
     """A model with the comparator's threshold at zero and no leakage."""
     plain = Model(params)
+    if table is not None:
+        plain.code_weights = table
     plain.comparator.threshold_table_v = np.zeros_like(plain.comparator.threshold_table_v)
     plain.leakage.grid = np.zeros_like(plain.leakage.grid)
     plain.leakage.x_a = np.zeros_like(plain.leakage.x_a)
@@ -76,7 +94,20 @@ def test_one_more_unit_on_the_msb(model):
     nominal = model.nominal.differential()
     expected = (step + nominal[1][0, 0]) / model.lsb_v
     assert model.internal_weights(die)[0, 0] == pytest.approx(expected, rel=1e-9)
-    assert model.internal_weights(die)[0, 0] > model.internal_weights()[0, 0] + 10
+    assert model.internal_weights(die)[0, 0] > model.internal_weights()[0, 0] + 9
+
+
+def test_bridge_draws_its_own_sigma():
+    print("a bridge of two capacitors at 5 % each, against units at the kit's sigma")
+    params = copy.deepcopy(PARAMS)
+    params.bridge_sigma = 0.05
+    array = Model(params).arrays[0]
+    drawn = array.draw(np.random.default_rng(6), 20000)
+    spread = np.std(drawn["bridge"]) / params.bridge_cu
+    print(f"  bridge {params.bridge_cu:.4f} Cu, spread {spread:.4%}")
+    assert spread == pytest.approx(0.05 / math.sqrt(2), rel=0.03)
+    assert np.mean(drawn["bridge"]) == pytest.approx(params.bridge_cu, rel=1e-3)
+    assert np.std(drawn["groups"][:, 0]) == pytest.approx(PARAMS.unit_sigma * 4, rel=0.03)
 
 
 def test_decide_matches_the_conversion_in_volts():
@@ -113,10 +144,10 @@ def test_six_static_codes_rise(model):
 def test_middle_code_follows_the_side_that_steps_further(unequal):
     print("the code of +10 mV on balanced sides, then moved by the N side's longer steps")
     level = 0.01
-    even = quiet(balanced(UNEQUAL))
+    even = quiet(balanced(UNEQUAL), UNEQUAL_TABLE)
     lift = level / even.lsb_v * unequal.code_weights[0] / 64 / even.internal_weights()[0, 0]
     assert abs(convert(even, [level], noise=False)[0] - unequal.code_weights.sum() / 128 - lift) <= 1
-    plain = quiet(UNEQUAL)
+    plain = quiet(UNEQUAL, UNEQUAL_TABLE)
     for switch in plain.switches:
         switch.held = np.zeros_like(switch.held)
     fall, rise = plain.nominal.differential()
@@ -130,7 +161,7 @@ def test_middle_code_follows_the_side_that_steps_further(unequal):
     print("just below zero, d0's N step leaves a residue that the P side cannot take back")
     stuck = (unequal.code_weights[1:].sum() + 32) >> 6
     assert convert(plain, [-0.001], noise=False)[0] == stuck
-    assert convert(quiet(balanced(UNEQUAL)), [-0.001], noise=False)[0] != stuck
+    assert convert(quiet(balanced(UNEQUAL), UNEQUAL_TABLE), [-0.001], noise=False)[0] != stuck
 
 
 def test_over_range_saturates(model):
@@ -162,25 +193,60 @@ def test_codes_and_later_sums_match_the_twin(model):
             assert later[die, index] == estimator.later_sum(bits, 2, weights[die].tolist())
 
 
-def test_forced_decision_and_its_dither(model):
-    print("d0 forced to 1 within 5 LSB of its threshold, then with the dither unit switched")
+def dither_shift(model, bit):
+    """Mean change of L in output LSB when d0, forced to 1 within 5 LSB of its threshold, dithers."""
     levels = np.linspace(-5, 5, 401) * model.lsb_v
     top_p, top_n = sample(model, levels, 1)
     plain, meta = run(model, model.nominal, State(top_p.copy(), top_n.copy()), source_of(levels),
                       armed=0, half_window_v=np.inf, forced=True)
     assert meta.all() and plain[..., 0].all()
     dithered, _ = run(model, model.nominal, State(top_p.copy(), top_n.copy()), source_of(levels),
-                      armed=0, half_window_v=np.inf, forced=True, dither=True)
-    drop = (calibration.later_sums(plain, 0, model.code_weights[None, :])
-            - calibration.later_sums(dithered, 0, model.code_weights[None, :])).mean() / 64
-    step = (PARAMS.dither_step_mv - PARAMS.dither_cross_mv) * 1e-3 / model.lsb_v * model.code_weights[10] / 64
-    assert drop == pytest.approx(step, abs=0.1)
+                      armed=0, half_window_v=np.inf, forced=True, dither=bit)
+    return (calibration.later_sums(dithered, 0, model.code_weights[None, :])
+            - calibration.later_sums(plain, 0, model.code_weights[None, :])).mean() / 64
+
+
+def dither_lsb(model, params, side):
+    """One side's dither step on P less N, in output LSB: P's lowers it, N's raises it."""
+    step = getattr(params, f"dither_step_{side}_mv") - getattr(params, f"dither_cross_{side}_mv")
+    return step * 1e-3 / model.lsb_v * model.code_weights[10] / 64
+
+
+def test_forced_decision_and_its_dither(model):
+    print("dither bit 1 lowers P's unit and the later sum, bit 0 lowers N's and raises it")
+    lowered = dither_shift(model, True)
+    raised = dither_shift(model, False)
+    print(f"  {lowered:+.3f} and {raised:+.3f} output LSB")
+    assert lowered == pytest.approx(-dither_lsb(model, PARAMS, "p"), abs=0.1)
+    assert raised == pytest.approx(dither_lsb(model, PARAMS, "n"), abs=0.1)
+    assert abs(lowered + raised) < 0.05
+
+
+@pytest.mark.parametrize("p_scale, n_scale", [(2.0, 0.5), (0.5, 2.0)])
+def test_each_side_dithers_by_its_own_step(p_scale, n_scale):
+    print(f"P's dither unit at {p_scale} and N's at {n_scale} times the bench's step")
+    params = copy.deepcopy(PARAMS)
+    params.dither_step_p_mv *= p_scale
+    params.dither_cross_p_mv *= p_scale
+    params.dither_step_n_mv *= n_scale
+    params.dither_cross_n_mv *= n_scale
+    model = Model(params)
+    for array, scale, side in zip(model.arrays, (p_scale, n_scale), ("p", "n")):
+        assert array.dither_top == pytest.approx(getattr(PARAMS, f"dither_step_{side}_mv") * scale * 1e-3)
+        assert array.dither_other == pytest.approx(getattr(PARAMS, f"dither_cross_{side}_mv") * scale * 1e-3)
+        assert array.dither_x > array.dither_top
+    lowered = dither_shift(model, True)
+    raised = dither_shift(model, False)
+    print(f"  {lowered:+.3f} and {raised:+.3f} output LSB")
+    assert lowered == pytest.approx(-dither_lsb(model, params, "p"), abs=0.1)
+    assert raised == pytest.approx(dither_lsb(model, params, "n"), abs=0.1)
+    assert abs(abs(lowered) - abs(raised)) > 0.5
 
 
 def test_sampled_noise_and_tracking(model):
     print("kT/C of each bench top plate, and the lag through Ron")
     assert model.ktc_v[0] == pytest.approx(math.sqrt(BOLTZMANN * 300.15 / (PARAMS.ctop_p_ff * 1e-15)), rel=1e-9)
-    assert model.ktc_v[0] == pytest.approx(225.3e-6, rel=1e-3)
+    assert model.ktc_v[0] == pytest.approx(224.9e-6, rel=1e-3)
     assert model.ktc_v[1] > model.ktc_v[0]
     ron = np.interp(0.5, PARAMS.ron_v, PARAMS.ron_kohm) * 1e3
     assert model.switches[0].delay(0.5) == pytest.approx((1e3 + ron) * model.arrays[0].sample_f)

@@ -1,4 +1,4 @@
-"""Block simulation output, the array's netlist and the kit's mismatch, as the model reads them"""
+"""Block simulation output, the array's netlist and the kit's capacitors, as the model reads them"""
 
 import json
 import math
@@ -16,6 +16,10 @@ from model import blocks, kit, parameters, spice  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 KIT = os.path.join(CASES, "model_kit")
 UNIT = 1.145e-6
+BRIDGE = 1.2e-6
+# test kit: 1.5 fF/um2 over the area and 40 aF/um along the perimeter
+UNIT_FF = 1.5 * 1.145**2 + 0.04 * 4 * 1.145
+BRIDGE_FF = 1.5 * 1.2**2 + 0.04 * 4 * 1.2
 
 
 def figures_of(name):
@@ -26,16 +30,29 @@ def figures_of(name):
 def test_array_steps():
     print("reading both arrays' steps and held levels")
     values = blocks.parse_array(figures_of("model_cdac.log"))
-    assert values["steps_p_mv"][0] == pytest.approx(423.115)
-    assert values["steps_n_mv"][0] == pytest.approx(441.626)
-    assert values["cross_p_mv"][0] == pytest.approx(3.5354)
-    assert values["steps_p_mv"][9] == pytest.approx(1.33104)
-    assert values["dither_step_mv"] == pytest.approx(1.33111)
-    assert values["ctop_p_ff"] == pytest.approx(81.6267)
-    assert values["ctop_n_ff"] == pytest.approx(78.2511)
+    assert values["steps_p_mv"][0] == pytest.approx(421.571)
+    assert values["steps_n_mv"][0] == pytest.approx(421.824)
+    assert values["cross_p_mv"][0] == pytest.approx(3.3628)
+    assert values["steps_p_mv"][9] == pytest.approx(1.51159)
+    assert values["ctop_p_ff"] == pytest.approx(81.9213)
+    assert values["ctop_n_ff"] == pytest.approx(81.8694)
     assert values["held_v"] == [0.1, 0.3, 0.5, 0.7, 0.9]
-    assert values["held_p_mv"][0] == pytest.approx(0.4937)
-    assert values["held_n_mv"][-1] == pytest.approx(12.2458)
+    assert values["held_p_mv"][0] == pytest.approx(-0.59686)
+    assert values["held_n_mv"][-1] == pytest.approx(10.6616)
+
+
+def test_both_dither_units():
+    print("reading each side's dither step and its share on the other top plate")
+    values = blocks.parse_array(figures_of("model_cdac.log"))
+    assert values["dither_step_p_mv"] == pytest.approx(0.73447)
+    assert values["dither_cross_p_mv"] == pytest.approx(0.00241)
+    assert values["dither_step_n_mv"] == pytest.approx(0.73493)
+    assert values["dither_cross_n_mv"] == pytest.approx(0.00237)
+
+
+def test_missing_n_dither_step_fails():
+    with pytest.raises(spice.SimulationError, match="stepnd_mv"):
+        blocks.parse_array(figures_of("model_cdac_no_n_dither.log"))
 
 
 def test_garbled_step_fails():
@@ -131,9 +148,19 @@ def test_deck_needs_a_title(tmp_path):
     assert text.splitlines()[:4] == ["a title", ".include h.spice", ".include n.spice", ".param cm=0.5"]
 
 
-def test_array_units():
-    print("counting tamis_cdac's units")
-    units = kit.array_units(os.path.join(CASES, "model_cdac_units.spice"))
+def header(tmp_path, library, section):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* a corner\n.lib {library} {section}\n.temp 27\n.param vdd=1.2\n.param vddd=1.2\n")
+    return str(path)
+
+
+def kit_header(tmp_path, section="cap_typ", kit_folder=KIT):
+    return header(tmp_path, os.path.join(kit_folder, "cornerCAP.lib"), section)
+
+
+def test_array_units(tmp_path):
+    print("counting tamis_cdac's units, its bridge two 1.2 um squares")
+    units = kit.array_units(os.path.join(CASES, "model_cdac_units.spice"), kit_header(tmp_path))
     counts = {port: count for port, (plate, count) in units["groups"].items()}
     assert counts == {"b0": 16, "b1": 8, "b2": 4, "b3": 2, "b4": 1, "b5": 8, "b6": 4, "b7": 2, "b8": 1,
                       "b9": 1, "bd": 1}
@@ -141,20 +168,55 @@ def test_array_units():
     assert units["groups"]["b4"][0] == "top"
     assert units["bridge"] == 2
     assert units["width_m"] == pytest.approx(UNIT)
+    assert units["bridge_width_m"] == pytest.approx(BRIDGE)
+    assert units["bridge_length_m"] == pytest.approx(BRIDGE)
+    print(f"  bridge {units['bridge_cu']:.5f} units, {BRIDGE_FF:.4f} fF a capacitor against {UNIT_FF:.4f} fF")
+    assert units["bridge_cu"] == pytest.approx(2 * BRIDGE_FF / UNIT_FF, rel=1e-9)
+    assert units["bridge_cu"] == pytest.approx(2.18817, abs=1e-5)
 
 
-@pytest.mark.parametrize("name, words", [("model_cdac_m2.spice", "m=2"), ("model_cdac_mixed.spice", "is"),
-                                         ("model_cdac_nobridge.spice", "bridge"), ("model_cdac_absent.spice", "no such"),
-                                         ("model_cdac_dither_single.spice", "dither")])
-def test_broken_arrays_fail(name, words):
+def test_bridge_of_units_is_two_units(tmp_path):
+    print("a bridge of two unit-sized capacitors is exactly 2 Cu")
+    units = kit.array_units(os.path.join(CASES, "model_cdac_bridge_units.spice"), kit_header(tmp_path))
+    assert units["bridge"] == 2 and units["bridge_cu"] == 2.0
+    assert units["bridge_width_m"] == pytest.approx(UNIT)
+
+
+@pytest.mark.parametrize("cjsw, carea", [("0", "1.5E-15"), ("40E-18", "3E-15"), ("80E-18", "1.5E-15")])
+def test_bridge_follows_the_kit(tmp_path, cjsw, carea):
+    print(f"the bridge from a kit with CJSW={cjsw} and cap_carea={carea}")
+    copy = tmp_path / "kit"
+    shutil.copytree(KIT, copy)
+    models = copy / "capacitors_mod.lib"
+    models.write_text(models.read_text().replace("CJSW=40E-18", f"CJSW={cjsw}"))
+    library = copy / "cornerCAP.lib"
+    library.write_text(library.read_text().replace("cap_carea = 1.5E-15", f"cap_carea = {carea}"))
+    area, edge = float(carea) * 1e15, float(cjsw) * 1e15
+    expected = 2 * (area * 1.44 + edge * 4.8) / (area * 1.145**2 + edge * 4 * 1.145)
+    netlist = os.path.join(CASES, "model_cdac_units.spice")
+    units = kit.array_units(netlist, kit_header(tmp_path, kit_folder=str(copy)))
+    assert units["bridge_cu"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_bridge_needs_the_kit_form(tmp_path):
+    print("a kit whose cap_cmim places cmim_core at l and w cannot size the bridge")
+    with pytest.raises(kit.KitError, match="l/sf"):
+        kit.array_units(os.path.join(CASES, "model_cdac_units.spice"), kit_header(tmp_path, "cap_wcs"))
+
+
+@pytest.mark.parametrize("name, words", [
+    ("model_cdac_m2.spice", "m=2"),
+    ("model_cdac_mixed.spice", "only the bridge"),
+    ("model_cdac_nobridge.spice", "bridge"),
+    ("model_cdac_absent.spice", "no such"),
+    ("model_cdac_dither_single.spice", "dither"),
+    ("model_cdac_bridge_mixed.spice", "XCbr_1 is 1.145 x 1.145 um.*alike"),
+    ("model_cdac_bridge_garbled.spice", "XCbr_1 has an unreadable number 1,2e-6"),
+])
+def test_broken_arrays_fail(tmp_path, name, words):
+    print(f"refusing {name}")
     with pytest.raises(kit.KitError, match=words):
-        kit.array_units(os.path.join(CASES, name))
-
-
-def header(tmp_path, library, section):
-    path = tmp_path / "header.spice"
-    path.write_text(f"* a corner\n.lib {library} {section}\n.temp 27\n.param vdd=1.2\n.param vddd=1.2\n")
-    return str(path)
+        kit.array_units(os.path.join(CASES, name), kit_header(tmp_path))
 
 
 def test_unit_sigma_from_the_mismatch_section(tmp_path):
@@ -162,6 +224,8 @@ def test_unit_sigma_from_the_mismatch_section(tmp_path):
     sigma, source = kit.unit_sigma(header(tmp_path, os.path.join(KIT, "cornerCAP.lib"), "cap_typ"), UNIT, UNIT)
     assert sigma == pytest.approx(0.02 / 1.145)
     assert "cap_typ_mismatch" in source
+    bridge, _ = kit.unit_sigma(kit_header(tmp_path), BRIDGE, BRIDGE)
+    assert bridge == pytest.approx(0.02 / 1.2)
 
 
 def test_unit_sigma_refuses_another_form(tmp_path):
@@ -210,7 +274,9 @@ def test_parameters_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("field, value", [("td_ns", [5.0] * 63), ("steps_n_mv", [1.0] * 9), ("noise_mv", math.nan),
-                                          ("decision_ns", [[3.0, 2.0, 4.0]] * 5), ("generated", "")])
+                                          ("decision_ns", [[3.0, 2.0, 4.0]] * 5), ("generated", ""),
+                                          ("dither_step_n_mv", None), ("dither_step_n_mv", 0.0),
+                                          ("bridge_cu", -2.188), ("bridge_count", 2.5), ("bridge_sigma", 0.0)])
 def test_short_or_garbled_parameters_fail(tmp_path, field, value):
     with open(os.path.join(CASES, "model_params_tt.json")) as handle:
         data = json.load(handle)
@@ -218,4 +284,14 @@ def test_short_or_garbled_parameters_fail(tmp_path, field, value):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(data))
     with pytest.raises(parameters.ParameterError):
+        parameters.load(str(path))
+
+
+def test_parameters_without_n_dither_fail(tmp_path):
+    with open(os.path.join(CASES, "model_params_tt.json")) as handle:
+        data = json.load(handle)
+    del data["dither_step_n_mv"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(parameters.ParameterError, match="dither_step_n_mv"):
         parameters.load(str(path))

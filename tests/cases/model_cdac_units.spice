@@ -32,8 +32,8 @@ XCb2_3 top b2 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb3_0 top b3 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb3_1 top b3 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb4_0 top b4 cap_cmim w=1.145e-6 l=1.145e-6 m=1
-XCbr_0 top x cap_cmim w=1.145e-6 l=1.145e-6 m=1
-XCbr_1 top x cap_cmim w=1.145e-6 l=1.145e-6 m=1
+XCbr_0 top x cap_cmim w=1.2e-6 l=1.2e-6 m=1
+XCbr_1 top x cap_cmim w=1.2e-6 l=1.2e-6 m=1
 XCb5_0 x b5 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb5_1 x b5 cap_cmim w=1.145e-6 l=1.145e-6 m=1
 XCb5_2 x b5 cap_cmim w=1.145e-6 l=1.145e-6 m=1

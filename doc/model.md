@@ -29,7 +29,7 @@ simulations.
 
 | deck | simulates | gives the model |
 |---|---|---|
-| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 on its own top plate and on the other, the step of P's dither unit, each top plate's capacitance, and the level each side holds once its switch has opened |
+| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 and of its dither unit (from VCM, as its tamis_drvcm takes it) on its own top plate and on the other, each top plate's capacitance, and the level each side holds once its switch has opened |
 | `model_cmp.sp` | the comparator with its loads, one evaluation a run | the threshold at 0.50, 0.28, 0.17, 0.12, 0.092, 0.079 and 0.056 V common mode (bisected to 8 uV), and the decision time at 10, 1 and 0.1 mV above the threshold at the five armed common modes |
 | `model_noise.sp` | the comparator's input-referred noise, as `cmp_noise.sp` | a .noise estimate at 56 and 79 mV common mode, the larger of which the model uses for every decision |
 | `model_dly.sp` | the delay with the detector, one code a cycle | Td of all 64 codes (0.2 ns time step, about 0.01 ns shorter than `dly_td` at tt_1v20_27) |
@@ -41,7 +41,12 @@ comes from the section `cap_<corner>_mismatch` of the kit's `cornerCAP.lib`
 named by the corner's CAP line: the cap_cmim model spreads each instance's area term by a
 Gaussian factor scaled by 1/sqrt(area), which gives 0.87 % at 1.145 um square. The units of
 each capacitor group and the bridge are counted in `tamis_cdac`'s netlist, so a change of the
-array reaches the model.
+array reaches the model. Every capacitor but the bridge must be one size with m=1. The
+bridge's capacitors may be of their own size if they are all alike, and the bridge is then
+given in units by the kit's nominal cap_cmim capacitance, CJ times the area plus CJSW times
+the perimeter, with CJ (cap_carea) from the corner's CAP section and CJSW from the cmim_core
+card. Two 1.2 um squares are 2.352 fF against the unit's 2.150 fF, a bridge of 2.188 Cu. Each
+bridge capacitor draws its own mismatch from its own area (0.83 % at 1.2 um square).
 
 `simulate(overrides)` replaces the supply (`vdd`, with `vddd` following it) and the temperature
 for the comparator, noise and delay decks only. The array and the switch stay at the corner's
@@ -68,7 +73,7 @@ the weights then follow from the same solution.
 | comparator | decides on P less N less its threshold at the decision's actual common mode, with Gaussian noise of the .noise estimate |
 | hold leakage | the tabulated currents charge both top plates and bridge nodes in each half cycle, with the input as it is at that time |
 | META | at the armed decision only, when the comparator's input is within the half window, and the decision is then the LFSR's forced value |
-| dither | when a forced decision has its dither bit set, the P side's dither unit lowers XP by its bench step |
+| dither | a forced decision lowers P's dither unit when its dither bit is 1 and N's when it is 0, each by its own bench step on its top plate, on x and on the other top plate, so the dither is zero-mean (about 0.49 LSB either way at tt_1v20_27) |
 | code | the controller's arithmetic on W0 to W10 from `rtl/tamis_weights.svh`, or on C0 to C4 after calibration |
 
 The window of decision j is the range of inputs whose decision time exceeds its Td. The decision
