@@ -56,9 +56,10 @@ own supply and temperature.
 
 A falling capacitor lowers its own top plate by its step and the other top plate by a small
 share of it (0.8 % for b0 at tt_1v20_27). The internal LSB is the mean over both sides of
-d9's differential step, the dummy's half unit on x (1.35 mV at tt_1v20_27). A decision's
-weight is the mean of its two sides' differential steps over half an LSB, so that each
-decision moves the residue by about half its weight. d10 switches nothing and weighs 1.
+d9's differential step, the dummy's half unit on x (1.51 mV at tt_1v20_27 with the 1.2 um
+bridge). A decision's weight is the mean of its two sides' differential steps over half an
+LSB, so that each decision moves the residue by about half its weight. d10 switches nothing
+and weighs 1.
 
 Each side's array is solved by charge sharing between its top plate and x. The parasitics on
 top and on x are set so that the nominal units give the bench's steps, and each group keeps the
@@ -130,6 +131,27 @@ At ss_1v08_m20 the near-Nyquist tone is limited by the sampling switch's Ron (de
 'The sampling switch distorts a near-Nyquist tone at ss'), while the low tone calibrates to
 57.3 dB. The uncalibrated converter misses 55 dB at every corner, as the specification asks of
 the unit.
+
+The bridge of two 1.2 um squares, the PMOS-only reset on x and the zero-mean dither came after
+that CI run. On commit dcf2872 the model bench ran at each corner alone, with the same
+block simulations and 500 draws (`MODEL_DRAWS=500 signoff sim signoff/tamis.toml model
+--corner C --samples 0 -j 1`, one corner at a time on a shared 8-core machine). No draw asked
+for a retrim, and the calibrated row still misses only at ss_1v08_m20.
+
+| figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|
+| sndr_cal_m3s_db (at least 55) | 56.62 | **48.22** | 55.78 |
+| sndr_uncal_m3s_db (at most 55) | 51.73 | 47.16 | 51.61 |
+| cal_gain_db (stretch, at least 8) | **4.89** | **1.06** | **4.17** |
+| calibrated, 2.7 kHz and 497.8 kHz tones alone (dB) | 56.67, 56.61 | 56.97, 48.22 | 55.85, 55.77 |
+| draws whose calibration asked for a retrim | 0 | 0 | 0 |
+| DNL and INL of the worst draw, uncalibrated (LSB) | 2.17, 2.23 | 2.60, 2.35 | 1.80, 2.42 |
+| DNL and INL of the worst draw, calibrated (LSB) | 1.22, 1.33 | 1.14, 1.29 | 1.49, 1.35 |
+| windows d0 to d4 (LSB) | 1.12 1.59 0.75 0.97 0.80 | 1.23 0.98 0.73 0.82 1.24 | 0.92 1.27 0.93 1.25 1.12 |
+| mean calibration time at 1 MS/s | 16.4 s | 17.6 s | 18.0 s |
+| bridge from the kit's cap_cmim (Cu) | 2.188 | 2.189 | 2.187 |
+| dither step of P's and N's unit (LSB) | 0.486, 0.486 | 0.487, 0.486 | 0.484, 0.487 |
+| bench time | 193 s | 205 s | 200 s |
 
 An earlier run of `make cal SEEDS=500` on commit 0c5c082, before TN was balanced, calibrated no
 draw: the N side's d0 step outgrew the P side's later decisions, and every draw asked for a
