@@ -29,7 +29,7 @@ simulations.
 
 | deck | simulates | gives the model |
 |---|---|---|
-| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 on its own top plate and on the other, the step of P's dither unit, each top plate's capacitance, and the level each side holds once its switch has opened |
+| `model_cdac.sp` | both arrays with their switches, drivers and wire estimates and the comparator between them, sampled at 0.5 V, with capacitors falling one at a time as in conversions of inputs just above and just below zero, and short runs that sample 0.1 to 0.9 V | each side's steps of b0 to b9 and of its dither unit (from VCM, as its tamis_drvcm takes it) on its own top plate and on the other, each top plate's capacitance, and the level each side holds once its switch has opened |
 | `model_cmp.sp` | the comparator with its loads, one evaluation a run | the threshold at 0.50, 0.28, 0.17, 0.12, 0.092, 0.079 and 0.056 V common mode (bisected to 8 uV), and the decision time at 10, 1 and 0.1 mV above the threshold at the five armed common modes |
 | `model_noise.sp` | the comparator's input-referred noise, as `cmp_noise.sp` | a .noise estimate at 56 and 79 mV common mode, the larger of which the model uses for every decision |
 | `model_dly.sp` | the delay with the detector, one code a cycle | Td of all 64 codes (0.2 ns time step, about 0.01 ns shorter than `dly_td` at tt_1v20_27) |
@@ -41,7 +41,12 @@ comes from the section `cap_<corner>_mismatch` of the kit's `cornerCAP.lib`
 named by the corner's CAP line: the cap_cmim model spreads each instance's area term by a
 Gaussian factor scaled by 1/sqrt(area), which gives 0.87 % at 1.145 um square. The units of
 each capacitor group and the bridge are counted in `tamis_cdac`'s netlist, so a change of the
-array reaches the model.
+array reaches the model. Every capacitor but the bridge must be one size with m=1. The
+bridge's capacitors may be of their own size if they are all alike, and the bridge is then
+given in units by the kit's nominal cap_cmim capacitance, CJ times the area plus CJSW times
+the perimeter, with CJ (cap_carea) from the corner's CAP section and CJSW from the cmim_core
+card. Two 1.2 um squares are 2.352 fF against the unit's 2.150 fF, a bridge of 2.188 Cu. Each
+bridge capacitor draws its own mismatch from its own area (0.83 % at 1.2 um square).
 
 `simulate(overrides)` replaces the supply (`vdd`, with `vddd` following it) and the temperature
 for the comparator, noise and delay decks only. The array and the switch stay at the corner's
@@ -51,9 +56,10 @@ own supply and temperature.
 
 A falling capacitor lowers its own top plate by its step and the other top plate by a small
 share of it (0.8 % for b0 at tt_1v20_27). The internal LSB is the mean over both sides of
-d9's differential step, the dummy's half unit on x (1.35 mV at tt_1v20_27). A decision's
-weight is the mean of its two sides' differential steps over half an LSB, so that each
-decision moves the residue by about half its weight. d10 switches nothing and weighs 1.
+d9's differential step, the dummy's half unit on x (1.51 mV at tt_1v20_27 with the 1.2 um
+bridge). A decision's weight is the mean of its two sides' differential steps over half an
+LSB, so that each decision moves the residue by about half its weight. d10 switches nothing
+and weighs 1.
 
 Each side's array is solved by charge sharing between its top plate and x. The parasitics on
 top and on x are set so that the nominal units give the bench's steps, and each group keeps the
@@ -68,7 +74,7 @@ the weights then follow from the same solution.
 | comparator | decides on P less N less its threshold at the decision's actual common mode, with Gaussian noise of the .noise estimate |
 | hold leakage | the tabulated currents charge both top plates and bridge nodes in each half cycle, with the input as it is at that time |
 | META | at the armed decision only, when the comparator's input is within the half window, and the decision is then the LFSR's forced value |
-| dither | when a forced decision has its dither bit set, the P side's dither unit lowers XP by its bench step |
+| dither | a forced decision lowers P's dither unit when its dither bit is 1 and N's when it is 0, each by its own bench step on its top plate, on x and on the other top plate, so the dither is zero-mean (about 0.49 LSB either way at tt_1v20_27) |
 | code | the controller's arithmetic on W0 to W10 from `rtl/tamis_weights.svh`, or on C0 to C4 after calibration |
 
 The window of decision j is the range of inputs whose decision time exceeds its Td. The decision
@@ -125,6 +131,27 @@ At ss_1v08_m20 the near-Nyquist tone is limited by the sampling switch's Ron (de
 'The sampling switch distorts a near-Nyquist tone at ss'), while the low tone calibrates to
 57.3 dB. The uncalibrated converter misses 55 dB at every corner, as the specification asks of
 the unit.
+
+The bridge of two 1.2 um squares, the PMOS-only reset on x and the zero-mean dither came after
+that CI run. On commit dcf2872 the model bench ran at each corner alone, with the same
+block simulations and 500 draws (`MODEL_DRAWS=500 signoff sim signoff/tamis.toml model
+--corner C --samples 0 -j 1`, one corner at a time on a shared 8-core machine). No draw asked
+for a retrim, and the calibrated row still misses only at ss_1v08_m20.
+
+| figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|
+| sndr_cal_m3s_db (at least 55) | 56.62 | **48.22** | 55.78 |
+| sndr_uncal_m3s_db (at most 55) | 51.73 | 47.16 | 51.61 |
+| cal_gain_db (stretch, at least 8) | **4.89** | **1.06** | **4.17** |
+| calibrated, 2.7 kHz and 497.8 kHz tones alone (dB) | 56.67, 56.61 | 56.97, 48.22 | 55.85, 55.77 |
+| draws whose calibration asked for a retrim | 0 | 0 | 0 |
+| DNL and INL of the worst draw, uncalibrated (LSB) | 2.17, 2.23 | 2.60, 2.35 | 1.80, 2.42 |
+| DNL and INL of the worst draw, calibrated (LSB) | 1.22, 1.33 | 1.14, 1.29 | 1.49, 1.35 |
+| windows d0 to d4 (LSB) | 1.12 1.59 0.75 0.97 0.80 | 1.23 0.98 0.73 0.82 1.24 | 0.92 1.27 0.93 1.25 1.12 |
+| mean calibration time at 1 MS/s | 16.4 s | 17.6 s | 18.0 s |
+| bridge from the kit's cap_cmim (Cu) | 2.188 | 2.189 | 2.187 |
+| dither step of P's and N's unit (LSB) | 0.486, 0.486 | 0.487, 0.486 | 0.484, 0.487 |
+| bench time | 193 s | 205 s | 200 s |
 
 An earlier run of `make cal SEEDS=500` on commit 0c5c082, before TN was balanced, calibrated no
 draw: the N side's d0 step outgrew the P side's later decisions, and every draw asked for a
