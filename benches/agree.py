@@ -15,8 +15,8 @@ import post  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tran.sp")
 STATIC = post.STATIC
-TRAN = "tran 0.2n 8.3u uic"
-SHORT_TRAN = "tran 0.2n 6.6u uic"
+TRAN = "tran 1n 8.3u uic"
+SHORT_TRAN = "tran 1n 6.6u uic"
 
 
 def environment(name):

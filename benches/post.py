@@ -57,11 +57,26 @@ def supply_draw(data, names=SUPPLIES):
             for name in names]
 
 
+DITHER_SHORTEST = 20e-9
+
+
 def dither_pulses(data, high):
-    """Rising edges of DITHP and DITHN, the controls of the two sides' dither units."""
+    """Pulses of DITHP and DITHN, the controls of the two sides' dither units.
+
+    A dither pulse lasts from its decision to the end of the frame, hundreds of ns, so a rise
+    that falls again within 20 ns (the kit buffers' start-up glitch under uic) is not one. A
+    pulse still high when the run ends counts.
+    """
     time = measure.column(data, "time")
-    return sum(len(measure.crossings(time, measure.column(data, f"v({name})"), high / 2, 1))
-               for name in ("dithp", "dithn"))
+    count = 0
+    for name in ("dithp", "dithn"):
+        wave = measure.column(data, f"v({name})")
+        falls = measure.crossings(time, wave, high / 2, -1)
+        for rise in measure.crossings(time, wave, high / 2, 1):
+            later = falls[falls > rise]
+            end = later[0] if len(later) else time[-1]
+            count += bool(end - rise >= DITHER_SHORTEST or not len(later))
+    return count
 
 
 def tran():

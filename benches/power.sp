@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
-tran 0.2n 5.2u uic
+tran 1n 5.2u uic
 wrdata power.txt v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
 .endc
 .end

@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(pd_req) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.2n 8.2u uic
+tran 1n 8.2u uic
 wrdata wake.txt v(pd_req) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

@@ -30,7 +30,7 @@ def test_largest_difference_length_mismatch_fails():
 def test_deck_carries_header_cells_and_root():
     print("the tran deck gains the corner's header and cells after its title, and inlines its includes")
     template = ("TAMIS six codes\n.include $ROOT/spice/tamis_logic.spice\n.model m d_cosim simulation=\"$ROOT/x.so\"\n"
-                ".control\ntran 0.2n 8.3u uic\n.endc\n.end\n")
+                ".control\ntran 1n 8.3u uic\n.endc\n.end\n")
     deck = agree.transistor_deck(template, "/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[0] == "TAMIS six codes"
@@ -39,19 +39,19 @@ def test_deck_carries_header_cells_and_root():
     assert ".subckt tamis_logic" in deck and "$ROOT" not in deck
     assert f"simulation=\"{agree.ROOT}/build/logic/tamis_ctrl_cosim.so\"" in deck
     assert f'simulation="{agree.ROOT}/x.so"' in deck
-    assert "set num_threads=1\ntran 0.2n 6.6u uic" in deck
+    assert "set num_threads=1\ntran 1n 6.6u uic" in deck
 
 
 def test_missing_include_fails():
     print("an include that is not there is refused")
     with pytest.raises(measure.MeasureError):
-        agree.transistor_deck("TAMIS\n.include $ROOT/nokit/none.inc\n.control\ntran 0.2n 8.3u uic\n.endc\n", "h", "c")
+        agree.transistor_deck("TAMIS\n.include $ROOT/nokit/none.inc\n.control\ntran 1n 8.3u uic\n.endc\n", "h", "c")
 
 
 @pytest.mark.parametrize("template", [
     "",
     ".include harness.inc\n.control\n.endc\n",
-    "TAMIS six codes\ntran 0.2n 8.3u uic\n.end\n",
+    "TAMIS six codes\ntran 1n 8.3u uic\n.end\n",
     "TAMIS six codes\n.control\ntran 1n 1u\n.endc\n",
 ])
 def test_deck_without_title_or_control_fails(template):

@@ -32,11 +32,14 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def dither_waves(time, dithered_p, dithered_n):
-    """DITHP and DITHN high from d0 of each listed conversion to the end of its frame."""
+def dither_waves(time, dithered_p, dithered_n, glitch=True):
+    """DITHP and DITHN high from d0 of each listed conversion to the end of its frame, each with
+    a 3 ns start-up glitch as the kit buffers give under uic."""
     columns = {}
     for name, dithered in (("v(dithp)", dithered_p), ("v(dithn)", dithered_n)):
         wave = np.zeros_like(time)
+        if glitch:
+            wave[(time > 1e-9) & (time < 4e-9)] = HIGH
         for index in dithered:
             start = 125e-9 + index * 1e-6 + 3.5 * 62.5e-9
             wave[(time >= start) & (time < start + 700e-9)] = HIGH
@@ -97,6 +100,16 @@ def test_tran_counts_dither_pulses_of_n_alone(tmp_path):
     status, figures = run_post(tmp_path, "tran")
     assert status == 0
     assert figures["dith_pulses"] == 3
+
+
+def test_tran_counts_a_dither_pulse_still_high_at_the_end(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]] + [998, 0]
+    columns = converter_waves(STATIC, codes, dithered=(1,))
+    columns["v(dithn)"][columns["time"] > columns["time"][-1] - 100e-9] = HIGH
+    write(tmp_path / "tran.txt", columns)
+    status, figures = run_post(tmp_path, "tran")
+    assert status == 0
+    assert figures["dith_pulses"] == 2
 
 
 def test_tran_refuses_missing_dither_column(tmp_path):
