@@ -108,14 +108,21 @@ datasheet:
 test: pytest signoff
 
 pytest: all
-	$(PYTHON) -m pytest -q -n 4 tests
+	$(PYTHON) -m pytest -q -n 8 tests
 
-# run every configuration whole; only SIGNOFF PASS is signed off
+# run every configuration whole, side by side, each printed when it ends; only SIGNOFF PASS
+# is signed off
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do \
+	  wait $$pid || failed=1; \
+	done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

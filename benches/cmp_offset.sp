@@ -7,7 +7,9 @@ cmp_offset: comparator offset of one mismatch sample
 * sample is searched at the last bit's common mode and at d0's, and the shift
 * between the two is spent out of the redundancy of every decision in between.
 * A sample whose offset lies outside the search range prints no figure, so it
-* fails.
+* fails. op and on are read 9 ns after the clock edge, well after the last step's 15 uV
+* input has decided: a sample at tt_1v20_27 searched with trials of 30 ns gave the same
+* offsets to the last digit.
 
 .param cm=0.056 vd=0
 .option method=gear reltol=1e-4
@@ -54,9 +56,9 @@ foreach level 0.056 0.5
     let middle = ($low + $high) / 2
     alterparam vd = $&middle
     reset
-    tran 20p 30n
-    meas tran vop find v(op) at=29n
-    meas tran von find v(on) at=29n
+    tran 20p 20n
+    meas tran vop find v(op) at=19n
+    meas tran von find v(on) at=19n
     if vop > von
       set high = $&middle
     else

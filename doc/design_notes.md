@@ -395,6 +395,53 @@ which the plan had before the dither unit. Taking it back means less capacitance
 the dummy as two units in series swung from VREF, or a smaller bridge-node reset switch, and row
 ``logic_bench`` stays in the pending list until then.
 
+## The redundancy of d0 to d4 came back with a larger bridge
+
+The redundancy of d4 is half of what the decisions after it span beyond its own weight,
+(63.2 - w4) / 2 internal LSB, and d0 to d3 have about the same, because their units are binary.
+w4 is four times the ratio of all the capacitance on x to the bridge, so every femtofarad on x
+costs redundancy. With the dither unit it was 12.1 LSB, where the first review's case needs the
+forced error of 12 LSB, the dither and about 1 LSB for the later decisions to differ, about
+13.5 LSB. The dither also lowered only the P side, by 0.94 LSB on half the events, so it was
+not zero-mean.
+
+The candidates below ran in scratch copies of ``cdac_weights`` at tt_1v20_27 (not kept). The
+dither column is each side's step against one internal LSB.
+
+| candidate | redundancy of d4, LSB | dither a side, LSB |
+|---|---|---|
+| as built: 2 Cu bridge, transmission-gate resets, two units from VDD | 12.10 | 0.94 |
+| three units in series from VREF, transmission-gate resets on both middles | 12.17 | 0.36 |
+| the same with a 0.15/0.13 um PMOS reset on the middles | 12.35 | 0.62 |
+| two units from VCM with a 0.15/0.13 um PMOS reset on the middle | 12.20 | 0.49 |
+| and a 0.3/0.13 um PMOS reset on x | 12.66 | 0.49 |
+| and the bridge as two 1.17 um squares | 13.34 | 0.49 |
+| two 1.2 um squares | 14.12 | 0.49 |
+| two 1.23 um squares | 14.83 | 0.49 |
+| two 1.2 um squares, both resets 0.15/0.13 um PMOS (kept) | 14.16 | 0.49 |
+
+The full transmission gate of the old tamis_rst put about 0.56 Cu on the dither unit's middle,
+which divided the dither step, and its NMOS does nothing at a VREF reset, because VREF sits
+within 0.08 V of VDD at ss_1v08_m20. tamis_rst is now a 0.15/0.13 um PMOS with its own
+inverter, on x and on the middle alike. Trimming x reaches 12.7 LSB at best, so the bridge had to
+grow. Two 1.2 um squares make 2.19 Cu by the kit's area and perimeter terms, and d0 to d4 then
+have 14.2 to 14.5 LSB at tt_1v20_27, 14.2 to 14.4 at ss_1v08_m20 and 14.0 to 15.1 at
+ff_1v32_85 (``tools/weights.py``, schematic array with the drawn comparator). The full scale
+stays at 0.86 V differential peak. The weight sum falls from 1268 to 1141 internal LSB, so the
+code scale is now 1023/1170. Two 1.23 um squares would give 14.8 LSB for 4 % fewer internal
+steps.
+
+Each side now has its own dither unit, swung from VCM by the dummy's driver tamis_drvcm, and the
+controller lowers P's on a dither bit of 1 (DITHP) and N's on 0 (DITHN). The dither is plus or
+minus 0.485 LSB, 0.484 to 0.486 at the three corners, so its sigma is within 0.02 LSB of the
+specification's 0.5 LSB. Bench ``logic`` now runs the first review's case, 12 LSB from the
+threshold, for each dither bit and sign at every armed decision (20 cases), and gives 0 failures
+at tt_1v20_27 (``signoff sim signoff/tamis.toml logic``, run on the merged design).
+
+A bridge that is not a whole number of units is calibrated like any other weight error, because
+the estimator measures d0 to d4 against the LSB array, and the model takes its value in units and
+its mismatch from each bridge capacitor's own area.
+
 ## ngspice read vddd on the controller's interface as a parameter
 
 With the estimator's outputs the subcircuit tamis_logic grew to 107 nodes, with vddd and vss
