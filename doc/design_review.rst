@@ -54,11 +54,10 @@ First review
      - ``tests/test_ctrl_logic.py`` (Icarus): a forced wrong decision 12 internal LSB from the
        threshold at each of d0 to d4 gives the right code. On transistors, rows ``forced_gap``
        (at most 3 LSB) and ``forced_both`` show both forced values of d0 giving mean codes within
-       3 LSB of each other. The signed-off logic bench (row ``logic_bench``) repeats the case at
-       each of d0 to d4 on the model's conversions: the code is right in every case, but at d1 to
-       d4 every later decision is equal, so valid falls. The dither unit left 12.1 to 12.4 LSB of
-       redundancy where the case needs about 13, and ``logic_bench`` stands in the pending list
-       with 8 failures.
+       3 LSB of each other. The signed-off logic bench (row ``logic_bench``) repeats the case on
+       the model's conversions at each of d0 to d4, for both signs and both dither values, and
+       every case gives the right code with valid high. ``tools/weights.py`` prints the
+       redundancy, 14.2 to 14.5 internal LSB at tt_1v20_27 (see C5).
    * - DR4
      - serious
      - rst_n cleared the LFSR to 0, which x^9+x^5+1 maps to 0, so every forced value was 0 and no
@@ -330,9 +329,10 @@ calculation only.
      - The dither is built in the circuit, a small element on x switched by a spare LFSR bit
        while estimating.
      - The dither unit on each bridge node (two cap_cmim units in series), its step on
-       transistors in ``cdac_weights`` (``stepd_mv``), rows ``dither_idle`` (no DITH edge in a
-       normal conversion, every corner) and ``dither_active`` (bench ``meta``, tt_1v20_27), and
-       bench ``model``, which takes the step from its own array simulation.
+       transistors in ``cdac_weights`` (``stepd_mv``), rows ``dither_idle`` (no DITHP or DITHN
+       pulse in a normal conversion, every corner) and ``dither_active`` (bench ``meta``,
+       tt_1v20_27), and bench ``model``, which takes both sides' steps from its own array
+       simulation.
    * - B4
      - serious
      - The code scale was stated three ways, so the model and the controller could differ by up
@@ -365,3 +365,44 @@ calculation only.
      - Bench ``logic``: Td trimmed at 1.20 V and run at 1.08 V widens the window past the
        redundancy, and the controller drops four events with valid low, then clears the sums
        and raises retrim, as the model's twin does.
+
+Review of the drawn core
+------------------------
+
+The landed converter was read with its netlists, its rendered schematics and its pending list,
+and the changed plan was then checked against them by hand calculation. The findings that are
+not covered yet stand in ``signoff/pending``: R8, C1 and C3 (the bootstrapped sampling switch)
+under ``bootstrapped_switch`` and rows ``ron_variation`` and ``sndr_cal``, R9 and C2 (its hold
+leakage) under row ``leakage`` and ``model_leakage``, and R11 and C4 (the comparator's input
+wiring) under ``comparator_inputs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - serious
+     - The dither unit's load on x left 12.1 to 12.4 internal LSB of redundancy at d0 to d4,
+       where the first review's case needs about 13, so the logic bench had 8 failures, and the
+       dither lowered only the P side.
+     - A bridge of two 1.2 um cap_cmim squares (2.19 Cu) and PMOS-only resets of 0.15/0.13 um
+       on x and on the dither unit's middle. Each side has its own dither unit, swung from VCM,
+       lowered on opposite values of the LFSR bit.
+     - Row ``logic_bench`` (0 failures, with the case at every armed decision for both signs
+       and both dither values). ``tools/weights.py`` prints the redundancy of d0 to d4 and each
+       side's dither step (see the design notes, 'The redundancy of d0 to d4 came back with a
+       larger bridge').
+   * - C5
+     - serious
+     - The redundancy is about (63.2 - w4) / 2, so trimming x reaches only about 12.7 LSB, and a
+       one-sided dither of 0.94 LSB makes the forced error 12.94 LSB, which needs about 13.9.
+     - Zero-mean dither of plus or minus 0.5 LSB, and the redundancy budgeted as the forced
+       error, the dither and about 1 LSB, about 13.5 LSB, from the bridge and the load on x.
+     - As R10. Each side's step is 0.484 to 0.486 LSB at the three corners (``cdac_weights``
+       through ``tools/weights.py``), and bench ``model`` takes both sides' steps from its own
+       array simulation.

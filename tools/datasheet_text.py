@@ -18,19 +18,20 @@ SIGNOFF {core_verdict} for the drawn core. Only SIGNOFF PASS is signed off.
 ## Features
 
 - 10 bits at 1 MS/s from a 16 MHz clock, 16 cycles a conversion
-- Top-plate sampling on a split cap_cmim array (16, 8, 4, 2, 1 Cu, a 2 Cu bridge, 8, 4, 2, 1 Cu,
-  a dummy and a dither unit, 2.15 fF a unit), with monotonic switching
+- Top-plate sampling on a split cap_cmim array (16, 8, 4, 2, 1 Cu, a 2.19 Cu bridge, 8, 4, 2, 1 Cu,
+  a dummy and a dither unit, 2.15 fF a unit), with monotonic switching and 14 LSB of redundancy
+  at each of d0 to d4
 - PMOS-input StrongARM comparator with an SR latch, drawn and extracted
 - Background weight estimation of d0 to d4 from LFSR-forced metastable decisions, with a
-  0.5 LSB rms dither while estimating, and a second register set that the code takes in one step
+  zero-mean 0.5 LSB dither while estimating, and a second register set that the code takes in one step
 - Over-range saturates at 0 and 1023, and a calibrated set up to 2.5 % heavy still fits
 - Power-down with every register and estimate held, and a valid code within 2 us of release
 
 ## Block diagram
 
 ```
-VINP -> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu, dummy, dither
-                         |     bottom plates <- tamis_drv (VREF/0), tamis_drvcm (VCM/0) <- SWP[0:9], DITH
+VINP -> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2.19 Cu | XP: 8 4 2 1 Cu, dummy, dither
+                         |     bottom plates <- tamis_drv (VREF/0), tamis_drvcm (VCM/0) <- SWP[0:9], DITHP
                          |     XP reset to VREF by tamis_rst while SMP
                          +--> tamis_cmp --Q---------------------------> tamis_ctrl: sequence, SAR, LFSR
 VINN -> tamis_sw -> TN --+    tamis_det (XOR, capture flop) --META-->   forcing, estimator, code
@@ -48,7 +49,7 @@ The analog macro (`tamis_adc`):
 | vref | in | reference, 1.0 V |
 | vcm | in | common mode, 0.5 V |
 | ibias | in | delay bias, 1 uA into the pin, off in power-down |
-| smp, clkc, tdsel[5:0], swp[0:9], swn[0:9], pd, dith | in | controls from tamis_ctrl |
+| smp, clkc, tdsel[5:0], swp[0:9], swn[0:9], pd, dithp, dithn | in | controls from tamis_ctrl |
 | q, meta | out | comparator decision (1 when P is higher) and metastability flag |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -89,7 +90,7 @@ LFSR forced a 0, less that after it forced a 1, over 4096 events of each. Follow
 1. Trim Td at the operating supply and temperature. For each decision from d4 to d0, set target
    to that decision and cal_en high, and step its tdset code until events rises at a rate that
    places the window between 0.3 and 5 LSB. On a random full-scale input a 1 LSB window at d0
-   gives about one event in 1300 conversions, and later decisions give more.
+   gives about one event in 1170 conversions, and later decisions give more.
 2. Set target to 7 with cal_en high. The estimator walks from d4 to d0 and cal_busy is high.
 3. When cal_done rises, the code has taken all five estimates in one clock. Codes before that
    use the previous set, never a mix.
