@@ -18,8 +18,8 @@ cmp_offset: comparator offset of one mismatch sample
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* one evaluation, from 10 ns
-vck ck0 0 pulse(0 {vddd} 10n 100p 100p 31.15n 62.5n)
+* one evaluation, 2 ns after the operating point, which already holds the comparator in reset
+vck ck0 0 pulse(0 {vddd} 2n 100p 100p 31.15n 62.5n)
 rck ck0 ck1 50
 xckbuf clk ck1 vddd 0 sg13g2_buf_4
 
@@ -56,9 +56,9 @@ foreach level 0.056 0.5
     let middle = ($low + $high) / 2
     alterparam vd = $&middle
     reset
-    tran 20p 20n
-    meas tran vop find v(op) at=19n
-    meas tran von find v(on) at=19n
+    tran 20p 12n
+    meas tran vop find v(op) at=11n
+    meas tran von find v(on) at=11n
     if vop > von
       set high = $&middle
     else

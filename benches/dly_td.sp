@@ -1,6 +1,6 @@
 dly_td: Td over the codes against the comparator's regeneration at the armed decisions
 
-.param cmprun=1 dlyrun=0
+.param cmprun=1 dlyrun=0 tclock=20n
 .param vt0=0 vt1=0 vt2=0 vt3=0 vt4=0 scm=0.5 svd=-10m
 * The fine DAC's legs rest at 0 V while their SEL bits are low, held only by their units in
 * deep triode, and at ss_1v08_m20 the operating point fails without a shunt on every node.
@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * comparator with its loads, as in cmp_tdec
-vckc ckc0 0 pulse(0 {vddd * cmprun} 20n 100p 100p 31.15n 62.5n)
+vckc ckc0 0 pulse(0 {vddd * cmprun} {tclock} 100p 100p 31.15n 62.5n)
 rckc ckc0 ckc1 50
 xckcbuf clk ckc1 vddd 0 sg13g2_buf_4
 
@@ -85,8 +85,11 @@ xbm mo meta vddd 0 sg13g2_buf_1
 save v(clk) v(q) v(op) v(on) v(clkc) v(dly) v(meta) v(vdd)
 
 * find the threshold at each common mode in the first cycle
+* The search clocks 2 ns after the operating point, which already holds the comparator in reset,
+* and reads op and on 25 ns after the edge, as the cases below would.
 set failed = 0
 set found = ( )
+alterparam tclock = 2n
 foreach level 0.5 0.28 0.17 0.12 0.092
   alterparam scm = $level
   set low = -50m
@@ -95,9 +98,9 @@ foreach level 0.5 0.28 0.17 0.12 0.092
     let middle = ($low + $high) / 2
     alterparam svd = $&middle
     reset
-    tran 20p 46n
-    meas tran vop find v(op) at=45n
-    meas tran von find v(on) at=45n
+    tran 20p 28n
+    meas tran vop find v(op) at=27n
+    meas tran von find v(on) at=27n
     if vop > von
       set high = $&middle
     else
@@ -121,6 +124,7 @@ alterparam vt2 = $found[3]
 alterparam vt3 = $found[4]
 alterparam vt4 = $found[5]
 alterparam scm = 0.5
+alterparam tclock = 20n
 let first = $found[1] - 10m
 alterparam svd = $&first
 reset

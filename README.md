@@ -9,9 +9,9 @@ delayed edge, a 9-bit LFSR (x^9+x^5+1) forces the bit, and the code gap between 
 paths is that capacitor's weight error.
 
 ```
-VINP -1k-> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu + dummy 1 Cu + dither
+VINP -1k-> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2.19 Cu | XP: 8 4 2 1 Cu + dummy 1 Cu + dither
                             |     bottom plates <- 9 x tamis_drv (VREF/0) + tamis_drvcm (VCM/0) <- SWP[0:9]
-                            |     dither unit (2 Cu in series) <- tamis_drv (VDD/0) <- DITH, XP reset to VREF
+                            |     dither unit (2 Cu in series) <- tamis_drvcm (VCM/0) <- DITHP, XP reset to VREF
                             +--> tamis_cmp (PMOS StrongARM + SR latch) --Q------> tamis_ctrl (SystemVerilog,
                             |        | OP/ON                                        ngspice d_cosim)
 VINN -1k-> tamis_sw -> TN --+    tamis_det (XOR + capture flop) --META-------->   sequence, SAR, LFSR forcing,

@@ -442,6 +442,17 @@ A bridge that is not a whole number of units is calibrated like any other weight
 the estimator measures d0 to d4 against the LSB array, and the model takes its value in units and
 its mismatch from each bridge capacitor's own area.
 
+## Row dither_idle counted a start-up glitch
+
+With the two dither controls, bench ``tran`` printed two dither pulses in a normal conversion at
+tt_1v20_27 and ss_1v08_m20 (``signoff sim``, one corner each). Both were the kit buffers'
+start-up glitch at the first few picoseconds of a run under uic, which peaked at 0.612 V on
+DITHP and 0.608 V on DITHN at tt_1v20_27, just above half the logic supply where the bench
+counts an edge. The single DITH of the earlier design had the same glitch just below it. A dither
+pulse lasts from its decision to the end of the frame, hundreds of ns, so the bench now counts
+only pulses of 20 ns or more, and a pulse still high at the end of the run. Its tests add the
+glitch to every dither wave.
+
 ## ngspice read vddd on the controller's interface as a parameter
 
 With the estimator's outputs the subcircuit tamis_logic grew to 107 nodes, with vddd and vss
