@@ -172,6 +172,9 @@ def main(argv=None):
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     args = parser.parse_args(argv)
 
+    # name the tree before the plots and the datasheet change it
+    tree = commit()
+
     try:
         print(f"reading {args.run}")
         rows = read_rows(args.run)
@@ -184,7 +187,7 @@ def main(argv=None):
         print("drawing the plots")
         plots = datasheet_plots.draw(args.run, os.path.dirname(args.out))
 
-        text = datasheet_text.render(lines, power, plots, verdict, core_verdict, commit())
+        text = datasheet_text.render(lines, power, plots, verdict, core_verdict, tree)
         with open(args.out, "w") as handle:
             handle.write(text)
         print(f"wrote {args.out}")

@@ -27,63 +27,66 @@ is its xschem schematic, the assembly is hand-written SPICE with estimated wire 
 the cells, and the controller runs in ngspice through d_cosim. The SNDR rows come from the Python
 model in `model/`, whose bench takes every parameter from its own block simulations at the same
 corner. Every figure below comes from one whole run of `.ci/run` (which runs `make test`) in a
-clean clone of commit c9a3ca5, and the last column says whether the figure is from the model,
+clean clone of commit ea0c340, and the last column says whether the figure is from the model,
 the schematic (sch), the extracted core (ext), or the logic. The document `doc/datasheet.md`
 (`make datasheet`) lists every row of that run.
 
 | row | limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | bench | source |
 |---|---|---|---|---|---|---|
-| calibrated SNDR, mean minus 3 sigma of 500 draws | 55 dB min | 56.89 | **48.28** (open) | 55.98 | model | model |
-| uncalibrated SNDR, same draws | 55 dB max | 51.71 | 47.19 | 51.63 | model | model |
-| calibration gain (stretch) | 8 dB min | 5.18 | 1.09 | 4.35 | model | model |
+| calibrated SNDR, mean minus 3 sigma of 500 draws | 55 dB min | 56.62 | **48.22** (open) | 55.78 | model | model |
+| uncalibrated SNDR, same draws | 55 dB max | 51.73 | 47.16 | 51.61 | model | model |
+| calibration gain (stretch) | 8 dB min | 4.89 | 1.06 | 4.17 | model | model |
 | model against transistors, largest code difference on the six codes | 1 LSB | 1 | 1 | 1 | agree | model, ext core |
-| six codes within a line, largest error | 3 LSB | 0.87 | 0.74 | 0.72 | tran | ext core |
-| six codes, worst of 8 mismatch samples | 3 LSB | 1.18 | | | tran | ext core |
+| six codes within a line, largest error | 3 LSB | 1.19 | 0.96 | 0.69 | tran | ext core |
+| six codes, worst of 8 mismatch samples | 3 LSB | 1.56 | | | tran | ext core |
 | code at +0.95 V and -0.95 V | 998 or more, 0 | 998, 0 | 998, 0 | 998, 0 | tran | ext core |
 | wake: power-down release to first valid code | 2000 ns | 932 | 932 | 932 | wake | ext core |
-| analog power at 1 MS/s | 40 uW | 13.7 | | | power | ext core |
-| power-down current (stretch) | 500 nA | | | 98.1 | pd | ext core |
+| analog power at 1 MS/s | 40 uW | 13.8 | | | power | ext core |
+| power-down current (stretch) | 500 nA | | | 98.6 | pd | ext core |
 | comparator noise, .noise estimate, larger of 56 and 79 mV common mode | 0.8 mV (goal 0.6) | 0.35 | 0.28 | 0.44 | cmp_noise | ext |
 | comparator decision, 1 mV at 56 mV common mode | 6 ns | | 4.54 (-20 C), 4.75 (85 C) | | cmp_tdec | ext |
 | offset shift from 56 mV to 0.5 V, mean plus 3 sigma of 30 samples | 9.5 mV | 8.81 | | | cmp_offset | ext |
-| Td step at the armed decisions, e-folds of regeneration | 2 | 1.06 | 0.80 | 0.59 | dly_td | ext |
+| Td step at the armed decisions, e-folds of regeneration | 2 | 1.07 | 0.81 | 0.58 | dly_td | ext |
 | forced d0 at its threshold: events, code gap of the forced paths | 4, 3 LSB | 8, 1.73 | | | meta | ext core |
-| dither pulses in a normal conversion, while estimating | 0, 1 or more | 0, 4 | 0 | 0 | tran, meta | ext core |
-| bridge-node low point, over-range conversion | 0 V or more | 0.110 | 0.104 | 0.119 | x_range | ext core |
+| dither pulses in a normal conversion, while estimating | 0, 1 or more | 0, 8 | 0 | 0 | tran, meta | ext core |
+| bridge-node low point, over-range conversion | 0 V or more | 0.071 | 0.067 | 0.074 | x_range | ext core |
 | sampling switch Ron variation, 0.06 to 0.94 V | 13 kOhm | 9.9 | **57.3** (open) | 4.5 | sw_ron | sch |
-| hold leakage, 0.75 V input, one hold | 0.25 LSB | | | **0.62** at 1.08 V, **0.54** at 1.32 V (open) | sw_leak | sch |
-| controller testbench failures, bit-for-bit against the model's twin | 0 | **8**, 0 | | | logic | logic |
+| hold leakage, 0.75 V input, one hold | 0.25 LSB | | | **0.61** at 1.08 V, **0.56** at 1.32 V (open) | sw_leak | sch |
+| controller testbench failures, bit-for-bit against the model's twin | 0 | 0, 0 | | | logic | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | logic | logic |
-| OpenROAD flow: violations, slack slow and fast (ns), derate | 0, 0, 0, 5 % | 0, 0.379, 0.131, 5 % | | | flow | logic |
+| OpenROAD flow: violations, slack slow and fast (ns), derate | 0, 0, 0, 5 % | 0, 0.201, 0.096, 5 % | | | flow | logic |
 
 The calibrated SNDR misses at ss_1v08_m20 because the sampling switch's Ron varies by 57 kOhm
 there (row ``ron_variation``), which gives the near-Nyquist tone a third harmonic that
-calibration cannot remove. The eight failures of the controller's testbench are all the design
-review's case of a wrong decision forced 12 internal LSB from the threshold at d1 to d4: the
-code is right, but every later decision is equal, so valid falls, because the dither unit's
-load on the bridge node left 12.1 to 12.4 LSB of redundancy where the case needs about 13. The
-controller itself agrees with its twin bit for bit. All of these stand in `signoff/pending`
-with their reasons, and the design notes record the attempts.
+calibration cannot remove. The low tone alone calibrates to 56.97 dB there. These rows and the
+hold leakage stand in `signoff/pending` with their reasons, and the design notes record the
+attempts.
 
-The six static inputs from -0.8 V to +0.8 V give codes 28, 218, 407, 595, 783 and 973 at
+The six static inputs from -0.8 V to +0.8 V give codes 29, 219, 406, 594, 783 and 973 at
 tt_1v20_27 (bench ``tran``, extracted core, same run). The nominal weights come from the
 ``cdac_weights`` bench at tt_1v20_27 with the drawn comparator, run by ``tools/weights.py``
 (its output, `rtl/tamis_weights.svh`, names the bench and corner), and the weighted sum is
-scaled by 1023/1300, so that a calibrated set of weights up to 2.5 % heavier still fits. In the
-same CI run all four planted faults were caught: the LVS slip in the comparator's script by
-`signoff run signoff/core.toml`, the bridge-node reset taken to VCM by row ``bridge_range``, a
-1 Cu bridge by row ``sndr_cal_tt`` through the model's own simulation of the arrays, and LFSR
+scaled by 1023/1170, so that a calibrated set of weights up to 2.5 % heavier still fits. The
+bridge of two 1.2 um squares (2.19 Cu) gives d0 to d4 a redundancy of 14.2 to 14.5 internal LSB
+at tt_1v20_27, and each side's dither unit steps its residue by 0.485 LSB, so the dither is
+zero-mean with a sigma of 0.485 LSB. The design review's case of a wrong decision forced 12 LSB
+from the threshold now gives the right code with valid high at every armed decision, for both
+signs and both dither values (row ``logic_bench``). In the same CI run all four planted faults
+were caught: the LVS slip in the comparator's script by `signoff run signoff/core.toml`, the
+bridge-node reset taken to VCM by row ``bridge_range``, a bridge short of one of its two
+capacitors by row ``sndr_cal_tt`` through the model's own simulation of the arrays, and LFSR
 taps of x^9+x^4+1 by row ``logic_twin``. The crossings of the supply, temperature and process
-ranges are recorded in the document Crossings, from a run before the dither unit and the
-estimator were built.
+ranges are recorded in the document Crossings, from a run before the dither unit, the estimator
+and the larger bridge were built.
 
-`.ci/run` on that clean clone, with an empty HOME, took 35 min 13 s on 8 cores, over the 30
-minutes that CI aims at (pytest 256 passed in 1 min 46 s, `signoff run signoff/core.toml`
-SIGNOFF PASS, `signoff run signoff/tamis.toml` SIGNOFF OPEN with only the rows of
-`signoff/pending` failing, its rows taking 29 min and its faults 3.6 min). Nothing else ran on
-the machine. The eight mismatch samples of the whole converter and the three runs of ``dly_td``
-are its longest parts. `make cal SEEDS=500` ran in a clean clone of the same commit in 14 min
-(exit 2, because ``sndr_cal`` misses at ss_1v08_m20).
+`.ci/run` on that clean clone, with an empty HOME and the project's shared folder beside it,
+took 26 min 56 s on 8 cores, within the 30 minutes that CI aims at (pytest 287 passed in 1 min
+10 s, `signoff run signoff/core.toml` SIGNOFF PASS, and `signoff run signoff/tamis.toml` SIGNOFF
+OPEN with only the rows of `signoff/pending` failing, its rows taking 22.4 min and its faults
+3.2 min). Nothing else ran on the machine. The three runs of ``dly_td`` and the eight mismatch
+samples of the whole converter are its longest parts, and the design notes say how the run was
+brought under 30 minutes. The datasheet was written by `make datasheet` in that clone after the
+run, so it names the commit "with local changes", which are the datasheet and plots it wrote.
 
 ## Commands
 
@@ -102,12 +105,13 @@ are its longest parts. `make cal SEEDS=500` ran in a clean clone of the same com
 `make test` is the test command that CI runs (`.ci/run`, which also installs the packages it
 needs).
 
-In clean clones of commit c9a3ca5, `make test` ran through `.ci/run`, `make cal SEEDS=500` ran
-(14 min, exit 2 for the miss of ``sndr_cal`` at ss_1v08_m20), `make logic` ran with its present
-recipe (451 s, exit 2 for the miss of ``logic_bench``, with the flow's four figures met) and
-`make datasheet` wrote the committed datasheet. `make tran`, `make brute`, `make core`,
-`make crossings` and `make doc/core_layout.png` were not run on this design; their last runs
-are those that the document Crossings and the document Calibration name.
+In a clean clone of commit ea0c340, `make test` ran through `.ci/run`, and `make datasheet`
+then wrote the committed datasheet. The model bench ran with 500 draws at each corner inside that
+run, as `make cal SEEDS=500` runs it, and `make brute` ran in a working tree at commit dcf2872
+(the document Calibration records it), but `make cal` and `make logic` were not run as targets
+on this design. The logic and flow benches that `make logic` runs ran inside the CI run. `make
+tran`, `make core`, `make crossings` and `make doc/core_layout.png` were not run on this design;
+their last runs are those that the document Crossings names.
 
 ## Tools
 

@@ -8,7 +8,7 @@ bursts, and gives a valid code within two conversion periods of wake-up. Its cap
 built from the PDK's smallest MIM unit, and the converter measures the true weights of its five
 largest capacitors in the background from metastable comparator decisions.
 
-The figures below come from the last `signoff run` of signoff/tamis.toml and signoff/core.toml in a tree at commit c9a3ca5 with local changes. Each names its source: the Python model, the schematic, the
+The figures below come from the last `signoff run` of signoff/tamis.toml and signoff/core.toml in a tree at commit ea0c340 with local changes. Each names its source: the Python model, the schematic, the
 extracted comparator, detector and delay (extracted), or the whole converter on transistors
 with that extracted core. The verdict of that run was SIGNOFF OPEN for the converter and
 SIGNOFF PASS for the drawn core. Only SIGNOFF PASS is signed off.
@@ -16,19 +16,20 @@ SIGNOFF PASS for the drawn core. Only SIGNOFF PASS is signed off.
 ## Features
 
 - 10 bits at 1 MS/s from a 16 MHz clock, 16 cycles a conversion
-- Top-plate sampling on a split cap_cmim array (16, 8, 4, 2, 1 Cu, a 2 Cu bridge, 8, 4, 2, 1 Cu,
-  a dummy and a dither unit, 2.15 fF a unit), with monotonic switching
+- Top-plate sampling on a split cap_cmim array (16, 8, 4, 2, 1 Cu, a 2.19 Cu bridge, 8, 4, 2, 1 Cu,
+  a dummy and a dither unit, 2.15 fF a unit), with monotonic switching and 14 LSB of redundancy
+  at each of d0 to d4
 - PMOS-input StrongARM comparator with an SR latch, drawn and extracted
 - Background weight estimation of d0 to d4 from LFSR-forced metastable decisions, with a
-  0.5 LSB rms dither while estimating, and a second register set that the code takes in one step
+  zero-mean 0.5 LSB dither while estimating, and a second register set that the code takes in one step
 - Over-range saturates at 0 and 1023, and a calibrated set up to 2.5 % heavy still fits
 - Power-down with every register and estimate held, and a valid code within 2 us of release
 
 ## Block diagram
 
 ```
-VINP -> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2 Cu | XP: 8 4 2 1 Cu, dummy, dither
-                         |     bottom plates <- tamis_drv (VREF/0), tamis_drvcm (VCM/0) <- SWP[0:9], DITH
+VINP -> tamis_sw -> TP --+-- tamis_cdac (P): 16 8 4 2 1 Cu | bridge 2.19 Cu | XP: 8 4 2 1 Cu, dummy, dither
+                         |     bottom plates <- tamis_drv (VREF/0), tamis_drvcm (VCM/0) <- SWP[0:9], DITHP
                          |     XP reset to VREF by tamis_rst while SMP
                          +--> tamis_cmp --Q---------------------------> tamis_ctrl: sequence, SAR, LFSR
 VINN -> tamis_sw -> TN --+    tamis_det (XOR, capture flop) --META-->   forcing, estimator, code
@@ -46,7 +47,7 @@ The analog macro (`tamis_adc`):
 | vref | in | reference, 1.0 V |
 | vcm | in | common mode, 0.5 V |
 | ibias | in | delay bias, 1 uA into the pin, off in power-down |
-| smp, clkc, tdsel[5:0], swp[0:9], swn[0:9], pd, dith | in | controls from tamis_ctrl |
+| smp, clkc, tdsel[5:0], swp[0:9], swn[0:9], pd, dithp, dithn | in | controls from tamis_ctrl |
 | q, meta | out | comparator decision (1 when P is higher) and metastability flag |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -87,7 +88,7 @@ LFSR forced a 0, less that after it forced a 1, over 4096 events of each. Follow
 1. Trim Td at the operating supply and temperature. For each decision from d4 to d0, set target
    to that decision and cal_en high, and step its tdset code until events rises at a rate that
    places the window between 0.3 and 5 LSB. On a random full-scale input a 1 LSB window at d0
-   gives about one event in 1300 conversions, and later decisions give more.
+   gives about one event in 1170 conversions, and later decisions give more.
 2. Set target to 7 with cal_en high. The estimator walks from d4 to d0 and cal_busy is high.
 3. When cal_done rises, the code has taken all five estimates in one clock. Codes before that
    use the previous set, never a mix.
@@ -111,41 +112,41 @@ Each row is a row of the sign-off configuration, with its limit and its value at
 |---|---|---|---|---|---|---|
 | cmp_noise | 0.8 max | mV | 0.3536 | 0.2754 | 0.4435 | extracted (cmp_noise) |
 | cmp_tdec | 6 max | ns | - | 4.536 (temp=-20), 4.749 (temp=85) | - | extracted (cmp_tdec) |
-| codes | 3 max | LSB | 0.8667 | 0.7429 | 0.7238 | transistors, extracted core (tran) |
-| codes_tt | 3 max | LSB | 0.8667 | - | - | transistors, extracted core (tran) |
+| codes | 3 max | LSB | 1.19 | 0.9619 | 0.6857 | transistors, extracted core (tran) |
+| codes_tt | 3 max | LSB | 1.19 | - | - | transistors, extracted core (tran) |
 | wake | 2000 max | ns | 932.4 | 932.4 | 932.4 | transistors, extracted core (wake) |
-| power | 40 max | uW | 13.73 | - | - | transistors, extracted core (power) |
-| sndr_cal | 55 min | dB | 56.89 | 48.28 | 55.98 | model (model) |
-| sndr_uncal | 55 max | dB | 51.71 | 47.19 | 51.63 | model (model) |
+| power | 40 max | uW | 13.77 | - | - | transistors, extracted core (power) |
+| sndr_cal | 55 min | dB | 56.62 | 48.22 | 55.78 | model (model) |
+| sndr_uncal | 55 max | dB | 51.73 | 47.16 | 51.61 | model (model) |
 | agree | 1 max | LSB | 1 | 1 | 1 | model against transistors, extracted core (agree) |
-| logic_bench | 0 max |  | 8 | - | - | logic (logic) |
+| logic_bench | 0 max |  | 0 | - | - | logic (logic) |
 | logic_reset | 0 max |  | 0 | - | - | logic (logic) |
 | flow_violations | 0 max |  | 0 | - | - | logic, placed and routed (flow) |
-| flow_slack_slow | 0 min | ns | 0.379 | - | - | logic, placed and routed (flow) |
-| flow_slack_fast | 0 min | ns | 0.131 | - | - | logic, placed and routed (flow) |
+| flow_slack_slow | 0 min | ns | 0.201 | - | - | logic, placed and routed (flow) |
+| flow_slack_fast | 0 min | ns | 0.096 | - | - | logic, placed and routed (flow) |
 | flow_derate | 5 min | % | 5 | - | - | logic, placed and routed (flow) |
-| pd_current (stretch) | 500 max | nA | - | - | 98.07 | transistors, extracted core (pd) |
-| cal_gain (stretch) | 8 min | dB | 5.181 | 1.09 | 4.346 | model (model) |
+| pd_current (stretch) | 500 max | nA | - | - | 98.6 | transistors, extracted core (pd) |
+| cal_gain (stretch) | 8 min | dB | 4.888 | 1.058 | 4.172 | model (model) |
 | cmp_offset (stretch) | reported | mV | 5.016 (sigma of 30 samples) | - | - | extracted (cmp_offset) |
+| delay_range | 28 max | ns | 18.23 | 25.37 | 12.78 | extracted (dly_td) |
+| td_step | 2 max |  | 1.068 | 0.8064 | 0.5807 | extracted (dly_td) |
+| codes_mismatch | 3 max | LSB | 1.41 (sample 1), 0.3905 (sample 2), 0.8571 (sample 3), 1.562 (sample 4), 0.5905 (sample 5), 1.562 (sample 6), 0.9524 (sample 7), 0.4667 (sample 8) | - | - | transistors, extracted core (tran) |
 | dr2_decision | 0 min | ns | - | 2.361 | - | extracted (cmp_dr2) |
 | drv_settling | 20 max | ns | 1.041 | 1.627 | 0.8462 | schematic (drv_settle) |
 | drvcm_settling | 20 max | ns | 0.1162 | 0.1689 | 0.0995 | schematic (drv_settle) |
-| delay_range | 28 max | ns | 18.24 | 25.38 | 12.78 | extracted (dly_td) |
-| td_step | 2 max |  | 1.061 | 0.8049 | 0.586 | extracted (dly_td) |
 | ron_variation | 13 max | kOhm | 9.932 | 57.27 | 4.485 | schematic (sw_ron) |
-| leakage | 0.25 max | LSB | - | - | 0.6237 (vdd=1.08), 0.5384 (vdd=1.32) | schematic (sw_leak) |
-| codes_mismatch | 3 max | LSB | 1.095 (sample 1), 2.274e-13 (sample 2), 0.6952 (sample 3), 0.8857 (sample 4), 3.979e-13 (sample 5), 0.8667 (sample 6), 1.181 (sample 7), 0.6286 (sample 8) | - | - | transistors, extracted core (tran) |
-| bridge_range | 0 min | V | 0.1102 | 0.1042 | 0.1189 | transistors, extracted core (x_range) |
+| leakage | 0.25 max | LSB | - | - | 0.6073 (vdd=1.08), 0.5599 (vdd=1.32) | schematic (sw_leak) |
+| bridge_range | 0 min | V | 0.07055 | 0.06686 | 0.07417 | transistors, extracted core (x_range) |
 | overrange_hi | 998 min |  | 998 | 998 | 998 | transistors, extracted core (tran) |
 | overrange_lo | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
 | forced_events | 4 min |  | 8 | - | - | transistors, extracted core (meta) |
 | forced_both | 1 min |  | 5 | - | - | transistors, extracted core (meta) |
 | forced_both1 | 1 min |  | 3 | - | - | transistors, extracted core (meta) |
 | forced_gap | 3 max | LSB | 1.733 | - | - | transistors, extracted core (meta) |
-| sndr_cal_tt | 55 min | dB | 56.89 | - | - | model (model) |
+| sndr_cal_tt | 55 min | dB | 56.62 | - | - | model (model) |
 | logic_twin | 0 max |  | 0 | - | - | logic (logic) |
 | dither_idle | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
-| dither_active | 1 min |  | 4 | - | - | transistors, extracted core (meta) |
+| dither_active | 1 min |  | 8 | - | - | transistors, extracted core (meta) |
 | offset_shift | 9.5 max | mV | -4.442 (3sigma of 30 samples), 8.81 (3sigma of 30 samples) | - | - | extracted (cmp_offset) |
 
 What each row measures:
@@ -168,14 +169,14 @@ What each row measures:
 - pd_current: analog power-down current (VDD, VREF and VCM), transistors, fast corner at 85 C
 - cal_gain: calibrated minus uncalibrated mean minus 3 sigma SNDR: model
 - cmp_offset: comparator offset before calibration, sigma over fixed-seed mismatch samples: reported, binds nothing
+- delay_range: the longest Td at the bench's IBIAS stays inside the 31 ns half cycle less the detector's capture
+- td_step: Td step between the two codes around each armed decision's 1 mV decision time, in e-folds of that decision's regeneration, so that a code places every window between 0.3 and 5 LSB (B5); the largest of d0 to d4
+- codes_mismatch: as codes, with the kit's MOS and cmim mismatch, nominal weights: every fixed-seed sample within 3 LSB
 - dr2_decision: d0's Td less the decision time of a 19 mV input at 0.5 V common mode (DR2)
 - drv_settling: bottom-plate driver settles 16 Cu and its wiring to 0.15 mV within the low half of a decision cycle
 - drvcm_settling: the dummy's driver settles its unit to 0.15 mV within the low half of a decision cycle
-- delay_range: the longest Td at the bench's IBIAS stays inside the 31 ns half cycle less the detector's capture
-- td_step: Td step between the two codes around each armed decision's 1 mV decision time, in e-folds of that decision's regeneration, so that a code places every window between 0.3 and 5 LSB (B5); the largest of d0 to d4
 - ron_variation: sampling switch Ron, largest less smallest over 0.06 to 0.94 V, so that a moving input is tracked without distortion (second review)
 - leakage: sampling switch hold leakage: change of the differential top-plate voltage of a +-0.8 V input over one hold, larger of the two signs (DR9, B2)
-- codes_mismatch: as codes, with the kit's MOS and cmim mismatch, nominal weights: every fixed-seed sample within 3 LSB
 - bridge_range: lowest bridge-node voltage (XP or XN) over an over-range conversion, so that no junction on x conducts: XP and XN are reset to VREF and fall by up to 0.94 V
 - overrange_hi: +0.95 V differential gives the top code that the nominal weights reach (998 with the simulated weights scaled by 1023/1261) and never wraps (DR7)
 - overrange_lo: -0.95 V differential gives code 0 (DR7)
@@ -198,10 +199,10 @@ Analog power at 1 MS/s, tt_1v20_27, on transistors with the extracted core (benc
 | comparator (VDD) | 3.58 |
 | delay with its 1 uA bias (VDD) | 8.16 |
 | detector (VDD) | 1.76 |
-| switches, drivers' gates and the rest of VDD | 0.14 |
+| switches, drivers' gates and the rest of VDD | 0.18 |
 | array and drivers (VREF) | 0.08 |
 | dummies (VCM) | 0.00 |
-| total | 13.73 |
+| total | 13.77 |
 
 ## Plots
 

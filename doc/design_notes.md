@@ -524,3 +524,32 @@ model saw the 2 Cu bridge and the row passed. The fault now has ``build = "make 
 testbench stopped make before the flow ran (clean clone of c9a3ca5). The recipe now runs both
 parts and fails at the end when either failed.
 
+
+## CI took 32 to 35 minutes
+
+`.ci/run` took 35 min 13 s on commit c9a3ca5 and 31 min 53 s on the first commit of the larger
+bridge, against the 30 minutes that CI aims at. The rows of `signoff run signoff/tamis.toml`
+added up to some 160 minutes of runs on 8 cores, two thirds of them transients of the whole converter
+(bench ``tran`` at three corners and eight mismatch samples, ``agree``, ``wake``, ``power`` and
+``meta``), and signoff starts the runs in the order of the rows, the specification's first.
+The three runs of ``dly_td`` and the eight mismatch samples therefore started only after the
+thirty samples of ``cmp_offset``, and ``dly_td`` ran alone at the end for about 8 minutes.
+
+Each change below was checked in a scratch copy of the run's own deck before it was kept:
+
+| change | effect, CPU time of one run | figures |
+|---|---|---|
+| whole-converter transients stepped at most 1 ns, not 0.2 ns | ``tran`` at tt_1v20_27 from 341 to 261 s | the same codes at every corner |
+| ``cmp_offset`` trials of 12 ns from 30 ns, clocked 2 ns after the operating point | 37 to 21 s | the same offsets in every sample checked (30 at 20 ns, 3 at 12 ns) |
+| ``dly_td`` threshold search clocked 2 ns after the operating point | search from 318 to 215 s | the same thresholds at the three corners |
+| ``dly_td`` delay run stepped at most 100 ps, not 50 ps | delay run 12 % shorter | no Td moved by more than 9 ps |
+| project rows with ``dly_td`` first, then the mismatch samples and ``meta`` | the longest runs start together | none |
+| the two configurations signed off side by side, pytest on 8 workers | about 1.5 minutes | none |
+
+Two further changes were tried and not kept. A relative tolerance of 2e-4 or 5e-4 in the
+whole-converter decks cut ``tran`` to 215 or 169 s with the same codes at tt_1v20_27, but it
+loosens the accuracy of every residue by the same factor. A threshold search in ``dly_td``
+stepped at 100 ps moved the thresholds by up to 24 uV and lowered ``step_efolds`` from 1.061 to
+0.953, which would make row ``td_step`` easier to meet for a reason that is not the circuit's.
+The clean-clone run of commit ea0c340 then took 26 min 56 s, before ``meta`` was moved up
+among the rows.

@@ -136,7 +136,9 @@ The bridge of two 1.2 um squares, the PMOS-only reset on x and the zero-mean dit
 that CI run. On commit dcf2872 the model bench ran at each corner alone, with the same
 block simulations and 500 draws (`MODEL_DRAWS=500 signoff sim signoff/tamis.toml model
 --corner C --samples 0 -j 1`, one corner at a time on a shared 8-core machine). No draw asked
-for a retrim, and the calibrated row still misses only at ss_1v08_m20.
+for a retrim, and the calibrated row still misses only at ss_1v08_m20. The whole CI run of
+commit ea0c340 gave the same sndr_cal_m3s_db, sndr_uncal_m3s_db and cal_gain_db at every corner,
+and the same two tones.
 
 | figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
 |---|---|---|---|
@@ -158,13 +160,14 @@ draw: the N side's d0 step outgrew the P side's later decisions, and every draw 
 retrim at d0 (design notes, 'The comparator's inputs load the two top plates unequally').
 
 With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
-those of the whole converter on transistors by at most one code (bench ``agree``, same CI run):
+those of the whole converter on transistors by at most one code (bench ``agree``, CI run of
+commit ea0c340):
 
 | corner | model | transistors |
 |---|---|---|
-| tt_1v20_27 | 28 217 406 595 784 973 | 28 218 407 595 783 973 |
-| ss_1v08_m20 | 32 220 406 592 779 966 | 33 220 407 592 779 966 |
-| ff_1v32_85 | 21 214 406 598 791 983 | 22 215 407 598 791 983 |
+| tt_1v20_27 | 29 218 406 595 784 973 | 29 219 406 594 783 973 |
+| ss_1v08_m20 | 33 220 406 593 778 965 | 33 220 407 592 778 965 |
+| ff_1v32_85 | 23 214 406 598 790 982 | 24 215 406 598 790 982 |
 
 The model's hold leakage is about two thirds of what bench ``sw_leak`` finds. For a -0.75 V
 input at ff_1v32_85 it moves the differential residue by 1.4 mV by d10, or 1.8 mV over a hold
