@@ -87,6 +87,8 @@ OPEN with only the rows of `signoff/pending` failing, its rows taking 22.4 min a
 samples of the whole converter are its longest parts, and the design notes say how the run was
 brought under 30 minutes. The datasheet was written by `make datasheet` in that clone after the
 run, so it names the commit "with local changes", which are the datasheet and plots it wrote.
+A later clean-clone run of commit f9590c6, which moved the rows of the forced decision ahead
+and brought the documents up to date, gave the same figures and verdicts in 24 min 21 s.
 
 ## Commands
 
@@ -106,12 +108,13 @@ run, so it names the commit "with local changes", which are the datasheet and pl
 needs).
 
 In a clean clone of commit ea0c340, `make test` ran through `.ci/run`, and `make datasheet`
-then wrote the committed datasheet. The model bench ran with 500 draws at each corner inside that
-run, as `make cal SEEDS=500` runs it, and `make brute` ran in a working tree at commit dcf2872
-(the document Calibration records it), but `make cal` and `make logic` were not run as targets
-on this design. The logic and flow benches that `make logic` runs ran inside the CI run. `make
-tran`, `make core`, `make crossings` and `make doc/core_layout.png` were not run on this design;
-their last runs are those that the document Crossings names.
+then wrote the committed datasheet. In the clean clone of commit f9590c6, after its CI run,
+`make cal SEEDS=500` ran in 565 s (exit 2, because ``sndr_cal`` misses at ss_1v08_m20, with the
+figures of the table above) and `make logic` ran in 401 s (exit 0, no failure, no unknown
+output, the flow's four figures met). `make brute` ran in a working tree at commit dcf2872 (the
+document Calibration records it). `make tran`, `make core`, `make crossings` and
+`make doc/core_layout.png` were not run on this design; their last runs are those that the
+document Crossings names.
 
 ## Tools
 
