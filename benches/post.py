@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """TAMIS bench figures from ngspice transient data."""
 
+import math
 import os
 import sys
 
@@ -71,11 +72,10 @@ def dither_pulses(data, high):
     count = 0
     for name in ("dithp", "dithn"):
         wave = measure.column(data, f"v({name})")
+        count += len(measure.pulses(time, wave, high / 2, DITHER_SHORTEST, math.inf))
+        rises = measure.crossings(time, wave, high / 2, 1)
         falls = measure.crossings(time, wave, high / 2, -1)
-        for rise in measure.crossings(time, wave, high / 2, 1):
-            later = falls[falls > rise]
-            end = later[0] if len(later) else time[-1]
-            count += bool(end - rise >= DITHER_SHORTEST or not len(later))
+        count += bool(len(rises) and not (falls > rises[-1]).any())
     return count
 
 

@@ -453,6 +453,15 @@ pulse lasts from its decision to the end of the frame, hundreds of ns, so the be
 only pulses of 20 ns or more, and a pulse still high at the end of the run. Its tests add the
 glitch to every dither wave.
 
+## Two planted faults needed new context
+
+The bridge fault's patch named the old 1.145 um bridge capacitors, so it no longer applied once
+the bridge was two 1.2 um squares. It was written again against the new schematic, and a copy
+with it applied gave 32.1 dB at tt_1v20_27 on row ``sndr_cal_tt`` (model bench, 100 draws, not
+kept). The comparator's LVS fault applied only with a fuzz of 2 lines, because its context had
+moved in an earlier change to the layout script, and it was written again so that `git apply`
+takes it as it is.
+
 ## ngspice read vddd on the controller's interface as a parameter
 
 With the estimator's outputs the subcircuit tamis_logic grew to 107 nodes, with vddd and vss
