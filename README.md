@@ -111,10 +111,11 @@ In a clean clone of commit ea0c340, `make test` ran through `.ci/run`, and `make
 then wrote the committed datasheet. In the clean clone of commit f9590c6, after its CI run,
 `make cal SEEDS=500` ran in 565 s (exit 2, because ``sndr_cal`` misses at ss_1v08_m20, with the
 figures of the table above) and `make logic` ran in 401 s (exit 0, no failure, no unknown
-output, the flow's four figures met). `make brute` ran in a working tree at commit dcf2872 (the
-document Calibration records it). `make tran`, `make core`, `make crossings` and
-`make doc/core_layout.png` were not run on this design; their last runs are those that the
-document Crossings names.
+output, the flow's four figures met). `make tran` (251 s, codes 29, 219, 406, 594, 783 and 973 at tt_1v20_27), `make core` (283 s,
+SIGNOFF PASS and every comparator bench met) and `make doc/core_layout.png` (the same picture)
+then ran in that clone, each exit 0. `make brute` ran only in a working tree at commit dcf2872
+(the document Calibration records it), and `make crossings` was not run on this design; the
+document Crossings names its last run.
 
 ## Tools
 
