@@ -562,3 +562,20 @@ stepped at 100 ps moved the thresholds by up to 24 uV and lowered ``step_efolds`
 0.953, which would make row ``td_step`` easier to meet for a reason that is not the circuit's.
 The clean-clone run of commit ea0c340 then took 26 min 56 s, before ``meta`` was moved up
 among the rows.
+
+## CI took 52 minutes on a slower host
+
+On the host of this project's later sessions, `.ci/run` on a clean clone of commit db6a0ad ran
+for 52 minutes and failed: bench ``model`` at ss_1v08_m20 and ff_1v32_85 had converted 400 of
+its 500 draws when signoff's 10-minute time-out stopped it, so rows ``sndr_cal`` and
+``sndr_uncal`` had no value there. The design had not changed; the host had. The same rows of
+`signoff run signoff/tamis.toml` took 2563 s against 1191 s on the host of commit f9590c6, and
+pytest's 287 tests 175 s against 70 s. The model bench spends about 400 s in its block
+simulations (``model_dly`` 164 s, ``model_cmp`` 125 s, ``model_cdac`` 92 s at ss_1v08_m20) and
+about 200 s in its draws.
+
+Fix: `signoff/tamis.toml` sets ``patience = 2``, which signoff documents for long runs and which
+doubles every tool's time-out; no bench, draw count, corner or sample changed. The CI time is
+not mended by that: the runs of the tamis rows add up to 19,575 s of one core on this host, so
+8 cores cannot end them in under 41 minutes, and `ci_time` stands on the pending list with
+those figures until the whole-converter transients, two thirds of it, are made cheaper.
