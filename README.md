@@ -89,6 +89,10 @@ brought under 30 minutes. The datasheet was written by `make datasheet` in that 
 run, so it names the commit "with local changes", which are the datasheet and plots it wrote.
 A later clean-clone run of commit f9590c6, which moved the rows of the forced decision ahead
 and brought the documents up to date, gave the same figures and verdicts in 24 min 21 s.
+On the slower host of the next session, a clean-clone run of commit 3d8ed87, which gives signoff
+twice its time-out for the model bench, gave the same figures and verdicts in 49 min 21 s (pytest
+217 s, the tamis rows 2339 s, its faults 378 s), over the 30 minutes that CI aims at; `ci_time`
+stands on the pending list, and the design notes say why.
 
 ## Commands
 
