@@ -58,7 +58,7 @@ the schematic (sch), the extracted core (ext), or the logic. The document `doc/d
 
 The calibrated SNDR misses at ss_1v08_m20 because the sampling switch's Ron varies by 57 kOhm
 there (row ``ron_variation``), which gives the near-Nyquist tone a third harmonic that
-calibration cannot remove. The low tone alone calibrates to 56.97 dB there. These rows and the
+calibration cannot remove. The low tone alone calibrates to 56.97 dB there (model, same run). These rows and the
 hold leakage stand in `signoff/pending` with their reasons, and the design notes record the
 attempts.
 
@@ -89,7 +89,7 @@ brought under 30 minutes. The datasheet was written by `make datasheet` in that 
 run, so it names the commit "with local changes", which are the datasheet and plots it wrote.
 A later clean-clone run of commit f9590c6, which moved the rows of the forced decision ahead
 and brought the documents up to date, gave the same figures and verdicts in 24 min 21 s.
-On the slower host of the next session, a clean-clone run of commit 3d8ed87, which gives signoff
+On a slower host, a clean-clone run of commit 3d8ed87, which gives signoff
 twice its time-out for the model bench, gave the same figures and verdicts in 49 min 21 s (pytest
 217 s, the tamis rows 2339 s, its faults 378 s), over the 30 minutes that CI aims at; `ci_time`
 stands on the pending list, and the design notes say why.
@@ -115,7 +115,8 @@ In a clean clone of commit ea0c340, `make test` ran through `.ci/run`, and `make
 then wrote the committed datasheet. In the clean clone of commit f9590c6, after its CI run,
 `make cal SEEDS=500` ran in 565 s (exit 2, because ``sndr_cal`` misses at ss_1v08_m20, with the
 figures of the table above) and `make logic` ran in 401 s (exit 0, no failure, no unknown
-output, the flow's four figures met). `make tran` (251 s, codes 29, 219, 406, 594, 783 and 973 at tt_1v20_27), `make core` (283 s,
+output, the flow's four figures met). `make tran` (251 s, codes 29, 219, 406, 594, 783 and 973
+at tt_1v20_27, extracted core), `make core` (283 s,
 SIGNOFF PASS and every comparator bench met) and `make doc/core_layout.png` (the same picture)
 then ran in that clone, each exit 0. `make brute` ran only in a working tree at commit dcf2872
 (the document Calibration records it), and `make crossings` was not run on this design; the
