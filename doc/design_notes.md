@@ -578,4 +578,7 @@ Fix: `signoff/tamis.toml` sets ``patience = 2``, which signoff documents for lon
 doubles every tool's time-out; no bench, draw count, corner or sample changed. The CI time is
 not mended by that: the runs of the tamis rows add up to 19,575 s of one core on this host, so
 8 cores cannot end them in under 41 minutes, and `ci_time` stands on the pending list with
-those figures until the whole-converter transients, two thirds of it, are made cheaper.
+those figures until the whole-converter transients are made cheaper. In the clean-clone run of
+commit 3d8ed87, which was green in 49 min 21 s, the runs of the tamis rows added up to 17,784 s,
+of which the whole-converter transients (benches ``tran`` with its mismatch samples, ``agree``,
+``wake``, ``power``, ``meta`` and ``x_range``) took 10,426 s, or 59 %.
