@@ -8,16 +8,10 @@ PORTS = ["top", "x", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9",
 BOTTOM = PORTS[2:-1]
 DITHER_MIDDLE = "bm"
 CELL = "tamis_cdac"
-SCALE = re.compile(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'")
-AGAUSS = re.compile(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,"
-                    r"\s*\(\s*mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*([0-9.eE+-]+)\s*\)\s*\)'")
-MISMATCH_ON = re.compile(r"\.param\s+mm_ok\s*=\s*1\b")
-PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-MODEL_USE = re.compile(r"^c\w*\s+\S+\s+\S+\s+cmim_core\b", re.IGNORECASE)
-GEOMETRY = re.compile(r"\bl\s*=\s*l/sf\b.*\bw\s*=\s*w/sf\b|\bw\s*=\s*w/sf\b.*\bl\s*=\s*l/sf\b", re.IGNORECASE)
-MODEL_CARD = re.compile(r"\.model\s+cmim_core\s+c\s*\(", re.IGNORECASE)
-SETTING = re.compile(r"(\w+)\s*=\s*([^\s()]+)")
-
+CORE = "cmim_core"
+MISMATCH_SCALE = "(1+(cap_carea_mm-1)/sqrt(l*w*1e12))"
+SPREAD_TAIL = "(mm_ok!=1?0:"
+QUOTES = {"'": "'", '"': '"', "{": "}"}
 
 class KitError(Exception):
     pass
@@ -169,6 +163,41 @@ def expression(text, names, source):
     return value
 
 
+def assignments(text, source):
+    """The name=value pairs of a SPICE line's tail; a quoted or braced value may hold spaces."""
+    pairs = {}
+    text = text.strip()
+    position = 0
+    while position < len(text):
+        equals = text.find("=", position)
+        name = text[position:equals].strip() if equals > 0 else ""
+        if not name or " " in name:
+            raise KitError(f"{source}: {text} is not a list of name=value")
+        position = equals + 1
+        while text[position:position + 1] == " ":
+            position += 1
+        closing = QUOTES.get(text[position:position + 1])
+        if closing:
+            end = text.find(closing, position + 1)
+            if end < 0:
+                raise KitError(f"{source}: {text} has an unclosed {text[position]}")
+            value, position = text[position + 1:end], end + 1
+        else:
+            end = text.find(" ", position)
+            end = len(text) if end < 0 else end
+            value, position = text[position:end], end
+        if not value:
+            raise KitError(f"{source}: {name} has no value in {text}")
+        pairs[name.lower()] = value
+        while text[position:position + 1] == " ":
+            position += 1
+    return pairs
+
+
+def compact(text):
+    return "".join(text.split()).lower()
+
+
 def cmim_section(header, mismatch):
     """The corner's CAP section, or its mismatch twin: its parameters, its model file, its name."""
     library, section = cap_library(header)
@@ -185,34 +214,43 @@ def cmim_section(header, mismatch):
         elif inside and words[0].lower() == ".include":
             include = words[1].strip("'\"")
         elif inside and words[0].lower() == ".param":
-            match = PARAM.match(line)
-            if not match:
-                raise KitError(f"{library}: unreadable line in {section}: {line}")
-            names[match.group(1).lower()] = expression(match.group(2), names, library)
+            for name, value in assignments(line[len(".param"):], library).items():
+                names[name] = expression(value, names, library)
     if include is None:
         raise KitError(f"{library}: no section {section} with an .include")
     models = os.path.join(os.path.dirname(library), include)
     return names, models, f"{section} in {os.path.basename(library)}"
 
 
-def cmim_body(models):
-    """The lines of the cap_cmim subcircuit and the .model cards of a model file."""
-    body = []
-    cards = []
+def cmim_model(models):
+    """The kit's cap_cmim in one pass: its parameters, its cmim_core instances and that model's card."""
+    params = {}
+    cores = []
+    card = None
     inside = False
     for line in logical_lines(models):
-        lower = line.lower()
-        if lower.startswith(".subckt cap_cmim "):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "cap_cmim":
             inside = True
-        elif inside and lower.startswith(".ends"):
+        elif inside and keyword == ".ends":
             inside = False
-        elif inside:
-            body.append(line)
-        elif lower.startswith(".model "):
-            cards.append(line)
-    if not body:
-        raise KitError(f"{models}: no cap_cmim subcircuit")
-    return body, cards
+        elif inside and keyword == ".param":
+            params.update(assignments(line[len(".param"):], models))
+        elif inside and len(words) > 3 and words[3].lower() == CORE:
+            cores.append(assignments(" ".join(words[4:]), models))
+        elif keyword == ".model" and len(words) > 3 and words[1].lower() == CORE:
+            if card is not None:
+                raise KitError(f"{models}: more than one .model {CORE}")
+            tail = line.split(None, 3)[3].strip()
+            if words[2].lower() != "c" or not (tail.startswith("(") and tail.endswith(")")):
+                raise KitError(f"{models}: .model {CORE} is not a C model with its settings in parentheses")
+            card = assignments(tail[1:-1], models)
+    if not cores:
+        raise KitError(f"{models}: no cap_cmim subcircuit placing {CORE}")
+    if card is None:
+        raise KitError(f"{models}: no .model {CORE} C")
+    return {"params": params, "cores": cores, "card": card}
 
 
 def cmim_farads(header, width_m, length_m):
@@ -222,35 +260,37 @@ def cmim_farads(header, width_m, length_m):
     CJ times that area plus CJSW times its perimeter.
     """
     names, models, _ = cmim_section(header, mismatch=False)
-    body, cards = cmim_body(models)
-    uses = [line for line in body if MODEL_USE.match(line)]
-    if not uses or not all(GEOMETRY.search(line) for line in uses):
-        raise KitError(f"{models}: cap_cmim does not place cmim_core at l=l/sf w=w/sf")
-    scales = [match.group(2) for match in map(PARAM.match, body) if match and match.group(1).lower() == "sf"]
-    if len(scales) != 1:
-        raise KitError(f"{models}: cap_cmim has no single sf")
-    scale = expression(scales[0], names, models)
-
-    card = [line for line in cards if MODEL_CARD.match(line)]
-    if len(card) != 1:
-        raise KitError(f"{models}: no single .model cmim_core C")
-    settings = {key.lower(): value for key, value in SETTING.findall(card[0])}
-    if "cj" not in settings or "cjsw" not in settings:
-        raise KitError(f"{models}: cmim_core lacks CJ or CJSW")
-    area = expression(settings["cj"], names, models)
-    edge = expression(settings["cjsw"], names, models)
+    model = cmim_model(models)
+    if not all(compact(core.get("l", "")) == "l/sf" and compact(core.get("w", "")) == "w/sf"
+               for core in model["cores"]):
+        raise KitError(f"{models}: cap_cmim does not place {CORE} at l=l/sf w=w/sf")
+    if "sf" not in model["params"]:
+        raise KitError(f"{models}: cap_cmim has no sf")
+    scale = expression(model["params"]["sf"], names, models)
+    if "cj" not in model["card"] or "cjsw" not in model["card"]:
+        raise KitError(f"{models}: {CORE} lacks CJ or CJSW")
+    area = expression(model["card"]["cj"], names, models)
+    edge = expression(model["card"]["cjsw"], names, models)
     width, length = width_m / scale, length_m / scale
     return area * width * length + edge * 2 * (width + length)
 
 
 def unit_sigma(header, width_m, length_m):
-    """Relative sigma of one cap_cmim of this size, from the mismatch section of the corner's CAP line."""
+    """Relative sigma of one cap_cmim of this size, from the mismatch section of the corner's CAP line.
+
+    The kit draws cap_carea_mm = agauss(1, a, n) with mismatch on and scales each instance by
+    1 + (cap_carea_mm - 1) / sqrt(area in um2), so sigma is a / n / sqrt(area).
+    """
     _, models, source = cmim_section(header, mismatch=True)
-    body, _ = cmim_body(models)
-    text = "\n".join(body)
-    spread = AGAUSS.search(text)
-    if not spread or not SCALE.search(text) or not MISMATCH_ON.search(text):
+    model = cmim_model(models)
+    params = model["params"]
+    spread = compact(params.get("cap_carea_mm", ""))
+    arguments = spread.removeprefix("agauss(").removesuffix(")").split(",", 2)
+    form = (compact(params.get("mm_ok", "")) == "1" and spread.startswith("agauss(") and len(arguments) == 3
+            and arguments[0] == "1" and arguments[2].startswith(SPREAD_TAIL) and arguments[2].endswith(")")
+            and all(compact(core.get("scale", "")) == MISMATCH_SCALE for core in model["cores"]))
+    if not form:
         raise KitError(f"{models}: cap_cmim's mismatch is not agauss(1, a, n) scaled by 1/sqrt(area)")
-    relative = float(spread.group(1)) / float(spread.group(2))
+    relative = spice_number(arguments[1]) / spice_number(arguments[2][len(SPREAD_TAIL):-1])
     area_um2 = width_m * length_m * 1e12
     return relative / math.sqrt(area_um2), source

@@ -295,3 +295,62 @@ def test_parameters_without_n_dither_fail(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(parameters.ParameterError, match="dither_step_n_mv"):
         parameters.load(str(path))
+
+
+def test_assignments_of_a_kit_line():
+    print("reading name=value pairs with spaces round '=' and inside quotes")
+    pairs = kit.assignments("cap_carea = 0.9*1.5E-15 Scale='(1 + x)' w={w/sf}", "line")
+    assert pairs == {"cap_carea": "0.9*1.5E-15", "scale": "(1 + x)", "w": "w/sf"}
+
+
+@pytest.mark.parametrize("text", ["l=7u bare", "l=", "='x'", "scale='(1+x)", "a b=1"])
+def test_garbled_assignments_fail(text):
+    with pytest.raises(kit.KitError):
+        kit.assignments(text, "line")
+
+
+def edited_kit(tmp_path, old, new, name="capacitors_mod.lib"):
+    copy = tmp_path / "kit"
+    shutil.copytree(KIT, copy)
+    path = copy / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return kit_header(tmp_path, kit_folder=str(copy))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".model cmim_core C (CJ=cap_carea CJSW=40E-18)", "", "no .model cmim_core"),
+    (".model cmim_core C (CJ=cap_carea CJSW=40E-18)",
+     ".model cmim_core C (CJ=cap_carea CJSW=40E-18)\n.model cmim_core C (CJ=1f CJSW=0)", "more than one"),
+    ("(CJ=cap_carea CJSW=40E-18)", "(CJ=cap_carea)", "CJSW"),
+    ("(CJ=cap_carea CJSW=40E-18)", "CJ=cap_carea CJSW=40E-18", "parentheses"),
+    ("C1 1 MINUS cmim_core", "C1 1 MINUS other_core", "no cap_cmim subcircuit"),
+    (".param sf=1E-6\n", "", "no sf"),
+    ("scale=1", "scale='1", "unclosed"),
+])
+def test_broken_kit_models_fail(tmp_path, old, new, words):
+    print(f"refusing a cap_cmim edited to lack: {words}")
+    with pytest.raises(kit.KitError, match=words):
+        kit.array_units(os.path.join(CASES, "model_cdac_units.spice"), edited_kit(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    (".param mm_ok=1", ".param mm_ok=0"),
+    ("agauss(1, 0.02,", "agauss(2, 0.02,"),
+    ("(mm_ok != 1 ? 0 : 1)", "(mm_ok == 1 ? 0 : 1)"),
+    ("/sqrt(l*w*1e12)", "/sqrt(l*w)"),
+])
+def test_unit_sigma_refuses_an_edited_spread(tmp_path, old, new):
+    print(f"refusing a mismatch with {new}")
+    header_path = edited_kit(tmp_path, old, new, "capacitors_mod_mismatch.lib")
+    with pytest.raises(kit.KitError, match="agauss"):
+        kit.unit_sigma(header_path, UNIT, UNIT)
+
+
+def test_unit_sigma_follows_the_spread_and_its_sigmas(tmp_path):
+    print("agauss(1, 0.03, 3) is 1 % at 1 um2")
+    header_path = edited_kit(tmp_path, "agauss(1, 0.02, (mm_ok != 1 ? 0 : 1))", "agauss(1, 0.03, (mm_ok != 1 ? 0 : 3))",
+                             "capacitors_mod_mismatch.lib")
+    sigma, _ = kit.unit_sigma(header_path, 1e-6, 1e-6)
+    assert sigma == pytest.approx(0.01, rel=1e-12)
