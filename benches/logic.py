@@ -47,25 +47,40 @@ def simulate(top, folder, name, arguments=()):
     return output
 
 
-def drift_windows(folder):
-    """d0's window (internal LSB) after each drift of a Td trim, from block simulations at this corner.
+CONDITIONS = {"trim_1v20": {}, "run_1v08": {"vdd": 1.08},
+              "trim_1v08_m20": {"vdd": 1.08, "temp": -20}, "run_1v32_85": {"vdd": 1.32, "temp": 85}}
+
+
+def block_params(folder):
+    """The model's block simulations at this corner, with the supply and temperature of each drift.
+
+    The overrides reach the comparator and the delay only, so the array's figures are the
+    corner's own in every set.
+    """
+    try:
+        from model import blocks
+    except ImportError as error:
+        raise BenchError(f"the model has no block simulations: {error}") from None
+
+    # run the four conditions side by side, each ngspice on one thread in its own folder, since
+    # the fault check reruns this bench and its block simulations set its time
+    print(f"simulating the blocks for {', '.join(CONDITIONS)}", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CONDITIONS)) as pool:
+        running = {name: pool.submit(blocks.simulate, overrides, str(folder / name))
+                   for name, overrides in CONDITIONS.items()}
+        return {name: future.result() for name, future in running.items()}
+
+
+def drift_windows(params):
+    """d0's window (internal LSB) after each drift of a Td trim.
 
     Td is trimmed at 1.20 V and 27 C and run at 1.08 V, then trimmed at 1.08 V and -20 C and run
     at 1.32 V and 85 C.
     """
     try:
-        from model import blocks, timing
+        from model import timing
     except ImportError as error:
-        raise BenchError(f"the model has no block simulations or windows: {error}") from None
-    conditions = {"trim_1v20": {}, "run_1v08": {"vdd": 1.08},
-                  "trim_1v08_m20": {"vdd": 1.08, "temp": -20}, "run_1v32_85": {"vdd": 1.32, "temp": 85}}
-    # run the four conditions side by side, each ngspice on one thread in its own folder, since
-    # the fault check reruns this bench and its block simulations set its time
-    print(f"simulating the blocks for {', '.join(conditions)}", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions)) as pool:
-        running = {name: pool.submit(blocks.simulate, overrides, str(folder / name))
-                   for name, overrides in conditions.items()}
-        params = {name: future.result() for name, future in running.items()}
+        raise BenchError(f"the model has no windows: {error}") from None
     windows = {}
     for drift, trimmed, running in (("wide", "trim_1v20", "run_1v08"), ("closed", "trim_1v08_m20", "run_1v32_85")):
         code = timing.trim(params[trimmed])[0]
@@ -107,9 +122,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     start = time.monotonic()
     try:
-        windows = drift_windows(folder)
+        params = block_params(folder)
+        windows = drift_windows(params)
+        dither = logic_vectors.dither_from(params["trim_1v20"])
         print("writing the vectors from the model", flush=True)
-        vectors = logic_vectors.build(windows)
+        vectors = logic_vectors.build(windows, dither)
         vectors.write(folder / "vectors.txt")
         print(f"{vectors.conversions} conversions in {len(vectors.lines)} lines, "
               f"{len(vectors.problems)} cases that the model's converter or the twin misses")

@@ -96,7 +96,7 @@ def report(model, count, started):
     params = model.params
 
     # each side's dither step on P less N, and the bridge
-    dither = [(array.dither_top - array.dither_other) / model.lsb_v for array in model.arrays]
+    dither = params.dither_lsb()
     progress(f"dither units {dither[0]:.3f} LSB (P) and {dither[1]:.3f} LSB (N), "
              f"bridge {params.bridge_cu:.4f} Cu in {params.bridge_count} capacitors")
 

@@ -48,6 +48,17 @@ def estimate(s0, s1):
     return min(max((s0 - s1 + 2048) >> 12, 0), WEIGHT_MAX)
 
 
+def redundancy(weights):
+    """How far, in internal LSB, each of d0 to d4 may be decided wrong and still be taken back.
+
+    The decisions after d(j) move the residue by half their weights, so a wrong d(j) is
+    absorbed while its residue lies within half of their sum less its own weight.
+    """
+    if len(weights) != DECISIONS:
+        raise ValueError(f"{len(weights)} weights, expected d0 to d{DECISIONS - 1}")
+    return [(sum(weights[index + 1:]) - weights[index]) / 2 for index in range(ESTIMATED)]
+
+
 def past_redundancy(decisions, j):
     """A forced d(j) went past the redundancy when every later decision is equal."""
     return len(set(decisions[j + 1:])) == 1

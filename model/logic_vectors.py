@@ -1,5 +1,6 @@
 """Controller testbench vectors"""
 
+import math
 import random
 import re
 import sys
@@ -7,17 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.estimator import DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights  # noqa: E402
+from model.estimator import (DECISIONS, EVENTS, STALL_LIMIT, TABLE, WALK, Estimator, code, read_weights,  # noqa: E402
+                             redundancy)
 from model.lfsr import PERIOD, Prbs9  # noqa: E402
-from tools.weights import redundancy  # noqa: E402
 
 SEED = 20
 TRIM_WINDOW = 2.0
 FULL_SCALE = 0.89
-
-# Dither step of each side's unit as built (cdac_weights, tt_1v20_27), in internal LSB. Bit 1
-# lowers the P side and bit 0 the N side, so the residue (P less N) falls or rises by it.
-DITHER_LSB = 0.485
 
 
 class VectorError(Exception):
@@ -34,11 +31,16 @@ def internal_weights(path=None):
 
 
 class Vectors:
-    """Vector lines for tests/logic/tamis_logic_tb.sv with the expected response of the twin."""
+    """Vector lines for tests/logic/tamis_logic_tb.sv with the expected response of the twin.
 
-    def __init__(self, nominal, decide):
+    dither holds each side's dither step in internal LSB, P's first. Bit 1 lowers P's unit and
+    bit 0 N's, so the residue (P less N) falls by the first or rises by the second.
+    """
+
+    def __init__(self, nominal, decide, dither):
         self.nominal = nominal
         self.decide = decide
+        self.dither = dither_pair(dither)
         self.lines = []
         self.problems = []
         self.current = "start"
@@ -65,19 +67,19 @@ class Vectors:
     def power_down(self, cycles):
         self.lines.append(f"P {cycles}")
 
-    def convert(self, cal_en, target, vin, weights, window=0.0, dither=DITHER_LSB, spurious_meta=0, repeat=1):
+    def convert(self, cal_en, target, vin, weights, window=0.0, spurious_meta=0, repeat=1):
         """One conversion of vin (internal LSB) on an array of the given true weights.
 
         META is set at the armed decision when its residue lies within the window (full width,
         internal LSB), and at the decisions in spurious_meta, which are not armed. After a forced
-        decision the residue falls by dither when the LFSR's dither bit is 1 and rises by it when
-        the bit is 0.
+        decision the residue falls by P's dither when the LFSR's dither bit is 1 and rises by N's
+        when the bit is 0.
         """
         self.model.cal_en, self.model.target = cal_en, target
         armed = self.model.arm()
         value, dither_bit = self.lfsr.decision_bits(armed) if armed is not None else (0, 0)
         decisions, metastable = self.decide(vin, weights, armed=armed, window_lsb=window, forced_value=value,
-                                            dither_lsb=dither if dither_bit else -dither)
+                                            dither_lsb=self.dither[0] if dither_bit else -self.dither[1])
         forced = (armed, value, dither_bit) if metastable else None
         meta = spurious_meta
         if armed is not None:
@@ -109,6 +111,22 @@ class Vectors:
 
     def write(self, path):
         Path(path).write_text("\n".join(self.lines) + "\n")
+
+
+def dither_pair(dither):
+    """Both sides' dither steps as two positive numbers, or a VectorError."""
+    try:
+        pair = tuple(float(value) for value in dither)
+    except (TypeError, ValueError):
+        raise VectorError(f"dither {dither!r} is not one step for each side") from None
+    if len(pair) != 2 or not all(math.isfinite(value) and value > 0 for value in pair):
+        raise VectorError(f"dither {dither!r} is not two positive steps, P's and N's")
+    return pair
+
+
+def dither_from(params):
+    """Each side's dither step in internal LSB from the block simulation of the array."""
+    return dither_pair(params.dither_lsb())
 
 
 def pack(bits):
@@ -315,16 +333,19 @@ def model_decide():
     return converter.decide
 
 
-def build(windows, decide=None, weights=None, nominal=None, volts_per_lsb=None, seed=SEED, normal_count=60):
-    """Every section; windows holds d0's window (internal LSB) after each drift, as "wide" and "closed"."""
+def build(windows, dither, decide=None, weights=None, nominal=None, volts_per_lsb=None, seed=SEED, normal_count=60):
+    """Every section; windows holds d0's window (internal LSB) after each drift, as "wide" and "closed",
+    and dither each side's dither step (internal LSB), P's first."""
     decide = decide or model_decide()
     weights = weights or internal_weights()
     nominal = nominal or read_weights()
     volts_per_lsb = volts_per_lsb or FULL_SCALE / (sum(weights[:DECISIONS - 1]) / 2)
     generator = random.Random(seed)
-    vectors = Vectors(nominal, decide)
+    vectors = Vectors(nominal, decide, dither)
     print(f"d0's window trimmed at 1.20 V and run at 1.08 V: {windows['wide']:.3g} LSB; "
           f"trimmed at 1.08 V, -20 C and run at 1.32 V, 85 C: {windows['closed']:.3g} LSB")
+    print(f"dither after a forced decision: P lowers the residue by {vectors.dither[0]:.4f} LSB, "
+          f"N raises it by {vectors.dither[1]:.4f} LSB")
 
     normal_codes(vectors, weights, generator, normal_count)
     over_range(vectors, weights, volts_per_lsb)

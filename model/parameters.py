@@ -116,6 +116,11 @@ class Parameters:
         rise = self.steps_n_mv[9] - self.cross_n_mv[9]
         return (fall + rise) / 2 * 1e-3
 
+    def dither_lsb(self):
+        """Each side's dither step on P less N in internal LSB, P's first: P's lowers it, N's raises it."""
+        return ((self.dither_step_p_mv - self.dither_cross_p_mv) * 1e-3 / self.lsb_v(),
+                (self.dither_step_n_mv - self.dither_cross_n_mv) * 1e-3 / self.lsb_v())
+
     def save(self, path):
         """JSON with the note of its origin on the first line."""
         data = dataclasses.asdict(self)

@@ -20,6 +20,8 @@ from model.estimator import DECISIONS, read_weights  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "lfsr_taps.patch"
 WINDOWS = {"wide": 40.0, "closed": 0.0}
+DITHER = (0.485, 0.485)
+PARAMS = CASES / "model_params_tt.json"
 
 
 def ideal_decide(residue, weights, armed=None, window_lsb=0.0, forced_value=None, dither_lsb=0.0):
@@ -41,7 +43,7 @@ def short_vectors(seed=3):
     """Every section but the two long ones (the full walk and the stall count)."""
     weights = lv.internal_weights()
     generator = random.Random(seed)
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    vectors = lv.Vectors(read_weights(), ideal_decide, DITHER)
     lv.normal_codes(vectors, weights, generator, 10)
     lv.over_range(vectors, weights, lv.FULL_SCALE / (sum(weights[:DECISIONS - 1]) / 2))
     lv.forced_each_target(vectors, weights, generator)
@@ -185,7 +187,7 @@ def test_reset_output_needs_its_figure():
 
 def test_generator_counts_windows_of_the_wrong_kind():
     weights = lv.internal_weights()
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    vectors = lv.Vectors(read_weights(), ideal_decide, DITHER)
     lv.window_too_wide(vectors, weights, random.Random(1), 20.0)
     lv.window_closed(vectors, weights, random.Random(1), 0.3)
     assert len(vectors.problems) == 2 and vectors.conversions == 0
@@ -196,7 +198,7 @@ def test_generator_counts_windows_of_the_wrong_kind():
 
 def test_generator_counts_over_range_codes():
     weights = lv.internal_weights()
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    vectors = lv.Vectors(read_weights(), ideal_decide, DITHER)
     lv.over_range(vectors, weights, 0.01)
     assert len(vectors.problems) == 1 and "not 998 and 0" in vectors.problems[0]
 
@@ -205,11 +207,11 @@ def test_generator_counts_a_redundancy_below_12_lsb():
     """DR3 fails only at d0 when the decisions after d0 span 22 internal LSB more than d0, not 26."""
     internal = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
     nominal = [round(weight * 64 * 1023 / 1240) for weight in internal]
-    vectors = lv.Vectors(nominal, ideal_decide)
+    vectors = lv.Vectors(nominal, ideal_decide, DITHER)
     lv.forced_wrong_in_redundancy(vectors, internal, random.Random(1))
     assert vectors.problems == []
     narrow = [596] + internal[1:]
-    vectors = lv.Vectors(nominal, ideal_decide)
+    vectors = lv.Vectors(nominal, ideal_decide, DITHER)
     lv.forced_wrong_in_redundancy(vectors, narrow, random.Random(1))
     print("\n".join(vectors.problems))
     assert len(vectors.problems) == 4 and all(problem.startswith("forced_wrong_12_lsb: d0 ") for problem in vectors.problems)
@@ -224,7 +226,7 @@ def forced_lines(vectors):
 
 def test_generator_runs_dr3_with_every_dither_bit():
     print("checking that each target, sign and dither bit of DR3 is run once")
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    vectors = lv.Vectors(read_weights(), ideal_decide, DITHER)
     lv.forced_wrong_in_redundancy(vectors, lv.internal_weights(), random.Random(1))
     forced = forced_lines(vectors)
     assert vectors.problems == []
@@ -242,7 +244,7 @@ def test_generator_dither_pushes_each_way():
     """
     internal = [592, 296, 148, 74, 37.6, 32, 16, 8, 4, 2, 1]
     nominal = [round(weight * 64 * 1023 / 1240) for weight in [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]]
-    vectors = lv.Vectors(nominal, ideal_decide)
+    vectors = lv.Vectors(nominal, ideal_decide, DITHER)
     lv.forced_wrong_in_redundancy(vectors, internal, random.Random(1))
     at_d4 = [line for line in forced_lines(vectors) if line[0] == 4]
     print(at_d4)
@@ -255,21 +257,42 @@ def test_generator_dither_pushes_each_way():
 
 
 def test_generator_signs_the_dither():
-    """Dither bit 1 passes +0.485 to decide and bit 0 passes -0.485, so the residue moves both ways."""
+    """Dither bit 1 passes P's step to decide and bit 0 minus N's, so the residue moves both ways."""
     seen = []
 
     def recording_decide(residue, weights, **options):
         seen.append(options["dither_lsb"])
         return ideal_decide(residue, weights, **options)
 
-    vectors = lv.Vectors(read_weights(), recording_decide)
+    vectors = lv.Vectors(read_weights(), recording_decide, (0.47, 0.52))
     weights = lv.internal_weights()
     for bit in (1, 0, 1):
         lv.step_to_dither_bit(vectors, weights, 0, bit)
         seen.clear()
         result = vectors.convert(True, 0, 0.5, weights, lv.TRIM_WINDOW)
-        assert result["forced"][2] == bit and seen == [lv.DITHER_LSB if bit else -lv.DITHER_LSB]
-    assert lv.DITHER_LSB == 0.485
+        assert result["forced"][2] == bit and seen == [0.47 if bit else -0.52]
+
+
+def test_dither_comes_from_the_array_simulation():
+    print("each side's dither from model_cdac's figures, over the model's LSB")
+    from model import parameters
+
+    params = parameters.load(str(PARAMS))
+    p_side, n_side = lv.dither_from(params)
+    print(f"  P {p_side:.5f} LSB, N {n_side:.5f} LSB")
+    # (0.73447 - 0.00241) and (0.73493 - 0.00237) mV over d9's mean differential step of 1.506455 mV
+    assert p_side == pytest.approx(0.485949, abs=1e-5)
+    assert n_side == pytest.approx(0.486281, abs=1e-5)
+    params.dither_step_n_mv *= 2
+    assert lv.dither_from(params)[0] == pytest.approx(p_side, abs=1e-12)
+    assert lv.dither_from(params)[1] == pytest.approx(2 * n_side + 0.00237e-3 / params.lsb_v(), rel=1e-9)
+
+
+@pytest.mark.parametrize("dither", [None, 0.485, (0.485,), (0.485, float("nan")), (0.485, -0.485), ("0.485", "x")])
+def test_generator_refuses_a_bad_dither(dither):
+    print(f"refusing dither {dither!r}")
+    with pytest.raises(lv.VectorError):
+        lv.Vectors(read_weights(), ideal_decide, dither)
 
 
 def test_window_check_follows_the_weight_table():
@@ -277,11 +300,11 @@ def test_window_check_follows_the_weight_table():
     window = 28.0
     table = lv.internal_weights()
     assert lv.redundancy(table)[0] > window / 2 > 13
-    vectors = lv.Vectors(read_weights(), ideal_decide)
+    vectors = lv.Vectors(read_weights(), ideal_decide, DITHER)
     lv.window_too_wide(vectors, table, random.Random(1), window)
     assert len(vectors.problems) == 1 and "redundancy" in vectors.problems[0]
     integer = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
-    vectors = lv.Vectors([round(weight * 64 * 1023 / 1240) for weight in integer], ideal_decide)
+    vectors = lv.Vectors([round(weight * 64 * 1023 / 1240) for weight in integer], ideal_decide, DITHER)
     lv.window_too_wide(vectors, integer, random.Random(1), window)
     assert not any("redundancy" in problem for problem in vectors.problems)
 
@@ -300,15 +323,21 @@ def test_generator_needs_the_model(monkeypatch):
         lv.model_decide()
 
 
-def test_bench_needs_the_model_windows(monkeypatch, tmp_path):
+def test_bench_needs_the_model_blocks(monkeypatch, tmp_path):
     hide(monkeypatch, "blocks")
     with pytest.raises(logic.BenchError):
-        logic.drift_windows(tmp_path)
+        logic.block_params(tmp_path)
+
+
+def test_bench_needs_the_model_windows(monkeypatch):
+    hide(monkeypatch, "timing")
+    with pytest.raises(logic.BenchError):
+        logic.drift_windows({})
 
 
 def test_full_set_matches_the_controller(tmp_path):
     """Every section, with an ideal comparator in place of the model's, runs clean in Icarus."""
-    vectors = lv.build(WINDOWS, decide=ideal_decide, normal_count=5)
+    vectors = lv.build(WINDOWS, DITHER, decide=ideal_decide, normal_count=5)
     vectors.write(tmp_path / "vectors.txt")
     assert vectors.conversions > 5 * 2 * 4096 + 65536
     assert logic.bench_failures(run_bench(ROOT / "rtl", tmp_path / "vectors.txt", tmp_path)) == 0
