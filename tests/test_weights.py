@@ -94,5 +94,85 @@ def test_redundancy_follows_each_weight():
 
 def test_redundancy_refuses_a_short_table():
     print("checking that a table without d10 is refused")
-    with pytest.raises(weights.WeightsError):
+    with pytest.raises(ValueError):
         weights.redundancy([float(w) for w in weights.NOMINAL[:-1]])
+
+
+def test_redundancy_is_the_model_one():
+    from model import estimator
+
+    assert weights.redundancy is estimator.redundancy
+
+
+def test_dither_step_over_the_b9_step():
+    print("a 0.5 mV dither step against a 1 mV step of b9 is half an LSB")
+    figures = weights.parse_figures(os.path.join(CASES, "cdac_weights_dither.log"))
+    assert weights.dither_from(figures) == pytest.approx(0.5, abs=1e-12)
+    figures["step9_mv"] = 1.5
+    assert weights.dither_from(figures) == pytest.approx(1 / 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["cdac_weights_nominal.log", "cdac_weights_dither_garbled.log"])
+def test_dither_missing_or_garbled_fails(case):
+    print(f"checking that {case} gives no dither")
+    with pytest.raises(weights.WeightsError):
+        weights.dither_from(weights.parse_figures(os.path.join(CASES, case)))
+
+
+@pytest.mark.parametrize("figures", [{"stepd_mv": 0.5}, {"stepd_mv": 0.5, "step9_mv": 0.0},
+                                     {"stepd_mv": float("nan"), "step9_mv": 1.0}])
+def test_dither_needs_both_steps_positive(figures):
+    with pytest.raises(weights.WeightsError):
+        weights.dither_from(figures)
+
+
+def test_budget_known_answer():
+    print("12 LSB forced, 0.5 LSB dither and 1 LSB for the later decisions make 13.5 LSB")
+    assert weights.budget([0.5]) == pytest.approx(13.5, abs=1e-12)
+    assert weights.budget([0.485]) == pytest.approx(13.485, abs=1e-12)
+
+
+def test_budget_takes_the_larger_dither_in_either_order():
+    print("the larger of two unequal dither steps sets the budget")
+    assert weights.budget([0.47, 0.52]) == pytest.approx(13.52, abs=1e-12)
+    assert weights.budget([0.52, 0.47]) == pytest.approx(13.52, abs=1e-12)
+
+
+@pytest.mark.parametrize("dithers", [[], [float("nan")], [-0.5], [0.5, None], ["0.5"]])
+def test_budget_refuses_a_bad_dither(dithers):
+    with pytest.raises(weights.WeightsError):
+        weights.budget(dithers)
+
+
+def test_margins_of_the_nominal_table():
+    print("the nominal table's 13 LSB is 0.5 LSB short of a 13.5 LSB budget")
+    nominal = [float(w) for w in weights.NOMINAL]
+    assert weights.margins(nominal, [0.5]) == pytest.approx([-0.5] * 5, abs=1e-9)
+
+
+def test_margins_follow_each_weight_in_either_order():
+    print("a heavy d4 and a heavy d1 each lose their own margin")
+    heavy = [float(w) for w in weights.NOMINAL]
+    heavy[4] = 39.0
+    assert weights.margins(heavy, [0.5, 0.25]) == pytest.approx([0.5, 0.5, 0.5, 0.5, -1.5], abs=1e-9)
+    heavy = [float(w) for w in weights.NOMINAL]
+    heavy[1] = 300.0
+    assert weights.margins(heavy, [0.25, 0.5]) == pytest.approx([1.5, -2.5, -0.5, -0.5, -0.5], abs=1e-9)
+
+
+def test_report_prints_the_budget_and_the_worst_margin(capsys):
+    figures = weights.parse_figures(os.path.join(CASES, "cdac_weights_dither.log"))
+    heavy = [float(w) for w in weights.NOMINAL]
+    heavy[3] = 76.0
+    weights.report("tt_1v20_27", heavy, 0.5, figures)
+    text = capsys.readouterr().out
+    print(text)
+    assert "dither step 0.500 LSB a side, budget 12 forced + 0.500 dither + 1 later = 13.50 LSB" in text
+    assert "margin of d0 to d4 against the budget: +0.50 +0.50 +0.50 -1.50 -0.50, worst d3 at -1.50" in text
+    assert "unmet, d3 is 1.50 LSB short of the budget" in text
+
+
+def test_report_without_a_dither_step_fails():
+    figures = weights.parse_figures(os.path.join(CASES, "cdac_weights_nominal.log"))
+    with pytest.raises(weights.WeightsError):
+        weights.report("tt_1v20_27", [float(w) for w in weights.NOMINAL], 0.5, figures)

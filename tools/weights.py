@@ -9,11 +9,17 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.estimator import redundancy  # noqa: E402
+
 BENCH = "cdac_weights"
 STEPS = 10
 NOMINAL = [592, 296, 148, 74, 37, 32, 16, 8, 4, 2, 1]
 HEADROOM = 1.025
 FRACTION_BITS = 6
+FORCED_ERROR = 12.0
+LATER_DECISIONS = 1.0
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -115,15 +121,33 @@ def simulate(config, corner, at, command=None):
     return logs[0]
 
 
-def redundancy(weights):
-    """How far, in internal LSB, each of d0 to d4 may be decided wrong and still be taken back.
+def dither_from(figures):
+    """The dither unit's step in internal LSB: stepd_mv over step9_mv, the step of b9."""
+    for name in ("stepd_mv", "step9_mv"):
+        if name not in figures:
+            raise WeightsError(f"no {name} in the simulation output")
+        if not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise WeightsError(f"{name} = {figures[name]}: a step must be positive and finite")
+    return figures["stepd_mv"] / figures["step9_mv"]
 
-    The decisions after d(j) move the residue by half their weights, so a wrong d(j) is
-    absorbed while its residue lies within half of their sum less its own weight.
+
+def budget(dithers):
+    """Redundancy that a forced wrong decision 12 LSB from the threshold needs.
+
+    The dither moves the residue further on half the events, and the later decisions need
+    about 1 LSB more to differ, so the larger side's dither counts.
     """
-    if len(weights) != STEPS + 1:
-        raise WeightsError(f"{len(weights)} weights, expected {STEPS + 1}")
-    return [(sum(weights[index + 1:]) - weights[index]) / 2 for index in range(5)]
+    dithers = list(dithers)
+    if not dithers or not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
+                              for value in dithers):
+        raise WeightsError(f"dither {dithers}: each side needs a finite step of zero or more")
+    return FORCED_ERROR + max(dithers) + LATER_DECISIONS
+
+
+def margins(weights, dithers):
+    """Redundancy of d0 to d4 less the budget, in internal LSB."""
+    need = budget(dithers)
+    return [margin - need for margin in redundancy(weights)]
 
 
 def report(corner, weights, lsb, figures):
@@ -134,11 +158,16 @@ def report(corner, weights, lsb, figures):
         print(f"{corner}: top plate {figures['ctop_ff']:.2f} fF")
     for index, (weight, nominal) in enumerate(zip(weights, NOMINAL)):
         print(f"  d{index:<2} {weight:9.3f}  nominal {nominal:4d}  difference {weight - nominal:+8.3f}")
-    margins = redundancy(weights)
+    dither = dither_from(figures)
     print(f"{corner}: redundancy of d0 to d4, internal LSB either way: "
-          + " ".join(f"{margin:.2f}" for margin in margins))
-    if "stepd_mv" in figures:
-        print(f"{corner}: dither step {figures['stepd_mv'] / (2 * lsb):.3f} LSB a side")
+          + " ".join(f"{margin:.2f}" for margin in redundancy(weights)))
+    print(f"{corner}: dither step {dither:.3f} LSB a side, budget {FORCED_ERROR:g} forced + {dither:.3f} dither "
+          f"+ {LATER_DECISIONS:g} later = {budget([dither]):.2f} LSB")
+    spare = margins(weights, [dither])
+    print(f"{corner}: margin of d0 to d4 against the budget: " + " ".join(f"{margin:+.2f}" for margin in spare)
+          + f", worst d{spare.index(min(spare))} at {min(spare):+.2f}")
+    if min(spare) < 0:
+        print(f"{corner}: unmet, d{spare.index(min(spare))} is {-min(spare):.2f} LSB short of the budget")
 
 
 def main(argv=None):
@@ -161,7 +190,7 @@ def main(argv=None):
                 with open(args.svh, "w") as handle:
                     handle.write(render_svh(weights, corner, f"the {BENCH} bench"))
                 print(f"wrote {args.svh}")
-    except WeightsError as error:
+    except (WeightsError, ValueError) as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1
     return 0
