@@ -114,6 +114,7 @@ def wake():
         raise measure.MeasureError("no code before power-down")
     measure.emit("code_before", before[-1])
     measure.emit("twake_ns", 1e9 * measure.wake_time(releases[0], events, before[-1]))
+    measure.emit("first_valid", measure.wake_conversion(releases[0], events, before[-1]))
 
 
 def power():

@@ -154,6 +154,23 @@ def test_wake_time_fails_without_a_valid_code():
         measure.wake_time(2.5e-6, [(3e-6, 400)], 500)
 
 
+# wake_conversion
+
+def test_wake_conversion_counts_from_release():
+    events = [(1e-6, 500), (3e-6, 200), (4e-6, 40), (5e-6, 499)]
+    assert measure.wake_conversion(2.5e-6, events, 500) == 3
+
+
+def test_wake_conversion_first_after_release_is_one():
+    events = [(2e-6, 300), (3e-6, 502)]
+    assert measure.wake_conversion(2.5e-6, events, 500) == 1
+
+
+def test_wake_conversion_fails_without_a_valid_code():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_conversion(2.5e-6, [(1e-6, 500), (3e-6, 400)], 500)
+
+
 # pulses
 
 def test_pulses_keeps_only_wide_pulses():

@@ -144,6 +144,15 @@ def wake_time(release, events, reference, tolerance=3):
     raise MeasureError("no valid code after release")
 
 
+def wake_conversion(release, events, reference, tolerance=3):
+    """Which conversion after release, counted from 1, gave the first code within tolerance."""
+    after = [code for when, code in events if when > release]
+    for index, code in enumerate(after, start=1):
+        if abs(code - reference) <= tolerance:
+            return index
+    raise MeasureError("no valid code after release")
+
+
 def emit(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
