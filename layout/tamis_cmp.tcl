@@ -39,7 +39,8 @@ proc label_at {name} {
 }
 
 # MOS device with its terminals taken to channel tracks: S/D and gate columns on
-# Metal2 for a row routed down, Metal4 for a row routed up
+# Metal2 for a row routed down, Metal4 for a row routed up. Side 0 ties the gate
+# of a dummy straight up to the rail above on Metal1.
 proc mos {name type w l x y route side nets channel} {
     if {$route eq "down"} {
         place $name $type $x $y w $w l $l nf 1 topc 1 botc 0 viagate 0
@@ -62,6 +63,12 @@ proc mos {name type w l x y route side nets channel} {
             rect metal1 [expr {$px - 0.13}] [expr {$py - 0.1}] [expr {$px + 0.13}] [expr {$py + 0.3}]
         }
         terminal $px $py $route $net $channel
+    }
+
+    # dummy gate to the rail
+    if {$side == 0} {
+        rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.13}] $::rail1
+        return
     }
 
     # gate column beside the device, on the side given
@@ -193,18 +200,26 @@ set top [tracks c1 [expr {$row2 + 1.4}] {+vdd xn +vdd xp +vdd inn +vdd inp +vdd 
 set row1 [expr {$top + 1.3}]
 set rail1 [expr {$row1 + 1.7}]
 
-# Input pair: common-centroid quad M1 M2 M2 M1 with a dummy at each end and the
-# tail split outside them. The inner gates share one column, and each column has
-# neighbours of the same role in both halves.
+# Input pair: common-centroid quad M1 M2 M2 M1 with dummies at the ends and in
+# the middle, and the tail split outside them. Every input device has its gate
+# column between itself and a dummy, with a tail column on one side and a
+# dummy's vdd column on the other, so that inp and inn see the same neighbours.
 set row $row1
-mos MTa sg13_lv_pmos 0.8 0.3 -5.5 $row down -1 {vdd clkb tail} c1
-mos DL sg13_lv_pmos 1.25 0.3 -3.85 $row down -1 {vdd vdd vdd} c1
-mos M1a sg13_lv_pmos 1.25 0.3 -2.2 $row down -1 {tail inp xn} c1
-mos M2a sg13_lv_pmos 1.25 0.3 -0.85 $row down 1 {xp inn tail} c1
-mos M2b sg13_lv_pmos 1.25 0.3 0.85 $row down -1 {tail inn xp} c1
-mos M1b sg13_lv_pmos 1.25 0.3 2.2 $row down 1 {xn inp tail} c1
-mos DR sg13_lv_pmos 1.25 0.3 3.85 $row down 1 {vdd vdd vdd} c1
-mos MTb sg13_lv_pmos 0.8 0.3 5.5 $row down 1 {tail clkb vdd} c1
+mos MTa sg13_lv_pmos 0.8 0.3 -6.0 $row down -1 {vdd clkb tail} c1
+mos DL sg13_lv_pmos 1.25 0.3 -4.65 $row down 0 {vdd vdd vdd} c1
+mos M1a sg13_lv_pmos 1.25 0.3 -3.0 $row down -1 {tail inp xn} c1
+mos M2a sg13_lv_pmos 1.25 0.3 -1.65 $row down 1 {xp inn tail} c1
+mos DC sg13_lv_pmos 1.25 0.3 0 $row down 0 {vdd vdd vdd} c1
+mos M2b sg13_lv_pmos 1.25 0.3 1.65 $row down -1 {tail inn xp} c1
+mos M1b sg13_lv_pmos 1.25 0.3 3.0 $row down 1 {xn inp tail} c1
+mos DR sg13_lv_pmos 1.25 0.3 4.65 $row down 0 {vdd vdd vdd} c1
+mos MTb sg13_lv_pmos 0.8 0.3 6.0 $row down 1 {tail clkb vdd} c1
+
+# Both input tracks span the outer columns. The inp columns stop at their own
+# track. Run on to the inn track, they gave inp 0.14 fF more than inn, because
+# the inn columns shield each other's lower ends while the inp columns have open
+# space outside them.
+lappend span(c1,inn) {*}$span(c1,inp)
 
 # Cross-coupled PMOS interdigitated M3 M4 M3 M4, the xn half on the left. The
 # right half is the left one mirrored with the halves swapped, and each gate
@@ -285,15 +300,21 @@ foreach item $cuts {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# ports, in the schematic's order, and the integration nodes by name
-proc pin {net channel {index 0}} {
-    set x [expr {[lindex [lsort -real $::span($channel,$net)] 0] - 0.125}]
+# ports, in the schematic's order, and the integration nodes by name; inn is
+# labelled at the right end of its track, mirroring inp
+proc pin {net channel {index 0} {end left}} {
+    set xs [lsort -real $::span($channel,$net)]
+    if {$end eq "left"} {
+        set x [expr {[lindex $xs 0] - 0.125}]
+    } else {
+        set x [expr {[lindex $xs end] + 0.125}]
+    }
     box [num $x] [num $::track($channel,$net)] [num $x] [num $::track($channel,$net)]
     label $net c metal3
     if {$index > 0} { port make $index }
 }
 pin inp c1 1
-pin inn c1 2
+pin inn c1 2 right
 pin clk c2 3
 pin q c3 4
 pin qb c3 5
