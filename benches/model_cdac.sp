@@ -42,7 +42,6 @@ xcdp tp xp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bpd bpm tamis_cdac
 xcdn tn xn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bnd bnm tamis_cdac
 vclkc clkc 0 0
 xcmp tp tn clkc q qb op on vdd 0 tamis_cmp
-xcbal tn 0 cap_cmim w=1.435e-6 l=1.435e-6 m=1
 xbq qo q vddd 0 sg13g2_buf_1
 xbqb qbo qb vddd 0 sg13g2_buf_1
 vdly dly 0 0

@@ -36,7 +36,6 @@ xdn9 swn9 bn9 vcm vdd 0 tamis_drvcm
 xddp 0 bpd vcm vdd 0 tamis_drvcm
 xddn 0 bnd vcm vdd 0 tamis_drvcm
 xcmp tp tn 0 q qb op on vdd 0 tamis_cmp
-xcbal tn 0 cap_cmim w=1.435e-6 l=1.435e-6 m=1
 cwtp tp 0 {cwtop}
 cwtn tn 0 {cwtop}
 cwxp xp 0 {cwx}

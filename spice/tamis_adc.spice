@@ -51,10 +51,7 @@ xddp dithp bpd vcm vdd vss tamis_drvcm
 xddn dithn bnd vcm vdd vss tamis_drvcm
 
 * comparator, detector and delay
-* The drawn comparator loads inp with 3.3 fF more wiring than inn, so TN gets a 3.38 fF
-* cap_cmim (1.64 fF/um2) to give both top plates the same capacitance and steps.
 xcmp tp tn clkc q qb op on vdd vss tamis_cmp
-xcbal tn vss cap_cmim w=1.435e-6 l=1.435e-6 m=1
 xdet op on dly pd meta vdd vss tamis_det
 xdly clkc dly ibias tdsel0 tdsel1 tdsel2 tdsel3 tdsel4 tdsel5 pd vdd vss tamis_dly
 
