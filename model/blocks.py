@@ -16,6 +16,7 @@ THRESHOLD_LEVELS = [500, 280, 170, 120, 92, 79, 56]
 NOISE_LEVELS = {"56": "vn56_mv", "79": "vn79_mv"}
 OVERDRIVE_NAMES = ["od10", "od1", "od01"]
 HELD_LEVELS = [100, 300, 500, 700, 900]
+STEP_MATCH = 1e-3
 SOURCES = 25
 PLATES = 21
 ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -83,7 +84,24 @@ def parse_array(figures, folder=None):
     values["held_v"] = [level / 1000 for level in HELD_LEVELS]
     values["held_p_mv"] = [spice.figure(figures, f"heldp_{level}_mv", source) for level in HELD_LEVELS]
     values["held_n_mv"] = [spice.figure(figures, f"heldn_{level}_mv", source) for level in HELD_LEVELS]
+    check_steps(values["steps_p_mv"][0], values["steps_n_mv"][0])
     return values
+
+
+def step_mismatch(step_p, step_n):
+    """Difference of the two sides' d0 steps over their mean, P less N."""
+    if step_p <= 0 or step_n <= 0:
+        raise BlockError(f"model_cdac: d0 steps of {step_p} and {step_n} mV; both must be positive")
+    return (step_p - step_n) / ((step_p + step_n) / 2)
+
+
+def check_steps(step_p, step_n):
+    """Refuse arrays whose two top plates differ, since the converter's redundancy and the
+    estimator assume equal steps on both sides."""
+    mismatch = step_mismatch(step_p, step_n)
+    if abs(mismatch) > STEP_MATCH:
+        raise BlockError(f"model_cdac: d0 steps of {step_p:.3f} mV (P) and {step_n:.3f} mV (N) differ "
+                         f"by {mismatch:+.3%}, more than {STEP_MATCH:.1%}; the top plates are unequal")
 
 
 def parse_comparator(figures, folder=None):

@@ -60,6 +60,45 @@ def test_garbled_step_fails():
         blocks.parse_array(figures_of("model_cdac_garbled.log"))
 
 
+def test_step_mismatch_known_answer():
+    print("d0 steps of 100.2 and 100.0 mV differ by 0.2 % of their mean, P less N")
+    assert blocks.step_mismatch(100.2, 100.0) == pytest.approx(0.2 / 100.1, rel=1e-9)
+    assert blocks.step_mismatch(100.0, 100.2) == pytest.approx(-0.2 / 100.1, rel=1e-9)
+    assert blocks.step_mismatch(421.571, 421.824) == pytest.approx(-5.9996e-4, rel=1e-4)
+
+
+@pytest.mark.parametrize("step_p, step_n", [(100.0, 100.09), (100.09, 100.0)])
+def test_steps_within_match_pass(step_p, step_n):
+    print(f"d0 steps of {step_p} and {step_n} mV, inside 0.1 %")
+    blocks.check_steps(step_p, step_n)
+
+
+@pytest.mark.parametrize("step_p, step_n", [(100.0, 100.11), (100.11, 100.0)])
+def test_steps_past_match_fail(step_p, step_n):
+    print(f"d0 steps of {step_p} and {step_n} mV, past 0.1 %")
+    with pytest.raises(blocks.BlockError, match="differ by"):
+        blocks.check_steps(step_p, step_n)
+
+
+@pytest.mark.parametrize("case, sign", [("model_cdac_heavy_n.log", "-0.200%"),
+                                        ("model_cdac_heavy_p.log", r"\+0.200%")])
+def test_unequal_array_fails(case, sign):
+    print(f"reading {case}, one side's d0 step 0.2 % long")
+    with pytest.raises(blocks.BlockError, match=sign):
+        blocks.parse_array(figures_of(case))
+
+
+def test_missing_n_step_fails():
+    with pytest.raises(spice.SimulationError, match="stepn0_mv"):
+        blocks.parse_array(figures_of("model_cdac_no_n0.log"))
+
+
+@pytest.mark.parametrize("step_p, step_n", [(0.0, 100.0), (100.0, -100.0)])
+def test_steps_not_positive_fail(step_p, step_n):
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.check_steps(step_p, step_n)
+
+
 def test_comparator_figures():
     print("reading thresholds and decision times")
     values = blocks.parse_comparator(figures_of("model_cmp.log"))
