@@ -506,10 +506,10 @@ uncalibrated one on every draw (model bench, `make cal SEEDS=500`).
 The fix is an equal load on both top plates: about 3.4 fF more on TN, or a comparator whose
 two inputs carry the same wiring. In a scratch copy of ``model_cdac`` with 3.37 fF added to TN
 at tt_1v20_27, the two sides' d0 steps agreed within 0.02 mV, and the model gave a calibrated
-mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The assembly now carries a
-cap_cmim of 1.435 um square (3.38 fF) from TN to ground, and so do the benches that build both
-top plates on the comparator (``model_cdac`` and ``sw_leak``). Redrawing the comparator with
-equal input wiring would remove the need for it.
+mean minus 3 sigma SNDR of 56.9 dB over 100 draws without a retrim. The assembly then carried a
+cap_cmim of 1.435 um square (3.38 fF) from TN to ground, and so did the benches that build both
+top plates on the comparator (``model_cdac`` and ``sw_leak``), until the comparator was redrawn
+with equal input wiring (see 'The comparator's inputs were redrawn with equal wiring').
 
 ## b0 one unit short of binary, tried and reverted
 
@@ -582,3 +582,69 @@ those figures until the whole-converter transients are made cheaper. In the clea
 commit 3d8ed87, which was green in 49 min 21 s, the runs of the tamis rows added up to 17,784 s,
 of which the whole-converter transients (benches ``tran`` with its mismatch samples, ``agree``,
 ``wake``, ``power``, ``meta`` and ``x_range``) took 10,426 s, or 59 %.
+
+## The comparator's inputs were redrawn with equal wiring
+
+In the first drawn comparator, the input quad M1 M2 M2 M1 gave each outer inp gate its own
+column, while the two inner inn gates shared one column on the centre line. The inp track ran
+between the two outer columns, about 6 um, and the inn track was a short stub under the shared
+column. inp therefore carried about twice the metal of inn, most of it facing the vdd shields of
+its track and the n-well.
+
+The input row now holds a third dummy in the middle (DL M1a M2a DC M2b M1b DR). Each input
+device has its own gate column, placed between the device and a dummy, so every input column
+has a tail column 0.51 um on one side and a dummy's vdd column 0.47 um on the other, for inp
+and inn alike. Both input tracks span the outer columns, with the same shields above and below
+and the same columns crossing them. The dummies' gates are tied up to the vdd rail on Metal1
+and need no column. The inn port is labelled at the right end of its track, the mirror of inp.
+
+A first version also ran the inp columns on to the inn track, so that all four input columns
+had the same length and both tracks were crossed alike. It gave inp 0.14 fF more than inn,
+because Magic extracts fringe capacitance over an 8 um side halo and the lower ends of the two
+inn columns, 1.6 um apart, shield each other, while the inp columns have open space outside
+them. The inp columns now stop at their own track, and inn's longer columns make up for that
+open space to within 0.05 fF.
+
+The input capacitances below come from a scratch AC deck (not kept) on the comparator and
+detector as extracted by `signoff run signoff/core.toml`, at tt_1v20_27 with clk low. One input
+carries 1 V of AC at 1 MHz, and the other sits at the same DC level without AC, so each figure
+includes the coupling between the two inputs. The earlier section quotes capacitance to ground
+(7.6 and 4.3 fF), which is why its figures are lower.
+
+| layout | common mode | inp (fF) | inn (fF) | inp less inn (fF) |
+|---|---|---|---|---|
+| before, commit 8ef07d2 | 56 mV | 7.928 | 4.558 | 3.370 |
+| before, commit 8ef07d2 | 0.9 V | 8.011 | 4.641 | 3.370 |
+| after, commit 61ab7d0 | 56 mV | 8.623 | 8.673 | -0.050 |
+| after, commit 61ab7d0 | 0.5 V | 8.645 | 8.694 | -0.050 |
+| after, commit 61ab7d0 | 0.9 V | 8.706 | 8.755 | -0.049 |
+
+The difference moves by less than 1 aF over 56, 100, 200, 300, 500, 700 and 900 mV. Each top
+plate now carries about 0.7 fF more than inp did before.
+
+The balance capacitor on TN is gone from the assembly, ``model_cdac`` and ``sw_leak``, and no
+balance replaces it, because 0.05 fF is 0.06 % of a top plate. The model now refuses an array
+whose two d0 steps differ by more than 0.1 % of their mean. Bench ``model_cdac`` (run by
+``MODEL_DRAWS=2 signoff sim signoff/tamis.toml model --corner CORNER --samples 0 -j 1``,
+extracted core with the other blocks' schematics) gives:
+
+| corner | stepp0 (mV) | stepn0 (mV) | P less N | top plates P and N (fF) |
+|---|---|---|---|---|
+| tt_1v20_27 | 417.983 | 417.714 | +0.064 % | 82.62, 82.67 |
+| ss_1v08_m20 | 421.576 | 421.346 | +0.055 % | 89.10, 89.15 |
+
+In those two-draw runs no draw asked for a retrim. The controller's nominal weight table was not
+regenerated with this change.
+
+The comparator's benches on the extracted core after the change:
+
+| bench and command | figure |
+|---|---|
+| ``signoff sim signoff/tamis.toml cmp_noise --corner C --samples 0`` | 0.346, 0.275 and 0.449 mV at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 |
+| ``signoff sim signoff/tamis.toml cmp_tdec --corner ss_1v08_m20 --at temp=-20,85 --samples 0`` | 4.56 ns at -20 C, 4.78 ns at 85 C |
+| ``signoff sim signoff/tamis.toml cmp_dr2 --corner ss_1v08_m20 --samples 0`` | margin 2.31 ns (19 mV at 0.5 V decided in 13.64 ns) |
+| ``signoff sim signoff/tamis.toml cmp_offset --corner tt_1v20_27`` | offset_shift 7.38 mV (3 sigma of 30 samples), offset sigma 4.29 mV |
+| the same with ``--samples 0`` | nominal offset -2.72 mV at 56 mV and -1.12 mV at 0.5 V |
+
+The nominal offset moved by about 0.1 mV from the -2.84 and -1.18 mV of the previous layout, so
+the input wiring was not a large part of it.
