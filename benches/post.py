@@ -79,25 +79,36 @@ def dither_pulses(data, high):
     return count
 
 
-def tran():
-    high = logic_high()
-    data = load("tran.txt")
+def static_codes(data, high, expected):
+    """The code of each applied input, in order, after checking what was sampled."""
     pairs = conversions(data, high)
-    expected = STATIC + OVER
     if len(pairs) < len(expected):
         raise measure.MeasureError(f"{len(pairs)} conversions, {len(expected)} expected")
     for (sampled, _), wanted in zip(pairs, expected):
         if abs(sampled - wanted) > 5e-3:
             raise measure.MeasureError(f"sampled {sampled:.4f} V where {wanted} V was applied")
+    return [code for _, code in pairs[:len(expected)]]
+
+
+def tran():
+    high = logic_high()
+    data = load("tran.txt")
+    codes = static_codes(data, high, STATIC + OVER)
 
     # print each code, then the line error of the six
-    codes = [code for _, code in pairs[:len(expected)]]
     for index, code in enumerate(codes[:6]):
         measure.emit(f"code{index}", code)
     measure.emit("inl6_lsb", measure.line_error(STATIC, codes[:6]))
     measure.emit("code_ovp", codes[6])
     measure.emit("code_ovn", codes[7])
     measure.emit("dith_pulses", dither_pulses(data, high))
+
+
+def codes():
+    found = static_codes(load("codes.txt"), logic_high(), STATIC)
+    for index, code in enumerate(found):
+        measure.emit(f"code{index}", code)
+    measure.emit("inl6_lsb", measure.line_error(STATIC, found))
 
 
 def wake():
@@ -195,7 +206,7 @@ def meta():
         measure.emit("code_spread_lsb", max(max(codes) - min(codes) for codes in forced.values()))
 
 
-BENCHES = {"tran": tran, "wake": wake, "power": power, "pd": pd, "meta": meta}
+BENCHES = {"tran": tran, "codes": codes, "wake": wake, "power": power, "pd": pd, "meta": meta}
 
 
 def main():

@@ -134,6 +134,29 @@ def test_tran_refuses_missing_data(tmp_path):
     assert status != 0
 
 
+def test_codes_known_codes(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:6]]
+    codes[4] -= 3
+    write(tmp_path / "codes.txt", converter_waves(STATIC[:6], codes))
+    status, figures = run_post(tmp_path, "codes")
+    assert status == 0
+    assert [figures[f"code{index}"] for index in range(6)] == codes
+    assert 1.5 < figures["inl6_lsb"] < 3.0
+    assert "code_ovp" not in figures
+
+
+def test_codes_refuses_five_conversions(tmp_path):
+    codes = [round(511 + 560 * value) for value in STATIC[:5]]
+    write(tmp_path / "codes.txt", converter_waves(STATIC[:5], codes))
+    status, _ = run_post(tmp_path, "codes")
+    assert status != 0
+
+
+def test_codes_refuses_missing_data(tmp_path):
+    status, _ = run_post(tmp_path, "codes")
+    assert status != 0
+
+
 def test_power_counts_whole_conversions(tmp_path):
     columns = converter_waves([0.2] * 5, [600] * 5)
     time = columns["time"]
