@@ -105,7 +105,9 @@ crossings: all
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
-test: pytest signoff
+# the unit tests run beside the sign-off, whose runs leave cores idle near their end
+test: all
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q -n 8 tests

@@ -87,14 +87,16 @@ save v(clk) v(q) v(op) v(on) v(clkc) v(dly) v(meta) v(vdd)
 * find the threshold at each common mode in the first cycle
 * The search clocks 2 ns after the operating point, which already holds the comparator in reset,
 * and reads op and on 25 ns after the edge, as the cases below would.
+* Its +-12.5 mV span is over three times the largest threshold of any corner (-3.6 mV), and 11
+* halvings leave 12 uV.
 set failed = 0
 set found = ( )
 alterparam tclock = 2n
 foreach level 0.5 0.28 0.17 0.12 0.092
   alterparam scm = $level
-  set low = -50m
-  set high = 50m
-  repeat 13
+  set low = -12.5m
+  set high = 12.5m
+  repeat 11
     let middle = ($low + $high) / 2
     alterparam svd = $&middle
     reset
@@ -108,7 +110,7 @@ foreach level 0.5 0.28 0.17 0.12 0.092
     end
   end
   let vt = ($low + $high) / 2
-  if abs(vt) > 49.9m
+  if abs(vt) > 12.4m
     echo "threshold outside the search range at $level V common mode"
     set failed = 1
   end
