@@ -88,12 +88,13 @@ brute: all
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_1v32_m20 ff_1v08_85 ss_1v08_85 ss_bcs_1v08_m20 ff_wcs_1v32_85
-CROSSING_BENCHES ?= sw_ron sw_leak x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
+CROSSING_BENCHES ?= model sw_ron sw_leak x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
+CROSSING_DRAWS ?= 200
 JOBS ?= 4
 
 crossings: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	@export MODEL_DRAWS=$(CROSSING_DRAWS); for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'rm -rf build/crossings/$$0/$$1; signoff sim signoff/crossings/crossings.toml $$1 \
 	    --corner $$0 --samples 0 --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "ran $$1 at $$0"'
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -50,20 +50,32 @@ def ramp(model):
     return np.arange(-edge, edge, output_lsb / RAMP_STEPS)
 
 
+def true_code_weights(model, die):
+    """Each die's own weights in the code's units: calibration with nothing left to estimate."""
+    nominal = model.internal_weights()[0]
+    scale = float(np.sum(model.code_weights)) / float(np.sum(nominal))
+    return np.rint(model.internal_weights(die) * scale).astype(np.int64)
+
+
 def convert_chunk(model, die, sets, rng):
-    """SNDR at both tones and the ramp's DNL and INL of a chunk of dies, for each code set."""
+    """SNDR at both tones and the ramp's DNL and INL of a chunk of dies, for each code set.
+
+    The SNDR is also taken with each die's true weights, the ceiling that quantization, kT/C,
+    the comparator's noise and the sampling leave.
+    """
     amplitude = 10 ** (LEVEL_DBFS / 20) * full_scale_v(model)
     sndr = {}
     spectrum = None
+    ceiling = dict(sets, true=true_code_weights(model, die))
     for tone, cycles in TONES.items():
         sine = converter.Sine(amplitude, cycles, RECORD, phase=0.3)
         top_p, top_n = converter.sample(model, sine, die.count, rng)
         made, _ = converter.run(model, die, converter.State(top_p, top_n), converter.source_of(sine), rng)
-        for name, weights in sets.items():
+        for name, weights in ceiling.items():
             sndr[name, tone] = metrics.sndr_db(converter.codes(made, weights), cycles)
         if tone == "nyquist":
             spectrum = metrics.spectrum_dbfs(converter.codes(made, sets["cal"])[0])
-    for name in sets:
+    for name in ceiling:
         sndr[name, "worse"] = metrics.worse_tone(sndr[name, "low"], sndr[name, "nyquist"])
 
     levels = ramp(model)
@@ -153,6 +165,7 @@ def report(model, count, started):
     print(f"sndr_cal_m3s_db = {cal_m3s:.3f}")
     print(f"sndr_uncal_m3s_db = {uncal_m3s:.3f}")
     print(f"cal_gain_db = {cal_m3s - uncal_m3s:.3f}")
+    print(f"sndr_true_m3s_db = {metrics.mean_minus_3sigma(sndr['true', 'worse']):.3f}")
     print(f"sndr_cal_mean_db = {cal.mean():.3f}")
     print(f"sndr_uncal_mean_db = {uncal.mean():.3f}")
     for name in ("cal", "uncal"):
