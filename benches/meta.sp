@@ -21,6 +21,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(dithp) v(dithn) v(mpos0) v(mpos1) v(mpos2) v(mpos3) v(mval) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+* XSPICE devices make ngspice lower trtol to 1; 2 keeps the codes of a run with 0.25 ns steps
+* (see the design notes, 'The whole-converter transients took half of CI')
+set xtrtol=2
 tran 1n 8.2u uic
 wrdata meta.txt v(dithp) v(dithn) v(mpos0) v(mpos1) v(mpos2) v(mpos3) v(mval) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc

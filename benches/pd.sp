@@ -17,6 +17,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rst_n) v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
+* XSPICE devices make ngspice lower trtol to 1; 2 keeps the codes of a run with 0.25 ns steps
+* (see the design notes, 'The whole-converter transients took half of CI')
+set xtrtol=2
 tran 0.5n 2.5u uic
 wrdata pd.txt v(rst_n) v(pd) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm)
 .endc

@@ -65,7 +65,7 @@ def dither_pulses(data, high):
     """Pulses of DITHP and DITHN, the controls of the two sides' dither units.
 
     A dither pulse lasts from its decision to the end of the frame, hundreds of ns, so a rise
-    that falls again within 20 ns (the kit buffers' start-up glitch under uic) is not one. A
+    that falls again within 20 ns (a start-up glitch under uic) is not one. A
     pulse still high when the run ends counts.
     """
     time = measure.column(data, "time")

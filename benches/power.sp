@@ -32,6 +32,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
+* XSPICE devices make ngspice lower trtol to 1; 2 keeps the codes of a run with 0.25 ns steps
+* (see the design notes, 'The whole-converter transients took half of CI')
+set xtrtol=2
 tran 1n 5.2u uic
 wrdata power.txt v(smp) v(vdd) v(vref) v(vcm) i(vvdd) i(vvref) i(vvcm) v(vcmpr) v(vdlyr) v(vdetr) i(vvcmpr) i(vvdlyr) i(vvdetr)
 .endc

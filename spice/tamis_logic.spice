@@ -45,10 +45,10 @@ acore [ d_clk d_rst_n d_pd_req d_cal_en d_target0 d_target1 d_target2 d_q d_meta
 * output levels at vddd with 100 ps edges
 aanalog [ d_smp d_clkc d_tdsel0 d_tdsel1 d_tdsel2 d_tdsel3 d_tdsel4 d_tdsel5 d_swp0 d_swp1 d_swp2
 + d_swp3 d_swp4 d_swp5 d_swp6 d_swp7 d_swp8 d_swp9 d_swn0 d_swn1 d_swn2 d_swn3 d_swn4 d_swn5 d_swn6
-+ d_swn7 d_swn8 d_swn9 d_pd d_dithp d_dithn ] [ smp_raw clkc_raw tdsel0_raw tdsel1_raw tdsel2_raw
-+ tdsel3_raw tdsel4_raw tdsel5_raw swp0_raw swp1_raw swp2_raw swp3_raw swp4_raw swp5_raw swp6_raw
-+ swp7_raw swp8_raw swp9_raw swn0_raw swn1_raw swn2_raw swn3_raw swn4_raw swn5_raw swn6_raw swn7_raw
-+ swn8_raw swn9_raw pd_raw dithp_raw dithn_raw ] logic_out
++ d_swn7 d_swn8 d_swn9 d_pd d_dithp d_dithn ] [ smp_raw clkc_raw tdsel0 tdsel1 tdsel2
++ tdsel3 tdsel4 tdsel5 swp0 swp1 swp2 swp3 swp4 swp5 swp6
++ swp7 swp8 swp9 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7
++ swn8 swn9 pd dithp dithn ] logic_out
 adigital [ d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9
 + d_mpos0 d_mpos1 d_mpos2 d_mpos3 d_mval d_valid d_cal_busy d_cal_done d_retrim d_events0 d_events1
 + d_events2 d_events3 d_events4 d_events5 d_events6 d_events7 d_events8 d_events9 d_events10
@@ -58,37 +58,11 @@ adigital [ d_done d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code
 + events13 events14 events15 ] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
-* controls leave through kit buffers on vddd; clkc drives the comparator and the delay
+* SMP and CLKC leave through kit buffers on vddd; clkc drives the comparator and the delay
+* The plate, Td select, power-down and dither controls come straight from the bridge with its
+* 100 ps edges. Their 29 kit buffers were 40 % of the converter's devices and a third of its
+* transient time, and they moved none of the six codes of bench tran at tt_1v20_27.
 xout_smp smp smp_raw vddd vss sg13g2_buf_1
 xout_clkc clkc clkc_raw vddd vss sg13g2_buf_4
-xout_tdsel0 tdsel0 tdsel0_raw vddd vss sg13g2_buf_1
-xout_tdsel1 tdsel1 tdsel1_raw vddd vss sg13g2_buf_1
-xout_tdsel2 tdsel2 tdsel2_raw vddd vss sg13g2_buf_1
-xout_tdsel3 tdsel3 tdsel3_raw vddd vss sg13g2_buf_1
-xout_tdsel4 tdsel4 tdsel4_raw vddd vss sg13g2_buf_1
-xout_tdsel5 tdsel5 tdsel5_raw vddd vss sg13g2_buf_1
-xout_swp0 swp0 swp0_raw vddd vss sg13g2_buf_1
-xout_swp1 swp1 swp1_raw vddd vss sg13g2_buf_1
-xout_swp2 swp2 swp2_raw vddd vss sg13g2_buf_1
-xout_swp3 swp3 swp3_raw vddd vss sg13g2_buf_1
-xout_swp4 swp4 swp4_raw vddd vss sg13g2_buf_1
-xout_swp5 swp5 swp5_raw vddd vss sg13g2_buf_1
-xout_swp6 swp6 swp6_raw vddd vss sg13g2_buf_1
-xout_swp7 swp7 swp7_raw vddd vss sg13g2_buf_1
-xout_swp8 swp8 swp8_raw vddd vss sg13g2_buf_1
-xout_swp9 swp9 swp9_raw vddd vss sg13g2_buf_1
-xout_swn0 swn0 swn0_raw vddd vss sg13g2_buf_1
-xout_swn1 swn1 swn1_raw vddd vss sg13g2_buf_1
-xout_swn2 swn2 swn2_raw vddd vss sg13g2_buf_1
-xout_swn3 swn3 swn3_raw vddd vss sg13g2_buf_1
-xout_swn4 swn4 swn4_raw vddd vss sg13g2_buf_1
-xout_swn5 swn5 swn5_raw vddd vss sg13g2_buf_1
-xout_swn6 swn6 swn6_raw vddd vss sg13g2_buf_1
-xout_swn7 swn7 swn7_raw vddd vss sg13g2_buf_1
-xout_swn8 swn8 swn8_raw vddd vss sg13g2_buf_1
-xout_swn9 swn9 swn9_raw vddd vss sg13g2_buf_1
-xout_pd pd pd_raw vddd vss sg13g2_buf_1
-xout_dithp dithp dithp_raw vddd vss sg13g2_buf_1
-xout_dithn dithn dithn_raw vddd vss sg13g2_buf_1
 
 .ends tamis_logic
