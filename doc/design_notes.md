@@ -648,3 +648,31 @@ The comparator's benches on the extracted core after the change:
 
 The nominal offset moved by about 0.1 mV from the -2.84 and -1.18 mV of the previous layout, so
 the input wiring was not a large part of it.
+
+## The whole-converter transients took half of CI
+
+On this host the whole-converter transients took 59 % of the tamis rows' 17,784 s of one core
+(see 'CI took 52 minutes on a slower host'). ngspice's own statistics of one run of bench
+``tran`` at tt_1v20_27 put 91 % of its time into loading the devices, with 185,093 Newton
+iterations over 42,859 accepted and 13,993 rejected steps. Two causes were found, in scratch
+copies of that run on the commit 8ef07d2 netlist (not kept):
+
+1. The circuit holds XSPICE devices (the controller's bridges and d_cosim), so ngspice lowers
+   the truncation tolerance trtol from 7 to 1 for the whole circuit. The control variable
+   ``xtrtol`` sets another value. With 1, with 2, and with 1 and steps of at most 0.25 ns
+   (62,806 steps, 853 s), the six codes were 29, 219, 406, 594, 783 and 973. With 3 and with 7
+   three codes moved by one (30, 407 and 972). trtol 2 takes 154,344 iterations, 17 % fewer than
+   1.
+2. The controller's 31 outputs left through kit buffers, 132 of the converter's 330 MOS devices.
+   With trtol 2, two runs side by side took 607 s with every buffer and 396 s with the 29 plate,
+   Td select, power-down and dither buffers taken out, and both gave the codes above. SMP and
+   CLKC keep their buffers, because the sampling instant and the comparator's clock depend on
+   their edges, and Q and META keep their buffers as the comparator's and the detector's load.
+
+Fix: every whole-converter deck sets ``xtrtol=2``, and spice/tamis_logic.spice drives those 29
+controls straight from the bridge with its 100 ps edges. Together they take a run of ``tran`` to
+about half of its time. The mismatch samples of row ``codes_mismatch`` run on bench ``codes``,
+which is ``tran`` without its two over-range conversions. Bench ``dly_td`` searches its
+thresholds over 12.5 mV either way in 11 steps instead of 50 mV in 13, with the same 12 uV
+step, because the largest threshold at any corner is 3.6 mV. `make test` runs pytest beside the
+sign-off, since the sign-off's last minutes leave cores idle.
