@@ -88,7 +88,7 @@ brute: all
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_1v32_m20 ff_1v08_85 ss_1v08_85 ss_bcs_1v08_m20 ff_wcs_1v32_85
-CROSSING_BENCHES ?= sw_ron sw_leak x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
+CROSSING_BENCHES ?= sw_ron sw_leak sw_stress x_range cdac_weights drv_settle cmp_tdec cmp_dr2 cmp_noise dly_td pd
 JOBS ?= 4
 
 crossings: all

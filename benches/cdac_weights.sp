@@ -12,11 +12,12 @@ vcm vcm 0 0.5
 vin in 0 {vsample}
 rin in ins 1k
 
-* sampling switch on top, reset switch on x, both open after 187 ns
-vsmp smpc 0 pwl(0 {vddd} 187n {vddd} 188n 0)
+* sampling switch on top, reset switch on x, both closed from 50 ns to 187 ns
+* Open for the first 50 ns to charge the boot capacitor before the sample.
+vsmp smpc 0 pwl(0 0 50n 0 51n {vddd} 187n {vddd} 188n 0)
 rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
-xswtop ins top smp vdd 0 tamis_sw
+xswtop ins top smp vcm vdd 0 tamis_sw
 xswx vref x smp vdd 0 tamis_rst
 xswm vref bm smp vdd 0 tamis_rst
 

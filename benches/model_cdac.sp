@@ -22,16 +22,17 @@ vlogic vddd 0 {vddd}
 vref vref 0 1.0
 vcm vcm 0 0.5
 
-* inputs through 1 kOhm, sampled until 187 ns
+* inputs through 1 kOhm, sampled from 50 ns to 187 ns
+* Open for the first 50 ns to charge the boot capacitors before the sample.
 vip ip 0 {vinp}
 vin in 0 {vinn}
 rip ip ips 1k
 rin in ins 1k
-vsmp smpc 0 pwl(0 {vddd} 187n {vddd} 188n 0)
+vsmp smpc 0 pwl(0 0 50n 0 51n {vddd} 187n {vddd} 188n 0)
 rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
-xswp ips tp smp vdd 0 tamis_sw
-xswn ins tn smp vdd 0 tamis_sw
+xswp ips tp smp vcm vdd 0 tamis_sw
+xswn ins tn smp vcm vdd 0 tamis_sw
 xrsp vref xp smp vdd 0 tamis_rst
 xrsn vref xn smp vdd 0 tamis_rst
 xrmp vref bpm smp vdd 0 tamis_rst

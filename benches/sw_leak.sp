@@ -5,8 +5,8 @@ Sampling switch hold leakage as a differential residue error
 * top plates, bridge nodes and bottom plates of both sides as in the assembly
 .subckt leak_front vinp vinn smp swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 tp tn vref vcm vdd
-xswp vinp tp smp vdd 0 tamis_sw
-xswn vinn tn smp vdd 0 tamis_sw
+xswp vinp tp smp vcm vdd 0 tamis_sw
+xswn vinn tn smp vcm vdd 0 tamis_sw
 xrsp vref xp smp vdd 0 tamis_rst
 xrsn vref xn smp vdd 0 tamis_rst
 xrmp vref bpm smp vdd 0 tamis_rst
@@ -49,11 +49,12 @@ vlogic vddd 0 {vddd}
 vref vref 0 1.0
 vcm vcm 0 0.5
 
-* input of either sign, +-0.75 V, through 1 kOhm
-* The plates of an over-range input end apart and leak less, so the input stays inside the
+* input of either sign through 1 kOhm, differential vdiff about VCM
+* The plates of an over-range input end apart and leak less, so the inputs stay inside the
 * range at every corner, with room for the switch's charge injection.
-vhigh high 0 0.875
-vlow low 0 0.125
+.param vdiff=0.75
+vhigh high 0 {0.5 + vdiff / 2}
+vlow low 0 {0.5 - vdiff / 2}
 rposp high posp 1k
 rposn low posn 1k
 rnegp low negp 1k
@@ -63,8 +64,9 @@ rrefposn low refposn 1k
 rrefnegp low refnegp 1k
 rrefnegn high refnegn 1k
 
-* SMP falls at 50 ns, one kit buffer for each copy
-vsmp smpc 0 pwl(0 {vddd} 49.5n {vddd} 50.5n 0)
+* SMP rises at 15 ns and falls at 50 ns, one kit buffer for each copy
+* The first 15 ns are a hold, so the boot capacitors are charged before the sample.
+vsmp smpc 0 pwl(0 0 15n 0 16n {vddd} 49.5n {vddd} 50.5n 0)
 rsmp smpc smpr 1k
 xbufpos smppos smpr vddd 0 sg13g2_buf_1
 xbufneg smpneg smpr vddd 0 sg13g2_buf_1
@@ -135,154 +137,168 @@ xrefneg refnegp refnegn smprefneg fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9
 
 .control
 save v(tppos) v(tnpos) v(tpneg) v(tnneg) v(tprefpos) v(tnrefpos) v(tprefneg) v(tnrefneg) v(smppos) v(vddd)
+set worst = 0
 
-* sampled differential and the corner's d0 step, then the decisions on it
-alterparam fp0 = 51.5n
-reset
-tran 0.5n 110n
-let dsampled = v(tppos) - v(tnpos)
-let dstep = v(tppos) - v(tnpos) - v(tprefpos) + v(tnrefpos)
-meas tran vsampled find dsampled at=100n
-meas tran vstep find dstep at=100n
-let scale = vstep / 442m
-let residue = vsampled
-alterparam fp0 = 2u
-if residue > 0
-  alterparam tp0 = 112.0n
+* differential inputs, in mV
+foreach input 300 600 750 880
+  let vd = $input / 1000
+  alterparam vdiff = $&vd
+  foreach side tp tn fp fn
+    foreach bit 0 1 2 3 4 5 6 7 8 9
+      alterparam $side$bit = 2u
+    end
+  end
+
+  * sampled differential and the corner's d0 step, then the decisions on it
   alterparam fp0 = 51.5n
-  let residue = residue - 442m * scale
-else
-  alterparam tn0 = 112.0n
-  alterparam fn0 = 51.5n
-  let residue = residue + 442m * scale
-end
-if residue > 0
-  alterparam tp1 = 174.5n
-  alterparam fp1 = 51.5n
-  let residue = residue - 221m * scale
-else
-  alterparam tn1 = 174.5n
-  alterparam fn1 = 51.5n
-  let residue = residue + 221m * scale
-end
-if residue > 0
-  alterparam tp2 = 237.0n
-  alterparam fp2 = 51.5n
-  let residue = residue - 110.6m * scale
-else
-  alterparam tn2 = 237.0n
-  alterparam fn2 = 51.5n
-  let residue = residue + 110.6m * scale
-end
-if residue > 0
-  alterparam tp3 = 299.5n
-  alterparam fp3 = 51.5n
-  let residue = residue - 55.3m * scale
-else
-  alterparam tn3 = 299.5n
-  alterparam fn3 = 51.5n
-  let residue = residue + 55.3m * scale
-end
-if residue > 0
-  alterparam tp4 = 362.0n
-  alterparam fp4 = 51.5n
-  let residue = residue - 27.7m * scale
-else
-  alterparam tn4 = 362.0n
-  alterparam fn4 = 51.5n
-  let residue = residue + 27.7m * scale
-end
-if residue > 0
-  alterparam tp5 = 424.5n
-  alterparam fp5 = 51.5n
-  let residue = residue - 23.6m * scale
-else
-  alterparam tn5 = 424.5n
-  alterparam fn5 = 51.5n
-  let residue = residue + 23.6m * scale
-end
-if residue > 0
-  alterparam tp6 = 487.0n
-  alterparam fp6 = 51.5n
-  let residue = residue - 11.8m * scale
-else
-  alterparam tn6 = 487.0n
-  alterparam fn6 = 51.5n
-  let residue = residue + 11.8m * scale
-end
-if residue > 0
-  alterparam tp7 = 549.5n
-  alterparam fp7 = 51.5n
-  let residue = residue - 5.9m * scale
-else
-  alterparam tn7 = 549.5n
-  alterparam fn7 = 51.5n
-  let residue = residue + 5.9m * scale
-end
-if residue > 0
-  alterparam tp8 = 612.0n
-  alterparam fp8 = 51.5n
-  let residue = residue - 2.94m * scale
-else
-  alterparam tn8 = 612.0n
-  alterparam fn8 = 51.5n
-  let residue = residue + 2.94m * scale
-end
-if residue > 0
-  alterparam tp9 = 674.5n
-  alterparam fp9 = 51.5n
-  let residue = residue - 1.47m * scale
-else
-  alterparam tn9 = 674.5n
-  alterparam fn9 = 51.5n
-  let residue = residue + 1.47m * scale
-end
-let vsampled_mv = vsampled * 1e3
-let vfinal_mv = residue * 1e3
-echo "vsampled_mv = $&vsampled_mv"
-echo "vresidue_mv = $&vfinal_mv"
-reset
+  reset
+  tran 0.5n 110n
+  let dsampled = v(tppos) - v(tnpos)
+  let dstep = v(tppos) - v(tnpos) - v(tprefpos) + v(tnrefpos)
+  meas tran vsampled find dsampled at=100n
+  meas tran vstep find dstep at=100n
+  let scale = vstep / 442m
+  let residue = vsampled
+  alterparam fp0 = 2u
+  if residue > 0
+    alterparam tp0 = 112.0n
+    alterparam fp0 = 51.5n
+    let residue = residue - 442m * scale
+  else
+    alterparam tn0 = 112.0n
+    alterparam fn0 = 51.5n
+    let residue = residue + 442m * scale
+  end
+  if residue > 0
+    alterparam tp1 = 174.5n
+    alterparam fp1 = 51.5n
+    let residue = residue - 221m * scale
+  else
+    alterparam tn1 = 174.5n
+    alterparam fn1 = 51.5n
+    let residue = residue + 221m * scale
+  end
+  if residue > 0
+    alterparam tp2 = 237.0n
+    alterparam fp2 = 51.5n
+    let residue = residue - 110.6m * scale
+  else
+    alterparam tn2 = 237.0n
+    alterparam fn2 = 51.5n
+    let residue = residue + 110.6m * scale
+  end
+  if residue > 0
+    alterparam tp3 = 299.5n
+    alterparam fp3 = 51.5n
+    let residue = residue - 55.3m * scale
+  else
+    alterparam tn3 = 299.5n
+    alterparam fn3 = 51.5n
+    let residue = residue + 55.3m * scale
+  end
+  if residue > 0
+    alterparam tp4 = 362.0n
+    alterparam fp4 = 51.5n
+    let residue = residue - 27.7m * scale
+  else
+    alterparam tn4 = 362.0n
+    alterparam fn4 = 51.5n
+    let residue = residue + 27.7m * scale
+  end
+  if residue > 0
+    alterparam tp5 = 424.5n
+    alterparam fp5 = 51.5n
+    let residue = residue - 23.6m * scale
+  else
+    alterparam tn5 = 424.5n
+    alterparam fn5 = 51.5n
+    let residue = residue + 23.6m * scale
+  end
+  if residue > 0
+    alterparam tp6 = 487.0n
+    alterparam fp6 = 51.5n
+    let residue = residue - 11.8m * scale
+  else
+    alterparam tn6 = 487.0n
+    alterparam fn6 = 51.5n
+    let residue = residue + 11.8m * scale
+  end
+  if residue > 0
+    alterparam tp7 = 549.5n
+    alterparam fp7 = 51.5n
+    let residue = residue - 5.9m * scale
+  else
+    alterparam tn7 = 549.5n
+    alterparam fn7 = 51.5n
+    let residue = residue + 5.9m * scale
+  end
+  if residue > 0
+    alterparam tp8 = 612.0n
+    alterparam fp8 = 51.5n
+    let residue = residue - 2.94m * scale
+  else
+    alterparam tn8 = 612.0n
+    alterparam fn8 = 51.5n
+    let residue = residue + 2.94m * scale
+  end
+  if residue > 0
+    alterparam tp9 = 674.5n
+    alterparam fp9 = 51.5n
+    let residue = residue - 1.47m * scale
+  else
+    alterparam tn9 = 674.5n
+    alterparam fn9 = 51.5n
+    let residue = residue + 1.47m * scale
+  end
+  let vsampled_mv = vsampled * 1e3
+  let vfinal_mv = residue * 1e3
+  echo "vsampled_${input}_mv = $&vsampled_mv"
+  echo "vresidue_${input}_mv = $&vfinal_mv"
+  reset
 
-* hold with the decisions
-tran 0.5n 900n
-let dpos = v(tppos) - v(tnpos)
-let dneg = v(tpneg) - v(tnneg)
-let drefpos = v(tprefpos) - v(tnrefpos)
-let drefneg = v(tprefneg) - v(tnrefneg)
+  * hold with the decisions
+  tran 0.5n 900n
+  let dpos = v(tppos) - v(tnpos)
+  let dneg = v(tpneg) - v(tnneg)
+  let drefpos = v(tprefpos) - v(tnrefpos)
+  let drefneg = v(tprefneg) - v(tnrefneg)
 
-* hold starts where SMP crosses half its swing
-* The hold runs to the next sampling phase, 843.75 ns, which is longer than the 687.5 ns to the
-* end of d10, so the figure errs on the high side.
-let half = v(vddd)[0] / 2
-meas tran thold when v(smppos)=half fall=1
-let tend = thold + 843.75n
+  * hold starts where SMP crosses half its swing
+  * The hold runs to the next sampling phase, 843.75 ns, which is longer than the 687.5 ns to the
+  * end of d10, so the figure errs on the high side.
+  let half = v(vddd)[0] / 2
+  meas tran thold when v(smppos)=half fall=1
+  let tend = thold + 843.75n
 
-* differential top plates at the end of the hold
-meas tran vpos_end find dpos at=tend
-meas tran vneg_end find dneg at=tend
+  * differential top plates at the end of the hold
+  meas tran vpos_end find dpos at=tend
+  meas tran vneg_end find dneg at=tend
 
-* references settled, extrapolated back to 52 ns at their own drift
-meas tran vrefpos_a find drefpos at=82n
-meas tran vrefpos_b find drefpos at=112n
-meas tran vrefneg_a find drefneg at=82n
-meas tran vrefneg_b find drefneg at=112n
-let vrefpos = 2 * vrefpos_a - vrefpos_b
-let vrefneg = 2 * vrefneg_a - vrefneg_b
+  * references settled, extrapolated back to 52 ns at their own drift
+  meas tran vrefpos_a find drefpos at=82n
+  meas tran vrefpos_b find drefpos at=112n
+  meas tran vrefneg_a find drefneg at=82n
+  meas tran vrefneg_b find drefneg at=112n
+  let vrefpos = 2 * vrefpos_a - vrefpos_b
+  let vrefneg = 2 * vrefneg_a - vrefneg_b
 
-* residue error in internal LSB, the larger sign
-let lsb = 1.47m
-let residue_pos = (vpos_end - vrefpos) / lsb
-let residue_neg = (vneg_end - vrefneg) / lsb
-let residue = abs(residue_pos)
-if abs(residue_neg) > residue
-  let residue = abs(residue_neg)
+  * residue error in internal LSB, the larger sign
+  let lsb = 1.47m
+  let residue_pos = (vpos_end - vrefpos) / lsb
+  let residue_neg = (vneg_end - vrefneg) / lsb
+  let residue = abs(residue_pos)
+  if abs(residue_neg) > residue
+    let residue = abs(residue_neg)
+  end
+  let hold_ns = (tend - thold) * 1e9
+  echo "residue_pos_${input}_lsb = $&residue_pos"
+  echo "residue_neg_${input}_lsb = $&residue_neg"
+  echo "residue_${input}_lsb = $&residue"
+  if residue > $worst
+    set worst = "$&residue"
+  end
 end
-let hold_ns = (tend - thold) * 1e9
-let vdiff_end_mv = vpos_end * 1e3
 echo "hold_ns = $&hold_ns"
-echo "vdiff_end_mv = $&vdiff_end_mv"
-echo "residue_pos_lsb = $&residue_pos"
-echo "residue_neg_lsb = $&residue_neg"
-echo "residue_lsb = $&residue"
+echo "residue_lsb = $worst"
 .endc
 .end

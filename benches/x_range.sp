@@ -19,13 +19,14 @@ rposn low posn 1k
 rnegp low negp 1k
 rnegn high negn 1k
 
-* controls through kit buffers: SMP falls at 156 ns, the comparator stays in reset
+* controls through kit buffers: SMP rises at 30 ns and falls at 156 ns, the comparator stays
+* in reset; the first 30 ns charge the boot capacitors, which start empty under uic
 .subckt control_edge out vddd rise=0 fall=1
 vctl ctl 0 pwl(0 0 {rise} 0 {rise+1n} {vddd} {fall} {vddd} {fall+1n} 0)
 rctl ctl ctlr 1k
 xbuf out ctlr vddd 0 sg13g2_buf_1
 .ends
-xsmp smp vddd control_edge rise=0 fall=156n
+xsmp smp vddd control_edge rise=30n fall=156n
 vidle idle 0 0
 
 * An over-range input takes every decision to its own side, so capacitor i of that side

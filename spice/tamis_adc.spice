@@ -8,8 +8,8 @@
 * sampling switches, top-plate sampling
 * No opposite-input dummies. The leakage they cancel is set by each plate's own voltage, so
 * they help only once the plates have met, and their capacitance costs full scale.
-xswp vinp tp smp vdd vss tamis_sw
-xswn vinn tn smp vdd vss tamis_sw
+xswp vinp tp smp vcm vdd vss tamis_sw
+xswn vinn tn smp vcm vdd vss tamis_sw
 
 * bridge-node reset to VREF while sampling, with the middle of each dither unit
 xrsp vref xp smp vdd vss tamis_rst
