@@ -65,7 +65,8 @@ rrefnegp low refnegp 1k
 rrefnegn high refnegn 1k
 
 * SMP rises at 15 ns and falls at 50 ns, one kit buffer for each copy
-* The first 15 ns are a hold, so the boot capacitors are charged before the sample.
+* The first 15 ns are a hold, so the boot capacitors are charged before the sample. The top
+* plates float while the switches are open, so the runs start from uic.
 vsmp smpc 0 pwl(0 0 15n 0 16n {vddd} 49.5n {vddd} 50.5n 0)
 rsmp smpc smpr 1k
 xbufpos smppos smpr vddd 0 sg13g2_buf_1
@@ -152,7 +153,7 @@ foreach input 300 600 750 880
   * sampled differential and the corner's d0 step, then the decisions on it
   alterparam fp0 = 51.5n
   reset
-  tran 0.5n 110n
+  tran 0.5n 110n uic
   let dsampled = v(tppos) - v(tnpos)
   let dstep = v(tppos) - v(tnpos) - v(tprefpos) + v(tnrefpos)
   meas tran vsampled find dsampled at=100n
@@ -252,12 +253,12 @@ foreach input 300 600 750 880
   end
   let vsampled_mv = vsampled * 1e3
   let vfinal_mv = residue * 1e3
-  echo "vsampled_${input}_mv = $&vsampled_mv"
-  echo "vresidue_${input}_mv = $&vfinal_mv"
+  echo "vsampled_mv_$input = $&vsampled_mv"
+  echo "vresidue_mv_$input = $&vfinal_mv"
   reset
 
   * hold with the decisions
-  tran 0.5n 900n
+  tran 0.5n 900n uic
   let dpos = v(tppos) - v(tnpos)
   let dneg = v(tpneg) - v(tnneg)
   let drefpos = v(tprefpos) - v(tnrefpos)
@@ -291,9 +292,9 @@ foreach input 300 600 750 880
     let residue = abs(residue_neg)
   end
   let hold_ns = (tend - thold) * 1e9
-  echo "residue_pos_${input}_lsb = $&residue_pos"
-  echo "residue_neg_${input}_lsb = $&residue_neg"
-  echo "residue_${input}_lsb = $&residue"
+  echo "residue_pos_lsb_$input = $&residue_pos"
+  echo "residue_neg_lsb_$input = $&residue_neg"
+  echo "residue_lsb_$input = $&residue"
   if residue > $worst
     set worst = "$&residue"
   end
