@@ -20,6 +20,8 @@ rinn srcn inn 1k
 * after a 200 ns hold
 * The top plates float while the switches are open, so the run starts from uic, as the
 * converter's own benches do, and the hold charges the boot capacitors.
+* Steps are held to 0.5 ns: with ngspice's own limit the run stopped with a time step too small
+* at 2.2 us at ff_1v32_85.
 vsmp smpc 0 pwl(0 0 200n 0 201n {vddd} 356.25n {vddd} 357.25n 0 1200n 0 1201n {vddd} 1356.25n {vddd} 1357.25n 0 2200n 0 2201n {vddd} 2356.25n {vddd} 2357.25n 0 3200n 0 3201n {vddd} 3356.25n {vddd} 3357.25n 0 4200n 0 4201n {vddd} 4356.25n {vddd} 4357.25n 0)
 rsmp smpc smpr 1k
 xbufsmp smp smpr vddd 0 sg13g2_buf_1
@@ -131,7 +133,7 @@ xbcn9 swn9 crn9 vddd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(tp) v(tn) v(smp) v(vcm) v(vdd) v(xswp.enb) v(xswp.ds) v(xswp.endb) v(xswp.end) v(xswp.g) v(xswp.mid) v(xswp.t) v(xswp.bot) v(xswp.x) v(xswp.k) v(xswn.enb) v(xswn.ds) v(xswn.endb) v(xswn.end) v(xswn.g) v(xswn.mid) v(xswn.t) v(xswn.bot) v(xswn.x) v(xswn.k)
-tran 0.1n 4500n uic
+tran 0.1n 4500n 0 0.5n uic
 wrdata sw_stress.txt v(inp) v(inn) v(tp) v(tn) v(smp) v(vcm) v(vdd) v(xswp.enb) v(xswp.ds) v(xswp.endb) v(xswp.end) v(xswp.g) v(xswp.mid) v(xswp.t) v(xswp.bot) v(xswp.x) v(xswp.k) v(xswn.enb) v(xswn.ds) v(xswn.endb) v(xswn.end) v(xswn.g) v(xswn.mid) v(xswn.t) v(xswn.bot) v(xswn.x) v(xswn.k)
 echo "samples = 5"
 .endc
