@@ -264,11 +264,11 @@ foreach input 300 600 750 880
   let drefpos = v(tprefpos) - v(tnrefpos)
   let drefneg = v(tprefneg) - v(tnrefneg)
 
-  * hold starts where SMP crosses half its swing
+  * hold starts where SMP crosses half its swing, after the start-up edge of uic
   * The hold runs to the next sampling phase, 843.75 ns, which is longer than the 687.5 ns to the
   * end of d10, so the figure errs on the high side.
   let half = v(vddd)[0] / 2
-  meas tran thold when v(smppos)=half fall=1
+  meas tran thold when v(smppos)=half fall=1 td=30n
   let tend = thold + 843.75n
 
   * differential top plates at the end of the hold

@@ -57,9 +57,10 @@ xneg negp negn vref vcm ibiasn smp idle idle idle idle idle idle idle
 save v(xpos.xp) v(xpos.xn) v(xneg.xp) v(xneg.xn) v(smp) v(vddd)
 tran 0.5n 900n uic
 
-* lowest bridge node after sampling, both converters
+* lowest bridge node after sampling, both converters, from the fall of SMP past the start-up
+* edge that uic can give its buffer
 let half = v(vddd)[0] / 2
-meas tran thold when v(smp)=half fall=1
+meas tran thold when v(smp)=half fall=1 td=100n
 meas tran xp_pos min v(xpos.xp) from=thold to=900n
 meas tran xn_neg min v(xneg.xn) from=thold to=900n
 meas tran xp_reset find v(xpos.xp) at=thold

@@ -33,6 +33,7 @@ SOURCES = {
     "dly_td": "extracted",
     "sw_ron": "schematic",
     "sw_leak": "schematic",
+    "sw_stress": "schematic",
     "drv_settle": "schematic",
     "cdac_weights": "schematic",
     "model": "model",
