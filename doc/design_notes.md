@@ -582,3 +582,112 @@ those figures until the whole-converter transients are made cheaper. In the clea
 commit 3d8ed87, which was green in 49 min 21 s, the runs of the tamis rows added up to 17,784 s,
 of which the whole-converter transients (benches ``tran`` with its mismatch samples, ``agree``,
 ``wake``, ``power``, ``meta`` and ``x_range``) took 10,426 s, or 59 %.
+
+## The sampling switch is a bootstrapped T-switch
+
+tamis_sw is now two CMOS transmission gates in series from the input (a) to the top plate (b).
+While tracking, both NMOS gates sit on node g at the input plus VDD, held there by a boot
+capacitor (Cb), and both PMOS gates are at ground. While the switch is open, which includes
+power-down, Cb is charged to VDD (its top t through Mpt, its bottom through Mnb), g is grounded
+through a cascode (Mnc, gated by VDD, and Mng), and the midpoint between the gates is held at VCM
+by Mm. On the rising edge of en the gates first rise to about VDD, because t is joined to g while
+Cb's bottom is still grounded. A delayed enable (Mi2's long PMOS into Cd) then joins Cb's bottom
+to the input a few ns later, so g rises to the input plus VDD only once the plate has followed
+the new input. The falling edge is not delayed, so the sampling instant stays sharp.
+
+| device | W/L, um | role |
+|---|---|---|
+| M1n, M2n | 0.5/0.13, 0.15/0.13 | boosted NMOS, input side and plate side |
+| M1p, M2p | 0.15/0.13 | PMOS of the two gates |
+| Mm | 0.15/0.13 | midpoint to VCM while open |
+| Cb | cap_cmim 6 x 6 um | boot capacitor |
+| Mpt, Mt | 0.3/0.13, 0.5/0.13 | Cb's top to VDD while open, to g while tracking (n-wells on t) |
+| Mpx, Mnx | 0.15/0.13 | gate of Mt to VDD while open, to Cb's bottom while tracking |
+| Mnb, Mni, Mpi | 0.3/0.13 | Cb's bottom to ground, or to the input on the delayed enable |
+| Mnc, Mng | 0.3/0.13 | g to ground through a cascode |
+| Mi1 to Mi4, Cd | see the schematic | enb, and the delayed enable (end, endb) |
+
+Bench ``sw_ron`` reads Ron with 1 mV across the closed switch near the end of 150 ns of tracking,
+after a 100 ns hold, at nine inputs from 0.06 to 0.94 V (schematic):
+
+| corner | ron_var_kohm | ron_max_kohm | boost at 0.06 V and 0.94 V, V |
+|---|---|---|---|
+| tt_1v20_27 | 0.75 | 5.67 | 1.13, 1.11 |
+| ss_1v08_m20 | 1.98 | 8.47 | 1.02, 1.01 |
+| ff_1v32_85 | 0.71 | 5.14 | 1.22, 1.20 |
+| ss_1v32_m20 | 0.80 | 4.97 | 1.25, 1.24 |
+| ff_1v08_85 | 1.15 | 6.73 | 1.00, 0.98 |
+| ss_1v08_85 | 1.60 | 8.97 | 1.02, 1.01 |
+| ss_bcs_1v08_m20 | 2.15 | 8.84 | 1.01, 1.00 |
+| ff_wcs_1v32_85 | 0.71 | 5.06 | 1.24, 1.22 |
+
+The locked corners come from ``signoff sim signoff/tamis.toml sw_ron --corner CORNER --samples 0``
+and the crossings from the same command on ``signoff/crossings/crossings.toml``. The load that
+the open switch puts on the top plate (``cload_ff``) is 0.27 to 0.29 fF over these corners,
+against 1.24 fF for the plain gate that it replaces (``sw_ron`` at ss_1v08_m20, schematic). With
+the NMOS gates driven from VDD instead of Cb (the planted fault sw_boot_vdd), ``sw_ron`` reads a
+variation of 740 kOhm at ss_1v08_m20 (run on the schematic with a 0.3 um plate-side NMOS).
+
+Bench ``sw_stress`` runs the two switches on their arrays, drivers and comparator through
+alternating full-scale and over-range conversions. The largest gate-to-source or gate-to-drain
+voltage of any device in tamis_sw is 1.46 V at ff_1v32_85 (M2n, gate to the plate, 2 ns after en
+rises on the over-range sample) and 1.54 V at ss_1v32_m20 (Mpt, gate to t, as en falls), against
+1.65 V (``signoff sim signoff/tamis.toml sw_stress --corner ff_1v32_85 --samples 0`` and
+``signoff sim signoff/crossings/crossings.toml sw_stress --corner ss_1v32_m20 --samples 0``,
+schematic).
+
+## Ron read 30 kOhm from a loose tolerance
+
+The first scratch decks of the bootstrapped switch read Ron up to 30 kOhm near 0.7 V at
+ss_1v08_85, with the gate boosted by a full 0.98 V. With ngspice's default reltol of 1e-3 the
+midpoint between the two gates is solved only to about 0.7 mV, which is most of the 1 mV across
+the switch. With reltol at 1e-6 and vntol at 1e-9 the same switch read 4.1 kOhm at most, and a
+single device with its gate held by a source agreed. Benches ``sw_ron`` and ``model_sw`` carry
+these tolerances.
+
+## The open switch's operating point did not converge
+
+Every deck that samples through tamis_sw now begins with the switch open. The top plates then
+float on off devices, and the operating point failed at ff_1v32_85, 1.32 V, in ``sw_leak``, where
+the 0.88 V input's run gave no figure. ``sw_leak`` and ``sw_stress`` therefore start from uic, as
+the converter's own benches do, and the hold charges the boot capacitors. ``sw_stress`` also
+stopped with a time step too small at 2.2 us at ff_1v32_85, where en and the returning bottom
+plates shared one breakpoint. The plates now return 0.2 ns into en's 1 ns edge, and the steps are
+held to 0.5 ns, which ran through.
+
+## The midpoint is held at VCM
+
+An open T-switch leaks from its plate-side NMOS into each plate by the plate's own voltage. With
+the midpoint at VCM a plate below it sees that NMOS at a gate-to-source voltage of minus its own
+voltage, and a plate at 0.06 V takes about 60 pA at ff_1v32_85, 1.08 V, while plates from 0.25 V
+up take 1 pA or less. With the midpoint at ground the same device sits at zero gate-to-source
+voltage for every plate, and takes 140 pA at 0.06 V and 440 pA at 0.94 V, so two plates that
+stand apart leak apart (a scratch deck of the open switch on fixed plates, not kept). In this kit
+the narrow lv NMOS leaks about as much at 0.15 um as at 0.3 um, and more from 0.6 um up.
+
+Bench ``sw_leak`` at ff_1v32_85 and 1.08 V with the 0.88 V input alone gave these residues
+(schematic, in scratch copies of the bench with the switch's netlist changed, not kept):
+
+| midpoint | plate-side NMOS, um | residue, LSB |
+|---|---|---|
+| ground | 0.3/0.13 | 0.41 |
+| VCM | 0.3/0.13 | 0.27 |
+| VCM | 0.15/0.13 | 0.25 |
+
+The switch holds its midpoint at VCM with a plate-side NMOS of 0.15/0.13 um. The figures of the
+whole bench are below.
+
+| input, differential | residue at 1.08 V, LSB | residue at 1.32 V, LSB |
+|---|---|---|
+| 0.30 V | 0.083 | 0.067 |
+| 0.60 V | 0.073 | 0.078 |
+| 0.75 V | 0.033 | 0.034 |
+| 0.88 V | 0.251 | 0.283 |
+
+These come from ``signoff sim signoff/tamis.toml sw_leak --corner ff_1v32_85 --samples 0 --at
+vdd=1.08,1.32`` on the schematic. The 0.88 V input keeps its lower plate at 0.06 V until the
+plates meet, so row ``leakage`` misses by 0.03 LSB at 1.32 V, down from 0.61 LSB for the plain
+gate at one 0.75 V input. The three sizings above are the recorded attempts, and the row stays
+open. The sampled differential is 871.8 mV for the 0.88 V input at 1.08 V, slightly below the
+input, so the switch no longer adds gain at ff.
+
