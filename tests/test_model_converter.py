@@ -171,9 +171,13 @@ def test_over_range_saturates(model):
 
 
 def test_noise_moves_codes_but_not_their_mean():
+    # take the input on a code edge near 0.1234 V, where the weight table puts it
+    inputs = 0.1234 + np.arange(0, 2e-3, 2e-5)
+    quiet_codes = convert(PARAMS, inputs, noise=False)
+    edge = inputs[np.argmax(quiet_codes != quiet_codes[0])] - 1e-5
     rng = np.random.default_rng(9)
-    found = convert(PARAMS, np.full(2000, 0.1234), rng=rng)
-    quiet_code = convert(PARAMS, [0.1234], noise=False)[0]
+    found = convert(PARAMS, np.full(2000, edge), rng=rng)
+    quiet_code = convert(PARAMS, [edge], noise=False)[0]
     print(f"noisy codes spread {found.std():.3f} about {found.mean():.3f}, quiet {quiet_code}")
     assert 0.2 < found.std() < 1.0
     assert abs(found.mean() - quiet_code) < 1.0

@@ -671,7 +671,8 @@ copies of that run on the commit 8ef07d2 netlist (not kept):
 
 Fix: every whole-converter deck sets ``xtrtol=2``, and spice/tamis_logic.spice drives those 29
 controls straight from the bridge with its 100 ps edges. Together they take a run of ``tran`` to
-about half of its time. The mismatch samples of row ``codes_mismatch`` run on bench ``codes``,
+about half of its time. The same run on the commit 8ef07d2 netlist with both changes gave the
+same eight codes at ff_1v32_85 and moved one at ss_1v08_m20, the -0.8 V input, from 33 to 34. The mismatch samples of row ``codes_mismatch`` run on bench ``codes``,
 which is ``tran`` without its two over-range conversions. Bench ``dly_td`` searches its
 thresholds over 12.5 mV either way in 11 steps instead of 50 mV in 13, with the same 12 uV
 step, because the largest threshold at any corner is 3.6 mV. `make test` runs pytest beside the
