@@ -370,11 +370,8 @@ Review of the drawn core
 ------------------------
 
 The landed converter was read with its netlists, its rendered schematics and its pending list,
-and the changed plan was then checked against them by hand calculation. The findings that are
-not covered yet stand in ``signoff/pending``: R8, C1 and C3 (the bootstrapped sampling switch)
-under ``bootstrapped_switch`` and rows ``ron_variation`` and ``sndr_cal``, R9 and C2 (its hold
-leakage) under row ``leakage`` and ``model_leakage``, and R11 and C4 (the comparator's input
-wiring) under ``comparator_inputs``.
+and the changed plan was then checked against them by hand calculation. Row ``leakage`` (R9,
+C2) and the model's leakage (``model_leakage``) still stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +382,63 @@ wiring) under ``comparator_inputs``.
      - Failing case
      - Fix
      - Covered by
+   * - R8
+     - serious
+     - The plain transmission gate's Ron varied by 57 kOhm at ss_1v08_m20, so a near-Nyquist tone
+       carried a third harmonic and ``sndr_cal`` missed at ss.
+     - tamis_sw is a bootstrapped T-switch: two transmission gates in series, their NMOS gates
+       at the input plus VDD from a boot capacitor charged while the switch is open, their PMOS
+       gates at ground while tracking.
+     - Row ``ron_variation`` on bench ``sw_ron`` at every corner and in ``make crossings``, row
+       ``sndr_cal`` on bench ``model``, and the planted fault ``sw_boot_vdd.patch`` (NMOS gates
+       on VDD), caught by ``ron_variation``. Row ``wake_first`` holds the first conversion after
+       power-down to a valid code.
+   * - R9
+     - serious
+     - One open gate fed its plate from the input, so the leakage followed the signal.
+     - The midpoint of the two gates is held at VCM while open, chosen against ground by
+       simulation (see the design notes, 'The midpoint is held at VCM').
+     - Row ``leakage`` on bench ``sw_leak`` at ff_1v32_85, 1.08 V and 1.32 V. It misses by
+       0.03 LSB and stays in ``signoff/pending`` after three recorded sizings.
+   * - R11
+     - serious
+     - The drawn comparator loaded inp with 3.3 fF more wiring than inn, balanced by a 3.38 fF
+       cap_cmim on TN in three decks.
+     - The comparator's input row was redrawn with equal wiring (0.05 fF apart, extracted), and
+       the balance capacitor left every deck.
+     - The model refuses an array whose two d0 steps differ by more than 0.1 %
+       (``tests/test_model_parse.py``), with rows ``agree``, ``cmp_noise``, ``cmp_tdec``,
+       ``offset_shift`` and ``signoff run signoff/core.toml`` (see the design notes, 'The
+       comparator's inputs were redrawn with equal wiring').
+   * - C1
+     - serious
+     - A boot capacitor floats at DC, so Ron read from a DC sweep, and held levels from an
+       operating point with SMP high, would be wrong.
+     - Ron is read in a transient of the closed switch after a hold, and every deck that samples
+       through tamis_sw begins with a hold (the whole converter holds SMP low through reset).
+     - Bench ``sw_ron`` prints the gate's boost beside Ron at nine levels, and ``model_sw`` reads
+       its table the same way. Row ``agree`` at every corner.
+   * - C2
+     - serious
+     - The plate-side NMOS still leaks by its plate's own voltage, and a 0.88 V input keeps one
+       plate at 0.06 V until the plates meet, which one 0.75 V input hides.
+     - Bench ``sw_leak`` takes the worst of 0.3, 0.6, 0.75 and 0.88 V, and the midpoint's level
+       and the plate-side device were chosen by simulation.
+     - Row ``leakage``, as R9.
+   * - C3
+     - serious
+     - A gate boosted at once sees the new input plus VDD against a plate that still holds the
+       last sample, up to 2.2 V near Nyquist.
+     - The gates rise to VDD first, and the boot capacitor joins them on a delayed enable that
+       delays the rising edge only.
+     - Row ``gate_stress`` (at most 1.65 V) on bench ``sw_stress`` at ff_1v32_85, and the same
+       bench at the crossings, among them ss at 1.32 V (``make crossings``).
+   * - C4
+     - serious
+     - The balance capacitor taken out of the assembly alone would leave the model's TN 4 %
+       heavy, and agree would fail by about 10 codes.
+     - The balance left the assembly, ``model_cdac`` and ``sw_leak`` in one change.
+     - As R11.
    * - R10
      - serious
      - The dither unit's load on x left 12.1 to 12.4 internal LSB of redundancy at d0 to d4,
