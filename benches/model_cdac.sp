@@ -11,6 +11,8 @@ model_cdac: both split arrays with the comparator between them, steps and sample
 * the 0.5 ns and 1e-5 below move no step by more than 3 uV and no held level by more than
 * 21 uV at tt_1v20_27, and take a quarter of the time.
 
+* The runs start from zero with uic and hold first: at ff_1v32_85 the operating point with the
+* switches open fails even with a shunt on every node, and the hold charges the boot capacitors.
 .option reltol=1e-5 vntol=1e-9 method=gear
 .param cwtop=2f cwx=0.5f vinp=0.5 vinn=0.5
 .param tp0=2u tp1=2u tp2=2u tp3=2u tp4=2u tp5=2u tp6=2u tp7=2u tp8=2u tp9=2u tpd=2u
@@ -107,7 +109,7 @@ foreach level 100 300 700 900
   alterparam vinp = $here
   alterparam vinn = $other
   reset
-  tran 0.1n 230n
+  tran 0.1n 230n uic
   meas tran vheldp find v(tp) at=229n
   meas tran vheldn find v(tn) at=229n
   let heldp = (vheldp - $here) * 1e3
@@ -132,7 +134,7 @@ alterparam tn9 = 790n
 alterparam tnd = 850n
 alterparam qp = 920n
 reset
-tran 0.5n 960n
+tran 0.5n 960n uic
 meas tran vp_a find v(tp) at=229n
 meas tran vn_a find v(tn) at=229n
 let heldp = (vp_a - 0.5) * 1e3
@@ -197,7 +199,7 @@ alterparam tp9 = 790n
 alterparam tpd = 850n
 alterparam qn = 920n
 reset
-tran 0.5n 960n
+tran 0.5n 960n uic
 foreach index 0 1 2 3 4 5 6 7 8 9 10
   let centre = 249n + 60n * $index
   let before = centre - 20n
