@@ -486,6 +486,11 @@ sampling switch sized for ss with its hold leakage at ff_1v32_85 cancelled, as r
 B2 asks. Until tamis_sw is resized, row ``sndr_cal`` misses at ss_1v08_m20 together with row
 ``ron_variation``, whatever calibration does.
 
+The switch is now bootstrapped (see 'The sampling switch is a bootstrapped T-switch'), and its Ron
+varies by 1.98 kOhm at ss_1v08_m20. The model bench there gives 55.97 dB calibrated, with
+55.99 dB for each tone alone, so the near-Nyquist tone no longer limits it (``signoff sim
+signoff/tamis.toml model --corner ss_1v08_m20 --samples 0 -j 1``, 500 draws, model).
+
 ## The comparator's inputs load the two top plates unequally
 
 The extracted tamis_cmp carries 7.6 fF from inp to ground in reset against 4.3 fF from inn, at
@@ -786,3 +791,31 @@ gate at one 0.75 V input. The three sizings above are the recorded attempts, and
 open. The sampled differential is 871.8 mV for the 0.88 V input at 1.08 V, slightly below the
 input, so the switch no longer adds gain at ff.
 
+
+## The stretch row cal_gain misses with about 4.9 dB
+
+Row ``cal_gain`` asks the calibration to add 8 dB to the mean-minus-3-sigma SNDR. Bench
+``model`` now also converts each draw with its own true weights, the best that any calibration
+of the code could do, and prints that figure as ``sndr_true_m3s_db``. With the bootstrapped switch
+and the equal comparator inputs (``signoff sim signoff/tamis.toml model --corner C --samples 0
+-j 1``, 500 draws, model, block simulations on the schematic switch and arrays with the
+extracted comparator, detector and delay):
+
+| corner | uncalibrated, dB | calibrated, dB | true weights, dB | cal_gain, dB |
+|---|---|---|---|---|
+| tt_1v20_27 | 51.10 | 55.93 | 55.99 | 4.83 |
+| ss_1v08_m20 | 51.11 | 55.97 | 56.07 | 4.87 |
+
+The calibration reaches the ceiling within 0.1 dB, so the stretch row is not limited by the
+estimator. The ceiling is the noise floor. A hand estimate at tt_1v20_27 gives 58.5 dB for a
+-0.5 dBFS sine of 0.576 V rms: quantization of the 1.73 mV output LSB (0.50 mV rms), kT/C of both
+82 fF top plates (0.32 mV rms) and the comparator's 0.35 mV. The model's ceiling sits about 2 dB
+below that hand estimate, and that part was not traced. On the other side, the kit's unit
+(0.87 % sigma) leaves the uncalibrated converter at 51.1 dB, 3.4 dB below its own mean of
+54.5 dB.
+
+An 8 dB gain would need a calibrated 59.1 dB, above the noise floor itself. Closing it would take
+a lower floor, for example top plates four times larger and a comparator with half the noise,
+and a code scale with less headroom than 1023/1170, or a unit with a larger spread, which would
+also lower the uncalibrated figure. The array is left as it is, because the row is a stretch
+goal and row ``sndr_uncal`` already shows that the converter misses 55 dB without calibration.
