@@ -5,7 +5,9 @@ model_sw: sampling switch Ron and the hold leakage into the floating plates
 * Leakage is the static current that the open sampling switch drives into its top-plate side
 * over a grid of input and plate voltages, and that the open reset switch drives from VREF into
 * the bridge node. Every node of an open switch is driven, so a DC sweep serves there.
-.option reltol=1e-6 vntol=1e-9 method=gear
+* rshunt gives every node 10 fA at 1 V, below every current of the tables, because at ff_1v32_85
+* the bridge-node sweep otherwise finds the matrix singular at a closed switch's boosted gate.
+.option reltol=1e-6 vntol=1e-9 method=gear rshunt=1e14
 
 * supplies, midpoint level and enables from kit buffers on vddd
 vsupply vdd 0 {vdd}
