@@ -805,6 +805,7 @@ extracted comparator, detector and delay):
 |---|---|---|---|---|
 | tt_1v20_27 | 51.10 | 55.93 | 55.99 | 4.83 |
 | ss_1v08_m20 | 51.11 | 55.97 | 56.07 | 4.87 |
+| ff_1v32_85 | 51.08 | 55.57 | 55.55 | 4.49 |
 
 The calibration reaches the ceiling within 0.1 dB, so the stretch row is not limited by the
 estimator. The ceiling is the noise floor. A hand estimate at tt_1v20_27 gives 58.5 dB for a
