@@ -106,9 +106,14 @@ crossings: all
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
-# the unit tests run beside the sign-off, whose runs leave cores idle near their end
+# the unit tests run beside the sign-off, whose runs leave cores idle near their end; each
+# fails the target, and neither hands a make job server to the benches
 test: all
-	$(MAKE) --no-print-directory -j2 pytest signoff
+	@$(PYTHON) -m pytest -q -n 8 tests & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "pytest exit $$passed, signoff exit $$signed"; \
+	[ $$passed = 0 ] && [ $$signed = 0 ]
 
 pytest: all
 	$(PYTHON) -m pytest -q -n 8 tests

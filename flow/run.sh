@@ -14,6 +14,9 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/timi
 cd "$work"
 
 # Run the flow from synthesis to the final database
+# A parallel make above this script hands down its job server, and the flow's make then races
+# past its floorplan; the flow runs serially with its own NUM_CORES.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 echo "flow: ORFS from $FLOW_HOME in $work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES=2 finish
