@@ -683,6 +683,16 @@ thresholds over 12.5 mV either way in 11 steps instead of 50 mV in 13, with the 
 step, because the largest threshold at any corner is 3.6 mV. `make test` runs pytest beside the
 sign-off, since the sign-off's last minutes leave cores idle.
 
+In the clean-clone CI run of commit e977404, with the bootstrapped switch, a run of ``tran``
+took 507 to 542 s and the eight samples of ``codes`` 261 to 372 s, against 603 to 646 s and 504
+to 544 s for ``tran`` and its samples in the run of commit 8ef07d2, with pytest running beside the
+sign-off for its first 5 minutes. The whole CI run still took 49 min 15 s. The bootstrapped
+switch lengthened the model's block simulations (``model_cdac`` 162 s and ``model_sw`` 88 s at
+ss_1v08_m20, against 92 s and about 1 s), which run in benches ``model``, ``agree`` and
+``logic``, so each model bench took about 830 s. The planted fault ``bridge_1cu`` then reruns the
+model bench at tt_1v20_27 after every row has ended, and the faults took 576 s. Row ``ci_time``
+stays on the pending list with these figures.
+
 ## The sampling switch is a bootstrapped T-switch
 
 tamis_sw is now two CMOS transmission gates in series from the input (a) to the top plate (b).
@@ -820,3 +830,16 @@ a lower floor, for example top plates four times larger and a comparator with ha
 and a code scale with less headroom than 1023/1170, or a unit with a larger spread, which would
 also lower the uncalibrated figure. The array is left as it is, because the row is a stretch
 goal and row ``sndr_uncal`` already shows that the converter misses 55 dB without calibration.
+
+## The flow's make raced past its floorplan under make -j2
+
+The clean-clone CI run of commit e977404 ended with exit 2 after 49 min 15 s. Every row met or
+stood on the pending list, except the four rows of bench ``flow``, which had no value: ORFS's
+make stopped with "No rule to make target ... 2_1_floorplan.sdc". `make test` had just been
+changed to run pytest and the sign-off as `make -j2 pytest signoff`, so the sign-off and every
+bench under it inherited the job server in MAKEFLAGS, and the flow's own make then ran its
+steps in parallel, out of order.
+
+Fix: `make test` starts pytest in the background and the sign-off as a plain sub-make, and
+flow/run.sh drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so that a parallel
+make above it can no longer reach the flow.
