@@ -108,6 +108,25 @@ full scale.
 
 ## Results
 
+With the bootstrapped sampling switch and the comparator's equal input wiring, the whole CI run
+of commit e977404 (`.ci/run` in a clean clone, model bench ``model`` at each corner, 500 draws,
+block simulations with the comparator, detector and delay extracted and every other block
+schematic) gave the figures below. The calibrated row is met at every corner. No draw asked for
+a retrim.
+
+| figure | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 |
+|---|---|---|---|
+| sndr_cal_m3s_db (at least 55) | 55.91 | 55.97 | 55.57 |
+| sndr_uncal_m3s_db (at most 55) | 51.11 | 51.11 | 51.08 |
+| cal_gain_db (stretch, at least 8) | **4.81** | **4.87** | **4.49** |
+
+The bench now also prints ``sndr_true_m3s_db``, the SNDR with each draw's own true weights. In
+design-time runs of the same bench on the same design (`signoff sim signoff/tamis.toml model
+--corner C --samples 0 -j 1`, before model_cdac started from zero and model_sw took its shunt),
+it was 55.99, 56.07 and 55.55 dB against calibrated figures of 55.93, 55.97 and 55.57 dB, so the
+calibration reaches the ceiling that the noise leaves (design notes, 'The stretch row cal_gain
+misses with about 4.9 dB'). The tables below are from earlier designs.
+
 The whole CI run of commit c9a3ca5 (`.ci/run` in a clean clone, model bench ``model`` at each
 corner, 500 draws, block simulations with the comparator, detector and delay extracted and
 every other block schematic) gave the figures below. The calibrated row misses only at
