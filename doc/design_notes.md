@@ -843,3 +843,15 @@ steps in parallel, out of order.
 Fix: `make test` starts pytest in the background and the sign-off as a plain sub-make, and
 flow/run.sh drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, so that a parallel
 make above it can no longer reach the flow.
+
+## Two block decks failed at ff with the bootstrapped switch
+
+Bench ``model`` at ff_1v32_85 stopped twice in design-time runs of `signoff sim
+signoff/tamis.toml model --corner ff_1v32_85 --samples 0 -j 1` on the merged design. First,
+``model_cdac`` found no operating point with the switches open (every gmin and source stepping
+failed), so its transients never ran. It now starts from zero with ``uic``, and its opening hold
+charges the boot capacitors; a scratch copy at ff gave d0 steps of 420.603 and 420.226 mV, 0.09 %
+apart. Second, ``model_sw``'s bridge-node sweep reported a singular matrix at a closed switch's
+boosted gate, which the model's reader treats as a failure. The deck now puts 1e14 Ohm on every
+node, which moved no entry of the leakage tables by more than 10 fA in a scratch copy at ff.
+A deeper fix would sweep the open switches in a deck without the 49 closed ones.
