@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Controller testbench and reset test"""
 
-import concurrent.futures
 import os
 import re
 import shutil
@@ -62,13 +61,10 @@ def block_params(folder):
     except ImportError as error:
         raise BenchError(f"the model has no block simulations: {error}") from None
 
-    # run the four conditions side by side, each ngspice on one thread in its own folder, since
-    # the fault check reruns this bench and its block simulations set its time
+    # the array and the switch once, the comparator, its noise and the delay for each condition,
+    # all side by side, each ngspice on one thread
     print(f"simulating the blocks for {', '.join(CONDITIONS)}", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CONDITIONS)) as pool:
-        running = {name: pool.submit(blocks.simulate, overrides, str(folder / name))
-                   for name, overrides in CONDITIONS.items()}
-        return {name: future.result() for name, future in running.items()}
+    return blocks.simulate_each(CONDITIONS, str(folder))
 
 
 def drift_windows(params):

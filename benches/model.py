@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """TAMIS model bench"""
 
+import concurrent.futures
 import json
+import multiprocessing
 import os
 import sys
 import time
@@ -10,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import blocks, calibration, converter, kit, metrics, spice, timing  # noqa: E402
+from model import blocks, calibration, converter, hold, kit, metrics, spice, timing  # noqa: E402
 from model.cdac import ArrayError, Die  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
@@ -89,6 +91,26 @@ def convert_chunk(model, die, sets, rng):
     return sndr, linear, spectrum
 
 
+WORK = None
+
+
+def workers():
+    """Processes for the draws: the cores this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def draw_chunk(first):
+    """Calibrate and convert the chunk of dies that starts at draw first (in a worker process)."""
+    model, windows, count = WORK
+    size = min(CHUNK, count - first)
+    die = Die.drawn(model.arrays, die_seeds(first, size))
+    rng = np.random.default_rng([SEED, 1, first])
+    result = calibration.calibrate(model, die, windows, rng, calibration.LfsrTable())
+    sets = {"cal": result["code_weights"], "uncal": model.code_weights}
+    figures, linear, spectrum = convert_chunk(model, die, sets, rng)
+    return int(result["retrim"].sum()), sum(result["seconds"].values()), figures, linear, spectrum
+
+
 def main():
     started = time.monotonic()
     try:
@@ -100,7 +122,11 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     progress(f"block simulations took {time.monotonic() - started:.0f} s")
-    report(model, count, started)
+    try:
+        report(model, count, started)
+    except hold.HoldError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -112,6 +138,9 @@ def report(model, count, started):
     progress(f"dither units {dither[0]:.3f} LSB (P) and {dither[1]:.3f} LSB (N), "
              f"bridge {params.bridge_cu:.4f} Cu in {params.bridge_count} capacitors")
 
+    # hold leakage in the terms of bench sw_leak, for comparison with it at the same corner
+    residues, worst_residue = hold.worst_lsb(model)
+
     # trim Td at each armed decision
     codes = timing.trim(params)
     windows = calibration.windows(params, codes)
@@ -119,7 +148,8 @@ def report(model, count, started):
         note = "" if timing.in_range(window) else "  (no code places it between 0.3 and 5 LSB)"
         progress(f"d{decision}: Td code {code}, {params.td_ns[code]:.3f} ns, window {window:.3f} LSB{note}")
 
-    # draw the dies, calibrate each and convert
+    # draw the dies, calibrate each and convert, a chunk of dies a process; each chunk has its own
+    # seeds, so the figures do not depend on how many run at once
     sndr = {}
     dnl = {"cal": [], "uncal": []}
     inl = {"cal": [], "uncal": []}
@@ -127,30 +157,31 @@ def report(model, count, started):
     retrims = 0
     worst = {"inl": -1.0}
     spectrum = None
-    table = calibration.LfsrTable()
-    for first in range(0, count, CHUNK):
-        size = min(CHUNK, count - first)
-        die = Die.drawn(model.arrays, die_seeds(first, size))
-        rng = np.random.default_rng([SEED, 1, first])
-        result = calibration.calibrate(model, die, windows, rng, table)
-        retrims += int(result["retrim"].sum())
-        seconds.append(sum(result["seconds"].values()))
-        sets = {"cal": result["code_weights"], "uncal": model.code_weights}
-        figures, linear, chunk_spectrum = convert_chunk(model, die, sets, rng)
-        spectrum = chunk_spectrum if spectrum is None else spectrum
-        for key, values in figures.items():
-            sndr.setdefault(key, []).append(values)
-        for name in sets:
-            dnl[name].append(linear[name][0])
-            inl[name].append(linear[name][1])
+    starts = list(range(0, count, CHUNK))
+    global WORK
+    WORK = (model, windows, count)
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers(), len(starts)),
+                                                mp_context=context) as pool:
+        for first, (retrim, chunk_seconds, figures, linear, chunk_spectrum) in zip(
+                starts, pool.map(draw_chunk, starts)):
+            size = min(CHUNK, count - first)
+            retrims += retrim
+            seconds.append(chunk_seconds)
+            spectrum = chunk_spectrum if spectrum is None else spectrum
+            for key, values in figures.items():
+                sndr.setdefault(key, []).append(values)
+            for name in ("cal", "uncal"):
+                dnl[name].append(linear[name][0])
+                inl[name].append(linear[name][1])
 
-        # keep the curves of the draw with the worst INL before calibration, for the datasheet
-        index = int(np.argmax(linear["uncal"][1]))
-        if linear["uncal"][1][index] > worst["inl"]:
-            worst = {"inl": linear["uncal"][1][index], "draw": first + index,
-                     **{f"{kind}_{name}": linear[name][2][index][column].tolist()
-                        for name in sets for column, kind in enumerate(("dnl", "inl"))}}
-        progress(f"{first + size} of {count} draws, {time.monotonic() - started:.0f} s")
+            # keep the curves of the draw with the worst INL before calibration, for the datasheet
+            index = int(np.argmax(linear["uncal"][1]))
+            if linear["uncal"][1][index] > worst["inl"]:
+                worst = {"inl": linear["uncal"][1][index], "draw": first + index,
+                         **{f"{kind}_{name}": linear[name][2][index][column].tolist()
+                            for name in ("cal", "uncal") for column, kind in enumerate(("dnl", "inl"))}}
+            progress(f"{first + size} of {count} draws, {time.monotonic() - started:.0f} s")
 
     sndr = {key: np.concatenate(values) for key, values in sndr.items()}
     cal = sndr["cal", "worse"]
@@ -177,6 +208,9 @@ def report(model, count, started):
     for decision, (code, window) in enumerate(zip(codes, windows)):
         print(f"td_code_d{decision} = {code}")
         print(f"window_d{decision}_lsb = {window:.4f}")
+    for vdiff, residue in residues.items():
+        print(f"leak_residue_lsb_{round(vdiff * 1000)} = {residue:.4f}")
+    print(f"leak_residue_lsb = {worst_residue:.4f}")
     print(f"retrim_draws = {retrims}")
     print(f"cal_time_mean_s = {calibration_s.mean():.2f}")
     print(f"comparator_noise_mv = {params.noise_mv:.4f}")

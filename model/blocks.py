@@ -1,5 +1,6 @@
 """Block simulations behind the model"""
 
+import concurrent.futures
 import os
 import re
 import sys
@@ -157,13 +158,31 @@ BLOCKS = [("cdac", parse_array, False), ("cmp", parse_comparator, True), ("noise
 def simulate(overrides=None, folder=None):
     """Every block simulation at the run's corner; overrides of vdd and temp reach the comparator
     and the delay only. Writes params.json into the run's folder."""
+    folder = folder or environment()["SIGNOFF_DIR"]
+    return simulate_each({"": overrides or {}}, folder)[""]
+
+
+def simulate_each(conditions, folder=None):
+    """The model's parameters for each named set of overrides of vdd and temp.
+
+    The array and the switch do not see the overrides, so they run once, in folder. The
+    comparator, its noise and the delay run for each set, in folder/NAME (folder itself for the
+    name ""). Every deck runs at once, each ngspice on one thread, and each set's params.json
+    goes into its own folder.
+    """
     settings = environment()
     folder = folder or settings["SIGNOFF_DIR"]
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    timing_header = header_with(header, folder, overrides)
-    overrides = dict(overrides or {})
     corner = settings["SIGNOFF_CORNER"]
-    log(f"simulating the blocks at {corner}" + (f" with {overrides}" if overrides else ""))
+    if not conditions:
+        raise BlockError("no set of overrides to simulate")
+    places = {name: os.path.join(folder, name) if name else folder for name in conditions}
+    for place in [folder, *places.values()]:
+        os.makedirs(place, exist_ok=True)
+    headers = {name: header_with(header, places[name], overrides) for name, overrides in conditions.items()}
+    for name, overrides in conditions.items():
+        log(f"simulating the blocks at {corner}" + (f" with {overrides}" if overrides else "")
+            + (f" for {name}" if name else ""))
 
     # count the array's units, size the bridge and read their mismatch
     units = kit.array_units(netlist, header)
@@ -172,20 +191,37 @@ def simulate(overrides=None, folder=None):
     log(f"bridge of {units['bridge']} capacitors, {units['bridge_cu']:.4f} units; sigma {sigma:.3%} "
         f"a unit and {bridge_sigma:.3%} a bridge capacitor")
 
-    # simulate each block, the comparator and the delay with any overrides
-    values = {}
-    for name, parse, timed in BLOCKS:
-        figures = run_block(name, timing_header if timed else header, netlist, folder)
-        values.update(parse(figures, folder))
+    # the untimed blocks once, the timed ones for each set of overrides, all side by side
+    jobs = {}
+    for block, parse, timed in BLOCKS:
+        for name in (conditions if timed else [None]):
+            place = places[name] if timed else folder
+            jobs[block, name] = (parse, place, headers[name] if timed else header)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        running = {key: pool.submit(run_block, key[0], job_header, netlist, place)
+                   for key, (_, place, job_header) in jobs.items()}
+        figures = {key: future.result() for key, future in running.items()}
+    shared = {}
+    for (block, name), (parse, place, _) in jobs.items():
+        if name is None:
+            shared.update(parse(figures[block, name], place))
 
     vdd = float(settings["SIGNOFF_VDD"])
     temp = float(settings["SIGNOFF_TEMP"])
-    params = Parameters(
-        generated=f"by model/blocks.py from the benches/model_*.sp decks at {corner}",
-        corner=corner, process=settings["SIGNOFF_PROCESS"], vdd=vdd, temp=temp,
-        overrides=overrides, groups=units["groups"], bridge_count=units["bridge"],
-        bridge_cu=units["bridge_cu"], bridge_sigma=bridge_sigma, unit_sigma=sigma, unit_source=source,
-        timing_vdd=float(overrides.get("vdd", vdd)), timing_temp=float(overrides.get("temp", temp)),
-        **values).check()
-    params.save(os.path.join(folder, "params.json"))
-    return params
+    results = {}
+    for name, overrides in conditions.items():
+        values = dict(shared)
+        for (block, owner), (parse, place, _) in jobs.items():
+            if owner == name:
+                values.update(parse(figures[block, owner], place))
+        overrides = dict(overrides or {})
+        params = Parameters(
+            generated=f"by model/blocks.py from the benches/model_*.sp decks at {corner}",
+            corner=corner, process=settings["SIGNOFF_PROCESS"], vdd=vdd, temp=temp,
+            overrides=overrides, groups=units["groups"], bridge_count=units["bridge"],
+            bridge_cu=units["bridge_cu"], bridge_sigma=bridge_sigma, unit_sigma=sigma, unit_source=source,
+            timing_vdd=float(overrides.get("vdd", vdd)), timing_temp=float(overrides.get("temp", temp)),
+            **values).check()
+        params.save(os.path.join(places[name], "params.json"))
+        results[name] = params
+    return results

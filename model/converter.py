@@ -116,6 +116,17 @@ def _per_die(value, k):
     return value[:, k, None]
 
 
+def leak(model, die, state, sources, span_s):
+    """Charge the floating top plates and bridge nodes of both sides for span_s, the inputs at
+    sources (P, N) and the plates where they stand."""
+    for top, x, side, from_input in ((state.top_p, state.x_p, die.p, sources[0]),
+                                     (state.top_n, state.x_n, die.n, sources[1])):
+        into_top = model.leakage.into_top(from_input, top) * span_s
+        into_x = model.leakage.into_x(x) * span_s
+        top += into_top * side["top_from_top"][:, None] + into_x * side["top_from_x"][:, None]
+        x += into_top * side["x_from_top"][:, None] + into_x * side["x_from_x"][:, None]
+
+
 def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None,
         half_window_v=0.0, forced=None, dither=None):
     """Decisions start to d10 of a batch of conversions, shape (dies, conversions).
@@ -134,13 +145,7 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
     for k in range(start, DECISIONS):
         # charge the floating plates up to this decision
         span = HALF_CYCLE_S if k == 0 else CYCLE_S
-        source_p, source_n = source(HALF_CYCLE_S + CYCLE_S * k - span / 2)
-        for top, x, side, from_input in ((state.top_p, state.x_p, p, source_p),
-                                         (state.top_n, state.x_n, n, source_n)):
-            into_top = model.leakage.into_top(from_input, top) * span
-            into_x = model.leakage.into_x(x) * span
-            top += into_top * side["top_from_top"][:, None] + into_x * side["top_from_x"][:, None]
-            x += into_top * side["x_from_top"][:, None] + into_x * side["x_from_x"][:, None]
+        leak(model, die, state, source(HALF_CYCLE_S + CYCLE_S * k - span / 2), span)
 
         # compare at this decision's common mode
         difference = state.top_p - state.top_n

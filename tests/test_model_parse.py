@@ -393,3 +393,71 @@ def test_unit_sigma_follows_the_spread_and_its_sigmas(tmp_path):
                              "capacitors_mod_mismatch.lib")
     sigma, _ = kit.unit_sigma(header_path, 1e-6, 1e-6)
     assert sigma == pytest.approx(0.01, rel=1e-12)
+
+
+def fake_blocks(monkeypatch, tmp_path, broken=None):
+    """Signoff's environment and a run_block that answers from the recorded logs, noting each call."""
+    monkeypatch.setenv("SIGNOFF_HEADER", kit_header(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "model_cdac_units.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    for name, value in (("SIGNOFF_CORNER", "tt_1v20_27"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    calls = []
+
+    def run_block(name, header_path, netlist, folder):
+        calls.append((name, open(header_path).read(), folder))
+        if name == broken:
+            raise spice.SimulationError(f"model_{name}: ngspice exit 1")
+        if name == "sw":
+            os.makedirs(folder, exist_ok=True)
+            for table in os.listdir(os.path.join(CASES, "model_sw")):
+                shutil.copy(os.path.join(CASES, "model_sw", table), folder)
+            return {"tables": "3"}
+        return figures_of(f"model_{name}.log")
+
+    monkeypatch.setattr(blocks, "run_block", run_block)
+    return calls
+
+
+def test_each_condition_runs_the_timed_blocks_alone(monkeypatch, tmp_path):
+    print("two sets of overrides: the array and the switch once, the timed blocks twice")
+    calls = fake_blocks(monkeypatch, tmp_path)
+    run = str(tmp_path / "run")
+    results = blocks.simulate_each({"trim": {}, "cold": {"vdd": 1.08, "temp": -20}}, run)
+    names = sorted(name for name, _, _ in calls)
+    assert names == ["cdac", "cmp", "cmp", "dly", "dly", "noise", "noise", "sw"]
+    for name, text, folder in calls:
+        if name in ("cdac", "sw"):
+            assert folder == run and ".param vdd=1.2" in text
+        elif folder.endswith("cold"):
+            assert ".param vdd=1.08" in text and ".temp -20.0" in text
+        else:
+            assert folder == os.path.join(run, "trim") and ".param vdd=1.2" in text
+    trim, cold = results["trim"], results["cold"]
+    assert (trim.timing_vdd, cold.timing_vdd, cold.timing_temp) == (1.2, 1.08, -20.0)
+    assert trim.steps_p_mv == cold.steps_p_mv and trim.leak_top_a == cold.leak_top_a
+    assert cold.overrides == {"vdd": 1.08, "temp": -20}
+    assert parameters.load(os.path.join(run, "cold", "params.json")) == cold
+    assert parameters.load(os.path.join(run, "trim", "params.json")) == trim
+
+
+def test_one_set_runs_in_the_folder(monkeypatch, tmp_path):
+    calls = fake_blocks(monkeypatch, tmp_path)
+    params = blocks.simulate()
+    assert sorted(name for name, _, _ in calls) == ["cdac", "cmp", "dly", "noise", "sw"]
+    assert {folder for _, _, folder in calls} == {str(tmp_path / "run")}
+    assert parameters.load(str(tmp_path / "run" / "params.json")) == params
+
+
+@pytest.mark.parametrize("broken", ["cdac", "dly"])
+def test_a_failed_block_fails_every_set(monkeypatch, tmp_path, broken):
+    fake_blocks(monkeypatch, tmp_path, broken=broken)
+    with pytest.raises(spice.SimulationError, match=f"model_{broken}"):
+        blocks.simulate_each({"trim": {}, "cold": {"vdd": 1.08}}, str(tmp_path / "run"))
+
+
+def test_no_set_fails(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch, tmp_path)
+    with pytest.raises(blocks.BlockError, match="no set"):
+        blocks.simulate_each({}, str(tmp_path / "run"))
