@@ -1,6 +1,7 @@
 # TAMIS build and test
 
 PYTHON ?= /usr/bin/python3
+PYTEST = $(PYTHON) -m pytest -q -n 8 tests
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -109,14 +110,14 @@ datasheet:
 # the unit tests run beside the sign-off, whose runs leave cores idle near their end; each
 # fails the target, and neither hands a make job server to the benches
 test: all
-	@$(PYTHON) -m pytest -q -n 8 tests & tests=$$!; \
+	@$(PYTEST) & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; signed=$$?; \
 	wait $$tests; passed=$$?; \
 	echo "pytest exit $$passed, signoff exit $$signed"; \
 	[ $$passed = 0 ] && [ $$signed = 0 ]
 
 pytest: all
-	$(PYTHON) -m pytest -q -n 8 tests
+	$(PYTEST)
 
 # run every configuration whole, side by side, each printed when it ends; only SIGNOFF PASS
 # is signed off

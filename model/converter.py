@@ -128,8 +128,11 @@ def leak(model, die, state, sources, span_s):
 
 
 def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None,
-        half_window_v=0.0, forced=None, dither=None):
+        half_window_v=0.0, forced=None, dither=None, replay=None):
     """Decisions start to d10 of a batch of conversions, shape (dies, conversions).
+
+    With replay, the plates switch by those decisions instead of the comparator's, so that two
+    runs that differ in their leakage alone can be compared.
 
     At the armed decision the comparator is metastable when its input lies within the half
     window of its threshold: META forces the decision to `forced`. A forced decision then
@@ -153,7 +156,7 @@ def run(model, die, state, source, rng=None, start=0, decisions=None, armed=None
         seen = difference - model.comparator.threshold(common)
         if rng is not None:
             seen = seen + model.comparator.noise_v * rng.standard_normal(shape)
-        decided = seen > 0
+        decided = seen > 0 if replay is None else np.asarray(replay[..., k], dtype=bool)
         if k == armed:
             meta = np.abs(seen) < half_window_v
             decided = np.where(meta, forced, decided)

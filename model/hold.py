@@ -3,8 +3,9 @@
 Bench sw_leak converts a static differential input of each sign on transistors and gives the
 change of the differential top plate over one hold that the open switches' leakage makes,
 against copies that take the same decisions before leakage has acted. Here the model does the
-same with its own leakage tables: the nominal die converts the input twice, with its leakage
-and without, and the two differential top plates are compared at the end of the hold.
+same with its own leakage tables: the nominal die converts the input without leakage, then again
+with it and the same decisions, and the two differential top plates are compared at the end of
+the hold.
 
     residue = ((Vtp - Vtn) with leakage - (Vtp - Vtn) without) / LSB
 
@@ -38,7 +39,7 @@ class NoLeakage:
         return np.zeros(np.shape(x_v))
 
 
-def held(model, vdiff, leaking):
+def held(model, vdiff, leaking, replay=None):
     """Decisions and the differential top plate at the end of the hold, one conversion of vdiff."""
     if not leaking:
         model = copy.copy(model)
@@ -47,22 +48,23 @@ def held(model, vdiff, leaking):
     top_p, top_n = converter.sample(model, levels)
     state = converter.State(top_p, top_n)
     source = converter.source_of(levels)
-    made, _ = converter.run(model, model.nominal, state, source)
+    made, _ = converter.run(model, model.nominal, state, source, replay=replay)
     converter.leak(model, model.nominal, state, source(HOLD_S), HOLD_S - DECIDED_S)
     return made, float((state.top_p - state.top_n)[0, 0])
 
 
 def residue_lsb(model, vdiff):
-    """Residue of one input in sw_leak's LSB, (positive input, negative input)."""
+    """Residue of one input in sw_leak's LSB, (positive input, negative input).
+
+    The leaking conversion takes the decisions of the one without leakage, as sw_leak's copies
+    do, so that a residue near a threshold is the hold's alone.
+    """
     if not vdiff > 0:
         raise HoldError(f"a differential input of {vdiff} V; sw_leak's inputs are positive")
     residues = []
     for signed in (vdiff, -vdiff):
-        made, leaky = held(model, signed, True)
-        reference, clean = held(model, signed, False)
-        if not np.array_equal(made, reference):
-            raise HoldError(f"leakage changes the decisions of a {signed:+.3f} V input; "
-                            "its residue is no longer the hold's alone")
+        made, clean = held(model, signed, False)
+        _, leaky = held(model, signed, True, replay=made)
         residues.append((leaky - clean) / LSB_V)
     return tuple(residues)
 

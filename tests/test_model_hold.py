@@ -70,9 +70,19 @@ def test_the_largest_input_binds(model):
     assert worst == max(each.values())
 
 
-def test_leakage_that_moves_a_decision_fails(model):
-    with pytest.raises(hold.HoldError, match="decisions"):
-        hold.residue_lsb(with_leakage(model, OneSide(2e-6)), 0.6)
+def test_leakage_that_would_move_a_decision_is_replayed(model):
+    print("2 uA into the higher plate would move the decisions; the residue keeps the clean ones")
+    positive, negative = hold.residue_lsb(with_leakage(model, OneSide(2e-6)), 0.6)
+    per_coulomb = float(model.nominal.p["top_from_top"][0])
+    assert positive == pytest.approx(2e-6 * 843.75e-9 * per_coulomb / 1.47e-3, rel=1e-6)
+    assert positive > 100 and negative < -100
+
+
+def test_replay_takes_the_given_decisions(model):
+    made, _ = hold.held(model, 0.6, False)
+    flipped = ~made
+    again, _ = hold.held(model, 0.6, False, replay=flipped)
+    assert np.array_equal(again, flipped)
 
 
 @pytest.mark.parametrize("vdiff", [0.0, -0.3, float("nan")])
