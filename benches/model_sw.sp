@@ -168,14 +168,14 @@ xon48 a48 b48 en_on vcm vdd 0 tamis_sw
 va48 a48 0 0.98
 vb48 b48 a48 1m
 
-* input levels of the table, swept at DC
-vaon a_on 0 dc 0.5
-raon a_on 0 1meg
-
 * open sampling switch: input on a, top plate on b
 xoff a b en_off vcm vdd 0 tamis_sw
 va a 0 dc 0.5
 vb b 0 dc 0.5
+
+* the open switch's delayed-enable node starts at VDD, where its PMOS holds it: from ngspice's
+* own first guess the operating point at ff_1v32_85 found the matrix singular there
+.nodeset v(xoff.x)={vdd}
 
 * open reset switch: VREF on a, bridge node on b
 xrst vrefr x en_off vdd 0 tamis_rst
@@ -732,10 +732,12 @@ end
 echo "boost_min_v = $&boost_min"
 echo "boost_max_v = $&boost_max"
 
-* the table against its input levels
-dc vaon 0.02 0.98 0.02
+* the table against its input levels, in a plot of its own: a DC sweep for the levels' axis
+* found the matrix singular at ff_1v32_85 in its first operating point
+setplot new
+let ron_v = vector(49) * 0.02 + 0.02
 compose ron_kohm values $ron0 $ron1 $ron2 $ron3 $ron4 $ron5 $ron6 $ron7 $ron8 $ron9 $ron10 $ron11 $ron12 $ron13 $ron14 $ron15 $ron16 $ron17 $ron18 $ron19 $ron20 $ron21 $ron22 $ron23 $ron24 $ron25 $ron26 $ron27 $ron28 $ron29 $ron30 $ron31 $ron32 $ron33 $ron34 $ron35 $ron36 $ron37 $ron38 $ron39 $ron40 $ron41 $ron42 $ron43 $ron44 $ron45 $ron46 $ron47 $ron48
-wrdata model_ron.txt v(a_on) ron_kohm
+wrdata model_ron.txt ron_v ron_kohm
 
 * current into each floating plate
 dc va 0.02 0.98 0.04 vb 0 1.0 0.05
