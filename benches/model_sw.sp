@@ -1,20 +1,15 @@
-model_sw: sampling switch Ron and the hold leakage into the floating plates
+model_sw: sampling switch Ron over its input
 
 * Ron is taken with 1 mV across each closed switch near the end of 150 ns of tracking, after a
-* 100 ns hold that charges its boot capacitor, because the boot capacitor floats at DC.
-* Leakage is the static current that the open sampling switch drives into its top-plate side
-* over a grid of input and plate voltages, and that the open reset switch drives from VREF into
-* the bridge node. Every node of an open switch is driven, so a DC sweep serves there.
-* rshunt gives every node 10 fA at 1 V, below every current of the tables, because at ff_1v32_85
-* the bridge-node sweep otherwise finds the matrix singular at a closed switch's boosted gate.
-.option reltol=1e-6 vntol=1e-9 method=gear rshunt=1e14
+* 100 ns hold that charges its boot capacitor, because the boot capacitor floats at DC. The
+* open switches' leakage is deck model_leak's, since a DC sweep here would also solve these
+* closed switches, whose boosted gates float at DC.
+.option reltol=1e-6 vntol=1e-9 method=gear
 
-* supplies, midpoint level and enables from kit buffers on vddd
+* supplies, midpoint level and the enable from a kit buffer on vddd
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 vcm vcm 0 0.5
-venoff enin_off 0 0
-xbufoff en_off enin_off vddd 0 sg13g2_buf_1
 venon enin_on 0 pwl(0 0 100n 0 101n {vddd})
 renon enin_on enr_on 1k
 xbufon en_on enr_on vddd 0 sg13g2_buf_1
@@ -168,26 +163,14 @@ xon48 a48 b48 en_on vcm vdd 0 tamis_sw
 va48 a48 0 0.98
 vb48 b48 a48 1m
 
-* open sampling switch: input on a, top plate on b
-xoff a b en_off vcm vdd 0 tamis_sw
-va a 0 dc 0.5
-vb b 0 dc 0.5
-
-* the open switch's delayed-enable node starts at VDD, where its PMOS holds it: from ngspice's
-* own first guess the operating point at ff_1v32_85 found the matrix singular there
-.nodeset v(xoff.x)={vdd}
-
-* open reset switch: VREF on a, bridge node on b
-xrst vrefr x en_off vdd 0 tamis_rst
-vrefr vrefr 0 dc 1.0
-vx x 0 dc 0.5
-
 .control
 set wr_vecnames
 set wr_singlescale
 
-* Ron and the gate's boost over its input, kept as control variables across plots
-tran 0.2n 252n
+* Ron and the gate's boost over its input, kept as control variables across plots; the run
+* starts from zero (uic), because at ff_1v32_85 the operating point of the 49 open switches found
+* the matrix singular at their gates, and the opening hold charges every boot capacitor
+tran 0.2n 252n uic
 let boost_min = 10
 let boost_max = -10
 meas tran ib0 avg i(vb0) from=248n to=250n
@@ -732,20 +715,13 @@ end
 echo "boost_min_v = $&boost_min"
 echo "boost_max_v = $&boost_max"
 
-* the table against its input levels, in a plot of its own: a DC sweep for the levels' axis
-* found the matrix singular at ff_1v32_85 in its first operating point
+* the table against its input levels, in a plot of its own, so that no DC sweep solves the
+* closed switches
 setplot new
 let ron_v = vector(49) * 0.02 + 0.02
 compose ron_kohm values $ron0 $ron1 $ron2 $ron3 $ron4 $ron5 $ron6 $ron7 $ron8 $ron9 $ron10 $ron11 $ron12 $ron13 $ron14 $ron15 $ron16 $ron17 $ron18 $ron19 $ron20 $ron21 $ron22 $ron23 $ron24 $ron25 $ron26 $ron27 $ron28 $ron29 $ron30 $ron31 $ron32 $ron33 $ron34 $ron35 $ron36 $ron37 $ron38 $ron39 $ron40 $ron41 $ron42 $ron43 $ron44 $ron45 $ron46 $ron47 $ron48
 wrdata model_ron.txt ron_v ron_kohm
 
-* current into each floating plate
-dc va 0.02 0.98 0.04 vb 0 1.0 0.05
-let into_top = i(vb)
-wrdata model_leak_top.txt v(a) v(b) into_top
-dc vx 0 1.0 0.05
-let into_x = i(vx)
-wrdata model_leak_x.txt v(x) into_x
-echo "tables = 3"
+echo "tables = 1"
 .endc
 .end

@@ -130,9 +130,15 @@ def parse_delay(figures, folder=None):
 
 
 def parse_switch(figures, folder):
-    if spice.figure(figures, "tables", "model_sw") != 3:
-        raise BlockError("model_sw wrote no tables")
+    if spice.figure(figures, "tables", "model_sw") != 1:
+        raise BlockError("model_sw wrote no Ron table")
     ron = spice.read_table(os.path.join(folder, "model_ron.txt"), ["ron_v", "ron_kohm"], rows=49)
+    return {"ron_v": ron["ron_v"].tolist(), "ron_kohm": ron["ron_kohm"].tolist()}
+
+
+def parse_leakage(figures, folder):
+    if spice.figure(figures, "tables", "model_leak") != 2:
+        raise BlockError("model_leak wrote no tables")
     top = spice.read_table(os.path.join(folder, "model_leak_top.txt"), ["v(a)", "v(b)", "into_top"],
                            rows=SOURCES * PLATES)
     bridge = spice.read_table(os.path.join(folder, "model_leak_x.txt"), ["v(x)", "into_x"], rows=PLATES)
@@ -145,14 +151,13 @@ def parse_switch(figures, folder):
                and sources[1] > sources[0])
     if not regular:
         raise BlockError(f"model_leak_top.txt is not a regular {SOURCES} by {PLATES} grid")
-    return {"ron_v": ron["ron_v"].tolist(), "ron_kohm": ron["ron_kohm"].tolist(),
-            "leak_source_v": sources.tolist(), "leak_plate_v": plates.tolist(),
+    return {"leak_source_v": sources.tolist(), "leak_plate_v": plates.tolist(),
             "leak_top_a": top["into_top"].reshape(PLATES, SOURCES).tolist(),
             "leak_x_v": bridge["v(x)"].tolist(), "leak_x_a": bridge["into_x"].tolist()}
 
 
 BLOCKS = [("cdac", parse_array, False), ("cmp", parse_comparator, True), ("noise", parse_noise, True),
-          ("dly", parse_delay, True), ("sw", parse_switch, False)]
+          ("dly", parse_delay, True), ("sw", parse_switch, False), ("leak", parse_leakage, False)]
 
 
 def simulate(overrides=None, folder=None):

@@ -140,24 +140,30 @@ def test_switch_tables(tmp_path):
     print("reading Ron and the leakage grid")
     for name in os.listdir(os.path.join(CASES, "model_sw")):
         shutil.copy(os.path.join(CASES, "model_sw", name), tmp_path)
-    values = blocks.parse_switch({"tables": "3"}, str(tmp_path))
+    values = blocks.parse_leakage({"tables": "2"}, str(tmp_path))
     assert len(values["leak_source_v"]) == 25 and len(values["leak_plate_v"]) == 21
     assert values["leak_source_v"][0] == pytest.approx(0.02)
     assert values["leak_plate_v"][-1] == pytest.approx(1.0)
     assert values["leak_top_a"][0][0] == pytest.approx(4.4628373174e-12)
-    assert max(values["ron_kohm"]) == pytest.approx(11.747, abs=0.01)
+    ron = blocks.parse_switch({"tables": "1"}, str(tmp_path))
+    assert max(ron["ron_kohm"]) == pytest.approx(11.747, abs=0.01)
+    assert ron["ron_v"][0] == pytest.approx(0.02) and len(ron["ron_v"]) == 49
 
 
 def test_short_leakage_table_fails():
     with pytest.raises(spice.SimulationError, match="rows"):
-        blocks.parse_switch({"tables": "3"}, os.path.join(CASES, "model_sw_short"))
+        blocks.parse_leakage({"tables": "2"}, os.path.join(CASES, "model_sw_short"))
 
 
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(spice.SimulationError, match="no such table"):
-        blocks.parse_switch({"tables": "3"}, str(tmp_path))
+        blocks.parse_switch({"tables": "1"}, str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="no such table"):
+        blocks.parse_leakage({"tables": "2"}, str(tmp_path))
     with pytest.raises(spice.SimulationError):
         blocks.parse_switch({}, str(tmp_path))
+    with pytest.raises(blocks.BlockError, match="no tables"):
+        blocks.parse_leakage({"tables": "3"}, str(tmp_path))
 
 
 @pytest.mark.parametrize("line", ["Error: measure tq : out of interval", " meas tran tq when v(q)=0.6 failed!",
@@ -409,11 +415,11 @@ def fake_blocks(monkeypatch, tmp_path, broken=None):
         calls.append((name, open(header_path).read(), folder))
         if name == broken:
             raise spice.SimulationError(f"model_{name}: ngspice exit 1")
-        if name == "sw":
+        if name in ("sw", "leak"):
             os.makedirs(folder, exist_ok=True)
             for table in os.listdir(os.path.join(CASES, "model_sw")):
                 shutil.copy(os.path.join(CASES, "model_sw", table), folder)
-            return {"tables": "3"}
+            return {"tables": "1" if name == "sw" else "2"}
         return figures_of(f"model_{name}.log")
 
     monkeypatch.setattr(blocks, "run_block", run_block)
@@ -426,9 +432,9 @@ def test_each_condition_runs_the_timed_blocks_alone(monkeypatch, tmp_path):
     run = str(tmp_path / "run")
     results = blocks.simulate_each({"trim": {}, "cold": {"vdd": 1.08, "temp": -20}}, run)
     names = sorted(name for name, _, _ in calls)
-    assert names == ["cdac", "cmp", "cmp", "dly", "dly", "noise", "noise", "sw"]
+    assert names == ["cdac", "cmp", "cmp", "dly", "dly", "leak", "noise", "noise", "sw"]
     for name, text, folder in calls:
-        if name in ("cdac", "sw"):
+        if name in ("cdac", "sw", "leak"):
             assert folder == run and ".param vdd=1.2" in text
         elif folder.endswith("cold"):
             assert ".param vdd=1.08" in text and ".temp -20.0" in text
@@ -445,7 +451,7 @@ def test_each_condition_runs_the_timed_blocks_alone(monkeypatch, tmp_path):
 def test_one_set_runs_in_the_folder(monkeypatch, tmp_path):
     calls = fake_blocks(monkeypatch, tmp_path)
     params = blocks.simulate()
-    assert sorted(name for name, _, _ in calls) == ["cdac", "cmp", "dly", "noise", "sw"]
+    assert sorted(name for name, _, _ in calls) == ["cdac", "cmp", "dly", "leak", "noise", "sw"]
     assert {folder for _, _, folder in calls} == {str(tmp_path / "run")}
     assert parameters.load(str(tmp_path / "run" / "params.json")) == params
 

@@ -855,3 +855,57 @@ apart. Second, ``model_sw``'s bridge-node sweep reported a singular matrix at a 
 boosted gate, which the model's reader treats as a failure. The deck now puts 1e14 Ohm on every
 node, which moved no entry of the leakage tables by more than 10 fA in a scratch copy at ff.
 A deeper fix would sweep the open switches in a deck without the 49 closed ones.
+
+## The plate-side NMOS became a thick-oxide device
+
+Row ``leakage`` missed with 0.311 LSB at ff_1v32_85 and 1.32 V (0.277 at 1.08 V) in the
+clean-clone CI run of commit 3e79466, from the 0.88 V input, after the three sizings recorded in
+'The midpoint is held at VCM'. Cause: with the midpoint at VCM, the plate-side NMOS of the open
+switch sits at a gate-to-source voltage of minus the plate's own voltage, and the thin-oxide
+device conducts below its threshold. In a scratch operating point at ff, 85 C (midpoint 0.5 V,
+plate 0.06 V, gate and body at ground, not kept), sg13_lv_nmos 0.15/0.13 um took 61.0 pA and
+sg13_hv_nmos 0.3/0.45 um took 0.76 pA. The thick-oxide device is weaker: boosted to VDD above
+its source at ss, 1.08 V, -20 C, a 0.5/0.45 um one has 13.0 to 25.6 kOhm over 0.06 to 0.94 V,
+against 3.7 to 5.3 kOhm for the thin-oxide 0.15/0.13 um (same scratch deck). Its gate is boosted
+to the input plus VDD, which a thick oxide stands with room.
+
+Fix: M2n is sg13_hv_nmos 1.5/0.45 um. In `signoff sim` runs on a worktree of commit 42e2b70 with
+that change alone (schematic, not kept):
+
+| row | figure |
+|---|---|
+| leakage, ff_1v32_85 at 1.08 and 1.32 V | 0.057 and 0.048 LSB (0.88 V input: 0.036 and 0.031) |
+| ron_variation, tt / ss / ff | 1.48 / 5.29 / 0.76 kOhm (Ron up to 12.9 kOhm at ss) |
+| gate_stress, ff_1v32_85 | 1.477 V |
+| sndr_cal, ss_1v08_m20 (model) | 55.765 dB, against 55.971 before |
+
+The residues at the three smaller inputs now have one sign for both polarities (for example
+-0.048 and -0.042 LSB at 0.3 V, 1.32 V), which mirrored leakage cannot make, since each
+polarity's P side stands where the other's N side does; they set the row's worst figure. The
+nominal weights were regenerated with `tools/weights.py --svh rtl/tamis_weights.svh`; they
+moved by at most 35 of 35,618 in WI0 and the scale became 1023/1172, with a worst redundancy
+margin of +0.62 LSB against the 13.49 LSB budget. This is a fourth change for the row after the
+three recorded sizings.
+
+## The model's switch deck found singular matrices at ff
+
+With the thick-oxide plate-side NMOS, bench ``agree`` at ff_1v32_85 stopped: ``model_sw``'s
+first operating point found the matrix singular at the open switch's delayed-enable node
+(``xoff.x``), and once that had a nodeset, at the gates of the 49 closed switches (open at the
+operating point), and the model's reader refuses any such line. The 1e14 Ohm shunt on every node
+(see 'Two block decks failed at ff with the bootstrapped switch') did not prevent either. Fix:
+the open switches' DC sweeps moved into a deck of their own, ``model_leak``, which holds no
+closed switch and no shunt, with a nodeset of VDD on ``xoff.x``. ``model_sw`` keeps the closed
+switches, starts its transient from zero (``uic``) and writes its Ron table in a plot of its
+own instead of a DC sweep. ``model_leak`` runs in under a second and ``model_sw`` in about 20 s
+at ff, where the one deck took 88 s at ss.
+
+## The model bench stopped where leakage moved a decision
+
+The model bench's hold residue (model/hold.py, in the terms of bench ``sw_leak``) first
+compared a conversion with leakage against one without and refused a pair whose decisions
+differed. At ff_wcs_1v32_85 in `make crossings` on commit 42e2b70, the leakage of the
+thin-oxide switch moved a decision of the -0.88 V input, and the whole model bench exited with
+1, so no SNDR was measured there. A decision that leakage moves is the physics, not a fault of
+the run. Fix: the leaking conversion replays the decisions of the clean one
+(``converter.run(..., replay=)``), as sw_leak's copies do, and the residue is the hold's alone.
