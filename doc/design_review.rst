@@ -98,9 +98,9 @@ First review
        weights generated in commit
        8ced8a8 (``cdac_weights`` at tt_1v20_27, schematic comparator) summed to 1229, not 1210, so
        the scale became 1023/1260 with the same 2.5 % of headroom. The scale now follows the
-       weights that ``tools/weights.py`` generates (1023/1172 in ``rtl/tamis_weights.svh``, with
-       the bootstrapped switch and its thick-oxide plate-side NMOS), and +0.95 V gives 998 until
-       calibration makes the weights heavier.
+       weights that ``tools/weights.py`` generates (1023/1171 in ``rtl/tamis_weights.svh``, with
+       the bootstrapped switch), and +0.95 V gives 998 until calibration makes the weights
+       heavier.
    * - DR8
      - moderate
      - With the kit's mismatch and kT/C at 85 C, the calibrated SNDR is 54.4 to 54.6 dB at the
@@ -398,10 +398,12 @@ C2) and the model's leakage (``model_leakage``) still stand in ``signoff/pending
      - serious
      - One open gate fed its plate from the input, so the leakage followed the signal.
      - The midpoint of the two gates is held at VCM while open, chosen against ground by
-       simulation (see the design notes, 'The midpoint is held at VCM'), and the plate-side
-       NMOS is a thick-oxide device, 1.5/0.45 um (see the design notes, 'The plate-side NMOS
-       became a thick-oxide device').
-     - Row ``leakage`` on bench ``sw_leak`` at ff_1v32_85, 1.08 V and 1.32 V.
+       simulation (see the design notes, 'The midpoint is held at VCM').
+     - Row ``leakage`` on bench ``sw_leak`` at ff_1v32_85, 1.08 V and 1.32 V. It misses by
+       0.06 LSB and stays in ``signoff/pending`` after three recorded sizings; a fourth, a
+       thick-oxide plate-side NMOS, met it but broke row ``agree`` at ff_1v32_85 and was taken
+       back (see the design notes, 'A thick-oxide plate-side NMOS met the leakage row and broke
+       agree').
    * - R11
      - serious
      - The drawn comparator loaded inp with 3.3 fF more wiring than inn, balanced by a 3.38 fF
@@ -425,8 +427,7 @@ C2) and the model's leakage (``model_leakage``) still stand in ``signoff/pending
      - The plate-side NMOS still leaks by its plate's own voltage, and a 0.88 V input keeps one
        plate at 0.06 V until the plates meet, which one 0.75 V input hides.
      - Bench ``sw_leak`` takes the worst of 0.3, 0.6, 0.75 and 0.88 V, and the midpoint's level
-       and the plate-side device were chosen by simulation: a thick-oxide NMOS leaks about
-       1 pA into a plate at 0.06 V where the thin-oxide one leaked 60 pA.
+       and the plate-side device were chosen by simulation.
      - Row ``leakage``, as R9.
    * - C3
      - serious

@@ -31,7 +31,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 3 0 {name=M1p l=0.13u w=0.15u ng=1 m=1 mo
 C {devices/lab_pin.sym} 300 390 3 1 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 300 610 1 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 760 1 1 {name=l6 lab=enb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 3 1 {name=M2n l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 3 1 {name=M2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 700 3 0 {name=M2p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 390 3 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 700 610 1 0 {name=l8 lab=vdd}
@@ -41,10 +41,9 @@ C {devices/lab_pin.sym} 420 600 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 530 600 2 0 {name=l11 lab=vss}
 T {M1n 0.5/0.13: input side, wider for Ron;
 its leakage goes to the held midpoint} 130 820 0 0 0.2 0.2 {}
-T {M2n hv 1.5/0.45: plate side, thick oxide,
-which leaks about 1 pA into a plate at 0.06 V
-where an lv NMOS leaked 60 pA (ff, 85 C);
-wide for Ron at the boost of about VDD} 560 240 0 0 0.2 0.2 {}
+T {M2n 0.15/0.13: plate side, small for
+leakage and charge injection; minimum L,
+since a longer lv NMOS leaks more} 560 260 0 0 0.2 0.2 {}
 T {M1p, M2p 0.15/0.13: the boosted NMOS carries
 the range, so the PMOS stays small for
 its input-dependent channel charge} 760 620 0 0 0.2 0.2 {}

@@ -856,7 +856,7 @@ boosted gate, which the model's reader treats as a failure. The deck now puts 1e
 node, which moved no entry of the leakage tables by more than 10 fA in a scratch copy at ff.
 A deeper fix would sweep the open switches in a deck without the 49 closed ones.
 
-## The plate-side NMOS became a thick-oxide device
+## A thick-oxide plate-side NMOS met the leakage row and broke agree
 
 Row ``leakage`` missed with 0.311 LSB at ff_1v32_85 and 1.32 V (0.277 at 1.08 V) in the
 clean-clone CI run of commit 3e79466, from the 0.88 V input, after the three sizings recorded in
@@ -866,11 +866,11 @@ device conducts below its threshold. In a scratch operating point at ff, 85 C (m
 plate 0.06 V, gate and body at ground, not kept), sg13_lv_nmos 0.15/0.13 um took 61.0 pA and
 sg13_hv_nmos 0.3/0.45 um took 0.76 pA. The thick-oxide device is weaker: boosted to VDD above
 its source at ss, 1.08 V, -20 C, a 0.5/0.45 um one has 13.0 to 25.6 kOhm over 0.06 to 0.94 V,
-against 3.7 to 5.3 kOhm for the thin-oxide 0.15/0.13 um (same scratch deck). Its gate is boosted
-to the input plus VDD, which a thick oxide stands with room.
+against 3.7 to 5.3 kOhm for the thin-oxide 0.15/0.13 um (same scratch deck).
 
-Fix: M2n is sg13_hv_nmos 1.5/0.45 um. In `signoff sim` runs on a worktree of commit 42e2b70 with
-that change alone (schematic, not kept):
+Fourth attempt: M2n as sg13_hv_nmos 1.5/0.45 um (commit 7386675, with the nominal weights
+regenerated). In `signoff sim` runs on a worktree of commit 42e2b70 with that change alone
+(schematic, not kept):
 
 | row | figure |
 |---|---|
@@ -879,17 +879,26 @@ that change alone (schematic, not kept):
 | gate_stress, ff_1v32_85 | 1.477 V |
 | sndr_cal, ss_1v08_m20 (model) | 55.765 dB, against 55.971 before |
 
-The residues at the three smaller inputs now have one sign for both polarities (for example
--0.048 and -0.042 LSB at 0.3 V, 1.32 V), which mirrored leakage cannot make, since each
-polarity's P side stands where the other's N side does; they set the row's worst figure. The
-nominal weights were regenerated with `tools/weights.py --svh rtl/tamis_weights.svh`; they
-moved by at most 35 of 35,618 in WI0 and the scale became 1023/1172, with a worst redundancy
-margin of +0.62 LSB against the 13.49 LSB budget. This is a fourth change for the row after the
-three recorded sizings.
+`make crossings` on commit 7386675 met every row of the switch at all five crossings (leakage
+0.031 to 0.057 LSB). The residues at the three smaller inputs had one sign for both polarities
+(for example -0.048 and -0.042 LSB at 0.3 V, 1.32 V), which mirrored leakage cannot make, since
+each polarity's P side stands where the other's N side does.
+
+It failed in the clean-clone CI run of commit a6c26f1 (25 min, exit 2): row ``agree`` gave
+2 LSB at ff_1v32_85, the -0.8 V input converting to 34 on transistors and 32 in the model,
+where every corner had given 1 LSB with the thin-oxide device. The wide device injects more
+charge as it opens, and the model's held levels (``model_cdac``) ran from -9.8 mV at 0.1 V to
+-23.1 mV at 0.9 V at ff, against -7.3 to -16.0 mV at tt; the cause of the extra code was not
+found in the time left. The device was taken back to the thin-oxide 0.15/0.13 um, with the
+weights of commit 42e2b70, and row ``leakage`` stays open with its three recorded sizings and
+this fourth. A narrower thick-oxide device would inject less, but Ron scales about as one over
+the width, so at 0.6 um row ``ron_variation`` would stand near its 13 kOhm at ss (an estimate
+from the figures above, not simulated).
 
 ## The model's switch deck found singular matrices at ff
 
-With the thick-oxide plate-side NMOS, bench ``agree`` at ff_1v32_85 stopped: ``model_sw``'s
+With the thick-oxide plate-side NMOS of the attempt above, bench ``agree`` at ff_1v32_85
+stopped: ``model_sw``'s
 first operating point found the matrix singular at the open switch's delayed-enable node
 (``xoff.x``), and once that had a nodeset, at the gates of the 49 closed switches (open at the
 operating point), and the model's reader refuses any such line. The 1e14 Ohm shunt on every node
@@ -897,8 +906,9 @@ operating point), and the model's reader refuses any such line. The 1e14 Ohm shu
 the open switches' DC sweeps moved into a deck of their own, ``model_leak``, which holds no
 closed switch and no shunt, with a nodeset of VDD on ``xoff.x``. ``model_sw`` keeps the closed
 switches, starts its transient from zero (``uic``) and writes its Ron table in a plot of its
-own instead of a DC sweep. ``model_leak`` runs in under a second and ``model_sw`` in about 20 s
-at ff, where the one deck took 88 s at ss.
+own instead of a DC sweep. ``model_leak`` runs in about 2 s and ``model_sw`` in about 35 s at
+ff_1v32_85 and ss_1v08_m20 (thick-oxide device), where the one deck took 88 s at ss. Both decks
+stay so with the thin-oxide device.
 
 ## The model bench stopped where leakage moved a decision
 
