@@ -27,12 +27,9 @@ is its xschem schematic, the assembly is hand-written SPICE with estimated wire 
 the cells, and the controller runs in ngspice through d_cosim. The SNDR rows come from the Python
 model in `model/`, whose bench takes every parameter from its own block simulations at the same
 corner. Every figure below comes from one whole run of `.ci/run` (which runs `make test`) in a
-clean clone of commit e977404, and the last column says whether the figure is from the model,
-the schematic (sch), the extracted core (ext), or the logic. That run ended with exit 2, because
-bench ``flow`` failed under a parallel make (see the design notes, 'The flow's make raced past
-its floorplan under make -j2'), so the flow's figures are those of the earlier run of commit
-8ef07d2, before the weights were regenerated. `doc/datasheet.md` was not rewritten from the run
-of e977404, and still lists the rows of the run of commit c9a3ca5.
+clean clone of commit b1c464a, and the last column says whether the figure is from the model,
+the schematic (sch), the extracted core (ext), or the logic. `doc/datasheet.md` was written by
+`make datasheet` from that run.
 
 | row | limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | bench | source |
 |---|---|---|---|---|---|---|
@@ -57,7 +54,7 @@ of e977404, and still lists the rows of the run of commit c9a3ca5.
 | hold leakage, worst of 0.3 to 0.88 V inputs, one hold | 0.25 LSB | | | **0.28** at 1.08 V, **0.31** at 1.32 V (open) | sw_leak | sch |
 | controller testbench failures, bit-for-bit against the model's twin | 0 | 0, 0 | | | logic | logic |
 | outputs unknown after reset (Icarus) | 0 | 0 | | | logic | logic |
-| OpenROAD flow: violations, slack slow and fast (ns), derate | 0, 0, 0, 5 % | 0, 0.201, 0.096, 5 % (run of 8ef07d2) | | | flow | logic |
+| OpenROAD flow: violations, slack slow and fast (ns), derate | 0, 0, 0, 5 % | 0, 0.188, 0.111, 5 % | | | flow | logic |
 
 The sampling switch is a bootstrapped T-switch: two transmission gates in series, their NMOS
 gates at the input plus VDD from a boot capacitor that is charged whenever the switch is open,
@@ -66,13 +63,15 @@ tone no longer limits the calibrated SNDR, which is met at every corner. The cal
 within 0.1 dB of the SNDR that each draw's true weights give, so the stretch row ``cal_gain`` is
 bounded by the noise floor (see the design notes, 'The stretch row cal_gain misses with about
 4.9 dB'). The hold leakage misses by 0.06 LSB for a 0.88 V input and stands in `signoff/pending`
-with its three recorded attempts.
+with its three recorded sizings and a fourth, a thick-oxide plate-side NMOS, which met the row but
+moved bench ``agree`` to 2 LSB at ff_1v32_85 and was taken back (see the design notes, 'A
+thick-oxide plate-side NMOS met the leakage row and broke agree').
 
 The six static inputs from -0.8 V to +0.8 V give codes 40, 224, 409, 593, 776 and 960 at
 tt_1v20_27 (bench ``tran``, extracted core, same run). The nominal weights come from the
 ``cdac_weights`` bench at tt_1v20_27 with the drawn comparator, run by ``tools/weights.py``
 (its output, `rtl/tamis_weights.svh`, names the bench and corner), and the weighted sum is
-scaled by 1023/1170, so that a calibrated set of weights up to 2.5 % heavier still fits. The
+scaled by 1023/1171, so that a calibrated set of weights up to 2.5 % heavier still fits. The
 bridge of two 1.2 um squares (2.19 Cu) gives d0 to d4 a redundancy of 14.1 to 14.6 internal LSB
 at tt_1v20_27, at least 0.63 LSB above the 13.5 LSB that a forced error of 12 LSB, the dither
 and 1 LSB for the later decisions need, and each side's dither unit steps its residue by 0.485
@@ -81,14 +80,14 @@ script by `signoff run signoff/core.toml`, the bridge-node reset taken to VCM by
 ``bridge_range``, a bridge short of one of its two capacitors by row ``sndr_cal_tt``, LFSR taps
 of x^9+x^4+1 by row ``logic_twin``, and the switch's NMOS gates on VDD instead of the boot
 capacitor by row ``ron_variation``. The crossings of the supply, temperature and process ranges
-are recorded in the document Crossings, from a run before the dither unit, the estimator, the
-larger bridge and the bootstrapped switch were built.
+are recorded in the document Crossings.
 
 `.ci/run` on that clean clone, with an empty HOME and the project's shared folder beside it,
-took 49 min 15 s on 8 cores (pytest 355 passed in 4 min 52 s beside the sign-off, `signoff run
-signoff/core.toml` SIGNOFF PASS, and `signoff run signoff/tamis.toml` SIGNOFF FAIL from the flow
-alone, its faults 576 s). Nothing else ran on the machine. That is over the 30 minutes that CI
-aims at, and `ci_time` stands on the pending list with the reasons.
+took 24 min 24 s on 8 cores, within the 30 minutes that CI aims at: pytest 372 passed in
+2 min 41 s beside the sign-off, `signoff run signoff/core.toml` SIGNOFF PASS, and `signoff run
+signoff/tamis.toml` SIGNOFF OPEN, open only on row ``leakage``, its four faults in 159 s.
+Nothing else ran on the machine. The clean-clone run of commit 3e79466, before the model's block
+decks ran side by side, took 28 min 31 s.
 
 ## Commands
 
@@ -107,11 +106,12 @@ aims at, and `ci_time` stands on the pending list with the reasons.
 `make test` is the test command that CI runs (`.ci/run`, which also installs the packages it
 needs).
 
-On this design, `make test` ran through `.ci/run` in the clean clone of commit e977404, and
-`make doc/core_layout.png` drew the committed picture of the redrawn comparator. `make cal`,
-`make logic`, `make tran`, `make core`, `make brute`, `make crossings` and `make datasheet` were
-not run on it; their benches ran one at a time with `signoff sim` while it was built, and the
-design notes name those runs.
+On this design, `make test` ran through `.ci/run` in the clean clone of commit b1c464a,
+`make datasheet` ran in that clone after it, and `make crossings JOBS=6` ran in a clean clone of
+the same commit (the document Crossings). `make cal`, `make logic`, `make tran`, `make core`,
+`make brute` and `make doc/core_layout.png` were not run on a clean clone of this design; their
+benches ran inside CI's sign-off or one at a time with `signoff sim` while it was built, and
+the design notes name those runs.
 
 ## Tools
 

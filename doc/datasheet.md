@@ -8,7 +8,7 @@ bursts, and gives a valid code within two conversion periods of wake-up. Its cap
 built from the PDK's smallest MIM unit, and the converter measures the true weights of its five
 largest capacitors in the background from metastable comparator decisions.
 
-The figures below come from the last `signoff run` of signoff/tamis.toml and signoff/core.toml in a tree at commit ea0c340 with local changes. Each names its source: the Python model, the schematic, the
+The figures below come from the last `signoff run` of signoff/tamis.toml and signoff/core.toml in a tree at commit b1c464a. Each names its source: the Python model, the schematic, the
 extracted comparator, detector and delay (extracted), or the whole converter on transistors
 with that extracted core. The verdict of that run was SIGNOFF OPEN for the converter and
 SIGNOFF PASS for the drawn core. Only SIGNOFF PASS is signed off.
@@ -110,44 +110,46 @@ Each row is a row of the sign-off configuration, with its limit and its value at
 
 | row | limit | unit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | source (bench) |
 |---|---|---|---|---|---|---|
-| cmp_noise | 0.8 max | mV | 0.3536 | 0.2754 | 0.4435 | extracted (cmp_noise) |
-| cmp_tdec | 6 max | ns | - | 4.536 (temp=-20), 4.749 (temp=85) | - | extracted (cmp_tdec) |
-| codes | 3 max | LSB | 1.19 | 0.9619 | 0.6857 | transistors, extracted core (tran) |
-| codes_tt | 3 max | LSB | 1.19 | - | - | transistors, extracted core (tran) |
+| cmp_noise | 0.8 max | mV | 0.3463 | 0.2753 | 0.449 | extracted (cmp_noise) |
+| cmp_tdec | 6 max | ns | - | 4.563 (temp=-20), 4.776 (temp=85) | - | extracted (cmp_tdec) |
+| codes | 3 max | LSB | 0.6667 | 0.3905 | 0.9524 | transistors, extracted core (tran) |
+| codes_tt | 3 max | LSB | 0.6667 | - | - | transistors, extracted core (tran) |
 | wake | 2000 max | ns | 932.4 | 932.4 | 932.4 | transistors, extracted core (wake) |
-| power | 40 max | uW | 13.77 | - | - | transistors, extracted core (power) |
-| sndr_cal | 55 min | dB | 56.62 | 48.22 | 55.78 | model (model) |
-| sndr_uncal | 55 max | dB | 51.73 | 47.16 | 51.61 | model (model) |
+| power | 40 max | uW | 13.85 | - | - | transistors, extracted core (power) |
+| sndr_cal | 55 min | dB | 55.91 | 55.97 | 55.57 | model (model) |
+| sndr_uncal | 55 max | dB | 51.1 | 51.1 | 51.08 | model (model) |
 | agree | 1 max | LSB | 1 | 1 | 1 | model against transistors, extracted core (agree) |
 | logic_bench | 0 max |  | 0 | - | - | logic (logic) |
 | logic_reset | 0 max |  | 0 | - | - | logic (logic) |
 | flow_violations | 0 max |  | 0 | - | - | logic, placed and routed (flow) |
-| flow_slack_slow | 0 min | ns | 0.201 | - | - | logic, placed and routed (flow) |
-| flow_slack_fast | 0 min | ns | 0.096 | - | - | logic, placed and routed (flow) |
+| flow_slack_slow | 0 min | ns | 0.188 | - | - | logic, placed and routed (flow) |
+| flow_slack_fast | 0 min | ns | 0.111 | - | - | logic, placed and routed (flow) |
 | flow_derate | 5 min | % | 5 | - | - | logic, placed and routed (flow) |
-| pd_current (stretch) | 500 max | nA | - | - | 98.6 | transistors, extracted core (pd) |
-| cal_gain (stretch) | 8 min | dB | 4.888 | 1.058 | 4.172 | model (model) |
-| cmp_offset (stretch) | reported | mV | 5.016 (sigma of 30 samples) | - | - | extracted (cmp_offset) |
-| delay_range | 28 max | ns | 18.23 | 25.37 | 12.78 | extracted (dly_td) |
-| td_step | 2 max |  | 1.068 | 0.8064 | 0.5807 | extracted (dly_td) |
-| codes_mismatch | 3 max | LSB | 1.41 (sample 1), 0.3905 (sample 2), 0.8571 (sample 3), 1.562 (sample 4), 0.5905 (sample 5), 1.562 (sample 6), 0.9524 (sample 7), 0.4667 (sample 8) | - | - | transistors, extracted core (tran) |
-| dr2_decision | 0 min | ns | - | 2.361 | - | extracted (cmp_dr2) |
-| drv_settling | 20 max | ns | 1.041 | 1.627 | 0.8462 | schematic (drv_settle) |
-| drvcm_settling | 20 max | ns | 0.1162 | 0.1689 | 0.0995 | schematic (drv_settle) |
-| ron_variation | 13 max | kOhm | 9.932 | 57.27 | 4.485 | schematic (sw_ron) |
-| leakage | 0.25 max | LSB | - | - | 0.6073 (vdd=1.08), 0.5599 (vdd=1.32) | schematic (sw_leak) |
-| bridge_range | 0 min | V | 0.07055 | 0.06686 | 0.07417 | transistors, extracted core (x_range) |
-| overrange_hi | 998 min |  | 998 | 998 | 998 | transistors, extracted core (tran) |
-| overrange_lo | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
+| pd_current (stretch) | 500 max | nA | - | - | 109.6 | transistors, extracted core (pd) |
+| cal_gain (stretch) | 8 min | dB | 4.805 | 4.865 | 4.491 | model (model) |
+| cmp_offset (stretch) | reported | mV | 4.293 (sigma of 30 samples) | - | - | extracted (cmp_offset) |
+| delay_range | 28 max | ns | 18.24 | 25.37 | 12.78 | extracted (dly_td) |
+| td_step | 2 max |  | 1.073 | 0.8124 | 0.6754 | extracted (dly_td) |
+| codes_mismatch | 3 max | LSB | 0.6 (sample 1), 0.5429 (sample 2), 0.6952 (sample 3), 0.9714 (sample 4), 0.7429 (sample 5), 0.9143 (sample 6), 0.7524 (sample 7), 0.7048 (sample 8) | - | - | transistors, extracted core (codes) |
 | forced_events | 4 min |  | 8 | - | - | transistors, extracted core (meta) |
 | forced_both | 1 min |  | 5 | - | - | transistors, extracted core (meta) |
 | forced_both1 | 1 min |  | 3 | - | - | transistors, extracted core (meta) |
-| forced_gap | 3 max | LSB | 1.733 | - | - | transistors, extracted core (meta) |
-| sndr_cal_tt | 55 min | dB | 56.62 | - | - | model (model) |
-| logic_twin | 0 max |  | 0 | - | - | logic (logic) |
-| dither_idle | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
+| forced_gap | 3 max | LSB | 0.7333 | - | - | transistors, extracted core (meta) |
 | dither_active | 1 min |  | 8 | - | - | transistors, extracted core (meta) |
-| offset_shift | 9.5 max | mV | -4.442 (3sigma of 30 samples), 8.81 (3sigma of 30 samples) | - | - | extracted (cmp_offset) |
+| dr2_decision | 0 min | ns | - | 2.307 | - | extracted (cmp_dr2) |
+| drv_settling | 20 max | ns | 1.041 | 1.627 | 0.8462 | schematic (drv_settle) |
+| drvcm_settling | 20 max | ns | 0.1162 | 0.1689 | 0.0995 | schematic (drv_settle) |
+| ron_variation | 13 max | kOhm | 0.7533 | 1.981 | 0.7141 | schematic (sw_ron) |
+| gate_stress | 1.65 max | V | - | - | 1.469 | schematic (sw_stress) |
+| leakage | 0.25 max | LSB | - | - | 0.2767 (vdd=1.08), 0.3107 (vdd=1.32) | schematic (sw_leak) |
+| bridge_range | 0 min | V | 0.06871 | 0.06563 | 0.07214 | transistors, extracted core (x_range) |
+| overrange_hi | 998 min |  | 998 | 998 | 998 | transistors, extracted core (tran) |
+| overrange_lo | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
+| sndr_cal_tt | 55 min | dB | 55.91 | - | - | model (model) |
+| logic_twin | 0 max |  | 0 | - | - | logic (logic) |
+| wake_first | 1 max |  | 1 | 1 | 1 | transistors, extracted core (wake) |
+| dither_idle | 0 max |  | 0 | 0 | 0 | transistors, extracted core (tran) |
+| offset_shift | 9.5 max | mV | -5.141 (3sigma of 30 samples), 7.381 (3sigma of 30 samples) | - | - | extracted (cmp_offset) |
 
 What each row measures:
 
@@ -171,23 +173,25 @@ What each row measures:
 - cmp_offset: comparator offset before calibration, sigma over fixed-seed mismatch samples: reported, binds nothing
 - delay_range: the longest Td at the bench's IBIAS stays inside the 31 ns half cycle less the detector's capture
 - td_step: Td step between the two codes around each armed decision's 1 mV decision time, in e-folds of that decision's regeneration, so that a code places every window between 0.3 and 5 LSB (B5); the largest of d0 to d4
-- codes_mismatch: as codes, with the kit's MOS and cmim mismatch, nominal weights: every fixed-seed sample within 3 LSB
-- dr2_decision: d0's Td less the decision time of a 19 mV input at 0.5 V common mode (DR2)
-- drv_settling: bottom-plate driver settles 16 Cu and its wiring to 0.15 mV within the low half of a decision cycle
-- drvcm_settling: the dummy's driver settles its unit to 0.15 mV within the low half of a decision cycle
-- ron_variation: sampling switch Ron, largest less smallest over 0.06 to 0.94 V, so that a moving input is tracked without distortion (second review)
-- leakage: sampling switch hold leakage: change of the differential top-plate voltage of a +-0.8 V input over one hold, larger of the two signs (DR9, B2)
-- bridge_range: lowest bridge-node voltage (XP or XN) over an over-range conversion, so that no junction on x conducts: XP and XN are reset to VREF and fall by up to 0.94 V
-- overrange_hi: +0.95 V differential gives the top code that the nominal weights reach (998 with the simulated weights scaled by 1023/1261) and never wraps (DR7)
-- overrange_lo: -0.95 V differential gives code 0 (DR7)
+- codes_mismatch: six static inputs as row codes, on bench codes (bench tran without its over-range steps), with the kit's MOS and cmim mismatch, nominal weights: every fixed-seed sample within 3 LSB
 - forced_events: conversions with d0 armed and the input on its threshold in which META forced d0
 - forced_both: the LFSR forced d0 to 0 at least once
 - forced_both1: the LFSR forced d0 to 1 at least once
 - forced_gap: mean codes of the two forced paths agree: the lower decisions absorb the forced d0 within the redundancy, as the weights explain
+- dither_active: the dither unit switches after forced decisions while estimating (its step is cdac_weights' stepd_mv)
+- dr2_decision: d0's Td less the decision time of a 19 mV input at 0.5 V common mode (DR2)
+- drv_settling: bottom-plate driver settles 16 Cu and its wiring to 0.15 mV within the low half of a decision cycle
+- drvcm_settling: the dummy's driver settles its unit to 0.15 mV within the low half of a decision cycle
+- ron_variation: sampling switch Ron, largest less smallest over 0.06 to 0.94 V, so that a moving input is tracked without distortion (second review)
+- gate_stress: largest gate-to-source or gate-to-drain voltage of any device in tamis_sw over alternating full-scale and over-range conversions, against the thin-oxide VGS limit of the kit's process specification, section 2.1 (C3)
+- leakage: sampling switch hold leakage: change of the differential top-plate voltage of a +-0.8 V input over one hold, larger of the two signs (DR9, B2)
+- bridge_range: lowest bridge-node voltage (XP or XN) over an over-range conversion, so that no junction on x conducts: XP and XN are reset to VREF and fall by up to 0.94 V
+- overrange_hi: +0.95 V differential gives the top code that the nominal weights reach (998 with the simulated weights scaled by 1023/1171) and never wraps (DR7)
+- overrange_lo: -0.95 V differential gives code 0 (DR7)
 - sndr_cal_tt: as sndr_cal, at the typical corner alone: model
 - logic_twin: checks in which the controller differs bit for bit from the model's twin of it, the part of logic_bench's failures that the RTL makes
+- wake_first: the conversion after power-down is released, counted from 1, that gives the first code within 3 LSB of the code before it: the first, so the switch's boot capacitor is charged in power-down
 - dither_idle: the dither unit never switches in a normal conversion (estimation off)
-- dither_active: the dither unit switches after forced decisions while estimating (its step is cdac_weights' stepd_mv)
 - offset_shift: comparator offset at d0's common mode (0.5 V) less that at the last bit's (56 mV), 3 sigma over fixed-seed mismatch samples: half of the 19 mV redundancy of each decision from d0 to d4
 
 ## Power
@@ -196,13 +200,13 @@ Analog power at 1 MS/s, tt_1v20_27, on transistors with the extracted core (benc
 
 | block | power, uW |
 |---|---|
-| comparator (VDD) | 3.58 |
+| comparator (VDD) | 3.61 |
 | delay with its 1 uA bias (VDD) | 8.16 |
 | detector (VDD) | 1.76 |
-| switches, drivers' gates and the rest of VDD | 0.18 |
+| switches, drivers' gates and the rest of VDD | 0.24 |
 | array and drivers (VREF) | 0.08 |
 | dummies (VCM) | 0.00 |
-| total | 13.77 |
+| total | 13.85 |
 
 ## Plots
 

@@ -693,6 +693,18 @@ ss_1v08_m20, against 92 s and about 1 s), which run in benches ``model``, ``agre
 model bench at tt_1v20_27 after every row has ended, and the faults took 576 s. Row ``ci_time``
 stays on the pending list with these figures.
 
+The clean-clone CI run of commit 3e79466, with the flow's job server fixed, took 28 min 31 s
+(faults 288 s). Three changes then took work off the slowest benches without changing a figure:
+the model's block decks run side by side (the array and the switch once, the comparator, its
+noise and the delay for each set of overrides), so bench ``logic`` no longer simulates the array
+and the switch four times; the model bench's 500 draws run ten chunks of 50 in worker processes,
+each chunk with its own seeds as before; and the switch's leakage sweeps left ``model_sw`` for a
+deck of their own (see 'The model's switch deck found singular matrices at ff'). The model bench
+took 147 to 296 s and ``logic`` 290 s, and the faults 159 s, in the clean-clone CI run of commit
+b1c464a, which took 24 min 24 s with the figures of the run of 3e79466 (cal_gain moved in its
+third decimal, 4.806 to 4.805 dB at tt_1v20_27). Row ``ci_time``
+left the pending list.
+
 ## The sampling switch is a bootstrapped T-switch
 
 tamis_sw is now two CMOS transmission gates in series from the input (a) to the top plate (b).

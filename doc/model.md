@@ -33,7 +33,8 @@ simulations.
 | `model_cmp.sp` | the comparator with its loads, one evaluation a run | the threshold at 0.50, 0.28, 0.17, 0.12, 0.092, 0.079 and 0.056 V common mode (bisected to 8 uV), and the decision time at 10, 1 and 0.1 mV above the threshold at the five armed common modes |
 | `model_noise.sp` | the comparator's input-referred noise, as `cmp_noise.sp` | a .noise estimate at 56 and 79 mV common mode, the larger of which the model uses for every decision |
 | `model_dly.sp` | the delay with the detector, one code a cycle | Td of all 64 codes (0.2 ns time step, about 0.01 ns shorter than `dly_td` at tt_1v20_27) |
-| `model_sw.sp` | the sampling switch closed and open, the reset switch open | Ron from 0.02 to 0.98 V, and the static current into the top plate over a grid of input and plate voltages and into the bridge node from VREF |
+| `model_sw.sp` | 49 closed sampling switches in a transient from zero, each after a 100 ns hold | Ron from 0.02 to 0.98 V, with the gate's boost over the input |
+| `model_leak.sp` | the sampling switch and the reset switch open, at DC | the static current into the top plate over a grid of input and plate voltages, and into the bridge node from VREF |
 
 The two top plates float during the steps, as in the converter, so the deck sees the
 coupling through the comparator's inputs and any difference between them. The unit's mismatch
@@ -109,7 +110,7 @@ full scale.
 ## Results
 
 With the bootstrapped sampling switch and the comparator's equal input wiring, the whole CI run
-of commit e977404 (`.ci/run` in a clean clone, model bench ``model`` at each corner, 500 draws,
+of commit b1c464a (`.ci/run` in a clean clone, model bench ``model`` at each corner, 500 draws,
 block simulations with the comparator, detector and delay extracted and every other block
 schematic) gave the figures below. The calibrated row is met at every corner. No draw asked for
 a retrim.
@@ -119,13 +120,24 @@ a retrim.
 | sndr_cal_m3s_db (at least 55) | 55.91 | 55.97 | 55.57 |
 | sndr_uncal_m3s_db (at most 55) | 51.11 | 51.11 | 51.08 |
 | cal_gain_db (stretch, at least 8) | **4.81** | **4.87** | **4.49** |
+| sndr_true_m3s_db, each draw's true weights | 55.99 | 56.07 | 55.55 |
+| bench time in CI, block simulations and all | 147 s | 290 s | 296 s |
 
-The bench now also prints ``sndr_true_m3s_db``, the SNDR with each draw's own true weights. In
-design-time runs of the same bench on the same design (`signoff sim signoff/tamis.toml model
---corner C --samples 0 -j 1`, before model_cdac started from zero and model_sw took its shunt),
-it was 55.99, 56.07 and 55.55 dB against calibrated figures of 55.93, 55.97 and 55.57 dB, so the
-calibration reaches the ceiling that the noise leaves (design notes, 'The stretch row cal_gain
-misses with about 4.9 dB'). The tables below are from earlier designs.
+The calibration reaches the ceiling that the noise leaves: the true weights give no more than
+0.1 dB above the calibrated figure at any corner (design notes, 'The stretch row cal_gain
+misses with about 4.9 dB'). The model's block decks run side by side and its draws a chunk of
+50 a process, with the same figures as one at a time (``tests/test_model_bench.py``).
+
+With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
+those of the whole converter on transistors by at most one code (bench ``agree``, same run):
+
+| corner | model | transistors |
+|---|---|---|
+| tt_1v20_27 | 39 224 408 593 776 961 | 40 224 409 593 776 960 |
+| ss_1v08_m20 | 43 226 409 592 774 957 | 44 226 409 592 774 957 |
+| ff_1v32_85 | 36 221 408 594 780 966 | 37 222 409 593 779 965 |
+
+The tables below are from earlier designs.
 
 The whole CI run of commit c9a3ca5 (`.ci/run` in a clean clone, model bench ``model`` at each
 corner, 500 draws, block simulations with the comparator, detector and delay extracted and
@@ -178,22 +190,25 @@ An earlier run of `make cal SEEDS=500` on commit 0c5c082, before TN was balanced
 draw: the N side's d0 step outgrew the P side's later decisions, and every draw asked for a
 retrim at d0 (design notes, 'The comparator's inputs load the two top plates unequally').
 
-With its noise off, the model's codes of the six static inputs from -0.8 to +0.8 V differ from
-those of the whole converter on transistors by at most one code (bench ``agree``, CI run of
-commit ea0c340):
+The bench also prints its hold leakage in the terms of bench ``sw_leak`` (model/hold.py): the
+nominal die converts each of sw_leak's inputs (0.3, 0.6, 0.75 and 0.88 V, either sign) without
+leakage, then again with it and the same decisions, and the change of the differential top
+plate over sw_leak's hold of 843.75 ns, in its LSB of 1.47 mV, is ``leak_residue_lsb_*``, the
+larger sign at each input. At ff_1v32_85, 1.32 V:
 
-| corner | model | transistors |
+| input | model, LSB | sw_leak, LSB |
 |---|---|---|
-| tt_1v20_27 | 29 218 406 595 784 973 | 29 219 406 594 783 973 |
-| ss_1v08_m20 | 33 220 406 593 778 965 | 33 220 407 592 778 965 |
-| ff_1v32_85 | 23 214 406 598 790 982 | 24 215 406 598 790 982 |
+| 0.30 V | 0.036 | 0.049 |
+| 0.60 V | 0.064 | 0.082 |
+| 0.75 V | 0.027 | 0.041 |
+| 0.88 V | 0.371 | 0.311 |
 
-The model's hold leakage is about two thirds of what bench ``sw_leak`` finds. For a -0.75 V
-input at ff_1v32_85 it moves the differential residue by 1.4 mV by d10, or 1.8 mV over a hold
-of 843.75 ns in proportion, where ``sw_leak`` gave 1.87 LSB of 1.47 mV (2.75 mV) at 1.32 V in
-the CI run of commit 7d1605e, before the dither unit was added. The model takes static
-currents from a DC sweep of the open switches, so whatever leaks only while the plates move
-is left out.
+Both columns come from the clean-clone CI run of commit b1c464a (model bench ``model`` and
+schematic bench ``sw_leak`` at ff_1v32_85, 1.32 V). The model is within 20 % of the bench only
+at 0.88 V (+19 %), the input that binds row ``leakage``.
+At 0.3 V the bench's residues have one sign for both polarities (-0.049 and -0.036 LSB), which
+leakage of two mirrored sides cannot make, since each polarity's P side stands where the other's
+N side does; the model has no term for it, and ``model_leakage`` stays in ``signoff/pending``.
 
 ## Interface
 
